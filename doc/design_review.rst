@@ -1,0 +1,110 @@
+==========================================
+Jovra MCML Library: Design Review Table
+==========================================
+
+1 Scope
+=======
+
+The faults in this table were found by reading the plan of the library before its benches were
+written, and each is described in full in the architecture's design review, section 2. For every
+fault the table gives the case in which the plan fails, its severity, the fix made in the
+architecture or the reason why there is none, the test or run that covers it, and whether that
+test or run exists yet. No bench, characteriser or Liberty file of the library exists yet, so most
+covering tests are marked as pending. Each pending test keeps a row in the pending list of the
+project's sign-off configuration until it is built and passes.
+
+2 Findings
+==========
+
+The twelve faults are listed below in the order of the architecture's design review, most severe
+first. Section numbers in the fix column refer to the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists yet
+   * - 1
+     - The NMOS pass gates raise SG only to SLEEP_N less a threshold that the body effect increases. At ss, 1.08 V, -40 C the node settled at 0.39 V with a W0.15/L10 pull-down and at 0.52 V with 30 nA, against a footer threshold of about 0.47 V. A W6/L0.13 footer then passes 47 nA at 30 mV and would need about 29 um of width for 20 uA, so the tail starves and wake-up exceeds 100 ns.
+     - Serious
+     - Section 4.2 adds a skewed inverter and a weak PMOS keeper that pull SG to VDD. The footer is sized for a drop of at most 20 mV with its gate at VDD and is repeated under the bias cell, and the keeper is ratioed for sleep entry at ff, 1.32 V, -40 C. A first schematic run restored SG at every corner, but the trip at ss, 1.08 V, -40 C took about 13 ns, and the wake row at that corner is still open.
+     - Tail and wake rows of every logic cell at ss, 1.08 V, -40 C. Sleep entry at ff, 1.32 V, -40 C in the full corner run. Footer drop: schematic run in the datasheet, section on mcml_buf_1.
+     - No, pending. The footer, its pass-gate bias and the SG restorer are drawn in mcml_buf_1, and the footer drop has a schematic run at ss, 1.08 V, -40 C. The wake and tail rows do not exist yet.
+   * - 2
+     - The reference and replica of the bias cell had no footer, while every logic tail sits on one. A footer drop of 30 mV acts as about 1.5 kOhm of source degeneration at a gm/I near 17 /V, which lowers the tail to about 11 uA to 15 uA instead of 17 uA to 23 uA and pulls the swing set on the replica below 250 mV.
+     - Serious
+     - Section 4.5 places the reference leg of the mirror and the replica each on a footer of the same size and gate drive as in a logic cell.
+     - Tail and swing rows of mcml_buf_1, mcml_xor2_1 and mcml_xor3_1 at both CI corners, at -40 C and at 125 C.
+     - No, pending. The reference leg of mcml_bias is drawn on two footer halves equal to those of the logic cell. The swing and tail rows that judge it do not exist yet.
+   * - 3
+     - A resistor or threshold reference inside the bias cell cannot keep 20 uA within 15 %. The threshold alone moves from 0.42 V at -40 C to 0.28 V at 125 C, a change of 33 %, and a beta multiplier shifts by about 2.2 times.
+     - Serious
+     - Sections 2 and 4.5 make the bias cell mirror an external reference current IREF of 20 uA, which the testbench fixture supplies as an ideal source.
+     - Tail rows at all eight corners in the full corner run, and one hand calculation of the mirror accuracy in the datasheet.
+     - No, pending. mcml_bias mirrors IREF as drawn. The tail rows at all corners and the hand calculation do not exist yet.
+   * - 4
+     - The load on VBP spans about 2 fF (one cell in a testbench) to 130 fF (64 cells and the strap). A single-stage amplifier compensated by this load crosses unity gain near 2.4 GHz at 2 fF, above the replica pole near 1 GHz, and VBP rings in every bench. The extracted netlist also offered no point at which a phase-margin bench could break the loop.
+     - Serious
+     - Section 4.5 adds a compensation capacitor on VBP inside the bias cell. Section 6 measures stability as the overshoot of VBP after a step of IREF with 1 and with 64 cells of load.
+     - Bias rows overshoot_1_pct and overshoot_64_pct at both CI corners.
+     - No, pending. The first mcml_bias holds VBP at a fixed level (VSS). The replica loop and the compensation capacitor come in a later issue, and no overshoot rows exist yet.
+   * - 5
+     - The sleep rows held the bias cell, the slice and the tile to 200 nA and 2 ns. A bias cell that is awake draws at least 40 uA, and one that wakes from off needs about 10 ns to recharge 0.85 pF of tail gates.
+     - Serious
+     - Sections 6 and 9 judge logic cells with the bias cell awake, give the bias cell separate standby and start-up rows, and judge the slice and the tile with every cell asleep.
+     - Sleep rows of every logic cell, bias rows standby_na and startup_ns, and the sleep rows of the slice and the tile.
+     - No, pending.
+   * - 6
+     - The characteriser drove cells with mcml_buf_1 and loaded them with buffers, but the arcs check of signoff simulates again with ramps and capacitors. A fanout-1 edge is 15 % steeper at its midpoint than a ramp of equal slew (about 5 ps on 60 ps), which exceeds 5 % and 2 ps. A single buffer also gives only one slew for a table of 5 by 5.
+     - Serious
+     - Section 6 drives the characterised cell with ideal complementary ramps between the stated levels and loads it with capacitors, with the levels and legal keys declared. Buffers drive and load the specification benches only.
+     - Arcs check of the signoff run on mcml_buf_1 and mcml_xor2_1 at both CI corners.
+     - No, pending.
+   * - 7
+     - About 100 arcs at 25 points and two corners, with the setup and hold searches, come to some 9,000 transient runs. At 0.5 s to 2 s per run, including the start-up of the bias fixture, this takes 37 min to 147 min on two cores against a budget of 15 min.
+     - Serious
+     - Section 6 settles the fixture once per corner by an operating point, runs all points of one arc in one ngspice process and reduces constraint tables to 3 by 3. Section 10 requires the time per point to be measured on the first cell.
+     - CI wall time of the whole run on a machine with two cores, recorded in the datasheet with the run that produced it.
+     - Partly. The CI wall time is in the datasheet. The characterisation part does not exist yet.
+   * - 8
+     - mcml_slice4 has 256 × 255 = 65,280 ordered pairs of input states, about 131 us of transient on an extracted netlist, and the tile has 2\ :sup:`64` states. Neither fits in CI.
+     - Serious
+     - Section 6 applies the 12 ordered XOR transitions to every bit at once, followed by a 64-cycle sequence from a fixed seed, with the clock running.
+     - Spread rows of mcml_slice4 and mcml_slice32 at both CI corners.
+     - No, pending.
+   * - 9
+     - The toggle rate was judged against a fixed 250 mV. With a time constant of 75 ps the output reaches tanh(1.67) = 0.93 of its swing at 2 GHz. A legal cell with a swing of 260 mV then gives 243 mV and fails, and a cell with 250 mV fails at any rate.
+     - Serious
+     - Section 6 judges the toggle rate at 80 % of the static swing of the cell under test.
+     - Toggle rows of every logic cell.
+     - No, pending.
+   * - 10
+     - A single buffer of drive 1 cannot drive 32 latch clocks of about 2 fF per rail plus the strap, about 90 fF in total with a time constant of 1.35 ns. The tile of phase 1 also had no legal input or output, because the converter cells had been deferred.
+     - Serious
+     - Sections 3 and 5.3 let mcml_buf_2 drive the four latch clocks of each slice and a tree of mcml_buf_2 feed the slices, and move mcml_c2m_1 and mcml_m2c_1 into phase 1.
+     - Swing rows of the slice and the tile, CLK-to-Q delay of the slice in the datasheet, and the logic check of the converters.
+     - No, pending.
+   * - 11
+     - With the pass gates and the pull-down removed, SG is connected only to the footer gate, and the operating point can fail to converge. ngspice then discards the run, which does not count as catching the fault.
+     - Moderate
+     - Section 6 makes the SG-shift bench a transient that starts with SG at 0 V.
+     - The fault entry sleep_gate_floating must fail the SG-shift row with a measured figure rather than a simulator error.
+     - No, pending. The sleep_gate_floating fault is not built yet.
+   * - 12
+     - The switching energy of a constant-current cell is close to zero, about 0.01 fJ to 0.1 fJ of either sign beside 24 fJ of static energy per nanosecond. Two runs therefore cannot agree within the factor of 1.35 that the arcs check allows.
+     - Moderate
+     - Section 6 characterises the energy as it is. If the arcs check cannot compare it, a 'tool:' row in the pending list records what was seen, and a unit test of the project compares energy and leakage with the hand values.
+     - Unit test of the energy figure against VDD times the tail current times the window.
+     - No, pending.
+
+3 Second review of the plan
+===========================
+
+Cases found in a second reading of the plan, each checked by the shortest simulation that shows it.
+
+.. cases of the second review follow

@@ -1,0 +1,348 @@
+# ----------------------------------------------------------------------------------------------
+# frame.py  CoreSite cell frame and device placement with PDKMaster
+# ----------------------------------------------------------------------------------------------
+import math
+import warnings
+from dataclasses import dataclass, field
+
+from pdkmaster.technology import geometry as geo
+from pdkmaster.technology import property_ as prp
+from pdkmaster.design import cell as pdk_cell
+from pdkmaster.design.layout import MOSFETInstSpec
+import c4m.pdk.ihpsg13g2 as ihp
+
+from . import schematic as sch
+
+# The raw layouter API of this PDKMaster version is marked deprecated; it is the one that
+# draws on a 3.78 um frame, so its warnings are silenced here and nowhere else.
+warnings.filterwarnings("ignore", category=DeprecationWarning, module="pdkmaster")
+
+# ----------------------------------------------------------------------------------------------
+# kit frame
+# ----------------------------------------------------------------------------------------------
+SITE_WIDTH   = 0.48
+ROW_HEIGHT   = 3.78
+GRID_X       = 0.48          # Metal2 tracks, vertical
+GRID_Y       = 0.42          # Metal1 tracks, horizontal
+RAIL_HALF    = 0.22
+TIE_HALF     = 0.15
+TIE_PSD_HALF = 0.18
+TIE_PSD_OVER = 0.07
+NWELL_BOTTOM = 1.75
+NWELL_OVER   = 0.24
+NWELL_TOP    = ROW_HEIGHT + 0.39
+PSD_BOTTOM   = 1.76
+PSD_TOP      = 3.60
+BOUNDARY     = (189, 4)
+EDGE_ACTIVE  = 0.55          # n+ device Activ from a cell side, clear of a neighbour's NWell
+
+NMOS_BOTTOM  = 0.48          # bottom of every n device Activ
+PMOS_CENTRE  = 2.95
+
+CONT         = 0.16
+CONT_GATE    = 0.11
+GATE_SPACE   = 0.18
+ACT_CONT_ENC = 0.07
+
+TECH    = ihp.tech
+PRIMS   = TECH.primitives
+ACTIV   = PRIMS["Activ"]
+POLY    = PRIMS["GatPoly"]
+CONTACT = PRIMS["Cont"]
+METAL1  = PRIMS["Metal1"]
+METAL2  = PRIMS["Metal2"]
+VIA1    = PRIMS["Via1"]
+NWELL   = PRIMS["NWell"]
+PSD     = PRIMS["pSD"]
+
+
+class FrameError(ValueError):
+    pass
+
+
+def on_grid(value, pitch):
+    return abs(value / pitch - round(value / pitch)) < 1e-6
+
+
+def sites_for(width):
+    return math.ceil(width / SITE_WIDTH - 1e-9)
+
+
+# ----------------------------------------------------------------------------------------------
+# strings of transistors
+# ----------------------------------------------------------------------------------------------
+@dataclass
+class Node:
+    net:       str
+    x:         float
+    contacted: bool
+    bottom:    float = 0.0
+    top:       float = 0.0
+
+
+@dataclass
+class Gate:
+    device: str
+    net:    str
+    left:   float
+    right:  float
+    bottom: float
+    top:    float
+
+    @property
+    def x(self):
+        return 0.5 * (self.left + self.right)
+
+
+@dataclass
+class String:
+    kind:  str
+    nodes: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+
+def parse_string(text):
+    # "SGB XMIN VSS (FT1) ..." : nets and device names alternate, (NET) is not contacted
+    words = text.split()
+    if len(words) < 3 or len(words) % 2 == 0:
+        raise FrameError(f"string '{text}' must alternate net, device, net")
+    nets = words[0::2]
+    return [(n.strip("()"), not n.startswith("(")) for n in nets], words[1::2]
+
+
+# ----------------------------------------------------------------------------------------------
+# cell builder
+# ----------------------------------------------------------------------------------------------
+class Builder:
+    def __init__(self, schematic, strings, kit="ihp-sg13g2"):
+        self.schematic = schematic
+        self.kit = kit
+        self.name = schematic.name
+        self.cell = pdk_cell.Cell(
+            name=self.name, tech=TECH, cktfab=ihp.cktfab, layoutfab=ihp.layoutfab,
+        )
+        self.circuit = self.cell.new_circuit()
+        self.path = "PDKMaster"
+        self.pins = {}
+        self.strings = []
+        self._plan = []
+        ports = {}
+        used = set()
+
+        for entry in strings:
+            kind, x, text = entry[:3]
+            centre = entry[3] if len(entry) > 3 else None
+            nets, names = parse_string(text)
+            for (left, _), name, (right, _) in zip(nets[:-1], names, nets[1:]):
+                dev = schematic.device(name)
+                if dev.kind != kind:
+                    raise FrameError(f"{name} is {dev.kind}, placed in a {kind} string")
+                if {left, right} != {dev.drain, dev.source}:
+                    raise FrameError(
+                        f"{name}: string has {left}/{right}, schematic {dev.drain}/{dev.source}")
+                if name in used:
+                    raise FrameError(f"{name} placed twice")
+                used.add(name)
+                prim = PRIMS[sch.primitive_name(dev.model, kit)]
+                inst = self.circuit.instantiate(prim, name=name, l=dev.l, w=dev.w)
+                for port, net in (("sourcedrain1", left), ("gate", dev.gate),
+                                  ("sourcedrain2", right), ("bulk", dev.bulk)):
+                    ports.setdefault(net, []).append(inst.ports[port])
+            self._plan.append((kind, x, nets, names, centre))
+
+        missing = set(schematic.devices) - used
+        if missing:
+            raise FrameError(f"devices not placed: {', '.join(sorted(missing))}")
+
+        self.nets = {}
+        for net in sorted(schematic.nets):
+            self.nets[net] = self.circuit.new_net(
+                name=net, external=net in schematic.ports, childports=ports.get(net, ()),
+            )
+        self.layouter = None
+
+    # ------------------------------------------------------------------------------------------
+    # frame
+    # ------------------------------------------------------------------------------------------
+    def frame(self, sites):
+        self.sites = sites
+        self.width = round(sites * SITE_WIDTH, 4)
+        width = self.width
+        self.layouter = self.cell.new_circuitlayouter(
+            boundary=geo.Rect(left=0.0, bottom=0.0, right=width, top=ROW_HEIGHT))
+        vss, vdd = self.nets["VSS"], self.nets["VDD"]
+
+        # rails
+        self.metal1("VSS", 0.0, -RAIL_HALF, width, RAIL_HALF, pin=True)
+        self.metal1("VDD", 0.0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF, pin=True)
+
+        # ties, full width, contacts on the site centres
+        self.layouter.add_wire(
+            net=vss, wire=ACTIV, implant=PSD,
+            implant_enclosure=prp.Enclosure((TIE_PSD_OVER, TIE_PSD_HALF - TIE_HALF)),
+            shape=geo.Rect(left=0.0, bottom=-TIE_HALF, right=width, top=TIE_HALF))
+        self.layouter.add_wire(
+            net=vdd, wire=ACTIV, well=NWELL, well_net=vdd,
+            well_enclosure=prp.Enclosure(0.0),
+            shape=geo.Rect(left=0.0, bottom=ROW_HEIGHT - TIE_HALF,
+                           right=width, top=ROW_HEIGHT + TIE_HALF))
+        for k in range(sites):
+            x = SITE_WIDTH * (k + 0.5)
+            for net, y in ((vss, 0.0), (vdd, ROW_HEIGHT)):
+                self.shape(CONTACT, net, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+        # wells and implant
+        self.shape(NWELL, vdd, -NWELL_OVER, NWELL_BOTTOM, width + NWELL_OVER, NWELL_TOP)
+        self.shape(PSD, None, -TIE_PSD_OVER, PSD_BOTTOM, width + TIE_PSD_OVER, PSD_TOP)
+
+        for kind, x, nets, names, centre in self._plan:
+            self.strings.append(self._place_string(kind, x, nets, names, centre))
+
+    # ------------------------------------------------------------------------------------------
+    # drawing helpers
+    # ------------------------------------------------------------------------------------------
+    def shape(self, layer, net, left, bottom, right, top):
+        rect = geo.Rect(left=left, bottom=bottom, right=right, top=top)
+        if net is None:
+            self.layouter.layout.add_shape(layer=layer, net=None, shape=rect)
+        else:
+            self.layouter.layout.add_shape(layer=layer, net=net, shape=rect)
+
+    def active(self, kind, left, bottom, right, top):
+        rect = geo.Rect(left=round(left, 4), bottom=round(bottom, 4), right=round(right, 4),
+                        top=round(top, 4))
+        if kind == "nmos":
+            self.layouter.add_wire(net=self.nets["VSS"], wire=ACTIV, shape=rect)
+        else:
+            self.layouter.add_wire(net=self.nets["VDD"], wire=ACTIV, shape=rect, implant=PSD,
+                                   well=NWELL, well_net=self.nets["VDD"])
+
+    def metal1(self, net, left, bottom, right, top, pin=False):
+        rect = geo.Rect(left=min(left, right), bottom=min(bottom, top),
+                        right=max(left, right), top=max(bottom, top))
+        if pin:
+            self.layouter.add_wire(net=self.nets[net], wire=METAL1, pin=METAL1.pin, shape=rect)
+            self.pins.setdefault(net, []).append(rect)
+        else:
+            self.layouter.add_wire(net=self.nets[net], wire=METAL1, shape=rect)
+
+    def metal2(self, net, left, bottom, right, top):
+        rect = geo.Rect(left=min(left, right), bottom=min(bottom, top),
+                        right=max(left, right), top=max(bottom, top))
+        self.layouter.add_wire(net=self.nets[net], wire=METAL2, shape=rect)
+
+    def poly(self, net, left, bottom, right, top):
+        rect = geo.Rect(left=min(left, right), bottom=min(bottom, top),
+                        right=max(left, right), top=max(bottom, top))
+        self.layouter.add_wire(net=self.nets[net], wire=POLY, shape=rect)
+
+    def via1(self, net, x, y):
+        self.layouter.add_wire(net=self.nets[net], wire=VIA1, x=x, y=y,
+                               bottom_enclosure="wide", top_enclosure="wide")
+        self.metal1(net, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+        self.metal2(net, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def gate_contact(self, net, x, y):
+        # poly pad 0.30 square and a Metal1 pad large enough for M1.d
+        self.poly(net, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.layouter.add_wire(net=self.nets[net], wire=CONTACT, x=x, y=y, bottom=POLY)
+        self.metal1(net, x - 0.155, y - 0.15, x + 0.155, y + 0.15)
+
+    # ------------------------------------------------------------------------------------------
+    # transistor strings
+    # ------------------------------------------------------------------------------------------
+    def _place_string(self, kind, x0, nets, names, centre=None):
+        devices = [self.schematic.device(n) for n in names]
+        if centre is None:
+            centre = self._string_centre(kind, devices)
+        string = String(kind=kind)
+        narrow = 2 * ACT_CONT_ENC + CONT
+
+        # x of every node and gate, from the left contact
+        x = 0.0
+        string.nodes.append(Node(nets[0][0], x, nets[0][1]))
+        for i, dev in enumerate(devices):
+            x += self._space(nets[i][1], dev, devices[i - 1] if i > 0 else None) + dev.l / 2
+            string.gates.append(Gate(dev.name, dev.gate, x - dev.l / 2, x + dev.l / 2,
+                                     centre - dev.w / 2, centre + dev.w / 2))
+            nxt = devices[i + 1] if i + 1 < len(devices) else None
+            x += dev.l / 2 + self._space(nets[i + 1][1], dev, nxt)
+            string.nodes.append(Node(nets[i + 1][0], x, nets[i + 1][1]))
+
+        # devices, each reaching the centre of its nodes; the longer side is filled in
+        for i, (dev, gate) in enumerate(zip(devices, string.gates)):
+            sd_left = gate.left - string.nodes[i].x
+            sd_right = string.nodes[i + 1].x - gate.right
+            sd = round(min(sd_left, sd_right), 4)
+            inst = self.circuit.instances[dev.name]
+            self.layouter.place(inst, x=round(x0 + gate.x, 4), y=centre, sd_width=sd)
+            reach_left, reach_right = sd_left, sd_right
+            if i > 0 and devices[i - 1].w < dev.w and string.nodes[i].contacted:
+                reach_left += CONT / 2 + ACT_CONT_ENC
+            if i + 1 < len(devices) and devices[i + 1].w < dev.w and string.nodes[i + 1].contacted:
+                reach_right += CONT / 2 + ACT_CONT_ENC
+            for start, stop in ((gate.left - reach_left, gate.left - sd),
+                                (gate.right + sd, gate.right + reach_right)):
+                if stop - start > 1e-6:
+                    self.active(kind, x0 + start, centre - dev.w / 2, x0 + stop,
+                                centre + dev.w / 2)
+
+        # contacts, with the Activ pad widened where the device is narrow
+        for i, node in enumerate(string.nodes):
+            widths = [d.w for d in devices[max(0, i - 1):i + 1]]
+            w = max(min(widths), narrow)
+            node.bottom, node.top = centre - w / 2 + 0.03, centre + w / 2 - 0.03
+            if not node.contacted:
+                continue
+            args = {"bottom": ACTIV, "bottom_height": round(w, 4), "bottom_width": narrow}
+            if kind == "pmos":
+                args.update(bottom_implant=PSD, bottom_well=NWELL, well_net=self.nets["VDD"])
+            self.layouter.add_wire(net=self.nets[node.net], wire=CONTACT,
+                                   x=round(x0 + node.x, 4), y=centre, **args)
+
+        for node in string.nodes:
+            node.x = round(node.x + x0, 4)
+        for gate in string.gates:
+            gate.left, gate.right = round(gate.left + x0, 4), round(gate.right + x0, 4)
+        return string
+
+    @staticmethod
+    def _space(contacted, dev, neighbour):
+        # from a gate edge to the centre of the node beside it
+        if not contacted:
+            return GATE_SPACE / 2
+        narrow = 2 * ACT_CONT_ENC + CONT
+        widths = [dev.w] + ([neighbour.w] if neighbour is not None else [])
+        if min(widths) < narrow + 1e-6 or max(widths) - min(widths) > 1e-6:
+            return 2 * ACT_CONT_ENC + CONT / 2
+        return CONT_GATE + CONT / 2
+
+    @staticmethod
+    def _string_centre(kind, devices):
+        if kind == "nmos":
+            widest = max(d.w for d in devices)
+            return NMOS_BOTTOM + max(widest, 2 * ACT_CONT_ENC + CONT) / 2
+        return PMOS_CENTRE
+
+    def node(self, string, index):
+        return self.strings[string].nodes[index]
+
+    def gate(self, string, index):
+        return self.strings[string].gates[index]
+
+    # ------------------------------------------------------------------------------------------
+    # export
+    # ------------------------------------------------------------------------------------------
+    def write_gds(self, path):
+        from pdkmaster.io.klayout import export2db
+        import klayout.db as kdb
+        layout = export2db(self.cell, gds_layers=ihp.gds_layers,
+                           textgds_layers=ihp.textgds_layers, add_pin_label=True)
+        top = layout.cell(self.name)
+        # export2db writes no boundary; the kit's cells carry it on 189/4
+        boundary = layout.layer(*BOUNDARY)
+        dbu = layout.dbu
+        top.shapes(boundary).insert(kdb.Box(0, 0, round(self.width / dbu),
+                                            round(ROW_HEIGHT / dbu)))
+        layout.write(str(path))
+        return layout

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------------------------
+# schematic.py  device sizes and nets from a hand-written schematic
+# ----------------------------------------------------------------------------------------------
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+# kit name -> SPICE device name -> PDKMaster primitive name
+KITS = {
+    "ihp-sg13g2": {
+        "sg13_lv_nmos": "sg13g2_lv_nmos",
+        "sg13_lv_pmos": "sg13g2_lv_pmos",
+    },
+}
+
+SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+
+
+class SchematicError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name:   str
+    drain:  str
+    gate:   str
+    source: str
+    bulk:   str
+    model:  str
+    w:      float
+    l:      float
+
+    @property
+    def kind(self):
+        return "pmos" if self.model.endswith("pmos") else "nmos"
+
+
+@dataclass(frozen=True)
+class Schematic:
+    name:    str
+    ports:   tuple
+    devices: dict
+
+    def device(self, name):
+        try:
+            return self.devices[name]
+        except KeyError:
+            raise SchematicError(f"{self.name}: no device {name} in the schematic") from None
+
+    @property
+    def nets(self):
+        found = set(self.ports)
+        for dev in self.devices.values():
+            found.update((dev.drain, dev.gate, dev.source, dev.bulk))
+        return found
+
+
+def parse_length(text, where):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unm]?)", text.strip())
+    if match is None:
+        raise SchematicError(f"{where}: garbled value '{text}'")
+    value = float(match.group(1)) * SCALE[match.group(2)]
+    if value <= 0.0:
+        raise SchematicError(f"{where}: value '{text}' is not positive")
+    return round(value, 4)
+
+
+def read(path, kit="ihp-sg13g2"):
+    if kit not in KITS:
+        raise SchematicError(f"unknown kit '{kit}'; known: {', '.join(sorted(KITS))}")
+    models = KITS[kit]
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"schematic {path} is missing")
+
+    name, ports, devices = None, None, {}
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split(";")[0].strip()
+        where = f"{path.name}:{number}"
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+
+        if head == ".subckt":
+            if name is not None:
+                raise SchematicError(f"{where}: a second .subckt in one schematic")
+            name, ports = words[1], tuple(words[2:])
+        elif head.startswith(".ends"):
+            if name is None:
+                raise SchematicError(f"{where}: .ends without .subckt")
+            break
+        elif head[0] in "xm":
+            if name is None:
+                raise SchematicError(f"{where}: device outside .subckt")
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            if len(nodes) != 5:
+                raise SchematicError(f"{where}: expected four nodes and a device name")
+            model = nodes[4]
+            if model not in models:
+                raise SchematicError(f"{where}: device '{model}' is not one of the kit {kit}")
+            if "m" in params or "nf" in params:
+                raise SchematicError(f"{where}: repeat the instance instead of m= or nf=")
+            for key in ("w", "l"):
+                if key not in params:
+                    raise SchematicError(f"{where}: {key}= missing")
+            if words[0] in devices:
+                raise SchematicError(f"{where}: device {words[0]} given twice")
+            devices[words[0]] = Device(
+                name=words[0], drain=nodes[0], gate=nodes[1], source=nodes[2], bulk=nodes[3],
+                model=model, w=parse_length(params["w"], where), l=parse_length(params["l"], where),
+            )
+        else:
+            raise SchematicError(f"{where}: unparsed line '{line}'")
+
+    if name is None:
+        raise SchematicError(f"{path.name}: no .subckt")
+    if not devices:
+        raise SchematicError(f"{path.name}: no devices")
+    return Schematic(name=name, ports=ports, devices=devices)
+
+
+def primitive_name(model, kit="ihp-sg13g2"):
+    return KITS[kit][model]

@@ -1,0 +1,12 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------------------------
+# drc_quick.sh  the kit's KLayout DRC on one GDS while drawing
+# ----------------------------------------------------------------------------------------------
+set -euo pipefail
+gds=$1
+cell=$(basename "$gds" .gds)
+out=build/drc/$cell
+rm -rf "$out" && mkdir -p "$out"
+"${PYTHON_EXE:-python3}" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+    --path="$gds" --topcell="$cell" --run_dir="$out" --mp=4 --no_density > "$out/run.txt" 2>&1 || true
+"${PYTHON_EXE:-python3}" scripts/rdb_summary.py "$out"/*_full.lyrdb
