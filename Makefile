@@ -14,7 +14,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 SOURCES  := $(wildcard mcml/*.py)
 
 .SECONDEXPANSION:
-.PHONY: all gds gds-fresh lef venv test unit signoff update-lef clean
+.PHONY: all gds gds-fresh lef venv test unit extract check-op signoff update-lef clean
 
 all: gds lef
 
@@ -60,13 +60,23 @@ update-lef: lef
 # ----------------------------------------------------------------------------------------------
 # tests
 # ----------------------------------------------------------------------------------------------
-test: unit signoff
+test: unit check-op signoff
 
 unit: | $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
+
+extract: all
+	signoff extract signoff/mcml.toml $(CELLS)
+
+# operating point against hand values, footer drop, sleep at ff 125 C
+check-op: extract
+	$(PYTHON) -m mcml.opcheck --netlist schematic --netlist extracted --corner typ_1p20V_25C
+	$(PYTHON) -m mcml.opcheck --footer --netlist schematic --corner slow_1p08V_m40C
+	$(PYTHON) -m mcml.opcheck --sleep --netlist schematic --netlist extracted \
+	    --corner fast_1p32V_125C --corner fast_1p32V_m40C
 
 signoff: all
 	signoff run signoff/mcml.toml
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff
+	rm -rf build/gds build/lef build/extracted build/signoff build/op

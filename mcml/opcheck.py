@@ -28,7 +28,8 @@ IREF         = 20e-6
 TAIL_TOL     = 0.20        # tail against IREF
 SWING_TOL    = 0.25        # swing against the load's drop at IREF
 FOOTER_LIMIT = 0.020       # footer drop at full gate drive
-LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)\s*$")
+SLEEP_LIMIT  = 200e-9      # cell current in sleep, the specification's limit
+LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 TIMEOUT_S    = 120
 
 
@@ -126,12 +127,42 @@ def footer(corners, netlists, limit=FOOTER_LIMIT):
     return 1 if failed else 0
 
 
+def judge_sleep(values, vdd, limit=SLEEP_LIMIT):
+    # asleep, the restorer's inverter must stay untripped and the cell draw under the limit
+    current, sgb = values["sleep_na"], values["sgb_v"]
+    misses = []
+    if not 0.0 <= current <= limit:
+        misses.append(f"sleep current {current * 1e9:.1f} nA against {limit * 1e9:.0f} nA")
+    if sgb < vdd / 2:
+        misses.append(f"restorer tripped, SGB at {sgb:.3f} V")
+    return misses
+
+
+def sleep_case(corners, netlists):
+    failed = 0
+    print(f"{'corner':16} {'sleep nA':>9} {'SGB V':>6}  verdict")
+    for corner in corners:
+        try:
+            values = run(ROOT / "tests/cases/case_sleep_fast_hot.sp", corner, netlists,
+                         ("sleep_na", "sgb_v"), ROOT / f"build/op/sleep_{corner}")
+            misses = judge_sleep(values, CORNERS[corner][1])
+        except CheckError as error:
+            print(f"{corner:16} error: {error}")
+            failed += 1
+            continue
+        failed += bool(misses)
+        print(f"{corner:16} {values['sleep_na'] * 1e9:9.2f} {values['sgb_v']:6.3f}"
+              f"  {'; '.join(misses) or 'within the limit'}")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="operating point against hand values")
     parser.add_argument("--corner", action="append", required=True)
     parser.add_argument("--netlist", choices=("schematic", "extracted"), action="append",
                         required=True)
     parser.add_argument("--footer", action="store_true", help="footer drop, schematic only")
+    parser.add_argument("--sleep", action="store_true", help="sleep current, SG from 0 V")
     args = parser.parse_args(argv)
     sources = {
         "schematic": [ROOT / "cells/mcml_bias/mcml_bias.spice",
@@ -141,6 +172,8 @@ def main(argv=None):
     }
     if args.footer:
         return footer(args.corner, sources["schematic"])
+    if args.sleep:
+        return max(sleep_case(args.corner, sources[kind]) for kind in args.netlist)
     failed = 0
     print(f"{'netlist':10} {'corner':16} {'tail uA':>8} {'swing mV':>9} {'hand mV':>8}  verdict")
     for kind in args.netlist:
