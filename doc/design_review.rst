@@ -52,7 +52,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Section 4.5 adds a compensation capacitor on VBP inside the bias cell. Section 6 measures stability as the overshoot of VBP after a step of IREF with 1 and with 64 cells of load.
      - Bias rows overshoot_1_pct and overshoot_64_pct at both CI corners.
-     - No, pending. The first mcml_bias holds VBP at a fixed level (VSS). The replica loop and the compensation capacitor come in a later issue, and no overshoot rows exist yet.
+     - No, pending. The first mcml_bias holds VBP at a fixed level (VSS). The replica loop and the compensation capacitor are not built yet, and no overshoot rows exist yet.
    * - 5
      - The sleep rows held the bias cell, the slice and the tile to 200 nA and 2 ns. A bias cell that is awake draws at least 40 uA, and one that wakes from off needs about 10 ns to recharge 0.85 pF of tail gates.
      - Serious
@@ -105,6 +105,71 @@ first. Section numbers in the fix column refer to the architecture.
 3 Second review of the plan
 ===========================
 
-Cases found in a second reading of the plan, each checked by the shortest simulation that shows it.
+The cases below were found in a second reading of the plan. Each was checked by the shortest
+simulation that shows it, where the part exists, and otherwise by reasoning alone. The
+simulations ran on the schematics of mcml_buf_1 and mcml_bias, and their figures are in the
+datasheet, section 5.
 
-.. cases of the second review follow
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists yet
+   * - S1
+     - All cells of a block wake together from one SLEEP_N track, and each tail draws charge from
+       the shared VBN, which only the 20 uA mirror diode restores. With 64 mcml_buf_1 on one
+       mcml_bias, VBN dips from 483 mV to 403 mV and a cell takes 15.7 ns to come within 15 % of
+       its tail current, against 0.72 ns with one cell and the specification's 2 ns. The case
+       holds (simulated at tt, 1.2 V, 25 C).
+     - Serious
+     - None yet. VBN needs a buffer inside mcml_bias, an architecture change that needs its own
+       review first. The wake-up and start-up rows must be measured with 64 cells on one bias
+       cell, all waking together.
+     - tests/cases/case_wake_64_cells.sp and case_wake_1_cells.sp, and later the wake rows with
+       64 cells
+     - The case decks exist. The item stays on the pending list.
+   * - S2
+     - Asleep, every latch output rises to VDD, so mcml_m2c_1 sees no differential input and its
+       CMOS output is undefined or floating while the CMOS datapath stays powered. The case holds
+       for the plan, found by reasoning, since mcml_m2c_1 is not built.
+     - Serious
+     - mcml_m2c_1 must take a SLEEP_N input that forces Y to VSS, stated in its datasheet row and
+       Verilog model and checked with both inputs at VDD.
+     - The check of Y with both inputs at VDD, once mcml_m2c_1 exists
+     - No, pending.
+   * - S3
+     - No row runs at ff, 1.32 V, 125 C, where leakage peaks, and the restorer's inverter could trip
+       there if its NMOS leaks more than its weak PMOS supplies, pulling microamps through the
+       pass gate. The case does not hold. With SG starting at 0 V, the inverter stays untripped,
+       with 13 nA in sleep for the drawn sizes and 46 nA for the sizes of the plan's first run.
+     - Moderate
+     - None needed. The corner is kept as a project check of sleep current and SGB.
+     - make check-op (tests/cases/case_sleep_fast_hot.sp at ff, 1.32 V, 125 C and -40 C)
+     - Yes.
+   * - S4
+     - The spread bench takes only ordered pairs of distinct input states, so a cycle in which the
+       data does not change is never measured. A converter whose two edges cost the same reads
+       0 % NED while a repeated bit costs 11 % less, and the latch may never be measured with CLK
+       rising and Q unequal to D. The case holds for the plan, found by reasoning, since the bench
+       is not built.
+     - Serious
+     - The spread bench must add a cycle with unchanged inputs for every state, start the latch
+       from both stored values of Q wherever CLK is low, and take NED and NSD over all cycles.
+     - The spread rows of every logic cell, once the bench exists
+     - No, pending.
+   * - S5
+     - The tile's bits leave through mcml_m2c_1 on the tile's own supply. A rising CMOS output
+       draws C times VDD squared and a falling one almost nothing, so at 5 fF per output the
+       energy of the 32 outputs differs by about 230 fJ between edges, over 4 % of the tile's
+       5.0 pJ per nanosecond against the 2 % limit. The case holds for the plan, found by
+       reasoning, since the tile is not built.
+     - Serious
+     - The slice and the tile must end in MCML pairs, and mcml_m2c_1 is placed in the CMOS
+       datapath on that datapath's supply.
+     - The spread rows of mcml_slice32, once the tile exists
+     - No, pending.

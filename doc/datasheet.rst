@@ -1,0 +1,323 @@
+=================================
+Jovra MCML Library: Datasheet
+=================================
+
+1 Design
+========
+
+The library holds MOS current-mode logic cells for IHP SG13G2 at 1.2 V (1.08 V to 1.32 V) on
+sg13_lv devices, from -40 C to 125 C. Every signal is a differential pair whose high level sits at
+VDD and whose low level sits one swing (300 mV nominal) below it. Every logic cell steers a tail
+current of 20 uA between two sg13_lv_pmos loads in triode, so its supply current does not depend
+on the data. The tail sits on a footer sleep transistor whose gate (SG) is driven from the SLEEP_N
+track through two NMOS pass gates on the cell's input pair, restored to VDD by a skewed inverter
+and a weak PMOS keeper, and held low by a long pull-down on VBN when no pass gate conducts.
+
+The cells built so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Size (um)
+     - Area (um2)
+     - Layout drawn by
+   * - mcml_buf_1
+     - Y = A (an inverter when Y and Y_N are crossed at the instance)
+     - 12.96 x 3.78 (27 sites)
+     - 48.99
+     - PDKMaster
+   * - mcml_bias
+     - VBN from IREF, VBP fixed at VSS
+     - 7.68 x 3.78 (16 sites)
+     - 29.03
+     - PDKMaster
+
+Both cells are drawn by PDKMaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3: frame, ties, wells,
+devices, contacts, wires and pins. After the export by pdkmaster-io-klayout, klayout.db adds one
+shape, the cell boundary on the kit's layer 189/4, which the export does not write. No shape of
+either cell is drawn by klayout.db otherwise. The areas are the figures of `signoff run` on the
+drawn cells (check lvs).
+
+2 Cell Frame
+============
+
+Every cell is a row cell on the kit's CoreSite. The frame follows the kit's own cells, so that
+cells abut each other and the kit's cells in every flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - CoreSite, 0.48 um by 3.78 um, cell widths in whole sites
+   * - VDD and VSS
+     - Metal1 rails 0.44 um wide, centred on the top and bottom edges
+   * - Ties
+     - Full-width Activ 0.30 um high under each rail, contacts on the site centres (x = 0.24 + 0.48 k)
+   * - NWell
+     - From y = 1.75 um to 0.39 um above the top edge, 0.24 um past each side
+   * - NMOS Activ
+     - From y = 0.48 um, at most 0.95 um wide, at least 0.55 um from a cell side
+   * - Signal pins
+     - Metal1, each holding a routing-grid point (x a multiple of 0.48 um, y of 0.42 um)
+   * - VBN, VBP, SLEEP_N
+     - Pins of their own, never joined to a rail
+   * - Boundary
+     - Layer 189/4, from (0, 0) to the cell's width and height
+
+3 mcml_buf_1
+============
+
+3.1 Pins
+--------
+
+The pins of mcml_buf_1 are listed below, in the schematic's order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - A, A_N
+     - Input
+     - Differential data input, levels VDD and VDD minus the swing
+   * - Y, Y_N
+     - Output
+     - Differential output, Y follows A
+   * - VBN
+     - Input
+     - Tail and pull-down gate bias from mcml_bias
+   * - VBP
+     - Input
+     - Load gate bias from mcml_bias
+   * - SLEEP_N
+     - Input
+     - CMOS level, low puts the cell to sleep
+   * - VDD, VSS
+     - Supply
+     - 1.2 V and ground rails
+
+3.2 Devices
+-----------
+
+The device sizes below are those of the hand-written schematic, from which the generator reads
+them. The tail and the footer are drawn as two equal halves in parallel from the common source
+CS to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - W / L (um)
+     - Role
+   * - XML1, XML2
+     - sg13_lv_pmos
+     - 0.15 / 0.20
+     - Loads, gate on VBP
+   * - XMA, XMAN
+     - sg13_lv_nmos
+     - 0.90 / 0.13
+     - Switch pair
+   * - XMT1, XMT2
+     - sg13_lv_nmos
+     - 0.90 / 0.50 each
+     - Tail halves, gate on VBN
+   * - XMF1, XMF2
+     - sg13_lv_nmos
+     - 0.90 / 0.13 each
+     - Footer halves, gate on SG
+   * - XMGA, XMGAN
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - Pass gates from SLEEP_N to SG, gates on A and A_N
+   * - XMIN, XMIP
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.90 / 0.13, 0.15 / 2.00
+     - Skewed inverter sensing SG
+   * - XMK
+     - sg13_lv_pmos
+     - 0.15 / 0.50
+     - Keeper from VDD to SG
+   * - XMPD
+     - sg13_lv_nmos
+     - 0.15 / 4.00
+     - SG pull-down, gate on VBN
+
+3.3 Operation in Sleep
+----------------------
+
+While SLEEP_N is low, the conducting pass gate holds SG at VSS, the footer is off and both
+outputs rise to VDD. While SLEEP_N is high, the pass gate lifts SG until the skewed inverter trips,
+and the keeper then pulls SG to VDD. When both inputs are low (at power-up, or driven from outside
+the library), no pass gate conducts and the pull-down keeps SG low, so the cell sleeps.
+
+4 mcml_bias
+===========
+
+The first bias cell mirrors IREF onto VBN. IREF enters a diode-connected sg13_lv_nmos (two halves
+of W 0.90 um, L 0.50 um) on two footer halves equal to those of a logic cell, whose gates are on
+the bias cell's own SLEEP_N. VBN is taken from the diode through an NMOS switch (W 0.50 um) that
+opens in sleep, while a clamp (W 0.30 um) then pulls VBN to VSS. VBP is held at VSS by an
+always-on NMOS (W 0.30 um). The replica loop that sets VBP for a 300 mV swing is not built yet.
+
+The pins of mcml_bias are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - IREF
+     - Input
+     - Reference current of 20 uA into the cell
+   * - SLEEP_N
+     - Input
+     - CMOS level, low turns the bias cell off
+   * - VBN
+     - Output
+     - Tail bias for up to 64 logic cells
+   * - VBP
+     - Output
+     - Load bias, VSS in this first cell
+   * - VDD, VSS
+     - Supply
+     - 1.2 V and ground rails
+
+The bias cell has no logic, so its own bench (start-up, standby current and VBP overshoot) stands
+in for the logic and arcs checks. That bench does not exist yet, and its rows are on the pending
+list.
+
+5 Measured Figures
+==================
+
+5.1 Footer Drop
+---------------
+
+The footer drop is the voltage of the node between a tail half and its footer half, with SG
+restored and the cell awake. It was measured on the schematic by `make check-op` (mcml/opcheck.py
+with benches/op/mcml_buf_1_footer.sp, biased by mcml_bias from an ideal 20 uA). The
+specification's limit is 20 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Footer drop (mV)
+     - SG (V)
+   * - ss, 1.08 V, -40 C
+     - 8.84
+     - 1.063
+   * - tt, 1.20 V, 25 C
+     - 8.10
+     - 1.181
+   * - ss, 1.08 V, 125 C
+     - 11.29
+     - 1.056
+
+5.2 Operating Point Against Hand Values
+---------------------------------------
+
+The tail current is compared with IREF through the 1:1 mirror, and the swing with the drop of one
+load device that carries IREF at the same VBP, taken from a separate DC sweep of that device
+alone. Both were run by `make check-op` on the schematic and on the netlist that `signoff
+extract` writes. The two netlists give the same operating point to four digits, because their
+difference is capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail (uA)
+     - Swing (mV)
+     - Hand swing (mV)
+     - Result
+   * - tt, 1.20 V, 25 C
+     - 20.64
+     - 385.7
+     - 391.4
+     - agrees within the check's 25 %
+   * - tt, 1.20 V, -40 C
+     - 20.43
+     - 286.5
+     - 292.5
+     - agrees
+   * - tt, 1.20 V, 125 C
+     - 20.77
+     - 539.1
+     - 624.0
+     - agrees
+   * - ss, 1.08 V, 125 C
+     - 18.22
+     - 671.4
+     - none
+     - the load cannot carry 20 uA at VBP = 0 V
+   * - ss, 1.08 V, -40 C
+     - 18.02
+     - 751.0
+     - none
+     - the load cannot carry 20 uA at VBP = 0 V
+
+With VBP fixed at VSS, the swing leaves the specification's 250 mV to 400 mV at the slow corner
+and at 125 C. At ss, 1.08 V, 125 C the low output (0.30 V) falls below the input low level, the
+off device of the pair conducts, and the high output sits at 0.966 V, which the logic check of
+`signoff run` flags. The replica loop of mcml_bias is what holds the swing over PVT. Only the
+typical corner is part of `make check-op`.
+
+5.3 Sleep at the Fast Corners
+-----------------------------
+
+The cell current in sleep was measured with SG starting at 0 V and SLEEP_N low, with the bias
+cell awake (tests/cases/case_sleep_fast_hot.sp, run by `make check-op` on the schematic and the
+extracted netlist). The restorer's inverter stays untripped (SGB at VDD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (nA)
+     - Extracted (nA)
+   * - ff, 1.32 V, 125 C
+     - 13.23
+     - 13.21
+   * - ff, 1.32 V, -40 C
+     - 0.96
+     - 0.75
+
+5.4 Wake-up of Many Cells on One Bias Cell
+------------------------------------------
+
+All logic cells of a block wake together from one SLEEP_N track, and each tail then draws charge
+from the shared VBN. The runs below (tests/cases/case_wake_1_cells.sp and case_wake_64_cells.sp,
+schematic, tt, 1.2 V, 25 C) time one cell's supply current from the rise of SLEEP_N until it
+stays within 15 % of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells on one mcml_bias
+     - Wake-up (ns)
+     - VBN before (mV)
+     - Least VBN (mV)
+   * - 1
+     - 0.72
+     - 483
+     - 442
+   * - 64
+     - 15.7
+     - 483
+     - 403
+
+With 64 cells the wake-up is far beyond the specification's 2 ns, because only the 20 uA mirror
+diode restores VBN. VBN needs a buffer inside mcml_bias for that load, and the item stays on the
+pending list until it is built.
+
+6 CI Budget
+===========
+
+.. ci wall time follows
