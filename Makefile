@@ -70,9 +70,9 @@ extract: all
 
 # operating point against hand values, footer drop, sleep at ff 125 C
 check-op: extract
-	$(PYTHON) -m mcml.opcheck --netlist schematic --netlist extracted --corner typ_1p20V_25C
-	$(PYTHON) -m mcml.opcheck --footer --netlist schematic --corner slow_1p08V_m40C
-	$(PYTHON) -m mcml.opcheck --sleep --netlist schematic --netlist extracted \
+	$(PYTHON) -m mcml.opcheck op --netlist schematic --netlist extracted --corner typ_1p20V_25C
+	$(PYTHON) -m mcml.opcheck footer --netlist schematic --corner slow_1p08V_m40C
+	$(PYTHON) -m mcml.opcheck sleep --netlist schematic --netlist extracted \
 	    --corner fast_1p32V_125C --corner fast_1p32V_m40C
 
 signoff: all

@@ -58,7 +58,10 @@ def parse(output, names):
     for line in output.splitlines():
         match = LINE.match(line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
     missing = [n for n in names if n not in values]
     if missing:
         raise CheckError(f"ngspice printed no value for {', '.join(missing)}")
@@ -108,23 +111,12 @@ def judge(values, vdd, iref=IREF):
     return hand_swing, misses
 
 
-def footer(corners, netlists, limit=FOOTER_LIMIT):
-    failed = 0
-    print(f"{'corner':16} {'footer mV':>9} {'SG V':>6}  verdict")
-    for corner in corners:
-        try:
-            values = run(ROOT / "benches/op/mcml_buf_1_footer.sp", corner, netlists,
-                         ("footer_drop", "sg"), ROOT / f"build/op/footer_{corner}")
-        except CheckError as error:
-            print(f"{corner:16} error: {error}")
-            failed += 1
-            continue
-        drop = values["footer_drop"]
-        miss = not 0.0 <= drop <= limit
-        failed += miss
-        print(f"{corner:16} {drop * 1e3:9.2f} {values['sg']:6.3f}"
-              f"  {'over the limit' if miss else 'within the limit'}")
-    return 1 if failed else 0
+def judge_footer(values, vdd, limit=FOOTER_LIMIT):
+    # the footer drop with SG restored, against the architecture's 20 mV
+    drop = values["footer_drop"]
+    if not 0.0 <= drop <= limit:
+        return [f"footer drop {drop * 1e3:.2f} mV against {limit * 1e3:.0f} mV"]
+    return []
 
 
 def judge_sleep(values, vdd, limit=SLEEP_LIMIT):
@@ -138,31 +130,51 @@ def judge_sleep(values, vdd, limit=SLEEP_LIMIT):
     return misses
 
 
-def sleep_case(corners, netlists):
+def judge_op(values, vdd):
+    return judge(values, vdd)[1]
+
+
+# check -> deck, printed names, judge, columns of (title, name, scale)
+CHECKS = {
+    "op":     ("benches/op/mcml_buf_1_op.sp", judge_op,
+               (("tail uA", "tail", 1e6), ("swing mV", "swing", 1e3),
+                ("load low V", "load_low", 1.0))),
+    "footer": ("benches/op/mcml_buf_1_footer.sp", judge_footer,
+               (("footer mV", "footer_drop", 1e3), ("SG V", "sg", 1.0))),
+    "sleep":  ("tests/cases/case_sleep_fast_hot.sp", judge_sleep,
+               (("sleep nA", "sleep_na", 1e9), ("SGB V", "sgb_v", 1.0))),
+}
+
+
+def sweep(check, kinds, corners, sources):
+    template, judge_values, columns = CHECKS[check]
+    names = [name for _, name, _ in columns]
     failed = 0
-    print(f"{'corner':16} {'sleep nA':>9} {'SGB V':>6}  verdict")
-    for corner in corners:
-        try:
-            values = run(ROOT / "tests/cases/case_sleep_fast_hot.sp", corner, netlists,
-                         ("sleep_na", "sgb_v"), ROOT / f"build/op/sleep_{corner}")
-            misses = judge_sleep(values, CORNERS[corner][1])
-        except CheckError as error:
-            print(f"{corner:16} error: {error}")
-            failed += 1
-            continue
-        failed += bool(misses)
-        print(f"{corner:16} {values['sleep_na'] * 1e9:9.2f} {values['sgb_v']:6.3f}"
-              f"  {'; '.join(misses) or 'within the limit'}")
+    print(f"{'netlist':10} {'corner':16} " + " ".join(f"{t:>10}" for t, _, _ in columns)
+          + "  verdict")
+    for kind in kinds:
+        for corner in corners:
+            label = f"{kind:10} {corner:16}"
+            try:
+                values = run(ROOT / template, corner, sources[kind], names,
+                             ROOT / f"build/op/{check}_{kind}_{corner}")
+                misses = judge_values(values, CORNERS[corner][1])
+            except CheckError as error:
+                print(f"{label} error: {error}")
+                failed += 1
+                continue
+            failed += bool(misses)
+            print(f"{label} " + " ".join(f"{values[n] * k:10.3f}" for _, n, k in columns)
+                  + f"  {'; '.join(misses) or 'agrees'}")
     return 1 if failed else 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="operating point against hand values")
+    parser = argparse.ArgumentParser(description="operating points against hand values")
+    parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("--corner", action="append", required=True)
     parser.add_argument("--netlist", choices=("schematic", "extracted"), action="append",
                         required=True)
-    parser.add_argument("--footer", action="store_true", help="footer drop, schematic only")
-    parser.add_argument("--sleep", action="store_true", help="sleep current, SG from 0 V")
     args = parser.parse_args(argv)
     sources = {
         "schematic": [ROOT / "cells/mcml_bias/mcml_bias.spice",
@@ -170,27 +182,7 @@ def main(argv=None):
         "extracted": [ROOT / "build/extracted/mcml_bias.spice",
                       ROOT / "build/extracted/mcml_buf_1.spice"],
     }
-    if args.footer:
-        return footer(args.corner, sources["schematic"])
-    if args.sleep:
-        return max(sleep_case(args.corner, sources[kind]) for kind in args.netlist)
-    failed = 0
-    print(f"{'netlist':10} {'corner':16} {'tail uA':>8} {'swing mV':>9} {'hand mV':>8}  verdict")
-    for kind in args.netlist:
-        for corner in args.corner:
-            try:
-                values = run(ROOT / "benches/op/mcml_buf_1_op.sp", corner, sources[kind],
-                             ("tail", "swing", "load_low"), ROOT / f"build/op/{kind}_{corner}")
-                hand, misses = judge(values, CORNERS[corner][1])
-            except CheckError as error:
-                print(f"{kind:10} {corner:16} error: {error}")
-                failed += 1
-                continue
-            failed += bool(misses)
-            print(f"{kind:10} {corner:16} {values['tail'] * 1e6:8.2f} "
-                  f"{values['swing'] * 1e3:9.1f} {hand * 1e3:8.1f}"
-                  f"  {'; '.join(misses) or 'agrees'}")
-    return 1 if failed else 0
+    return sweep(args.check, args.netlist, args.corner, sources)
 
 
 if __name__ == "__main__":

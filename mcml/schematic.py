@@ -13,7 +13,9 @@ KITS = {
     },
 }
 
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+# SPICE units, a bare number in metres; lengths are kept in um
+SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
+LENGTH_RANGE = (0.1, 100.0)
 
 
 class SchematicError(ValueError):
@@ -60,10 +62,11 @@ def parse_length(text, where):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unm]?)", text.strip())
     if match is None:
         raise SchematicError(f"{where}: garbled value '{text}'")
-    value = float(match.group(1)) * SCALE[match.group(2)]
-    if value <= 0.0:
-        raise SchematicError(f"{where}: value '{text}' is not positive")
-    return round(value, 4)
+    value = round(float(match.group(1)) * SCALE[match.group(2)], 4)
+    if not LENGTH_RANGE[0] <= value <= LENGTH_RANGE[1]:
+        raise SchematicError(f"{where}: '{text}' is {value} um, outside"
+                             f" {LENGTH_RANGE[0]} um to {LENGTH_RANGE[1]} um")
+    return value
 
 
 def read(path, kit="ihp-sg13g2"):
@@ -106,7 +109,7 @@ def read(path, kit="ihp-sg13g2"):
             for key in ("w", "l"):
                 if key not in params:
                     raise SchematicError(f"{where}: {key}= missing")
-            if words[0] in devices:
+            if words[0].upper() in (d.upper() for d in devices):
                 raise SchematicError(f"{where}: device {words[0]} given twice")
             devices[words[0]] = Device(
                 name=words[0], drain=nodes[0], gate=nodes[1], source=nodes[2], bulk=nodes[3],

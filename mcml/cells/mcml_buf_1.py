@@ -95,7 +95,7 @@ def draw(builder):
     left, right = node(PASS, 0), node(PASS, 2)
     for n in (left, right):
         b.metal1("SLEEP_N", n.x - 0.08, 0.46, n.x + 0.08, n.top, pin=True)
-    b.metal1("SLEEP_N", left.x - 0.08, 0.46, right.x + 0.08, 0.62, pin=True)
+    b.metal1("SLEEP_N", left.x - 0.08, 0.46, right.x + 0.08, 0.62)
 
     # A_N: low poly bridge from the pass gate to the pair
     pass_an, pair_an = gate(PASS, 1), gate(PAIR, 0)

@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------------------------------
+* schematic_no_subckt.spice  comments and nothing else
+* ----------------------------------------------------------------------------------------------
+
+* the subcircuit is missing

@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------------------------
+# test_schematic.py  schematic reader tests
+# ----------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from mcml import schematic
+from mcml.schematic import SchematicError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+BUFFER = ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"
+BIAS = ROOT / "cells/mcml_bias/mcml_bias.spice"
+
+
+# real schematics
+def test_buffer_reads():
+    circuit = schematic.read(BUFFER)
+    assert circuit.name == "mcml_buf_1"
+    assert len(circuit.devices) == 14
+    assert circuit.ports == ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "SLEEP_N", "VDD", "VSS")
+
+
+def test_bias_reads():
+    circuit = schematic.read(BIAS)
+    assert circuit.name == "mcml_bias"
+    assert len(circuit.devices) == 9
+
+
+def test_known_device_size():
+    pull_down = schematic.read(BUFFER).device("XMPD")
+    assert (pull_down.w, pull_down.l) == (0.15, 4.0)
+    assert (pull_down.drain, pull_down.gate, pull_down.source) == ("SG", "VBN", "VSS")
+    assert pull_down.kind == "nmos"
+
+
+def test_length_units():
+    assert schematic.parse_length("130n", "here") == 0.13
+    assert schematic.parse_length("0.9u", "here") == 0.9
+
+
+# lookup and kit
+def test_missing_device():
+    with pytest.raises(SchematicError, match="no device XNOPE in the schematic"):
+        schematic.read(BUFFER).device("XNOPE")
+
+
+def test_unknown_kit():
+    with pytest.raises(SchematicError, match="unknown kit 'nokit'; known: ihp-sg13g2"):
+        schematic.read(BUFFER, kit="nokit")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(SchematicError, match="absent.spice is missing"):
+        schematic.read(tmp_path / "absent.spice")
+
+
+# bad schematics
+BAD = [
+    ("schematic_garbled_w.spice", ":6: garbled value 'abc'"),
+    ("schematic_foreign_model.spice", ":6: device 'nokit_nmos' is not one of the kit"),
+    ("schematic_multiplier.spice", ":6: repeat the instance instead of m= or nf="),
+    ("schematic_fingers.spice", ":6: repeat the instance instead of m= or nf="),
+    ("schematic_missing_l.spice", ":6: l= missing"),
+    ("schematic_device_twice.spice", ":7: device XMN given twice"),
+    ("schematic_second_subckt.spice", ":7: a second .subckt in one schematic"),
+    ("schematic_unparsed_line.spice", ":7: unparsed line 'R1"),
+    ("schematic_outside_subckt.spice", ":5: device outside .subckt"),
+    ("schematic_no_subckt.spice", ": no .subckt"),
+]
+
+
+@pytest.mark.parametrize("case, message", BAD, ids=[case for case, _ in BAD])
+def test_bad_schematic(case, message):
+    with pytest.raises(SchematicError) as caught:
+        schematic.read(CASES / case)
+    assert str(caught.value).startswith(case)
+    assert message in str(caught.value)
+
+
+def test_garbled_length_alone():
+    with pytest.raises(SchematicError, match="here: garbled value '0.13um'"):
+        schematic.parse_length("0.13um", "here")
+
+
+# units as SPICE reads them
+def test_bare_number_is_metres():
+    assert schematic.parse_length("0.9e-6", "here") == 0.9
+    with pytest.raises(SchematicError, match="outside"):
+        schematic.parse_length("0.9", "here")
+    with pytest.raises(SchematicError, match="outside"):
+        schematic.parse_length("1n", "here")
+
+
+def test_device_names_ignore_case(tmp_path):
+    path = tmp_path / "twice.spice"
+    path.write_text("* twice\n.subckt twice A VSS\n"
+                    "XMA A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                    "xma A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(SchematicError, match="given twice"):
+        schematic.read(path)
