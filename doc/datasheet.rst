@@ -320,4 +320,31 @@ pending list until it is built.
 6 CI Budget
 ===========
 
-.. ci wall time follows
+The CI wall time below was measured on 2026-12-22 by running `.ci/run` on a clean clone of main
+with an empty HOME on this project's machine (8 cores), once with all cores and once pinned to
+two cores with `taskset -c 0,1`. Both runs ended in SIGNOFF OPEN with exit status 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Budget
+   * - Set-up (apt, Python venv with the pinned packages)
+     - about 20 s
+     - 5 min
+   * - Layout, LEF, extraction, unit tests and operating-point checks
+     - about 15 s
+     - 5 min
+   * - signoff run, the tail_node_cut fault included
+     - about 30 s
+     - 20 min
+   * - Whole run, 8 cores
+     - 64 s
+     - 60 min
+   * - Whole run, two cores
+     - 64 s
+     - 60 min
+
+Characterisation and the routed block are not built yet, so their parts of the budget (15 min
+and 10 min) are not measured.
