@@ -322,7 +322,8 @@ pending list until it is built.
 
 The CI wall time below was measured on 2026-12-22 by running `.ci/run` on a clean clone of main
 with an empty HOME on this project's machine (8 cores), once with all cores and once pinned to
-two cores with `taskset -c 0,1`. Both runs ended in SIGNOFF OPEN with exit status 0.
+two cores with `taskset -c 0,1`. Both runs ended in SIGNOFF OPEN with exit status 0. The steps
+were timed one `make` target at a time on a third clean clone, pinned to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -330,14 +331,17 @@ two cores with `taskset -c 0,1`. Both runs ended in SIGNOFF OPEN with exit statu
    * - Step
      - Time
      - Budget
-   * - Set-up (apt, Python venv with the pinned packages)
-     - about 20 s
-     - 5 min
-   * - Layout, LEF, extraction, unit tests and operating-point checks
-     - about 15 s
-     - 5 min
+   * - Python venv with the pinned packages (make venv)
+     - 25 s
+     - 5 min, with apt
+   * - GDS and LEF of both cells (make)
+     - 11 s
+     - 5 min, with extraction
+   * - Extraction, unit tests, operating-point checks
+     - 7 s
+     -
    * - signoff run, the tail_node_cut fault included
-     - about 30 s
+     - 25 s
      - 20 min
    * - Whole run, 8 cores
      - 64 s
