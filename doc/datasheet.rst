@@ -293,29 +293,61 @@ extracted netlist). The restorer's inverter stays untripped (SGB at VDD).
 ------------------------------------------
 
 All logic cells of a block wake together from one SLEEP_N track, and each tail then draws charge
-from the shared VBN. The runs below (tests/cases/case_wake_1_cells.sp and case_wake_64_cells.sp,
-schematic, tt, 1.2 V, 25 C) time one cell's supply current from the rise of SLEEP_N until it
-stays within 15 % of its final value.
+from the shared VBN. The runs below (tests/cases/case_wake_1_cells.sp and case_wake_64_cells.sp
+through mcml/opcheck.run, schematic) time one cell's supply current from the rise of SLEEP_N
+until it stays within 15 % of its value 50 ns to 60 ns later, above and below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cells on one mcml_bias
+   * - Corner
+     - Cells on one mcml_bias
      - Wake-up (ns)
+     - Final tail (uA)
      - VBN before (mV)
-     - Least VBN (mV)
-   * - 1
+     - VBN range after (mV)
+   * - tt, 1.20 V, 25 C
+     - 1
      - 0.72
+     - 20.6
      - 483
-     - 442
-   * - 64
+     - 442 to 549
+   * - tt, 1.20 V, 25 C
+     - 64
      - 15.7
+     - 20.5
      - 483
-     - 403
+     - 403 to 581
+   * - ss, 1.08 V, 125 C
+     - 1
+     - 2.01
+     - 18.2
+     - 519
+     - 457 to 603
+   * - ss, 1.08 V, 125 C
+     - 64
+     - 23.3
+     - 16.0
+     - 519
+     - 424 to 622
+   * - ss, 1.08 V, -40 C
+     - 1
+     - 31.2
+     - 17.3
+     - 556
+     - 479 to 635
+   * - ss, 1.08 V, -40 C
+     - 64
+     - 33.5 (not settled)
+     - 7.5
+     - 556
+     - 463 to 644
 
-With 64 cells the wake-up is far beyond the specification's 2 ns, because only the 20 uA mirror
-diode restores VBN. VBN needs a buffer inside mcml_bias for that load, and the item stays on the
-pending list until it is built.
+With 64 cells the wake-up is far beyond the specification's 2 ns at every corner, because only
+the 20 uA mirror diode restores VBN, and at ss, 1.08 V, -40 C the VBN switch (gate at VDD, source
+near 0.55 V) passes VBN only in weak inversion. At ss, 1.08 V, -40 C even one cell misses the
+limit, because the pass gate lifts SG slowly to the restorer's trip point (finding 1 of the
+architecture's design review). Both items stay on the pending list.
 
 6 CI Budget
 ===========

@@ -123,13 +123,18 @@ datasheet, section 5.
    * - S1
      - All cells of a block wake together from one SLEEP_N track, and each tail draws charge from
        the shared VBN, which only the 20 uA mirror diode restores. With 64 mcml_buf_1 on one
-       mcml_bias, VBN dips from 483 mV to 403 mV and a cell takes 15.7 ns to come within 15 % of
-       its tail current, against 0.72 ns with one cell and the specification's 2 ns. The case
-       holds (simulated at tt, 1.2 V, 25 C).
+       mcml_bias, VBN dips from 483 mV to 403 mV at tt, 1.2 V, 25 C and a cell takes 15.7 ns to
+       stay within 15 % of its tail current, against 0.72 ns with one cell and the
+       specification's 2 ns. At ss, 1.08 V, 125 C it takes 23.3 ns, and at ss, 1.08 V, -40 C over
+       33 ns, where the VBN switch of mcml_bias conducts only in weak inversion. The case holds
+       (simulated on the schematics).
      - Serious
-     - None yet. VBN needs a buffer inside mcml_bias, an architecture change that needs its own
-       review first. The wake-up and start-up rows must be measured with 64 cells on one bias
-       cell, all waking together.
+     - None yet. Moving each footer above its tail removed the dip in a run at tt, 25 C, but a
+       review of that change found the bias cell's reference switch and VBN switch unable to pass
+       VBN at ss, 1.08 V, -40 C, a footer drop about three times larger in a three-level stack,
+       and a VBN rise on waking that the first run did not measure, so the change was not made.
+       VBN needs a buffer or another fix inside mcml_bias, reviewed first, and the wake-up and
+       start-up rows must be measured with 64 cells on one bias cell, all waking together.
      - tests/cases/case_wake_64_cells.sp and case_wake_1_cells.sp, and later the wake rows with
        64 cells
      - The case decks exist. The item stays on the pending list.

@@ -20,11 +20,12 @@ xdut    a a_n y y_n vbn vbp sleep_n vdd_dut 0 mcml_buf_1
 .control
 tran 0.05n 80n
 meas tran tail_final avg i(vcell) from=70n to=80n
-let low  = tail_final * 0.85
-meas tran wake_at when i(vcell)=low rise=last
+let error = abs(i(vcell) / tail_final - 1)
+meas tran wake_at when error=0.15 cross=last
 let wake_ns = (wake_at - 20n) * 1e9
 meas tran vbn_before find v(vbn) at=19n
 meas tran vbn_least min v(vbn) from=20n to=80n
-print wake_ns tail_final vbn_before vbn_least
+meas tran vbn_most max v(vbn) from=20n to=80n
+print wake_ns tail_final vbn_before vbn_least vbn_most
 .endc
 .end
