@@ -133,7 +133,7 @@ datasheet, section 5.
        review of that change found the bias cell's reference switch and VBN switch unable to pass
        VBN at ss, 1.08 V, -40 C, a footer drop about three times larger in a three-level stack,
        and a VBN rise on waking that the first run did not measure, so the change was not made.
-       VBN needs a buffer or another fix inside mcml_bias, reviewed first, and the wake-up and
+       VBN needs a buffer or another fix inside mcml_bias, with a review before it is built, and the wake-up and
        start-up rows must be measured with 64 cells on one bias cell, all waking together.
      - tests/cases/case_wake_64_cells.sp and case_wake_1_cells.sp, and later the wake rows with
        64 cells
