@@ -13,9 +13,10 @@ status=0
 "${PYTHON_EXE:-python3}" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
     --path="$gds" --topcell="$cell" --run_dir="$out" --mp=4 --no_density > "$out/run.txt" 2>&1 \
     || status=$?
-report=$(ls "$out"/*_full.lyrdb 2> /dev/null || true)
-if [ -z "$report" ]; then
+shopt -s nullglob
+reports=("$out"/*_full.lyrdb)
+if [ ${#reports[@]} -ne 1 ]; then
     echo "drc_quick: no report from run_drc.py (exit $status), see $out/run.txt"
     exit 2
 fi
-"${PYTHON_EXE:-python3}" scripts/rdb_summary.py "$report"
+"${PYTHON_EXE:-python3}" scripts/rdb_summary.py "${reports[0]}"
