@@ -162,8 +162,10 @@ the library), no pass gate conducts and the pull-down keeps SG low, so the cell 
 The first bias cell mirrors IREF onto VBN. IREF enters a diode-connected sg13_lv_nmos (two halves
 of W 0.90 um, L 0.50 um) on two footer halves equal to those of a logic cell, whose gates are on
 the bias cell's own SLEEP_N. VBN is taken from the diode through an NMOS switch (W 0.50 um) that
-opens in sleep, while a clamp (W 0.30 um) then pulls VBN to VSS. VBP is held at VSS by an
-always-on NMOS (W 0.30 um). The replica loop that sets VBP for a 300 mV swing is not built yet.
+opens in sleep, while a clamp (W 0.30 um) then pulls VBN to VSS. In sleep the footers are off and
+IREF has no path through the cell, so its node rises toward the reference source's compliance
+limit, which that source must tolerate. VBP is held at VSS by an always-on NMOS (W 0.30 um). The
+replica loop that sets VBP for a 300 mV swing is not built yet.
 
 The pins of mcml_bias are listed below.
 
