@@ -203,23 +203,29 @@ list.
 
 The footer drop is the voltage of the node between a tail half and its footer half, with SG
 restored and the cell awake. It was measured on the schematic by `make check-op` (mcml/opcheck.py
-with benches/op/mcml_buf_1_footer.sp, biased by mcml_bias from an ideal 20 uA). The
-specification's limit is 20 mV.
+with benches/op/mcml_buf_1_footer.sp, biased by mcml_bias from an ideal 20 uA). The same deck runs
+one footer half alone with its gate at VDD and half of IREF through it, as a second simulation of
+the figure, and the check requires the two to agree within 25 %. The architecture's limit is
+20 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Footer drop (mV)
+     - One half alone (mV)
      - SG (V)
    * - ss, 1.08 V, -40 C
      - 8.84
+     - 9.72
      - 1.063
    * - tt, 1.20 V, 25 C
      - 8.10
+     - 7.87
      - 1.181
    * - ss, 1.08 V, 125 C
      - 11.29
+     - 12.17
      - 1.056
 
 5.2 Operating Point Against Hand Values

@@ -28,6 +28,7 @@ IREF         = 20e-6
 TAIL_TOL     = 0.20        # tail against IREF
 SWING_TOL    = 0.25        # swing against the load's drop at IREF
 FOOTER_LIMIT = 0.020       # footer drop at full gate drive
+FOOTER_TOL   = 0.25        # footer drop against one footer half alone
 SLEEP_LIMIT  = 200e-9      # cell current in sleep, the specification's limit
 LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 TIMEOUT_S    = 120
@@ -47,7 +48,8 @@ def deck(template, corner, netlists):
     text = Path(template).read_text()
     includes = "\n".join(f".include {Path(n).resolve()}" for n in netlists)
     for key, value in (("{LIB}", str(MODELS / "models/cornerMOSlv.lib")), ("{CORNER}", model),
-                       ("{TEMP}", str(temp)), ("{NETLISTS}", includes)):
+                       ("{TEMP}", str(temp)), ("{NETLISTS}", includes),
+                       ("{IHALF}", f"{IREF / 2:.3e}")):
         text = text.replace(key, value)
     text = re.sub(r"\{VDD\s*-\s*([0-9.]+)\}", lambda m: f"{vdd - float(m.group(1)):.4f}", text)
     return text.replace("{VDD}", f"{vdd:.4f}")
@@ -112,11 +114,16 @@ def judge(values, vdd, iref=IREF):
 
 
 def judge_footer(values, vdd, limit=FOOTER_LIMIT):
-    # the footer drop with SG restored, against the architecture's 20 mV
-    drop = values["footer_drop"]
+    # the footer drop with SG restored, against 20 mV and against one half run alone
+    drop, alone = values["footer_drop"], values["alone_drop"]
+    if alone <= 0.0:
+        raise CheckError(f"the footer half alone drops {alone} V")
+    misses = []
     if not 0.0 <= drop <= limit:
-        return [f"footer drop {drop * 1e3:.2f} mV against {limit * 1e3:.0f} mV"]
-    return []
+        misses.append(f"footer drop {drop * 1e3:.2f} mV against {limit * 1e3:.0f} mV")
+    if abs(drop / alone - 1.0) > FOOTER_TOL:
+        misses.append(f"footer drop {drop * 1e3:.2f} mV against {alone * 1e3:.2f} mV alone")
+    return misses
 
 
 def judge_sleep(values, vdd, limit=SLEEP_LIMIT):
@@ -140,7 +147,8 @@ CHECKS = {
                (("tail uA", "tail", 1e6), ("swing mV", "swing", 1e3),
                 ("load low V", "load_low", 1.0))),
     "footer": ("benches/op/mcml_buf_1_footer.sp", judge_footer,
-               (("footer mV", "footer_drop", 1e3), ("SG V", "sg", 1.0))),
+               (("footer mV", "footer_drop", 1e3), ("alone mV", "alone_drop", 1e3),
+                ("SG V", "sg", 1.0))),
     "sleep":  ("tests/cases/case_sleep_fast_hot.sp", judge_sleep,
                (("sleep nA", "sleep_na", 1e9), ("SGB V", "sgb_v", 1.0))),
 }

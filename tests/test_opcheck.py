@@ -91,9 +91,24 @@ def test_missing_netlist(tmp_path):
 
 
 # footer limit
-@pytest.mark.parametrize("drop, misses", [(0.019, 0), (0.020, 0), (0.021, 1), (-0.001, 1)])
+@pytest.mark.parametrize("drop, misses", [(0.019, 0), (0.020, 0), (0.021, 1), (-0.001, 2)])
 def test_footer_limit(drop, misses):
-    assert len(opcheck.judge_footer({"footer_drop": drop}, 1.08)) == misses
+    values = {"footer_drop": drop, "alone_drop": 0.019}
+    assert len(opcheck.judge_footer(values, 1.08)) == misses
+
+
+# footer against one half alone, unequal both ways
+@pytest.mark.parametrize("drop, alone, misses", [
+    (0.0090, 0.0080, 0), (0.0080, 0.0090, 0), (0.0101, 0.0080, 1), (0.0080, 0.0107, 1),
+])
+def test_footer_against_alone(drop, alone, misses):
+    values = {"footer_drop": drop, "alone_drop": alone}
+    assert len(opcheck.judge_footer(values, 1.08)) == misses
+
+
+def test_footer_alone_not_positive():
+    with pytest.raises(CheckError):
+        opcheck.judge_footer({"footer_drop": 0.009, "alone_drop": 0.0}, 1.08)
 
 
 # sleep limit and restorer
@@ -106,7 +121,8 @@ def test_sleep_limit(current, sgb, misses):
 
 # sweep over corners
 def test_sweep_counts_misses_and_errors(monkeypatch, capsys):
-    answers = iter([{"footer_drop": 0.005, "sg": 1.2}, {"footer_drop": 0.030, "sg": 1.2}])
+    answers = iter([{"footer_drop": 0.005, "alone_drop": 0.005, "sg": 1.2},
+                    {"footer_drop": 0.030, "alone_drop": 0.030, "sg": 1.2}])
     monkeypatch.setattr(opcheck, "run", lambda *args: next(answers))
     sources = {"schematic": []}
     assert opcheck.sweep("footer", ["schematic"], ["typ_1p20V_25C", "slow_1p08V_m40C"],
