@@ -8,7 +8,6 @@ from dataclasses import dataclass, field
 from pdkmaster.technology import geometry as geo
 from pdkmaster.technology import property_ as prp
 from pdkmaster.design import cell as pdk_cell
-from pdkmaster.design.layout import MOSFETInstSpec
 import c4m.pdk.ihpsg13g2 as ihp
 
 from . import schematic as sch
@@ -58,10 +57,6 @@ PSD     = PRIMS["pSD"]
 
 class FrameError(ValueError):
     pass
-
-
-def on_grid(value, pitch):
-    return abs(value / pitch - round(value / pitch)) < 1e-6
 
 
 def sites_for(width):
@@ -198,15 +193,24 @@ class Builder:
         for kind, x, nets, names, centre in self._plan:
             self.strings.append(self._place_string(kind, x, nets, names, centre))
 
+        # n+ Activ clear of a neighbour's NWell at either side
+        reach = CONT / 2 + ACT_CONT_ENC
+        for string in self.strings:
+            if string.kind != "nmos":
+                continue
+            left, right = string.nodes[0].x - reach, string.nodes[-1].x + reach
+            if left < EDGE_ACTIVE - 1e-6 or right > width - EDGE_ACTIVE + 1e-6:
+                raise FrameError(
+                    f"{self.name}: n device Activ from {left:.3f} um to {right:.3f} um is closer"
+                    f" than {EDGE_ACTIVE} um to a side of {sites} sites; the strings need at"
+                    f" least {sites_for(right + EDGE_ACTIVE)} sites")
+
     # ------------------------------------------------------------------------------------------
     # drawing helpers
     # ------------------------------------------------------------------------------------------
     def shape(self, layer, net, left, bottom, right, top):
         rect = geo.Rect(left=left, bottom=bottom, right=right, top=top)
-        if net is None:
-            self.layouter.layout.add_shape(layer=layer, net=None, shape=rect)
-        else:
-            self.layouter.layout.add_shape(layer=layer, net=net, shape=rect)
+        self.layouter.layout.add_shape(layer=layer, net=net, shape=rect)
 
     def active(self, kind, left, bottom, right, top):
         rect = geo.Rect(left=round(left, 4), bottom=round(bottom, 4), right=round(right, 4),
@@ -323,6 +327,23 @@ class Builder:
             widest = max(d.w for d in devices)
             return NMOS_BOTTOM + max(widest, 2 * ACT_CONT_ENC + CONT) / 2
         return PMOS_CENTRE
+
+    def check_pins(self):
+        # every signal pin must hold a routing-grid point strictly inside one of its shapes
+        for net, rects in self.pins.items():
+            if net in ("VDD", "VSS"):
+                continue
+            if not any(self._grid_point_inside(rect) for rect in rects):
+                raise FrameError(f"{self.name}: pin {net} holds no routing-grid point")
+        missing = set(self.schematic.ports) - set(self.pins)
+        if missing:
+            raise FrameError(f"{self.name}: no pin shape for {', '.join(sorted(missing))}")
+
+    @staticmethod
+    def _grid_point_inside(rect):
+        first_x = math.floor(rect.left / GRID_X) + 1
+        first_y = math.floor(rect.bottom / GRID_Y) + 1
+        return first_x * GRID_X < rect.right - 1e-6 and first_y * GRID_Y < rect.top - 1e-6
 
     def node(self, string, index):
         return self.strings[string].nodes[index]

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from pdkmaster.technology import geometry as geo
+
 from mcml import frame, generate, schematic
 from mcml.frame import FrameError
 
@@ -25,6 +27,10 @@ def built(request):
     return module, generate.build(cell, schematic_path(cell))
 
 
+def on_grid(value, pitch):
+    return abs(value / pitch - round(value / pitch)) < 1e-6
+
+
 def grid_points_inside(rect):
     # routing-grid points strictly inside the rectangle
     columns = range(int(rect.left // frame.GRID_X), int(rect.right // frame.GRID_X) + 2)
@@ -36,7 +42,7 @@ def grid_points_inside(rect):
 # cell frame
 def test_width_whole_sites(built):
     module, builder = built
-    assert frame.on_grid(builder.width, frame.SITE_WIDTH)
+    assert on_grid(builder.width, frame.SITE_WIDTH)
     assert builder.width == pytest.approx(module.SITES * 0.48)
 
 
@@ -105,10 +111,35 @@ def test_wrong_kind(buffer):
 
 # grid helpers
 def test_off_grid():
-    assert frame.on_grid(0.48 * 3, frame.GRID_X)
-    assert not frame.on_grid(0.48 * 3 + 0.001, frame.GRID_X)
+    assert on_grid(0.48 * 3, frame.GRID_X)
+    assert not on_grid(0.48 * 3 + 0.001, frame.GRID_X)
 
 
 def test_sites_for():
     assert frame.sites_for(0.48) == 1
     assert frame.sites_for(0.481) == 2
+
+
+# generator guards
+def test_pin_off_grid_fails():
+    builder = generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
+    for left, right in ((0.50, 0.90), (0.50, 0.96)):
+        builder.pins["A"] = [geo.Rect(left=left, bottom=0.43, right=right, top=0.90)]
+        with pytest.raises(FrameError, match="pin A holds no routing-grid point"):
+            builder.check_pins()
+    builder.pins["A"] = [geo.Rect(left=0.50, bottom=0.43, right=0.97, top=0.90)]
+    builder.check_pins()
+
+
+def test_missing_pin_fails():
+    builder = generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
+    del builder.pins["VBP"]
+    with pytest.raises(FrameError, match="no pin shape for VBP"):
+        builder.check_pins()
+
+
+def test_too_few_sites_fails(monkeypatch):
+    module = importlib.import_module("mcml.cells.mcml_buf_1")
+    monkeypatch.setattr(module, "SITES", module.SITES - 1)
+    with pytest.raises(FrameError, match="need at least 27 sites"):
+        generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
