@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 import re
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 # kit name -> SPICE device name -> PDKMaster primitive name
@@ -14,8 +15,10 @@ KITS = {
 }
 
 # SPICE units, a bare number in metres; lengths are kept in um
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
-LENGTH_RANGE = (0.1, 100.0)
+SCALE        = {"": Decimal("1e6"), "m": Decimal("1e3"), "u": Decimal(1), "n": Decimal("1e-3")}
+LENGTH_RANGE = (Decimal("0.1"), Decimal("100.0"))
+GRID         = Decimal("0.005")
+PARAMETERS   = ("w", "l")          # the only device parameters that the generator draws
 
 
 class SchematicError(ValueError):
@@ -62,11 +65,14 @@ def parse_length(text, where):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unm]?)", text.strip())
     if match is None:
         raise SchematicError(f"{where}: garbled value '{text}'")
-    value = round(float(match.group(1)) * SCALE[match.group(2)], 4)
+    value = Decimal(match.group(1)) * SCALE[match.group(2)]
     if not LENGTH_RANGE[0] <= value <= LENGTH_RANGE[1]:
-        raise SchematicError(f"{where}: '{text}' is {value} um, outside"
+        raise SchematicError(f"{where}: '{text}' is {value.normalize():f} um, outside"
                              f" {LENGTH_RANGE[0]} um to {LENGTH_RANGE[1]} um")
-    return value
+    if value % GRID != 0:
+        raise SchematicError(f"{where}: '{text}' is {value.normalize():f} um, not on the kit's"
+                             f" {GRID} um grid")
+    return float(value)
 
 
 def read(path, kit="ihp-sg13g2"):
@@ -77,7 +83,7 @@ def read(path, kit="ihp-sg13g2"):
     if not path.is_file():
         raise SchematicError(f"schematic {path} is missing")
 
-    name, ports, devices = None, None, {}
+    name, ports, devices, ended = None, None, {}, False
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.split(";")[0].strip()
         where = f"{path.name}:{number}"
@@ -86,14 +92,18 @@ def read(path, kit="ihp-sg13g2"):
         words = line.split()
         head = words[0].lower()
 
+        if ended:
+            raise SchematicError(f"{where}: text after .ends '{line}'")
         if head == ".subckt":
             if name is not None:
                 raise SchematicError(f"{where}: a second .subckt in one schematic")
             name, ports = words[1], tuple(words[2:])
-        elif head.startswith(".ends"):
+        elif head == ".ends":
             if name is None:
                 raise SchematicError(f"{where}: .ends without .subckt")
-            break
+            if len(words) > 1 and words[1] != name:
+                raise SchematicError(f"{where}: .ends {words[1]} closes .subckt {name}")
+            ended = True
         elif head[0] in "xm":
             if name is None:
                 raise SchematicError(f"{where}: device outside .subckt")
@@ -106,6 +116,10 @@ def read(path, kit="ihp-sg13g2"):
                 raise SchematicError(f"{where}: device '{model}' is not one of the kit {kit}")
             if "m" in params or "nf" in params:
                 raise SchematicError(f"{where}: repeat the instance instead of m= or nf=")
+            for key in params:
+                if key not in PARAMETERS:
+                    raise SchematicError(f"{where}: parameter {key}= is not read by the"
+                                         " generator")
             for key in ("w", "l"):
                 if key not in params:
                     raise SchematicError(f"{where}: {key}= missing")
@@ -120,6 +134,8 @@ def read(path, kit="ihp-sg13g2"):
 
     if name is None:
         raise SchematicError(f"{path.name}: no .subckt")
+    if not ended:
+        raise SchematicError(f"{path.name}: .subckt {name} has no .ends")
     if not devices:
         raise SchematicError(f"{path.name}: no devices")
     return Schematic(name=name, ports=ports, devices=devices)

@@ -68,6 +68,13 @@ BAD = [
     ("schematic_unparsed_line.spice", ":7: unparsed line 'R1"),
     ("schematic_outside_subckt.spice", ":5: device outside .subckt"),
     ("schematic_no_subckt.spice", ": no .subckt"),
+    ("schematic_kit_fingers.spice", ":6: parameter ng= is not read by the generator"),
+    ("schematic_unknown_parameter.spice", ":6: parameter wx= is not read by the generator"),
+    ("schematic_text_after_ends.spice", ":8: text after .ends"),
+    ("schematic_subckt_after_ends.spice", ":8: text after .ends"),
+    ("schematic_ends_twice.spice", ":8: text after .ends"),
+    ("schematic_ends_other_name.spice", ":7: .ends other closes .subckt bad"),
+    ("schematic_no_ends.spice", ": .subckt bad has no .ends"),
 ]
 
 
@@ -100,3 +107,35 @@ def test_device_names_ignore_case(tmp_path):
                     "xma A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     with pytest.raises(SchematicError, match="given twice"):
         schematic.read(path)
+
+
+# length range, judged before rounding
+@pytest.mark.parametrize("text", ["0.1u", "100n", "0.1e-6", "100u", "100000n", "1e-4"])
+def test_length_range_edges_pass(text):
+    assert 0.1 <= schematic.parse_length(text, "here") <= 100.0
+
+
+@pytest.mark.parametrize("text", ["0.099u", "99n", "100.1u", "100005n", "0.09999u", "100.0001u"])
+def test_length_just_outside_fails(text):
+    with pytest.raises(SchematicError, match="outside 0.1 um to 100.0 um"):
+        schematic.parse_length(text, "here")
+
+
+# the kit's 5 nm grid
+@pytest.mark.parametrize("text, value", [("0.135u", 0.135), ("135n", 0.135), ("0.9u", 0.9)])
+def test_length_on_grid(text, value):
+    assert schematic.parse_length(text, "here") == value
+
+
+@pytest.mark.parametrize("text", ["0.1325u", "0.13251u", "132.5n", "0.90001u"])
+def test_length_off_grid_fails(text):
+    with pytest.raises(SchematicError, match="not on the kit's 0.005 um grid"):
+        schematic.parse_length(text, "here")
+
+
+def test_every_parameter_read(tmp_path):
+    path = tmp_path / "upper.spice"
+    path.write_text("* upper case\n.subckt upper A VSS\n"
+                    "XMA A A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends upper\n")
+    device = schematic.read(path).device("XMA")
+    assert (device.w, device.l) == (1.0, 0.13)
