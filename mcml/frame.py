@@ -36,6 +36,7 @@ BOUNDARY     = (189, 4)
 EDGE_ACTIVE  = 0.55          # n+ device Activ from a cell side, clear of a neighbour's NWell
 
 NMOS_BOTTOM  = 0.48          # bottom of every n device Activ
+NMOS_WIDTH   = 0.95          # n device Activ band above NMOS_BOTTOM, 0.32 um below the NWell
 PMOS_CENTRE  = 2.95
 
 CONT         = 0.16
@@ -128,6 +129,8 @@ class Builder:
             kind, x, text = entry[:3]
             centre = entry[3] if len(entry) > 3 else None
             nets, names = parse_string(text)
+            if kind == "nmos":
+                self._check_band([schematic.device(n) for n in names], centre)
             for (left, _), name, (right, _) in zip(nets[:-1], names, nets[1:]):
                 dev = schematic.device(name)
                 if dev.kind != kind:
@@ -309,6 +312,24 @@ class Builder:
         for gate in string.gates:
             gate.left, gate.right = round(gate.left + x0, 4), round(gate.right + x0, 4)
         return string
+
+    def _check_band(self, devices, centre):
+        # every n device and contact pad within the band, checked before PDKMaster draws it
+        narrow = 2 * ACT_CONT_ENC + CONT
+        for dev in devices:
+            if dev.w > NMOS_WIDTH + 1e-6:
+                raise FrameError(f"{self.name}: {dev.name} is {dev.w:.2f} um wide, more than the"
+                                 f" frame's {NMOS_WIDTH} um of n device Activ")
+        if centre is None:
+            centre = self._string_centre("nmos", devices)
+        top = NMOS_BOTTOM + NMOS_WIDTH
+        for dev in devices:
+            half = max(dev.w, narrow) / 2
+            if centre - half < NMOS_BOTTOM - 1e-6 or centre + half > top + 1e-6:
+                raise FrameError(
+                    f"{self.name}: {dev.name} Activ from y = {centre - half:.3f} um to"
+                    f" {centre + half:.3f} um leaves the frame's n device band, {NMOS_BOTTOM} um"
+                    f" to {top:.2f} um")
 
     @staticmethod
     def _space(contacted, dev, neighbour):

@@ -143,3 +143,97 @@ def test_too_few_sites_fails(monkeypatch):
     monkeypatch.setattr(module, "SITES", module.SITES - 1)
     with pytest.raises(FrameError, match="need at least 27 sites"):
         generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
+
+
+# greatest and least widths, unequal in both orders
+TWO = """* two devices in one string
+.subckt two A B C G VDD VSS
+XM1     A       G       B       VSS     sg13_lv_nmos  w={first}u  l=0.13u
+XM2     B       G       C       VSS     sg13_lv_nmos  w={second}u  l=0.13u
+.ends two
+"""
+
+
+def two_devices(tmp_path, first, second):
+    path = tmp_path / f"two_{first}_{second}.spice"
+    path.write_text(TWO.format(first=first, second=second))
+    builder = frame.Builder(schematic.read(path), [("nmos", 1.20, "A XM1 B XM2 C")])
+    builder.frame(10)
+    return builder.strings[0]
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.90), (0.90, 0.15)])
+def test_string_centre_takes_widest(tmp_path, first, second):
+    string = two_devices(tmp_path, first, second)
+    centre = frame.NMOS_BOTTOM + 0.90 / 2
+    for gate, width in zip(string.gates, (first, second)):
+        assert 0.5 * (gate.bottom + gate.top) == pytest.approx(centre)
+        assert gate.top - gate.bottom == pytest.approx(width)
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.90), (0.90, 0.15)])
+def test_contact_takes_narrowest(tmp_path, first, second):
+    string = two_devices(tmp_path, first, second)
+    narrow = 2 * frame.ACT_CONT_ENC + frame.CONT
+    heights = [node.top - node.bottom + 0.06 for node in string.nodes]
+    expected = [max(first, narrow), max(min(first, second), narrow), max(second, narrow)]
+    assert heights == pytest.approx(expected)
+
+
+def test_node_spacing_mirrors(tmp_path):
+    # the same two devices in the other order give the mirrored spacing
+    forward = two_devices(tmp_path, 0.15, 0.90)
+    backward = two_devices(tmp_path, 0.90, 0.15)
+    steps = [b.x - a.x for a, b in zip(forward.nodes, forward.nodes[1:])]
+    mirrored = [b.x - a.x for a, b in zip(backward.nodes, backward.nodes[1:])][::-1]
+    assert steps == pytest.approx(mirrored)
+
+
+# n device band: at most 0.95 um of Activ from y = 0.48 um
+def buffer_with(tmp_path, device, width):
+    text = (ROOT / "cells/mcml_buf_1/mcml_buf_1.spice").read_text()
+    lines = [line.replace("w=0.90u", f"w={width}u") if line.startswith(device + " ") else line
+             for line in text.splitlines()]
+    path = tmp_path / "mcml_buf_1.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("width", [0.96, 1.00, 1.20])
+def test_nmos_wider_than_frame_fails(tmp_path, width):
+    with pytest.raises(FrameError, match=f"XMIN is {width:.2f} um wide, more than the"
+                                         " frame's 0.95 um of n device Activ"):
+        generate.build("mcml_buf_1", buffer_with(tmp_path, "XMIN", width))
+
+
+def test_nmos_at_frame_width_builds(tmp_path):
+    builder = generate.build("mcml_buf_1", buffer_with(tmp_path, "XMIN", 0.95))
+    inverter = builder.gate(0, 0)
+    assert (inverter.bottom, inverter.top) == pytest.approx((0.48, 1.43))
+
+
+@pytest.mark.parametrize("centre, fails", [(1.28, False), (1.29, True), (0.63, False),
+                                           (0.62, True)])
+def test_nmos_band_with_given_centre(buffer, centre, fails):
+    circuit, strings = buffer
+    moved = [(kind, x, text, centre) if "XMGA" in text else (kind, x, text, *rest)
+             for kind, x, text, *rest in strings]
+    if fails:
+        with pytest.raises(FrameError, match="leaves the frame's n device band"):
+            frame.Builder(circuit, moved)
+    else:
+        frame.Builder(circuit, moved)
+
+
+# left side: n device Activ at least 0.55 um from the edge
+@pytest.mark.parametrize("left, fails", [(0.70, False), (0.69, True)])
+def test_string_near_left_side(monkeypatch, left, fails):
+    module = importlib.import_module("mcml.cells.mcml_buf_1")
+    strings = [(kind, left if text.startswith("SGB XMIN") else x, text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    monkeypatch.setattr(module, "STRINGS", strings)
+    if fails:
+        with pytest.raises(FrameError, match=r"from 0\.540 um .* closer than 0\.55 um"):
+            generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
+    else:
+        generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
