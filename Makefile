@@ -14,7 +14,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 SOURCES  := $(wildcard mcml/*.py)
 
 .SECONDEXPANSION:
-.PHONY: all gds gds-fresh lef venv test unit extract check-op signoff update-lef clean
+.PHONY: all gds gds-fresh lef venv test unit extract check-op op-corners signoff update-lef clean
 
 all: gds lef
 
@@ -68,12 +68,29 @@ unit: | $(VENV)/.done
 extract: all
 	signoff extract signoff/mcml.toml $(CELLS)
 
-# operating point against hand values, footer drop, sleep at ff 125 C
+OPCHECK := $(PYTHON) -m mcml.opcheck
+
+# operating point, footer drop, sleep, and the second values of sleep current and wake-up
 check-op: extract
-	$(PYTHON) -m mcml.opcheck op --netlist schematic --netlist extracted --corner typ_1p20V_25C
-	$(PYTHON) -m mcml.opcheck footer --netlist schematic --corner slow_1p08V_m40C
-	$(PYTHON) -m mcml.opcheck sleep --netlist schematic --netlist extracted \
+	$(OPCHECK) op --netlist schematic --netlist extracted --corner typ_1p20V_25C
+	$(OPCHECK) footer --netlist schematic --corner slow_1p08V_m40C
+	$(OPCHECK) sleep --netlist schematic --netlist extracted \
 	    --corner fast_1p32V_125C --corner fast_1p32V_m40C
+	$(OPCHECK) leak --netlist schematic --corner fast_1p32V_125C
+	$(OPCHECK) wake_hand --netlist schematic --corner typ_1p20V_25C
+
+# the datasheet's other rows of section 5, every one run even where an earlier one misses
+op-corners: extract
+	@status=0; \
+	$(OPCHECK) op --netlist schematic --netlist extracted --corner typ_1p20V_m40C \
+	    --corner typ_1p20V_125C --corner slow_1p08V_125C --corner slow_1p08V_m40C || status=1; \
+	$(OPCHECK) footer --netlist schematic --corner typ_1p20V_25C \
+	    --corner slow_1p08V_125C || status=1; \
+	for cells in 1 64; do \
+	    $(OPCHECK) wake_$$cells --netlist schematic --corner typ_1p20V_25C \
+	        --corner slow_1p08V_125C --corner slow_1p08V_m40C || status=1; \
+	done; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/mcml.toml

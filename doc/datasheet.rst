@@ -44,7 +44,9 @@ drawn cells (check lvs).
 ============
 
 Every cell is a row cell on the kit's CoreSite. The frame follows the kit's own cells, so that
-cells abut each other and the kit's cells in every flip.
+cells abut each other and the kit's cells in every flip. The generator refuses a cell that breaks
+the NMOS Activ or signal pin rules below, with a message that names the device or pin, before
+PDKMaster draws it.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +62,7 @@ cells abut each other and the kit's cells in every flip.
    * - NWell
      - From y = 1.75 um to 0.39 um above the top edge, 0.24 um past each side
    * - NMOS Activ
-     - From y = 0.48 um, at most 0.95 um wide, at least 0.55 um from a cell side
+     - Within y = 0.48 um to 1.43 um (at most 0.95 um wide, 0.32 um below the NWell), contact pads included, and at least 0.55 um from a cell side
    * - Signal pins
      - Metal1, each holding a routing-grid point (x a multiple of 0.48 um, y of 0.42 um)
    * - VBN, VBP, SLEEP_N
@@ -105,7 +107,8 @@ The pins of mcml_buf_1 are listed below, in the schematic's order.
 -----------
 
 The device sizes below are those of the hand-written schematic, from which the generator reads
-them. The tail and the footer are drawn as two equal halves in parallel from the common source
+them. The reader takes w and l and no other parameter, each from 0.1 um to 100 um on the kit's
+5 nm grid, and it refuses any text after the single .ends. The tail and the footer are drawn as two equal halves in parallel from the common source
 CS to VSS.
 
 .. list-table::
@@ -198,11 +201,16 @@ list.
 5 Measured Figures
 ==================
 
+Every figure in this section was made on 2026-12-22 by one of two make targets, and each table
+names the target of each row. `make check-op` runs in `make test`, and so in CI. `make
+op-corners` remakes the other rows by hand. It runs every row even where an earlier one misses,
+and it ends with exit status 1 while any row misses a limit or has no hand value.
+
 5.1 Footer Drop
 ---------------
 
 The footer drop is the voltage of the node between a tail half and its footer half, with SG
-restored and the cell awake. It was measured on the schematic by `make check-op` (mcml/opcheck.py
+restored and the cell awake. It was measured on the schematic (mcml/opcheck.py, check footer,
 with benches/op/mcml_buf_1_footer.sp, biased by mcml_bias from an ideal 20 uA). The same deck runs
 one footer half alone with its gate at VDD and half of IREF through it, as a second simulation of
 the figure, and the check requires the two to agree within 25 %. The architecture's limit is
@@ -215,27 +223,31 @@ the figure, and the check requires the two to agree within 25 %. The architectur
      - Footer drop (mV)
      - One half alone (mV)
      - SG (V)
+     - Run
    * - ss, 1.08 V, -40 C
      - 8.84
      - 9.72
      - 1.063
+     - make check-op
    * - tt, 1.20 V, 25 C
      - 8.10
      - 7.87
      - 1.181
+     - make op-corners
    * - ss, 1.08 V, 125 C
      - 11.29
      - 12.17
      - 1.056
+     - make op-corners
 
 5.2 Operating Point Against Hand Values
 ---------------------------------------
 
 The tail current is compared with IREF through the 1:1 mirror, and the swing with the drop of one
 load device that carries IREF at the same VBP, taken from a separate DC sweep of that device
-alone. Both were run by `make check-op` on the schematic and on the netlist that `signoff
-extract` writes. The two netlists give the same operating point to four digits, because their
-difference is capacitance.
+alone (check op). Each row was run on the schematic and on the netlist that `signoff extract`
+writes, and the two give the same operating point to four digits, because their difference is
+capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -245,43 +257,48 @@ difference is capacitance.
      - Swing (mV)
      - Hand swing (mV)
      - Result
+     - Run
    * - tt, 1.20 V, 25 C
      - 20.64
      - 385.7
      - 391.4
      - agrees within the check's 25 %
+     - make check-op
    * - tt, 1.20 V, -40 C
      - 20.43
      - 286.5
      - 292.5
      - agrees
+     - make op-corners
    * - tt, 1.20 V, 125 C
      - 20.77
      - 539.1
      - 624.0
      - agrees
+     - make op-corners
    * - ss, 1.08 V, 125 C
      - 18.22
      - 671.4
      - none
-     - the load cannot carry 20 uA at VBP = 0 V
+     - the load carries at most 13.56 uA at VBP = 0 V
+     - make op-corners
    * - ss, 1.08 V, -40 C
      - 18.02
      - 751.0
      - none
-     - the load cannot carry 20 uA at VBP = 0 V
+     - the load carries at most 17.64 uA at VBP = 0 V
+     - make op-corners
 
 With VBP fixed at VSS, the swing leaves the specification's 250 mV to 400 mV at the slow corner
 and at 125 C. At ss, 1.08 V, 125 C the low output (0.30 V) falls below the input low level, the
 off device of the pair conducts, and the high output sits at 0.966 V, which the logic check of
-`signoff run` flags. The replica loop of mcml_bias is what holds the swing over PVT. Only the
-typical corner is part of `make check-op`.
+`signoff run` flags. The replica loop of mcml_bias is what holds the swing over PVT.
 
 5.3 Sleep at the Fast Corners
 -----------------------------
 
 The cell current in sleep was measured with SG starting at 0 V and SLEEP_N low, with the bias
-cell awake (tests/cases/case_sleep_fast_hot.sp, run by `make check-op` on the schematic and the
+cell awake (check sleep, tests/cases/case_sleep_fast_hot.sp, `make check-op`, schematic and
 extracted netlist). The restorer's inverter stays untripped (SGB at VDD).
 
 .. list-table::
@@ -297,13 +314,38 @@ extracted netlist). The restorer's inverter stays untripped (SGB at VDD).
      - 0.96
      - 0.75
 
+The current at ff, 1.32 V, 125 C was compared once with a second simulation (check leak,
+`make check-op`, schematic). Each off device of the sleeping cell was run alone
+(tests/cases/case_sleep_leak_alone.sp) at the node voltages that the whole cell settled at, and
+their currents were summed. The check requires the cell's current within 25 % of that sum. The
+footer nets are named only in the schematic, so the comparison runs on the schematic alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device alone
+     - Bias
+     - Current (nA)
+   * - XMF1, XMF2
+     - Footer halves, gate on SG (1 uV), drain at 0.439 V
+     - 3.15 each
+   * - XMIN
+     - Restorer NMOS, gate on SG, drain on SGB (1.319 V)
+     - 6.30
+   * - XMK
+     - Keeper, gate on SGB, from VDD to SG
+     - 0.47
+   * - Sum
+     -
+     - 13.07, against 13.23 for the cell
+
 5.4 Wake-up of Many Cells on One Bias Cell
 ------------------------------------------
 
 All logic cells of a block wake together from one SLEEP_N track, and each tail then draws charge
-from the shared VBN. The runs below (tests/cases/case_wake_1_cells.sp and case_wake_64_cells.sp
-through mcml/opcheck.run, schematic) time one cell's supply current from the rise of SLEEP_N
-until it stays within 15 % of its value 50 ns to 60 ns later, above and below.
+from the shared VBN. The runs below (checks wake_1 and wake_64, tests/cases/case_wake_1_cells.sp
+and case_wake_64_cells.sp, `make op-corners`, schematic) time one cell's supply current from the
+rise of SLEEP_N until it stays within 15 % of its value 50 ns to 60 ns later, above and below.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +398,18 @@ the 20 uA mirror diode restores VBN, and at ss, 1.08 V, -40 C the VBN switch (ga
 near 0.55 V) passes VBN only in weak inversion. At ss, 1.08 V, -40 C even one cell misses the
 limit, because the pass gate lifts SG slowly to the restorer's trip point (finding 1 of the
 architecture's design review). Both items stay on the pending list.
+
+The 64-cell figure at tt, 1.20 V, 25 C was compared once with a hand estimate (check wake_hand,
+`make check-op`, schematic, with the parts from tests/cases/case_wake_parts.sp). One cell waking
+on a stiff copy of VBN takes a charge of 1.088 fC from it, and an awake cell puts 13.9 fF on VBN,
+so VBN dips by 78.3 mV whatever the number of cells, against 79.7 mV simulated. The bias cell
+restores VBN through its diode (1/gm of 5.62 kOhm) and the VBN switch, 13.13 kOhm in all, both
+found by drawing 1 uA out of VBN. With 64 cells the time constant is 64 x 13.9 fF x 13.13 kOhm =
+11.7 ns. A tail is within 15 % of its current once VBN is within 0.15 x IREF / gm = 16.8 mV of
+its level, which takes 11.7 ns x ln(78.3 / 16.8) = 17.9 ns, against 15.7 ns simulated. The check
+requires the dip within 25 % and the wake-up within 35 % of these values, so a factor of 2 in
+either fails it. The estimate shows that the wake-up of many cells is set by the resistance
+between the diode and VBN times the tail gate capacitance, and by nothing inside the cells.
 
 6 CI Budget
 ===========

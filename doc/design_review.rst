@@ -178,3 +178,88 @@ datasheet, section 5.
        datapath on that datapath's supply.
      - The spread rows of mcml_slice32, once the tile exists
      - No, pending.
+
+4 Faults of the Project's Own Checks
+====================================
+
+The cases below were found in the operating-point runner (mcml/opcheck.py), the schematic
+reader (mcml/schematic.py) and the frame rules (mcml/frame.py), by reading the code and by
+changing it on a copy. With each change, the unit tests of that time still passed. After the
+fixes, 24 such changes were made again, one at a time on a copy of the tree, and the unit tests
+were run on each. All but one made a test fail. The one that passed replaced the narrower width
+by the first in the node spacing of a string, which gives the same spacing for every pair of
+widths and so changes nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - C1
+     - ngspice starts two threads unless num_threads is set before the circuit is read, and
+       OMP_NUM_THREADS does not limit it. Two threads were seen on a 64-cell deck with the kit's
+       .spiceinit alone.
+     - Moderate
+     - The runner appends set num_threads=1 to the copied .spiceinit. One thread was seen on the
+       same deck afterwards.
+     - tests/test_runner.py, test_spiceinit_sets_one_thread
+   * - C2
+     - The runner's failure paths (ngspice missing, a non-zero exit, an error in the output) had no
+       test, and a run was bounded by 120 s of wall time rather than by a count.
+     - Moderate
+     - Every analysis of a deck is bounded by stop after 100000 points, and an interrupted run
+       fails. The wall-time limit is gone, and a deck without a .control block fails.
+     - tests/test_runner.py, with a stand-in ngspice for each failure path and one real run
+       stopped at 200 points
+   * - C3
+     - The schematic reader ignored a parameter that it does not use (ng=2 gave a one-finger
+       device), stopped reading at the first .ends, and accepted a file without .ends.
+     - Serious
+     - Only w and l are accepted. The reader reads to the end of the file, refuses text after
+       .ends and an .ends that names another subcircuit, and requires .ends.
+     - tests/test_schematic.py, cases schematic_kit_fingers, schematic_unknown_parameter,
+       schematic_text_after_ends, schematic_subckt_after_ends, schematic_ends_twice,
+       schematic_ends_other_name and schematic_no_ends
+   * - C4
+     - The length range of 0.1 um to 100 um was tested only far outside it, and rounding to four
+       digits let 0.09999u pass as 0.1 um.
+     - Moderate
+     - Lengths are read as decimals and compared before any rounding, and a length off the
+       kit's 5 nm grid fails.
+     - tests/test_schematic.py, 0.099u, 99n, 100.1u, 100005n, 0.09999u and 100.0001u fail, and
+       the edges pass
+   * - C5
+     - Where the frame picks the widest device (the string centre) or the narrowest (the contact
+       pad), only one order of unequal widths was built.
+     - Minor
+     - None needed, because the code picks correctly. Tests now build (0.15, 0.90) and
+       (0.90, 0.15).
+     - tests/test_frame.py, test_string_centre_takes_widest and test_contact_takes_narrowest
+   * - C6
+     - The datasheet's limit of 0.95 um of NMOS Activ was not enforced. XMIN at w=1.00u built a
+       GDS, and at 1.20u the build stopped with a bare AssertionError inside PDKMaster. The
+       left-side margin of 0.55 um was untested.
+     - Moderate
+     - The generator refuses any n device or contact pad outside y = 0.48 um to 1.43 um with a
+       FrameError that names the device.
+     - tests/test_frame.py, widths 0.95 (builds), 0.96, 1.00 and 1.20 (fail), a given string
+       centre on either side of the band, and a string at 0.70 um (builds) and 0.69 um (fails)
+   * - C7
+     - The datasheet credited every corner of its footer and operating-point tables to make
+       check-op, which ran the footer check at one corner and the operating point at one.
+     - Minor
+     - Every row of the datasheet's measured figures names its make target, and make op-corners
+       remakes the rows that make check-op does not run.
+     - make op-corners, run on 2026-12-22, which gave every figure of those tables again
+   * - C8
+     - The sleep current was compared only with its 200 nA limit, and the wake-up and VBN figures
+       had no second value.
+     - Moderate
+     - Check leak compares the sleep current at ff, 1.32 V, 125 C with the off devices run alone
+       (within 25 %), and check wake_hand compares the 64-cell wake-up and VBN dip at tt with a
+       hand estimate (within 35 % and 25 %).
+     - make check-op in CI, and tests/test_opcheck.py for both judges and the estimate

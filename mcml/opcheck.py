@@ -2,12 +2,15 @@
 # opcheck.py  operating points of a cell against hand values
 # ----------------------------------------------------------------------------------------------
 import argparse
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from . import schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -30,8 +33,16 @@ SWING_TOL    = 0.25        # swing against the load's drop at IREF
 FOOTER_LIMIT = 0.020       # footer drop at full gate drive
 FOOTER_TOL   = 0.25        # footer drop against one footer half alone
 SLEEP_LIMIT  = 200e-9      # cell current in sleep, the specification's limit
+WAKE_LIMIT   = 2e-9        # wake-up of a logic cell, the specification's limit
+WAKE_ERROR   = 0.15        # awake once the tail stays within 15 % of final
+LEAK_TOL     = 0.25        # sleep current against the off devices run alone
+DIP_TOL      = 0.25        # VBN dip against the charge taken over the capacitance
+WAKE_TOL     = 0.35        # 64-cell wake-up against the hand estimate
+WAKE_CELLS   = 64
+MAX_POINTS   = 100000      # time or sweep points of one analysis
 LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
-TIMEOUT_S    = 120
+PLACEHOLDER  = re.compile(r"\{[^}]*\}")
+BUFFER       = ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"
 
 
 class CheckError(RuntimeError):
@@ -41,18 +52,33 @@ class CheckError(RuntimeError):
 # ----------------------------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------------------------
-def deck(template, corner, netlists):
+def deck(template, corner, netlists, values=None, max_points=MAX_POINTS):
     if corner not in CORNERS:
         raise CheckError(f"unknown corner '{corner}'")
     model, vdd, temp = CORNERS[corner]
     text = Path(template).read_text()
     includes = "\n".join(f".include {Path(n).resolve()}" for n in netlists)
-    for key, value in (("{LIB}", str(MODELS / "models/cornerMOSlv.lib")), ("{CORNER}", model),
-                       ("{TEMP}", str(temp)), ("{NETLISTS}", includes),
-                       ("{IHALF}", f"{IREF / 2:.3e}")):
-        text = text.replace(key, value)
+    fills = {"LIB": str(MODELS / "models/cornerMOSlv.lib"), "CORNER": model, "TEMP": str(temp),
+             "NETLISTS": includes, "IHALF": f"{IREF / 2:.3e}"}
+    fills.update({key: value if isinstance(value, str) else f"{value:.6e}"
+                  for key, value in (values or {}).items()})
+    for key, value in fills.items():
+        text = text.replace("{" + key + "}", value)
     text = re.sub(r"\{VDD\s*-\s*([0-9.]+)\}", lambda m: f"{vdd - float(m.group(1)):.4f}", text)
-    return text.replace("{VDD}", f"{vdd:.4f}")
+    text = text.replace("{VDD}", f"{vdd:.4f}")
+    left = PLACEHOLDER.search(text)
+    if left:
+        raise CheckError(f"{Path(template).name}: placeholder {left.group(0)} is not filled")
+
+    # every analysis of the deck is bounded by a count of points
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not starts:
+        raise CheckError(f"{Path(template).name} has no .control block, so its analyses"
+                         " cannot be bounded")
+    for i in reversed(starts):
+        lines.insert(i + 1, f"stop after {max_points}")
+    return "\n".join(lines) + "\n"
 
 
 def parse(output, names):
@@ -70,28 +96,36 @@ def parse(output, names):
     return values
 
 
-def run(template, corner, netlists, names, rundir):
+def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_POINTS):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     for netlist in netlists:
         if not Path(netlist).is_file():
             raise CheckError(f"netlist {netlist} is missing")
-    if shutil.which("ngspice") is None:
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
         raise CheckError("ngspice is not on PATH")
-    (rundir / "deck.sp").write_text(deck(template, corner, netlists))
-    shutil.copy(MODELS / ".spiceinit", rundir / ".spiceinit")
+    (rundir / "deck.sp").write_text(deck(template, corner, netlists, values, max_points))
+
+    # ngspice starts two threads unless num_threads is set before the circuit is read
+    init = (MODELS / ".spiceinit").read_text()
+    (rundir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice did not finish in {TIMEOUT_S} s") from None
-    (rundir / "ngspice.txt").write_text(result.stdout + result.stderr)
-    text = (result.stdout + result.stderr).lower()
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=rundir, env=env,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (rundir / "ngspice.txt").write_text(output)
+    text = output.lower()
+    if "simulation interrupted" in text:
+        raise CheckError(f"ngspice stopped after {max_points} points of one analysis in {rundir}")
     if "error: measure" in text:
         raise CheckError(f"a measure found no crossing in {rundir}")
-    if result.returncode != 0 or "error" in text:
-        raise CheckError(f"ngspice failed in {rundir}")
+    if result.returncode != 0:
+        raise CheckError(f"ngspice ended with exit status {result.returncode} in {rundir}")
+    if "error" in text:
+        first = next(line for line in output.splitlines() if "error" in line.lower())
+        raise CheckError(f"ngspice reported an error in {rundir}: {first.strip()}")
     return parse(result.stdout, names)
 
 
@@ -100,14 +134,24 @@ def run(template, corner, netlists, names, rundir):
 # ----------------------------------------------------------------------------------------------
 def judge(values, vdd, iref=IREF):
     # tail against IREF through a 1:1 mirror; swing against the drop of one load carrying IREF
-    tail, swing, low = values["tail"], values["swing"], values["load_low"]
-    hand_swing = vdd - low
-    if tail <= 0.0 or hand_swing <= 0.0 or swing <= 0.0:
-        raise CheckError(f"tail {tail} A, swing {swing} V or load drop {hand_swing} V"
+    tail, swing, most = values["tail"], values["swing"], values["load_most"]
+    if tail <= 0.0 or swing <= 0.0 or most <= 0.0:
+        raise CheckError(f"tail {tail} A, swing {swing} V or load current {most} A"
                          " is not positive")
     misses = []
     if abs(tail / iref - 1.0) > TAIL_TOL:
         misses.append(f"tail {tail * 1e6:.2f} uA against {iref * 1e6:.1f} uA")
+    if most < iref:
+        values["hand_swing"] = None
+        misses.append(f"the load carries at most {most * 1e6:.2f} uA at this VBP, so the swing"
+                      " has no hand value")
+        return None, misses
+    if "load_low" not in values:
+        raise CheckError(f"the load carries {most * 1e6:.2f} uA but ngspice printed no load_low")
+    hand_swing = vdd - values["load_low"]
+    if hand_swing <= 0.0:
+        raise CheckError(f"load drop {hand_swing} V is not positive")
+    values["hand_swing"] = hand_swing
     if abs(swing / hand_swing - 1.0) > SWING_TOL:
         misses.append(f"swing {swing * 1e3:.1f} mV against {hand_swing * 1e3:.1f} mV")
     return hand_swing, misses
@@ -141,22 +185,137 @@ def judge_op(values, vdd):
     return judge(values, vdd)[1]
 
 
-# check -> deck, printed names, judge, columns of (title, name, scale)
+def judge_leak(values, vdd, tolerance=LEAK_TOL):
+    # the cell's sleep current against the sum of its off devices run alone
+    current, alone = values["sleep_na"], values["alone_na"]
+    if alone <= 0.0:
+        raise CheckError(f"the off devices alone draw {alone} A")
+    misses = []
+    if abs(current / alone - 1.0) > tolerance:
+        misses.append(f"sleep current {current * 1e9:.2f} nA against {alone * 1e9:.2f} nA"
+                      " from the off devices alone")
+    return misses
+
+
+def wake_estimate(values, cells=WAKE_CELLS, iref=IREF):
+    # VBN dips by the charge that each waking cell takes over the capacitance that it adds, for
+    # any number of cells, and recovers through the diode and the switch (z_out) with a time
+    # constant of cells * c_cell * z_out. A tail is within 15 % of its current once VBN is
+    # within 0.15 I / gm of its level, with the tail's gm/I taken equal to the diode's.
+    names = ("q_cell", "c_cell", "z_out", "z_diode")
+    for name in names:
+        if values[name] <= 0.0:
+            raise CheckError(f"{name} is {values[name]}, not positive")
+    if values["z_diode"] >= values["z_out"]:
+        raise CheckError(f"the diode's {values['z_diode']:.0f} Ohm is not less than the"
+                         f" {values['z_out']:.0f} Ohm seen at VBN")
+    dip = values["q_cell"] / values["c_cell"]
+    settled = WAKE_ERROR * iref * values["z_diode"]
+    tau = cells * values["c_cell"] * values["z_out"]
+    return dip, tau * math.log(dip / settled) if dip > settled else 0.0
+
+
+def judge_wake_hand(values, vdd):
+    dip, wake = wake_estimate(values)
+    if wake <= 0.0:
+        raise CheckError(f"the hand dip of {dip * 1e3:.1f} mV leaves every tail within 15 %,"
+                         " so there is no wake-up time to compare")
+    found_dip = values["vbn_before"] - values["vbn_least"]
+    found_wake = values["wake_ns"] * 1e-9
+    if found_dip <= 0.0 or found_wake <= 0.0:
+        raise CheckError(f"VBN dip {found_dip} V or wake-up {found_wake} s is not positive")
+    values.update(vbn_dip_mv=found_dip * 1e3, hand_dip_mv=dip * 1e3, hand_wake_ns=wake * 1e9)
+    misses = []
+    if abs(found_dip / dip - 1.0) > DIP_TOL:
+        misses.append(f"VBN dip {found_dip * 1e3:.1f} mV against {dip * 1e3:.1f} mV by hand")
+    if abs(found_wake / wake - 1.0) > WAKE_TOL:
+        misses.append(f"wake-up {found_wake * 1e9:.2f} ns against {wake * 1e9:.2f} ns by hand")
+    return misses
+
+
+def judge_wake(values, vdd, limit=WAKE_LIMIT):
+    found = values["wake_ns"] * 1e-9
+    if found <= 0.0:
+        raise CheckError(f"wake-up {found} s is not positive")
+    if found > limit:
+        return [f"wake-up {found * 1e9:.2f} ns against the specification's"
+                f" {limit * 1e9:.0f} ns"]
+    return []
+
+
+# ----------------------------------------------------------------------------------------------
+# measurements, one or more ngspice runs each
+# ----------------------------------------------------------------------------------------------
+def single(template, names, fills=None):
+    def measure(corner, netlists, rundir):
+        return run(ROOT / template, corner, netlists, names, rundir, values=fills)
+    return measure
+
+
+SLEEP_DECK  = "tests/cases/case_sleep_fast_hot.sp"
+FOOTER_NETS = ("meas tran ft1_v find v(xdut.ft1) at=200n\n"
+               "meas tran ft2_v find v(xdut.ft2) at=200n")
+
+
+def measure_leak(corner, netlists, rundir):
+    # the sleeping cell, then its off devices alone at the node voltages it settled at
+    cell = run(ROOT / SLEEP_DECK, corner, netlists,
+               ("sleep_na", "sgb_v", "sg_v", "ft1_v", "ft2_v"), Path(rundir) / "cell",
+               values={"PROBES": FOOTER_NETS})
+    buffer = schematic.read(BUFFER)
+    fills = {"FT1": cell["ft1_v"], "FT2": cell["ft2_v"], "SG": cell["sg_v"],
+             "SGB": cell["sgb_v"]}
+    for name in ("XMF1", "XMF2", "XMIN", "XMK"):
+        device = buffer.device(name)
+        fills[f"W_{name}"], fills[f"L_{name}"] = device.w, device.l
+    alone = run(ROOT / "tests/cases/case_sleep_leak_alone.sp", corner, [], ("alone_na",),
+                Path(rundir) / "alone", values=fills)
+    return {**cell, **alone}
+
+
+def measure_wake_hand(corner, netlists, rundir):
+    cells = run(ROOT / "tests/cases/case_wake_64_cells.sp", corner, netlists,
+                ("wake_ns", "tail_final", "vbn_before", "vbn_least"), Path(rundir) / "cells")
+    parts = run(ROOT / "tests/cases/case_wake_parts.sp", corner, netlists,
+                ("q_cell", "c_cell", "z_out", "z_diode"), Path(rundir) / "parts")
+    return {**cells, **parts}
+
+
+WAKE_NAMES = ("wake_ns", "tail_final", "vbn_before", "vbn_least", "vbn_most")
+
+# check -> measurement, judge, columns of (title, name, scale)
 CHECKS = {
-    "op":     ("benches/op/mcml_buf_1_op.sp", judge_op,
-               (("tail uA", "tail", 1e6), ("swing mV", "swing", 1e3),
-                ("load low V", "load_low", 1.0))),
-    "footer": ("benches/op/mcml_buf_1_footer.sp", judge_footer,
-               (("footer mV", "footer_drop", 1e3), ("alone mV", "alone_drop", 1e3),
-                ("SG V", "sg", 1.0))),
-    "sleep":  ("tests/cases/case_sleep_fast_hot.sp", judge_sleep,
-               (("sleep nA", "sleep_na", 1e9), ("SGB V", "sgb_v", 1.0))),
+    "op":        (single("benches/op/mcml_buf_1_op.sp", ("tail", "swing", "load_most")),
+                  judge_op,
+                  (("tail uA", "tail", 1e6), ("swing mV", "swing", 1e3),
+                   ("hand mV", "hand_swing", 1e3))),
+    "footer":    (single("benches/op/mcml_buf_1_footer.sp", ("footer_drop", "alone_drop", "sg")),
+                  judge_footer,
+                  (("footer mV", "footer_drop", 1e3), ("alone mV", "alone_drop", 1e3),
+                   ("SG V", "sg", 1.0))),
+    "sleep":     (single(SLEEP_DECK, ("sleep_na", "sgb_v"), {"PROBES": ""}),
+                  judge_sleep,
+                  (("sleep nA", "sleep_na", 1e9), ("SGB V", "sgb_v", 1.0))),
+    "leak":      (measure_leak, judge_leak,
+                  (("sleep nA", "sleep_na", 1e9), ("alone nA", "alone_na", 1e9))),
+    "wake_1":    (single("tests/cases/case_wake_1_cells.sp", WAKE_NAMES), judge_wake,
+                  (("wake ns", "wake_ns", 1.0), ("tail uA", "tail_final", 1e6),
+                   ("VBN mV", "vbn_before", 1e3), ("least mV", "vbn_least", 1e3),
+                   ("most mV", "vbn_most", 1e3))),
+    "wake_64":   (single("tests/cases/case_wake_64_cells.sp", WAKE_NAMES), judge_wake,
+                  (("wake ns", "wake_ns", 1.0), ("tail uA", "tail_final", 1e6),
+                   ("VBN mV", "vbn_before", 1e3), ("least mV", "vbn_least", 1e3),
+                   ("most mV", "vbn_most", 1e3))),
+    "wake_hand": (measure_wake_hand, judge_wake_hand,
+                  (("wake ns", "wake_ns", 1.0), ("hand ns", "hand_wake_ns", 1.0),
+                   ("dip mV", "vbn_dip_mv", 1.0), ("hand mV", "hand_dip_mv", 1.0),
+                   ("q fC", "q_cell", 1e15), ("c fF", "c_cell", 1e15),
+                   ("z_out kOhm", "z_out", 1e-3), ("diode kOhm", "z_diode", 1e-3))),
 }
 
 
 def sweep(check, kinds, corners, sources):
-    template, judge_values, columns = CHECKS[check]
-    names = [name for _, name, _ in columns]
+    measure, judge_values, columns = CHECKS[check]
     failed = 0
     print(f"{'netlist':10} {'corner':16} " + " ".join(f"{t:>10}" for t, _, _ in columns)
           + "  verdict")
@@ -164,15 +323,15 @@ def sweep(check, kinds, corners, sources):
         for corner in corners:
             label = f"{kind:10} {corner:16}"
             try:
-                values = run(ROOT / template, corner, sources[kind], names,
-                             ROOT / f"build/op/{check}_{kind}_{corner}")
+                values = measure(corner, sources[kind], ROOT / f"build/op/{check}_{kind}_{corner}")
                 misses = judge_values(values, CORNERS[corner][1])
             except CheckError as error:
                 print(f"{label} error: {error}")
                 failed += 1
                 continue
             failed += bool(misses)
-            print(f"{label} " + " ".join(f"{values[n] * k:10.3f}" for _, n, k in columns)
+            print(f"{label} " + " ".join(f"{'none':>10}" if values[n] is None
+                                          else f"{values[n] * k:10.3f}" for _, n, k in columns)
                   + f"  {'; '.join(misses) or 'agrees'}")
     return 1 if failed else 0
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------------------------
 # test_opcheck.py  operating point parsing and hand-value judging
 # ----------------------------------------------------------------------------------------------
+import math
+
 import pytest
 
 from mcml import opcheck
@@ -12,8 +14,8 @@ LOW = 0.90                  # hand swing 0.30 V
 HAND = VDD - LOW
 
 
-def values(tail=IREF, swing=HAND, low=LOW):
-    return {"tail": tail, "swing": swing, "load_low": low}
+def values(tail=IREF, swing=HAND, low=LOW, most=25e-6):
+    return {"tail": tail, "swing": swing, "load_low": low, "load_most": most}
 
 
 # tail against IREF
@@ -48,11 +50,42 @@ def test_default_iref():
 # non-positive values
 @pytest.mark.parametrize("bad", [
     values(tail=0.0), values(tail=-IREF), values(swing=0.0), values(swing=-HAND),
-    values(low=VDD), values(low=VDD + 0.1),
-], ids=["tail zero", "tail negative", "swing zero", "swing negative", "no drop", "rise"])
+    values(low=VDD), values(low=VDD + 0.1), values(most=0.0),
+], ids=["tail zero", "tail negative", "swing zero", "swing negative", "no drop", "rise",
+        "no load current"])
 def test_not_positive(bad):
     with pytest.raises(CheckError, match="is not positive"):
         opcheck.judge(bad, VDD, IREF)
+
+
+# a load that cannot carry IREF leaves the swing without a hand value
+@pytest.mark.parametrize("most, hand", [(19.9e-6, None), (20.0e-6, HAND), (20.1e-6, HAND)])
+def test_load_limit(most, hand):
+    found = values(most=most)
+    result, misses = opcheck.judge(found, VDD, IREF)
+    assert found["hand_swing"] == (None if hand is None else pytest.approx(hand))
+    assert result == found["hand_swing"]
+    assert len(misses) == (hand is None)
+    assert all("no hand value" in miss for miss in misses)
+
+
+def test_load_carries_but_no_low_fails():
+    found = values()
+    del found["load_low"]
+    with pytest.raises(CheckError, match="printed no load_low"):
+        opcheck.judge(found, VDD, IREF)
+
+
+def test_load_short_still_judges_tail():
+    _, misses = opcheck.judge(values(tail=IREF * 0.7, most=18e-6), VDD, IREF)
+    assert len(misses) == 2 and misses[0].startswith("tail ")
+
+
+def test_sweep_prints_none(monkeypatch, capsys):
+    monkeypatch.setattr(opcheck, "run", lambda *args, **keywords: values(most=18e-6))
+    assert opcheck.sweep("op", ["schematic"], ["slow_1p08V_125C"], {"schematic": []}) == 1
+    printed = capsys.readouterr().out
+    assert "      none  the load carries at most 18.00 uA" in printed
 
 
 # ngspice output
@@ -123,7 +156,7 @@ def test_sleep_limit(current, sgb, misses):
 def test_sweep_counts_misses_and_errors(monkeypatch, capsys):
     answers = iter([{"footer_drop": 0.005, "alone_drop": 0.005, "sg": 1.2},
                     {"footer_drop": 0.030, "alone_drop": 0.030, "sg": 1.2}])
-    monkeypatch.setattr(opcheck, "run", lambda *args: next(answers))
+    monkeypatch.setattr(opcheck, "run", lambda *args, **keywords: next(answers))
     sources = {"schematic": []}
     assert opcheck.sweep("footer", ["schematic"], ["typ_1p20V_25C", "slow_1p08V_m40C"],
                          sources) == 1
@@ -132,7 +165,7 @@ def test_sweep_counts_misses_and_errors(monkeypatch, capsys):
 
 
 def test_sweep_error_fails(monkeypatch, capsys):
-    def broken(*args):
+    def broken(*args, **keywords):
         raise CheckError("ngspice failed")
     monkeypatch.setattr(opcheck, "run", broken)
     assert opcheck.sweep("sleep", ["schematic"], ["fast_1p32V_125C"], {"schematic": []}) == 1
@@ -142,3 +175,130 @@ def test_sweep_error_fails(monkeypatch, capsys):
 def test_parse_malformed_number():
     with pytest.raises(CheckError, match="tail"):
         opcheck.parse("tail = 1.2.3\nswing = 0.3\n", ("tail", "swing"))
+
+
+# sleep current against the off devices alone
+@pytest.mark.parametrize("ratio, misses", [(1.24, 0), (0.76, 0), (1.26, 1), (0.74, 1),
+                                           (2.0, 1), (0.5, 1)])
+def test_leak_tolerance(ratio, misses):
+    assert opcheck.LEAK_TOL == 0.25
+    found = opcheck.judge_leak({"sleep_na": 13e-9 * ratio, "alone_na": 13e-9}, 1.32)
+    assert len(found) == misses
+
+
+def test_leak_alone_not_positive():
+    with pytest.raises(CheckError, match="off devices alone draw"):
+        opcheck.judge_leak({"sleep_na": 13e-9, "alone_na": 0.0}, 1.32)
+
+
+def test_leak_passes_node_voltages_on(monkeypatch):
+    calls = []
+
+    def fake(template, corner, netlists, names, rundir, values=None):
+        calls.append((template.name, values))
+        if template.name == "case_sleep_fast_hot.sp":
+            return {"sleep_na": 13e-9, "sgb_v": 1.31, "sg_v": 1e-6, "ft1_v": 0.43, "ft2_v": 0.44}
+        return {"alone_na": 12e-9}
+    monkeypatch.setattr(opcheck, "run", fake)
+    values = opcheck.measure_leak("fast_1p32V_125C", [], "unused")
+    assert values["alone_na"] == 12e-9 and values["sleep_na"] == 13e-9
+    assert "v(xdut.ft1)" in calls[0][1]["PROBES"]
+    fills = calls[1][1]
+    assert (fills["FT1"], fills["FT2"], fills["SG"], fills["SGB"]) == (0.43, 0.44, 1e-6, 1.31)
+    assert (fills["W_XMK"], fills["L_XMK"]) == (0.15, 0.5)
+    assert (fills["W_XMF1"], fills["L_XMF1"]) == (0.9, 0.13)
+
+
+# hand estimate of many cells waking on one bias cell
+PARTS = {"q_cell": 1.088e-15, "c_cell": 13.895e-15, "z_out": 13127.0, "z_diode": 5615.0}
+
+
+def test_wake_estimate_by_hand():
+    dip, wake = opcheck.wake_estimate(dict(PARTS))
+    assert dip == pytest.approx(0.07830, rel=1e-3)
+    # tau 64 * 13.895 fF * 13.127 kOhm = 11.674 ns, settled at 0.15 * 20 uA * 5.615 kOhm
+    assert wake == pytest.approx(11.674e-9 * math.log(0.07830 / 0.016845), rel=1e-3)
+    assert wake == pytest.approx(17.94e-9, rel=2e-3)
+
+
+def test_wake_estimate_scales_with_cells():
+    _, wake_64 = opcheck.wake_estimate(dict(PARTS), cells=64)
+    _, wake_32 = opcheck.wake_estimate(dict(PARTS), cells=32)
+    assert wake_64 == pytest.approx(2 * wake_32)
+
+
+@pytest.mark.parametrize("name", sorted(PARTS))
+def test_wake_estimate_not_positive(name):
+    with pytest.raises(CheckError, match=f"{name} is 0.0, not positive"):
+        opcheck.wake_estimate({**PARTS, name: 0.0})
+
+
+def test_wake_estimate_diode_above_output():
+    with pytest.raises(CheckError, match="is not less than"):
+        opcheck.wake_estimate({**PARTS, "z_diode": 14000.0})
+
+
+def wake_values(dip_ratio=1.0, wake_ratio=1.0):
+    dip, wake = opcheck.wake_estimate(dict(PARTS))
+    return {**PARTS, "vbn_before": 0.48, "vbn_least": 0.48 - dip * dip_ratio,
+            "wake_ns": wake * 1e9 * wake_ratio}
+
+
+@pytest.mark.parametrize("ratio, misses", [(1.24, 0), (0.76, 0), (1.26, 1), (0.74, 1)])
+def test_wake_hand_dip_tolerance(ratio, misses):
+    assert opcheck.DIP_TOL == 0.25
+    found = opcheck.judge_wake_hand(wake_values(dip_ratio=ratio), 1.2)
+    assert len(found) == misses
+    assert all(miss.startswith("VBN dip") for miss in found)
+
+
+@pytest.mark.parametrize("ratio, misses", [(1.34, 0), (0.66, 0), (1.36, 1), (0.64, 1),
+                                           (2.0, 1), (0.5, 1)])
+def test_wake_hand_time_tolerance(ratio, misses):
+    assert opcheck.WAKE_TOL == 0.35
+    found = opcheck.judge_wake_hand(wake_values(wake_ratio=ratio), 1.2)
+    assert len(found) == misses
+    assert all(miss.startswith("wake-up") for miss in found)
+
+
+def test_wake_hand_prints_both_values():
+    values = wake_values()
+    opcheck.judge_wake_hand(values, 1.2)
+    assert values["hand_dip_mv"] == pytest.approx(values["vbn_dip_mv"])
+    assert values["hand_wake_ns"] == pytest.approx(values["wake_ns"])
+
+
+def test_wake_hand_no_dip_fails():
+    with pytest.raises(CheckError, match="no wake-up time to compare"):
+        opcheck.judge_wake_hand({**wake_values(), "q_cell": 1e-17}, 1.2)
+
+
+def test_wake_hand_rise_fails():
+    with pytest.raises(CheckError, match="is not positive"):
+        opcheck.judge_wake_hand({**wake_values(), "vbn_least": 0.49}, 1.2)
+
+
+# wake-up against the specification's 2 ns
+@pytest.mark.parametrize("wake_ns, misses", [(1.99, 0), (2.0, 0), (2.01, 1), (31.2, 1)])
+def test_wake_limit(wake_ns, misses):
+    assert len(opcheck.judge_wake({"wake_ns": wake_ns}, 1.2)) == misses
+
+
+def test_wake_not_positive():
+    with pytest.raises(CheckError, match="not positive"):
+        opcheck.judge_wake({"wake_ns": -0.5}, 1.2)
+
+
+# placeholders
+def test_deck_fills_values(tmp_path):
+    path = tmp_path / "fill.sp"
+    path.write_text("* fill\nvft ft 0 {FT1}\nx1 d g 0 0 nmos w={W_XMF1}u\n.control\nop\n.endc\n")
+    text = opcheck.deck(path, "typ_1p20V_25C", [], {"FT1": 0.4385, "W_XMF1": 0.9})
+    assert "vft ft 0 4.385000e-01" in text and "w=9.000000e-01u" in text
+
+
+def test_deck_unfilled_placeholder_fails(tmp_path):
+    path = tmp_path / "fill.sp"
+    path.write_text("* fill\nvft ft 0 {FT1}\n.control\nop\n.endc\n")
+    with pytest.raises(CheckError, match="placeholder {FT1} is not filled"):
+        opcheck.deck(path, "typ_1p20V_25C", [])

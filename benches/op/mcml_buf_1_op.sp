@@ -28,6 +28,10 @@ let tail  = i(vbuf)
 let swing = v(y) - v(y_n)
 print tail swing v(vbn) v(vbp)
 dc vload_d 0 {VDD} 0.001
-meas dc load_low find v(load_d) when i(vload_d)=20u
+let load_most = vecmax(i(vload_d))
+print load_most
+if load_most > 20e-6
+  meas dc load_low find v(load_d) when i(vload_d)=20u
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 * case: sleep current of mcml_buf_1 at ff, 1.32 V, 125 C with SG starting at 0 V
 * ----------------------------------------------------------------------------------------------
-* Placeholders filled by mcml/opcheck.py: LIB, CORNER, VDD, TEMP, NETLISTS.
+* Placeholders filled by mcml/opcheck.py: LIB, CORNER, VDD, TEMP, NETLISTS, and PROBES, the
+* measures of inner nets that only the schematic names.
 
 .lib {LIB} {CORNER}
 .temp {TEMP}
@@ -22,6 +23,7 @@ tran 0.1n 200n uic
 meas tran sleep_na avg i(vcell) from=150n to=200n
 meas tran sgb_v find v(xdut.sgb) at=200n
 meas tran sg_v find v(xdut.sg) at=200n
+{PROBES}
 let sleep_na_x = sleep_na * 1e9
 print sleep_na_x
 .endc
