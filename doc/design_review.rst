@@ -185,7 +185,7 @@ datasheet, section 5.
 The cases below were found in the operating-point runner (mcml/opcheck.py), the schematic
 reader (mcml/schematic.py) and the frame rules (mcml/frame.py), by reading the code and by
 changing it on a copy. With each change, the unit tests of that time still passed. After the
-fixes, 24 such changes were made again, one at a time on a copy of the tree, and the unit tests
+fixes, 25 such changes were made again, one at a time on a copy of the tree, and the unit tests
 were run on each. All but one made a test fail. The one that passed replaced the narrower width
 by the first in the node spacing of a string, which gives the same spacing for every pair of
 widths and so changes nothing.
