@@ -415,9 +415,10 @@ between the diode and VBN times the tail gate capacitance, and by nothing inside
 ===========
 
 The CI wall time below was measured on 2026-12-22 by running `.ci/run` on a clean clone of main
-with an empty HOME on this project's machine (8 cores), once with all cores and once pinned to
-two cores with `taskset -c 0,1`. Both runs ended in SIGNOFF OPEN with exit status 0. The steps
-were timed one `make` target at a time on a third clean clone, pinned to two cores.
+with an empty HOME and a copy of the shared lock beside it, on this project's machine (8 cores),
+once with all cores and once pinned to two cores with `taskset -c 0,1`. Both runs ended in
+SIGNOFF OPEN with exit status 0. The steps were timed one `make` target at a time on a third clean
+clone, pinned to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -426,22 +427,25 @@ were timed one `make` target at a time on a third clean clone, pinned to two cor
      - Time
      - Budget
    * - Python venv with the pinned packages (make venv)
-     - 25 s
+     - 21 s
      - 5 min, with apt
    * - GDS and LEF of both cells (make)
-     - 11 s
+     - 10 s
      - 5 min, with extraction
-   * - Extraction, unit tests, operating-point checks
-     - 7 s
+   * - Unit tests (make unit)
+     - 3 s
+     -
+   * - Extraction and operating-point checks, the 64-cell wake-up included (make check-op)
+     - 27 s
      -
    * - signoff run, the tail_node_cut fault included
-     - 25 s
+     - 26 s
      - 20 min
    * - Whole run, 8 cores
-     - 64 s
+     - 84 s
      - 60 min
    * - Whole run, two cores
-     - 64 s
+     - 113 s
      - 60 min
 
 Characterisation and the routed block are not built yet, so their parts of the budget (15 min
