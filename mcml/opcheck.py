@@ -39,10 +39,15 @@ LEAK_TOL     = 0.25        # sleep current against the off devices run alone
 DIP_TOL      = 0.25        # VBN dip against the charge taken over the capacitance
 WAKE_TOL     = 0.35        # 64-cell wake-up against the hand estimate
 WAKE_CELLS   = 64
+LOOP_POINTS  = 2.0         # overshoot against the margin's, in percentage points
+LOOP_SHARE   = 0.35        # and as a share of the predicted overshoot
 MAX_POINTS   = 100000      # time or sweep points of one analysis
 LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 PLACEHOLDER  = re.compile(r"\{[^}]*\}")
 BUFFER       = ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"
+BIAS         = ROOT / "cells/mcml_bias/mcml_bias.spice"
+COMPENSATION = re.compile(r"XMC[PN]\d+$")    # gates of the compensation capacitance on VBP
+SMALL        = 3                             # the compensation is cut to a third of its length
 
 
 class CheckError(RuntimeError):
@@ -59,6 +64,7 @@ def deck(template, corner, netlists, values=None, max_points=MAX_POINTS):
     text = Path(template).read_text()
     includes = "\n".join(f".include {Path(n).resolve()}" for n in netlists)
     fills = {"LIB": str(MODELS / "models/cornerMOSlv.lib"), "CORNER": model, "TEMP": str(temp),
+             "RES": str(MODELS / "models/cornerRES.lib"),
              "NETLISTS": includes, "IHALF": f"{IREF / 2:.3e}"}
     fills.update({key: value if isinstance(value, str) else f"{value:.6e}"
                   for key, value in (values or {}).items()})
@@ -281,6 +287,85 @@ def measure_wake_hand(corner, netlists, rundir):
     return {**cells, **parts}
 
 
+def open_loop(text):
+    # the bias cell with its replica load's gate on an extra port, VBPL
+    lines, found = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "mcml_bias"]:
+            line, found = " ".join([".subckt", "mcml_bias_open"] + words[2:] + ["VBPL"]), found + 1
+        elif words[:2] == [".ends", "mcml_bias"]:
+            line, found = ".ends mcml_bias_open", found + 1
+        elif words[:1] == ["XMRL"]:
+            if words[2] != "VBP":
+                raise CheckError(f"the replica load XMRL has its gate on {words[2]}, not VBP")
+            line, found = " ".join(words[:2] + ["VBPL"] + words[3:]), found + 1
+        lines.append(line)
+    if found != 3:
+        raise CheckError("the bias schematic has no .subckt mcml_bias, .ends mcml_bias and XMRL"
+                         " to open the loop at")
+    return "\n".join(lines) + "\n"
+
+
+def small_compensation(text, pattern=COMPENSATION, factor=SMALL):
+    # the same cell with every compensation gate cut to 1/factor of its length
+    lines, cut = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and pattern.match(words[0]):
+            match = re.search(r"\bl=([0-9.]+)u\b", line)
+            if match is None:
+                raise CheckError(f"{words[0]} has no length in um to cut")
+            length = round(float(match.group(1)) / factor, 3)
+            line = line[:match.start(1)] + f"{length:g}" + line[match.end(1):]
+            cut += 1
+        lines.append(line)
+    if not cut:
+        raise CheckError("the bias schematic has no compensation device (XMCP or XMCN and a"
+                         " number)")
+    return "\n".join(lines) + "\n"
+
+
+def measure_loop(corner, netlists, rundir):
+    # phase margin from the opened loop and VBP overshoot after an IREF step, at the drawn
+    # compensation and at an eighth of it
+    from . import bias as bench
+    rundir = Path(rundir)
+    bias_netlist, others = Path(netlists[0]), [Path(n) for n in netlists[1:]]
+    text = bias_netlist.read_text()
+    values = {}
+    for suffix, cell in (("", text), ("_small", small_compensation(text))):
+        folder = rundir / f"loop{suffix}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "mcml_bias.spice").write_text(cell)
+        (folder / "mcml_bias_open.spice").write_text(open_loop(cell))
+        loop = run(ROOT / "tests/cases/case_bias_loop.sp", corner,
+                   [folder / "mcml_bias_open.spice"] + others,
+                   ("gain_dc_db", "unity_hz", "unity_deg"), folder / "ac")
+        for name, deck, cell in (("loop_step", "case_bias_loop_step.sp", "mcml_bias_open"),
+                                 ("iref_step", "case_bias_step.sp", "mcml_bias")):
+            run(ROOT / "tests/cases" / deck, corner, [folder / f"{cell}.spice"] + others, (),
+                folder / name)
+            times, waves = bench.read_waves(folder / name / bench.WAVES, ("vbn1", "vbp1"))
+            values[f"{name}{suffix}_pct"] = bench.overshoot(times, waves["vbp1"])
+        margin = (loop["unity_deg"] + 180.0) % 360.0
+        values[f"margin{suffix}_deg"] = margin
+        values[f"gain{suffix}_db"] = loop["gain_dc_db"]
+        values[f"predicted{suffix}_pct"] = bench.overshoot_for_margin(margin)
+    return values
+
+
+def judge_loop(values, vdd, points=LOOP_POINTS, share=LOOP_SHARE):
+    # the overshoot after an IREF step against the one that the phase margin predicts
+    misses = []
+    for suffix, label in (("", "drawn"), ("_small", "a third of the")):
+        found, predicted = values[f"loop_step{suffix}_pct"], values[f"predicted{suffix}_pct"]
+        if abs(found - predicted) > points + share * predicted:
+            misses.append(f"overshoot {found:.2f} % at {label} compensation against"
+                          f" {predicted:.2f} % from {values[f'margin{suffix}_deg']:.1f} deg")
+    return misses
+
+
 WAKE_NAMES = ("wake_ns", "tail_final", "vbn_before", "vbn_least", "vbn_most")
 
 # check -> measurement, judge, columns of (title, name, scale)
@@ -306,6 +391,11 @@ CHECKS = {
                   (("wake ns", "wake_ns", 1.0), ("tail uA", "tail_final", 1e6),
                    ("VBN mV", "vbn_before", 1e3), ("least mV", "vbn_least", 1e3),
                    ("most mV", "vbn_most", 1e3))),
+    "loop":      (measure_loop, judge_loop,
+                  (("margin deg", "margin_deg", 1.0), ("found %", "overshoot_pct", 1.0),
+                   ("from PM %", "predicted_pct", 1.0), ("small deg", "margin_small_deg", 1.0),
+                   ("found %", "overshoot_small_pct", 1.0),
+                   ("from PM %", "predicted_small_pct", 1.0))),
     "wake_hand": (measure_wake_hand, judge_wake_hand,
                   (("wake ns", "wake_ns", 1.0), ("hand ns", "hand_wake_ns", 1.0),
                    ("dip mV", "vbn_dip_mv", 1.0), ("hand mV", "hand_dip_mv", 1.0),

@@ -7,8 +7,8 @@
 .subckt mcml_buf_1 A A_N Y Y_N VBN VBP SLEEP_N VDD VSS
 
 * loads
-XML1    Y       VBP     VDD     VDD     sg13_lv_pmos  w=0.15u  l=0.20u
-XML2    Y_N     VBP     VDD     VDD     sg13_lv_pmos  w=0.15u  l=0.20u
+XML1    Y       VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u
+XML2    Y_N     VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u
 
 * switch pair
 XMA     Y_N     A       CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u

@@ -123,6 +123,6 @@ def draw(builder):
     # VBP: bridge under both loads
     load_1, load_2 = gate(LOAD, 0), gate(LOAD_N, 0)
     bar = load_1.bottom - 0.18
-    b.poly("VBP", load_1.left, bar - 0.2, load_2.right, bar)
+    b.poly("VBP", load_1.left, bar - 0.15, load_2.right, bar)
     b.gate_contact("VBP", pair_cs.x, 2.55)
     b.metal1("VBP", pair_cs.x - 0.15, 2.40, pair_cs.x + 0.15, 2.70, pin=True)

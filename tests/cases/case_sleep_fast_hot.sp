@@ -4,6 +4,7 @@
 * measures of inner nets that only the schematic names.
 
 .lib {LIB} {CORNER}
+.lib {RES} res_typ
 .temp {TEMP}
 {NETLISTS}
 
