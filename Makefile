@@ -14,7 +14,8 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 SOURCES  := $(wildcard mcml/*.py)
 
 .SECONDEXPANSION:
-.PHONY: all gds gds-fresh lef venv test unit extract check-op op-corners signoff update-lef clean
+.PHONY: all gds gds-fresh lef venv test unit extract check-op op-corners mismatch signoff \
+        update-lef clean
 
 all: gds lef
 
@@ -78,19 +79,34 @@ check-op: extract
 	    --corner fast_1p32V_125C --corner fast_1p32V_m40C
 	$(OPCHECK) leak --netlist schematic --corner fast_1p32V_125C
 	$(OPCHECK) wake_hand --netlist schematic --corner typ_1p20V_25C
+	$(OPCHECK) loop --netlist schematic --corner fast_1p32V_m40C
 
 # the datasheet's other rows of section 5, every one run even where an earlier one misses
 op-corners: extract
 	@status=0; \
 	$(OPCHECK) op --netlist schematic --netlist extracted --corner typ_1p20V_m40C \
-	    --corner typ_1p20V_125C --corner slow_1p08V_125C --corner slow_1p08V_m40C || status=1; \
+	    --corner typ_1p20V_125C --corner slow_1p08V_125C --corner slow_1p08V_m40C \
+	    --corner fast_1p32V_m40C --corner fast_1p32V_125C || status=1; \
 	$(OPCHECK) footer --netlist schematic --corner typ_1p20V_25C \
 	    --corner slow_1p08V_125C || status=1; \
 	for cells in 1 64; do \
 	    $(OPCHECK) wake_$$cells --netlist schematic --corner typ_1p20V_25C \
 	        --corner slow_1p08V_125C --corner slow_1p08V_m40C || status=1; \
 	done; \
+	for res in res_bcs res_wcs; do \
+	    $(OPCHECK) op --netlist schematic --res $$res --corner typ_1p20V_25C \
+	        --corner slow_1p08V_m40C --corner slow_1p08V_125C --corner fast_1p32V_m40C \
+	        --corner fast_1p32V_125C || status=1; \
+	done; \
+	$(OPCHECK) loop --netlist schematic --corner typ_1p20V_25C --corner typ_1p20V_m40C \
+	    --corner typ_1p20V_125C \
+	    --corner slow_1p08V_m40C --corner slow_1p08V_125C \
+	    --corner fast_1p32V_125C || status=1; \
 	exit $$status
+
+# the swing under the kit's mismatch models, 30 samples with fixed seeds
+mismatch: | $(VENV)/.done
+	$(OPCHECK) op --netlist schematic --corner typ_1p20V_25C --samples 30
 
 signoff: all
 	signoff run signoff/mcml.toml

@@ -120,7 +120,7 @@ CS to VSS.
      - Role
    * - XML1, XML2
      - sg13_lv_pmos
-     - 0.15 / 0.20
+     - 0.60 / 0.20
      - Loads, gate on VBP
    * - XMA, XMAN
      - sg13_lv_nmos
@@ -162,13 +162,33 @@ the library), no pass gate conducts and the pull-down keeps SG low, so the cell 
 4 mcml_bias
 ===========
 
-The first bias cell mirrors IREF onto VBN. IREF enters a diode-connected sg13_lv_nmos (two halves
-of W 0.90 um, L 0.50 um) on two footer halves equal to those of a logic cell, whose gates are on
-the bias cell's own SLEEP_N. VBN is taken from the diode through an NMOS switch (W 0.50 um) that
-opens in sleep, while a clamp (W 0.30 um) then pulls VBN to VSS. In sleep the footers are off and
-IREF has no path through the cell, so its node rises toward the reference source's compliance
-limit, which that source must tolerate. VBP is held at VSS by an always-on NMOS (W 0.30 um). The
-replica loop that sets VBP for a 300 mV swing is not built yet.
+4.1 Design
+----------
+
+The bias cell mirrors IREF onto VBN and sets VBP with a replica loop, so that every logic cell on
+it has a swing of IREF times a reference resistance. IREF enters through a PMOS switch (XMSW) into
+a diode-connected sg13_lv_nmos of two halves (W 0.90 um, L 0.50 um), each on a footer half (W
+0.90 um, L 0.13 um) whose gate is on the bias cell's own SLEEP_N, exactly as a logic cell's tail
+sits on its footer. The diode's node is VBN itself, with nothing in series to the tails.
+
+A replica of one cell half (a load equal to a logic cell's, a switch with its gate at VDD, and a
+tail and footer as in a logic cell) and a reference branch (four rppd segments in series, then the
+same switch, tail and footer) carry the same mirrored current. The replica's low level (RPL) is
+VDD less that current times the load's resistance, and the reference branch's (REF) is VDD less
+the same current times the rppd chain. A symmetrical OTA (input pair on RPL and REF, tail on VBN,
+PMOS mirrors to the output and to an NMOS mirror) drives VBP until the two are equal, so the load
+of every cell takes the resistance of the rppd chain. Fifteen PMOS fingers with their gates on
+VBP (W 1.20 um, L 2.00 um each, 36 um2 in all, about 0.43 pF) set the loop's dominant pole on VBP
+whatever the load, and no finger is longer than 2 um, so that the capacitance does not behave as
+a distributed RC line at the loop's crossover.
+
+The rppd chain is 15.95 kOhm by hand, from the kit's sheet resistance of 260 Ohm per square and a
+head of 70 Ohm at each contact: four segments of 0.5 um by 7.4 um give 4 x (260 x 14.8 + 2 x 70)
+Ohm. At 20 uA the swing target is therefore 319 mV. Two segments lie over the substrate and two
+over the NWell, so their bulk terminals are VSS and VDD.
+
+4.2 Pins
+--------
 
 The pins of mcml_bias are listed below.
 
@@ -180,23 +200,94 @@ The pins of mcml_bias are listed below.
      - Description
    * - IREF
      - Input
-     - Reference current of 20 uA into the cell
+     - Reference current of 20 uA into the cell, from a source that tolerates its node at VDD
    * - SLEEP_N
      - Input
      - CMOS level, low turns the bias cell off
    * - VBN
      - Output
-     - Tail bias for up to 64 logic cells
+     - Tail bias, the mirror diode's own node
    * - VBP
      - Output
-     - Load bias, VSS in this first cell
+     - Load bias from the replica loop
    * - VDD, VSS
      - Supply
      - 1.2 V and ground rails
 
-The bias cell has no logic, so its own bench (start-up, standby current and VBP overshoot) stands
-in for the logic and arcs checks. That bench does not exist yet, and its rows are on the pending
-list.
+The VBP load of a drive-1 cell is about 4 fF (two W 0.6 um loads), so 64 cells put about 250 fF on
+VBP, and a routed strap adds about 100 fF. The bias bench takes one cell and 64 cells with 100 fF
+of strap as its two ends.
+
+4.3 Devices
+-----------
+
+The device sizes below are those of the hand-written schematic, from which the generator reads
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - W / L (um)
+     - Role
+   * - XMSW
+     - sg13_lv_pmos
+     - 0.90 / 0.13
+     - IREF switch, gate on SLB, open in sleep
+   * - XMD1, XMD2, XMR1, XMR2
+     - sg13_lv_nmos
+     - 0.90 / 0.50, 0.90 / 0.13
+     - Mirror diode halves on footer halves, gates of the footers on SLEEP_N
+   * - XMIN, XMIP
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.30 / 0.13
+     - Sleep inverter, output SLB
+   * - XMCL, XMBC
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - Clamps of VBN and VBP to VSS in sleep
+   * - XMRL, XMRS, XMRT1, XMRT2, XMRF1, XMRF2
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.20, 0.90 / 0.13, 0.90 / 0.50, 0.90 / 0.13
+     - Replica of one cell half (load, switch, tail halves, footer halves)
+   * - XRR1 to XRR4
+     - rppd
+     - 0.50 / 7.40 each
+     - Reference resistance, 15.95 kOhm by hand
+   * - XMSS, XMST1, XMST2, XMSF1, XMSF2
+     - sg13_lv_nmos
+     - 0.90 / 0.13, 0.90 / 0.50, 0.90 / 0.13
+     - Reference branch (switch, tail halves, footer halves)
+   * - XMA1, XMA2
+     - sg13_lv_nmos
+     - 0.90 / 0.30
+     - OTA input pair on RPL and REF
+   * - XMOT, XMOF
+     - sg13_lv_nmos
+     - 0.90 / 0.50, 0.90 / 0.13
+     - OTA tail on VBN, on a footer
+   * - XMP1 to XMP4, XMN1, XMN2
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.25, 0.45 / 0.25
+     - OTA mirrors
+   * - XMCP1 to XMCP15
+     - sg13_lv_pmos
+     - 1.20 / 2.00 each
+     - Compensation on VBP, gate on VBP, source and drain on VDD
+
+4.4 Sleep and Start-up
+----------------------
+
+While SLEEP_N is low, the inverter's output SLB is high. The PMOS switch opens, so IREF has no path
+through the cell and its node rises to the reference's compliance, at most VDD. The footers of the
+diode, the replica, the reference branch and the OTA are off, and XMCL and XMBC hold VBN and VBP at
+VSS. The logic cells on VBN then carry no tail current, and their outputs rise to VDD. When
+SLEEP_N rises, IREF charges VBN and the loop brings VBP up from VSS. The bias bench times this
+start-up from every node at 0 V.
+
+The bias cell draws about 80 uA while awake (IREF through the diode, the replica and the reference
+branch at 20 uA each, and the OTA at about 20 uA).
 
 5 Measured Figures
 ==================

@@ -263,3 +263,119 @@ widths and so changes nothing.
        (within 25 %), and check wake_hand compares the 64-cell wake-up and VBN dip at tt with a
        hand estimate (within 35 % and 25 %).
      - make check-op in CI, and tests/test_opcheck.py for both judges and the estimate
+
+5 Review of the Bias Replica Loop
+=================================
+
+The replica loop of mcml_bias and the resizing of the logic cells' loads were given, before any
+layout, to one reviewer who saw only the requirements, the architecture and a note of the change
+(topology, sizes and first schematic figures). The reviewer rebuilt the circuit from the note and
+simulated most cases on that rebuild. The findings are listed below, most severe first, with what
+was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists yet
+   * - R1
+     - A compensation gate of W 0.9 um by L 30 um acts as a distributed RC line. The kit's
+       quasi-static model shows it as a pure 0.34 pF, but cut into 30 segments its effective
+       capacitance falls to 0.10 pF at 100 MHz, and the phase margin at ff, 1.32 V, -40 C with one
+       cell drops from 68 deg to 37 deg (simulated on the rebuild).
+     - Serious
+     - The compensation is drawn as 15 fingers of W 1.2 um by L 2 um (36 um2 in all), so that no
+       gate is longer than 2 um.
+     - Check loop (make check-op at ff, 1.32 V, -40 C, make op-corners at six more corners)
+     - Yes
+   * - R2
+     - The series VBN switch passes VBN in weak inversion at ss, 1.08 V, -40 C, so with 64 cells
+       and 100 fF the tail is 32 % short at 200 ns after a start from all nodes at 0 V (simulated
+       on the rebuild).
+     - Serious
+     - The switch moved into the IREF path as a PMOS whose gate is on the inverted SLEEP_N. VBN is
+       the diode's own node, with nothing in series to the tails.
+     - bias_startup row of the bias bench at both CI corners, -40 C and 125 C
+     - Yes
+   * - R3
+     - The swing is the tail current times the rppd resistance, and the specification's corners
+       hold the resistor at typical. At res_bcs the rebuild's swing fell to about 247 mV to
+       260 mV.
+     - Serious
+     - The rppd chain was lengthened to 15.95 kOhm by hand (4 segments of 0.5 um by 7.4 um), for
+       a swing of about 311 mV at tt. Run on the schematic at res_bcs and res_wcs, the swing
+       stays from 274 mV to 350 mV at tt, 1.2 V, 25 C and at ss and ff at -40 C and 125 C (runs of
+       2026-12-22, datasheet section 4). A divider of two resistors across VDD would make the
+       swing independent of the sheet resistance and of IREF, but at 20 uA it needs as much rppd
+       again, or a high-resistance poly with its own marker layers, and was not built.
+     - The res_bcs and res_wcs runs named in the datasheet, by hand; no make target
+     - Partly
+   * - R4
+     - Mismatch spreads the swing beyond the limits. On the rebuild, 40 samples gave a standard
+       deviation of 55 mV at tt. On the drawn schematic, 30 samples with the kit's mismatch
+       models (mos_tt_mismatch, res_typ_mismatch, fixed seeds 1 to 30) gave a mean of 328 mV, a
+       standard deviation of 73 mV and a range of 236 mV to 506 mV.
+     - Serious
+     - None yet. The cells' own loads and tails set much of the spread, and their sizing is to be
+       chosen together with the smaller mcml_buf_1 of the footer repair. The suggested
+       two-in-series copy of the replica load was not taken, because a triode load at half the
+       drop has another resistance and would no longer be a replica. The specification's rows do
+       not sample mismatch.
+     - Pending row library:case:swing_mismatch
+     - No
+   * - R5
+     - A step of IREF barely reaches the loop, because the reference branch carries the same
+       mirrored current as the replica. VBP moves by about 15 mV, and the overshoot that follows
+       does not map to the phase margin as a loop with two poles would.
+     - Moderate
+     - The bench keeps the IREF-step figure that the specification names. Check loop measures
+       the closed loop's own step, a 5 mV step injected at the replica load's gate, and compares
+       its overshoot with the one that the AC phase margin predicts, at the drawn compensation
+       and at a third of it. The datasheet gives both and the VBP move in mV.
+     - Check loop; the bias bench's overshoot rows
+     - Yes
+   * - R6
+     - With the bias cell's own SLEEP_N low, IREF has no path, and an ideal 20 uA source drives the
+       diode node to 7.3 V.
+     - Moderate
+     - In sleep the PMOS switch opens and IREF's node rises to the reference's compliance. The
+       bias bench's sleeping cell takes IREF from a PMOS mirror with its own supply, and the
+       datasheet states that the chip's reference must tolerate its output at VDD.
+     - bias_standby row of the bias bench
+     - Yes
+   * - R7
+     - One W 0.6 um by L 0.2 um load carries only 38 uA at a 300 mV drop at ss, -40 C even with VBP
+       at 0 V, so mcml_buf_2 at 40 uA cannot hold its swing with it.
+     - Moderate
+     - mcml_buf_2 must have two such loads in parallel on each side. It is not built yet.
+     - The swing rows of mcml_buf_2, once built (pending row library:cell:mcml_buf_2)
+     - No
+   * - R8
+     - The architecture's VBP load range of 2 fF to 130 fF is out of date. With W 0.6 um loads a
+       drive-1 cell puts about 4 fF on VBP, 64 cells about 250 fF, and with the strap about
+       350 fF.
+     - Minor
+     - The bias bench loads VBP with 64 cells and 100 fF of strap, and the datasheet states the
+       range. The architecture is not changed here.
+     - bias_overshoot_64 row
+     - Yes
+   * - R9
+     - The note gave the old load's greatest current at any drop (13.6 uA at ss, 125 C) where the
+       figure at a 300 mV drop (9.6 uA) was meant.
+     - Minor
+     - The datasheet gives both with their conditions.
+     - None needed
+     - Yes
+   * - R10
+     - The bias cell draws about 80 uA awake against about 200 uA for a slice's logic, and it is
+       large in a 3.78 um row.
+     - Minor
+     - None now. The rated load of one bias cell is to be set by the wake-up repair of VBN, and
+       sharing one bias cell between slices follows from it.
+     - The rated load in the datasheet, once stated
+     - No

@@ -141,5 +141,5 @@ def main(folder):
         print(f"bias post: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.3f}")
     return 0

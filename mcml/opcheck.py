@@ -29,7 +29,10 @@ CORNERS = {
 
 IREF         = 20e-6
 TAIL_TOL     = 0.20        # tail against IREF
-SWING_TOL    = 0.25        # swing against the load's drop at IREF
+SWING_TOL    = 0.25        # swing against the load's drop at the cell's tail
+TARGET_TOL   = 0.15        # swing against IREF times the reference resistance
+RPPD_SHEET   = 260.0       # rppd sheet resistance, Ohm per square
+RPPD_HEAD    = 70.0        # rppd contact head, Ohm
 FOOTER_LIMIT = 0.020       # footer drop at full gate drive
 FOOTER_TOL   = 0.25        # footer drop against one footer half alone
 SLEEP_LIMIT  = 200e-9      # cell current in sleep, the specification's limit
@@ -42,6 +45,8 @@ WAKE_CELLS   = 64
 LOOP_POINTS  = 2.0         # overshoot against the margin's, in percentage points
 LOOP_SHARE   = 0.35        # and as a share of the predicted overshoot
 MAX_POINTS   = 100000      # time or sweep points of one analysis
+RES_CORNERS  = ("res_typ", "res_bcs", "res_wcs")
+SWING_LIMITS = (0.250, 0.400)  # the specification's swing
 LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 PLACEHOLDER  = re.compile(r"\{[^}]*\}")
 BUFFER       = ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"
@@ -57,14 +62,19 @@ class CheckError(RuntimeError):
 # ----------------------------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------------------------
-def deck(template, corner, netlists, values=None, max_points=MAX_POINTS):
+def deck(template, corner, netlists, values=None, max_points=MAX_POINTS, res="res_typ",
+         mismatch=False):
     if corner not in CORNERS:
         raise CheckError(f"unknown corner '{corner}'")
+    if res not in RES_CORNERS:
+        raise CheckError(f"unknown resistor corner '{res}'")
     model, vdd, temp = CORNERS[corner]
+    suffix = "_mismatch" if mismatch else ""
     text = Path(template).read_text()
     includes = "\n".join(f".include {Path(n).resolve()}" for n in netlists)
-    fills = {"LIB": str(MODELS / "models/cornerMOSlv.lib"), "CORNER": model, "TEMP": str(temp),
-             "RES": str(MODELS / "models/cornerRES.lib"),
+    fills = {"LIB": str(MODELS / "models/cornerMOSlv.lib"), "CORNER": model + suffix,
+             "TEMP": str(temp), "RES": str(MODELS / "models/cornerRES.lib"),
+             "RES_CORNER": res + suffix,
              "NETLISTS": includes, "IHALF": f"{IREF / 2:.3e}"}
     fills.update({key: value if isinstance(value, str) else f"{value:.6e}"
                   for key, value in (values or {}).items()})
@@ -102,7 +112,8 @@ def parse(output, names):
     return values
 
 
-def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_POINTS):
+def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_POINTS,
+        res="res_typ", seed=None):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     for netlist in netlists:
@@ -111,11 +122,14 @@ def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_P
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CheckError("ngspice is not on PATH")
-    (rundir / "deck.sp").write_text(deck(template, corner, netlists, values, max_points))
+    (rundir / "deck.sp").write_text(deck(template, corner, netlists, values, max_points, res,
+                                         mismatch=seed is not None))
 
     # ngspice starts two threads unless num_threads is set before the circuit is read
-    init = (MODELS / ".spiceinit").read_text()
-    (rundir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    init = (MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    if seed is not None:
+        init += f"set rndseed={seed}\n"
+    (rundir / ".spiceinit").write_text(init)
 
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=rundir, env=env,
@@ -139,15 +153,19 @@ def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_P
 # hand values
 # ----------------------------------------------------------------------------------------------
 def judge(values, vdd, iref=IREF):
-    # tail against IREF through a 1:1 mirror; swing against the drop of one load carrying IREF
+    # tail against IREF through the 1:1 mirror, swing against one load carrying the same tail
+    # and against the replica's target, IREF times the reference resistance
     tail, swing, most = values["tail"], values["swing"], values["load_most"]
-    if tail <= 0.0 or swing <= 0.0 or most <= 0.0:
-        raise CheckError(f"tail {tail} A, swing {swing} V or load current {most} A"
-                         " is not positive")
+    target = values["target"]
+    if tail <= 0.0 or swing <= 0.0 or most <= 0.0 or target <= 0.0:
+        raise CheckError(f"tail {tail} A, swing {swing} V, load current {most} A or target"
+                         f" {target} V is not positive")
     misses = []
     if abs(tail / iref - 1.0) > TAIL_TOL:
         misses.append(f"tail {tail * 1e6:.2f} uA against {iref * 1e6:.1f} uA")
-    if most < iref:
+    if abs(swing / target - 1.0) > TARGET_TOL:
+        misses.append(f"swing {swing * 1e3:.1f} mV against the target {target * 1e3:.1f} mV")
+    if most < tail:
         values["hand_swing"] = None
         misses.append(f"the load carries at most {most * 1e6:.2f} uA at this VBP, so the swing"
                       " has no hand value")
@@ -161,6 +179,14 @@ def judge(values, vdd, iref=IREF):
     if abs(swing / hand_swing - 1.0) > SWING_TOL:
         misses.append(f"swing {swing * 1e3:.1f} mV against {hand_swing * 1e3:.1f} mV")
     return hand_swing, misses
+
+
+def reference_resistance(bias):
+    # the rppd chain by hand, sheet resistance times squares and a contact at each head
+    segments = [d for d in bias.devices.values() if d.model == "rppd"]
+    if not segments:
+        raise CheckError(f"{bias.name} has no rppd segment")
+    return sum(RPPD_SHEET * d.l / d.w + 2 * RPPD_HEAD for d in segments)
 
 
 def judge_footer(values, vdd, limit=FOOTER_LIMIT):
@@ -205,15 +231,16 @@ def judge_leak(values, vdd, tolerance=LEAK_TOL):
 
 def wake_estimate(values, cells=WAKE_CELLS, iref=IREF):
     # VBN dips by the charge that each waking cell takes over the capacitance that it adds, for
-    # any number of cells, and recovers through the diode and the switch (z_out) with a time
-    # constant of cells * c_cell * z_out. A tail is within 15 % of its current once VBN is
-    # within 0.15 I / gm of its level, with the tail's gm/I taken equal to the diode's.
+    # any number of cells, and recovers through what drives it (z_out, the diode and anything in
+    # series) with a time constant of cells * c_cell * z_out. A tail is within 15 % of its
+    # current once VBN is within 0.15 I / gm of its level, with the tail's gm/I taken equal to
+    # the diode's (z_diode, its 1/gm).
     names = ("q_cell", "c_cell", "z_out", "z_diode")
     for name in names:
         if values[name] <= 0.0:
             raise CheckError(f"{name} is {values[name]}, not positive")
-    if values["z_diode"] >= values["z_out"]:
-        raise CheckError(f"the diode's {values['z_diode']:.0f} Ohm is not less than the"
+    if values["z_diode"] > 1.05 * values["z_out"]:
+        raise CheckError(f"the diode's {values['z_diode']:.0f} Ohm exceeds the"
                          f" {values['z_out']:.0f} Ohm seen at VBN")
     dip = values["q_cell"] / values["c_cell"]
     settled = WAKE_ERROR * iref * values["z_diode"]
@@ -261,6 +288,16 @@ def single(template, names, fills=None):
 SLEEP_DECK  = "tests/cases/case_sleep_fast_hot.sp"
 FOOTER_NETS = ("meas tran ft1_v find v(xdut.ft1) at=200n\n"
                "meas tran ft2_v find v(xdut.ft2) at=200n")
+
+
+def measure_op(corner, netlists, rundir, res="res_typ", seed=None):
+    # the hand value's load takes the schematic's size
+    load = schematic.read(BUFFER).device("XML1")
+    values = run(ROOT / "benches/op/mcml_buf_1_op.sp", corner, netlists,
+                 ("tail", "swing", "load_most"), rundir,
+                 values={"W_XML1": load.w, "L_XML1": load.l}, res=res, seed=seed)
+    values["target"] = IREF * reference_resistance(schematic.read(BIAS))
+    return values
 
 
 def measure_leak(corner, netlists, rundir):
@@ -370,10 +407,9 @@ WAKE_NAMES = ("wake_ns", "tail_final", "vbn_before", "vbn_least", "vbn_most")
 
 # check -> measurement, judge, columns of (title, name, scale)
 CHECKS = {
-    "op":        (single("benches/op/mcml_buf_1_op.sp", ("tail", "swing", "load_most")),
-                  judge_op,
+    "op":        (measure_op, judge_op,
                   (("tail uA", "tail", 1e6), ("swing mV", "swing", 1e3),
-                   ("hand mV", "hand_swing", 1e3))),
+                   ("hand mV", "hand_swing", 1e3), ("target mV", "target", 1e3))),
     "footer":    (single("benches/op/mcml_buf_1_footer.sp", ("footer_drop", "alone_drop", "sg")),
                   judge_footer,
                   (("footer mV", "footer_drop", 1e3), ("alone mV", "alone_drop", 1e3),
@@ -392,10 +428,12 @@ CHECKS = {
                    ("VBN mV", "vbn_before", 1e3), ("least mV", "vbn_least", 1e3),
                    ("most mV", "vbn_most", 1e3))),
     "loop":      (measure_loop, judge_loop,
-                  (("margin deg", "margin_deg", 1.0), ("found %", "overshoot_pct", 1.0),
-                   ("from PM %", "predicted_pct", 1.0), ("small deg", "margin_small_deg", 1.0),
-                   ("found %", "overshoot_small_pct", 1.0),
-                   ("from PM %", "predicted_small_pct", 1.0))),
+                  (("margin deg", "margin_deg", 1.0), ("loop %", "loop_step_pct", 1.0),
+                   ("from PM %", "predicted_pct", 1.0), ("IREF %", "iref_step_pct", 1.0),
+                   ("small deg", "margin_small_deg", 1.0),
+                   ("loop %", "loop_step_small_pct", 1.0),
+                   ("from PM %", "predicted_small_pct", 1.0),
+                   ("IREF %", "iref_step_small_pct", 1.0))),
     "wake_hand": (measure_wake_hand, judge_wake_hand,
                   (("wake ns", "wake_ns", 1.0), ("hand ns", "hand_wake_ns", 1.0),
                    ("dip mV", "vbn_dip_mv", 1.0), ("hand mV", "hand_dip_mv", 1.0),
@@ -404,26 +442,52 @@ CHECKS = {
 }
 
 
-def sweep(check, kinds, corners, sources):
+def sweep(check, kinds, corners, sources, res="res_typ", samples=0):
     measure, judge_values, columns = CHECKS[check]
+    if (res != "res_typ" or samples) and check != "op":
+        raise CheckError("only the op check takes a resistor corner or mismatch samples")
+    options = {"res": res} if check == "op" else {}
     failed = 0
     print(f"{'netlist':10} {'corner':16} " + " ".join(f"{t:>10}" for t, _, _ in columns)
           + "  verdict")
     for kind in kinds:
         for corner in corners:
-            label = f"{kind:10} {corner:16}"
-            try:
-                values = measure(corner, sources[kind], ROOT / f"build/op/{check}_{kind}_{corner}")
-                misses = judge_values(values, CORNERS[corner][1])
-            except CheckError as error:
-                print(f"{label} error: {error}")
-                failed += 1
-                continue
-            failed += bool(misses)
-            print(f"{label} " + " ".join(f"{'none':>10}" if values[n] is None
-                                          else f"{values[n] * k:10.3f}" for _, n, k in columns)
-                  + f"  {'; '.join(misses) or 'agrees'}")
+            swings = []
+            for seed in range(1, samples + 1) if samples else [None]:
+                label = f"{kind:10} {corner:16}" + (f" #{seed}" if seed else "")
+                folder = f"build/op/{check}_{kind}_{corner}" + (f"_{seed}" if seed else "")
+                if seed:
+                    options["seed"] = seed
+                try:
+                    values = measure(corner, sources[kind], ROOT / folder, **options)
+                    misses = judge_values(values, CORNERS[corner][1])
+                except CheckError as error:
+                    print(f"{label} error: {error}")
+                    failed += 1
+                    continue
+                failed += bool(misses) and not samples
+                if samples:
+                    swings.append(values["swing"])
+                print(f"{label} " + " ".join(f"{'none':>10}" if values[n] is None
+                                              else f"{values[n] * k:10.3f}" for _, n, k in columns)
+                      + f"  {'; '.join(misses) or 'agrees'}")
+            if samples:
+                failed += spread(f"{kind:10} {corner:16}", swings, samples)
     return 1 if failed else 0
+
+
+def spread(label, swings, samples, limits=SWING_LIMITS):
+    # mismatch samples of the swing against the specification's window
+    if len(swings) != samples:
+        print(f"{label} error: {samples - len(swings)} of {samples} samples did not run")
+        return 1
+    mean = sum(swings) / samples
+    deviation = math.sqrt(sum((x - mean) ** 2 for x in swings) / (samples - 1))
+    outside = sum(not limits[0] <= x <= limits[1] for x in swings)
+    print(f"{label} swing over {samples} samples: mean {mean * 1e3:.1f} mV, standard deviation"
+          f" {deviation * 1e3:.1f} mV, {min(swings) * 1e3:.1f} mV to {max(swings) * 1e3:.1f} mV,"
+          f" {outside} outside {limits[0] * 1e3:.0f} mV to {limits[1] * 1e3:.0f} mV")
+    return 1 if outside else 0
 
 
 def main(argv=None):
@@ -432,14 +496,22 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", required=True)
     parser.add_argument("--netlist", choices=("schematic", "extracted"), action="append",
                         required=True)
+    parser.add_argument("--res", choices=RES_CORNERS, default="res_typ")
+    parser.add_argument("--samples", type=int, default=0)
     args = parser.parse_args(argv)
+    if args.samples == 1 or args.samples < 0:
+        parser.error("--samples takes 0 or at least 2")
     sources = {
         "schematic": [ROOT / "cells/mcml_bias/mcml_bias.spice",
                       ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"],
         "extracted": [ROOT / "build/extracted/mcml_bias.spice",
                       ROOT / "build/extracted/mcml_buf_1.spice"],
     }
-    return sweep(args.check, args.netlist, args.corner, sources)
+    try:
+        return sweep(args.check, args.netlist, args.corner, sources, args.res, args.samples)
+    except CheckError as error:
+        print(f"opcheck: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

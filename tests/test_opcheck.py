@@ -2,20 +2,22 @@
 # test_opcheck.py  operating point parsing and hand-value judging
 # ----------------------------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import pytest
 
-from mcml import opcheck
+from mcml import opcheck, schematic
 from mcml.opcheck import CheckError
 
+ROOT = Path(__file__).resolve().parent.parent
 IREF = 20e-6
 VDD = 1.20
 LOW = 0.90                  # hand swing 0.30 V
 HAND = VDD - LOW
 
 
-def values(tail=IREF, swing=HAND, low=LOW, most=25e-6):
-    return {"tail": tail, "swing": swing, "load_low": low, "load_most": most}
+def values(tail=IREF, swing=HAND, low=LOW, most=25e-6, target=HAND):
+    return {"tail": tail, "swing": swing, "load_low": low, "load_most": most, "target": target}
 
 
 # tail against IREF
@@ -31,14 +33,36 @@ def test_tail_tolerance(ratio, misses):
 @pytest.mark.parametrize("ratio, misses", [(1.24, 0), (0.76, 0), (1.26, 1), (0.74, 1)])
 def test_swing_tolerance(ratio, misses):
     assert opcheck.SWING_TOL == 0.25
-    hand, found = opcheck.judge(values(swing=HAND * ratio), VDD, IREF)
+    hand, found = opcheck.judge(values(swing=HAND * ratio, target=HAND * ratio), VDD, IREF)
     assert hand == pytest.approx(HAND)
     assert len(found) == misses
-    assert all(miss.startswith("swing ") for miss in found)
+    assert all(miss.startswith("swing ") and "target" not in miss for miss in found)
+
+
+# swing against the replica's target
+@pytest.mark.parametrize("ratio, misses", [(1.14, 0), (0.86, 0), (1.16, 1), (0.84, 1),
+                                           (2.0, 1), (0.5, 1)])
+def test_target_tolerance(ratio, misses):
+    assert opcheck.TARGET_TOL == 0.15
+    # the swing is ratio times the target
+    _, found = opcheck.judge(values(target=HAND / ratio), VDD, IREF)
+    assert len(found) == misses
+    assert all("against the target" in miss for miss in found)
+
+
+def test_reference_resistance_by_hand():
+    # four segments of 0.5 um by 7.4 um: 4 x (260 x 14.8 + 2 x 70) Ohm
+    bias = schematic.read(ROOT / "cells/mcml_bias/mcml_bias.spice")
+    assert opcheck.reference_resistance(bias) == pytest.approx(15952.0)
+
+
+def test_reference_resistance_missing(tmp_path):
+    with pytest.raises(CheckError, match="has no rppd segment"):
+        opcheck.reference_resistance(schematic.read(ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"))
 
 
 def test_both_miss():
-    _, found = opcheck.judge(values(tail=IREF * 2, swing=HAND * 2), VDD, IREF)
+    _, found = opcheck.judge(values(tail=IREF * 2, swing=HAND * 2, target=HAND * 2), VDD, IREF)
     assert len(found) == 2
 
 
@@ -50,15 +74,15 @@ def test_default_iref():
 # non-positive values
 @pytest.mark.parametrize("bad", [
     values(tail=0.0), values(tail=-IREF), values(swing=0.0), values(swing=-HAND),
-    values(low=VDD), values(low=VDD + 0.1), values(most=0.0),
+    values(low=VDD), values(low=VDD + 0.1), values(most=0.0), values(target=0.0),
 ], ids=["tail zero", "tail negative", "swing zero", "swing negative", "no drop", "rise",
-        "no load current"])
+        "no load current", "no target"])
 def test_not_positive(bad):
     with pytest.raises(CheckError, match="is not positive"):
         opcheck.judge(bad, VDD, IREF)
 
 
-# a load that cannot carry IREF leaves the swing without a hand value
+# a load that cannot carry the cell's tail leaves the swing without a hand value
 @pytest.mark.parametrize("most, hand", [(19.9e-6, None), (20.0e-6, HAND), (20.1e-6, HAND)])
 def test_load_limit(most, hand):
     found = values(most=most)
@@ -77,8 +101,14 @@ def test_load_carries_but_no_low_fails():
 
 
 def test_load_short_still_judges_tail():
-    _, misses = opcheck.judge(values(tail=IREF * 0.7, most=18e-6), VDD, IREF)
+    _, misses = opcheck.judge(values(tail=IREF * 0.7, most=13e-6), VDD, IREF)
     assert len(misses) == 2 and misses[0].startswith("tail ")
+
+
+def test_load_judged_at_the_cells_tail():
+    # 19 uA of tail, a load that carries 19.5 uA: the hand value exists
+    _, misses = opcheck.judge(values(tail=19e-6, most=19.5e-6), VDD, IREF)
+    assert misses == []
 
 
 def test_sweep_prints_none(monkeypatch, capsys):
@@ -233,9 +263,14 @@ def test_wake_estimate_not_positive(name):
         opcheck.wake_estimate({**PARTS, name: 0.0})
 
 
-def test_wake_estimate_diode_above_output():
-    with pytest.raises(CheckError, match="is not less than"):
-        opcheck.wake_estimate({**PARTS, "z_diode": 14000.0})
+@pytest.mark.parametrize("ratio, fails", [(1.04, False), (1.0, False), (1.06, True)])
+def test_wake_estimate_diode_above_output(ratio, fails):
+    parts = {**PARTS, "z_diode": PARTS["z_out"] * ratio}
+    if fails:
+        with pytest.raises(CheckError, match="exceeds the"):
+            opcheck.wake_estimate(parts)
+    else:
+        opcheck.wake_estimate(parts)
 
 
 def wake_values(dip_ratio=1.0, wake_ratio=1.0):
@@ -302,3 +337,125 @@ def test_deck_unfilled_placeholder_fails(tmp_path):
     path.write_text("* fill\nvft ft 0 {FT1}\n.control\nop\n.endc\n")
     with pytest.raises(CheckError, match="placeholder {FT1} is not filled"):
         opcheck.deck(path, "typ_1p20V_25C", [])
+
+
+# the bias cell opened at its replica load's gate
+BIAS_TEXT = """* bias
+.subckt mcml_bias IREF SLEEP_N VBN VBP VDD VSS
+XMRL    RPL     VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u
+XMCP1   VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
+XMCP2   VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
+XMBC    VBP     SLB     VSS     VSS     sg13_lv_nmos  w=0.30u  l=0.13u
+.ends mcml_bias
+"""
+
+
+def test_open_loop_moves_only_the_replica_gate():
+    opened = opcheck.open_loop(BIAS_TEXT).splitlines()
+    assert opened[1] == ".subckt mcml_bias_open IREF SLEEP_N VBN VBP VDD VSS VBPL"
+    assert opened[2].split()[:4] == ["XMRL", "RPL", "VBPL", "VDD"]
+    assert opened[3].split()[2] == "VBP" and opened[5].split()[1] == "VBP"
+    assert opened[-1] == ".ends mcml_bias_open"
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XMRL    RPL     VBP ", "XMRL    RPL     VBN "), "gate on VBN, not VBP"),
+    (("XMRL ", "XMRX "), "to open the loop at"),
+    ((".ends mcml_bias", ".ends"), "to open the loop at"),
+])
+def test_open_loop_fails(change, message):
+    with pytest.raises(CheckError, match=message):
+        opcheck.open_loop(BIAS_TEXT.replace(*change))
+
+
+def test_small_compensation_cuts_every_finger():
+    cut = opcheck.small_compensation(BIAS_TEXT).splitlines()
+    assert [line.split()[-1] for line in cut if line.startswith("XMCP")] == ["l=0.667u"] * 2
+    assert "l=0.20u" in cut[2] and "l=0.13u" in cut[5]
+
+
+def test_small_compensation_without_fingers_fails():
+    text = "\n".join(line for line in BIAS_TEXT.splitlines() if not line.startswith("XMC"))
+    with pytest.raises(CheckError, match="no compensation device"):
+        opcheck.small_compensation(text)
+
+
+def test_small_compensation_without_length_fails():
+    with pytest.raises(CheckError, match="XMCP1 has no length in um"):
+        opcheck.small_compensation(BIAS_TEXT.replace("l=2.00u", "l=2.00e-6", 1))
+
+
+def loop_values(found, predicted, small_found=20.0, small_predicted=20.0):
+    return {"loop_step_pct": found, "predicted_pct": predicted, "margin_deg": 70.0,
+            "loop_step_small_pct": small_found, "predicted_small_pct": small_predicted,
+            "margin_small_deg": 48.0}
+
+
+# the loop's own step against the margin: 2 points plus 35 % of the prediction
+@pytest.mark.parametrize("found, predicted, misses", [
+    (10.0, 10.0, 0), (15.4, 10.0, 0), (4.6, 10.0, 0), (15.6, 10.0, 1), (4.4, 10.0, 1),
+    (20.0, 10.0, 1), (5.0, 10.0, 0), (0.0, 0.0, 0), (2.1, 0.0, 1),
+])
+def test_loop_tolerance(found, predicted, misses):
+    assert (opcheck.LOOP_POINTS, opcheck.LOOP_SHARE) == (2.0, 0.35)
+    assert len(opcheck.judge_loop(loop_values(found, predicted), 1.2)) == misses
+
+
+@pytest.mark.parametrize("small_found, misses", [(20.0, 0), (40.0, 1), (10.0, 1)])
+def test_loop_small_compensation_judged(small_found, misses):
+    found = opcheck.judge_loop(loop_values(1.0, 1.0, small_found, 20.0), 1.2)
+    assert len(found) == misses
+    assert all("a third of the" in miss for miss in found)
+
+
+# resistor corners and mismatch samples
+def test_deck_resistor_and_mismatch_sections(tmp_path):
+    path = tmp_path / "sections.sp"
+    path.write_text("* sections\n.lib {LIB} {CORNER}\n.lib {RES} {RES_CORNER}\n.control\nop\n.endc\n")
+    plain = opcheck.deck(path, "slow_1p08V_m40C", [])
+    assert " mos_ss\n" in plain and " res_typ\n" in plain
+    varied = opcheck.deck(path, "slow_1p08V_m40C", [], res="res_bcs", mismatch=True)
+    assert " mos_ss_mismatch\n" in varied and " res_bcs_mismatch\n" in varied
+
+
+def test_deck_unknown_resistor_corner(tmp_path):
+    with pytest.raises(CheckError, match="unknown resistor corner 'nokit_res'"):
+        opcheck.deck(tmp_path / "any.sp", "typ_1p20V_25C", [], res="nokit_res")
+
+
+def test_run_writes_seed(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\necho 'v_in = 1.0'\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+    path = tmp_path / "deck.sp"
+    path.write_text("* seed\n.control\nop\n.endc\n")
+    opcheck.run(path, "typ_1p20V_25C", [], ("v_in",), tmp_path / "run", seed=7)
+    assert "set rndseed=7" in (tmp_path / "run/.spiceinit").read_text().splitlines()
+
+
+@pytest.mark.parametrize("swings, outside", [
+    ([0.300, 0.320, 0.280], 0), ([0.249, 0.320, 0.280], 1), ([0.300, 0.401, 0.280], 1),
+    ([0.250, 0.400, 0.300], 0), ([0.401, 0.249, 0.300], 2),
+])
+def test_spread_counts_outside(capsys, swings, outside):
+    assert opcheck.spread("label", swings, 3) == (1 if outside else 0)
+    assert f"{outside} outside 250 mV to 400 mV" in capsys.readouterr().out
+
+
+def test_spread_statistics(capsys):
+    opcheck.spread("label", [0.300, 0.320, 0.340], 3)
+    assert "mean 320.0 mV, standard deviation 20.0 mV, 300.0 mV to 340.0 mV" in \
+        capsys.readouterr().out
+
+
+def test_spread_missing_sample(capsys):
+    assert opcheck.spread("label", [0.300, 0.320], 3) == 1
+    assert "1 of 3 samples did not run" in capsys.readouterr().out
+
+
+def test_only_op_takes_samples():
+    with pytest.raises(CheckError, match="only the op check"):
+        opcheck.sweep("footer", ["schematic"], ["typ_1p20V_25C"], {"schematic": []},
+                      samples=3)

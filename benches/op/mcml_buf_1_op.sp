@@ -1,9 +1,10 @@
 * mcml_buf_1 operating point, biased by mcml_bias from an ideal 20 uA
 * ----------------------------------------------------------------------------------------------
-* Placeholders filled by mcml/opcheck.py: LIB, CORNER, VDD, TEMP, NETLISTS.
+* Placeholders filled by mcml/opcheck.py: LIB, CORNER, VDD, TEMP, NETLISTS, and the schematic's
+* size W_XML1 and L_XML1 of the load.
 
 .lib {LIB} {CORNER}
-.lib {RES} res_typ
+.lib {RES} {RES_CORNER}
 .temp {TEMP}
 {NETLISTS}
 
@@ -21,18 +22,21 @@ xdut    a a_n y y_n vbn vbp sleep_n vdd_dut 0 mcml_buf_1
 
 * single load device for the hand value of the load resistance
 vload_d load_d  0       {VDD - 0.3}
-xload   load_d  vbp     vdd     vdd     sg13_lv_pmos  w=0.15u  l=0.20u
+xload   load_d  vbp     vdd     vdd     sg13_lv_pmos  w={W_XML1}u  l={L_XML1}u
 
 .control
 op
 let tail  = i(vbuf)
 let swing = v(y) - v(y_n)
+set tail_a = "$&tail"
 print tail swing v(vbn) v(vbp)
+
+* the load alone at the cell's own tail current
 dc vload_d 0 {VDD} 0.001
 let load_most = vecmax(i(vload_d))
 print load_most
-if load_most > 20e-6
-  meas dc load_low find v(load_d) when i(vload_d)=20u
+if load_most > $tail_a
+  meas dc load_low find v(load_d) when i(vload_d)=$tail_a
 end
 .endc
 .end

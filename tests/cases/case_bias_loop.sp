@@ -5,7 +5,7 @@
 * closes the loop for the operating point and opens it in AC.
 
 .lib {LIB} {CORNER}
-.lib {RES} res_typ
+.lib {RES} {RES_CORNER}
 .temp {TEMP}
 {NETLISTS}
 

@@ -5,7 +5,7 @@
 * that VBP shows the closed loop's own step response.
 
 .lib {LIB} {CORNER}
-.lib {RES} res_typ
+.lib {RES} {RES_CORNER}
 .temp {TEMP}
 {NETLISTS}
 

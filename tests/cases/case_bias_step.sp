@@ -4,7 +4,7 @@
 * waveform file follow the bias bench, so that mcml/bias.py measures both alike.
 
 .lib {LIB} {CORNER}
-.lib {RES} res_typ
+.lib {RES} {RES_CORNER}
 .temp {TEMP}
 {NETLISTS}
 

@@ -4,7 +4,7 @@
 * measures of inner nets that only the schematic names.
 
 .lib {LIB} {CORNER}
-.lib {RES} res_typ
+.lib {RES} {RES_CORNER}
 .temp {TEMP}
 {NETLISTS}
 

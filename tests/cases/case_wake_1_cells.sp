@@ -3,7 +3,7 @@
 * Placeholders filled by mcml/opcheck.py: LIB, CORNER, VDD, TEMP, NETLISTS.
 
 .lib {LIB} {CORNER}
-.lib {RES} res_typ
+.lib {RES} {RES_CORNER}
 .temp {TEMP}
 {NETLISTS}
 

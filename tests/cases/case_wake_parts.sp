@@ -3,7 +3,7 @@
 * Placeholders filled by mcml/opcheck.py: LIB, CORNER, VDD, TEMP, NETLISTS.
 
 .lib {LIB} {CORNER}
-.lib {RES} res_typ
+.lib {RES} {RES_CORNER}
 .temp {TEMP}
 {NETLISTS}
 
@@ -28,17 +28,20 @@ xawake  a a_n y2 yn2 vbn_c vbp sleep_b vdd 0 mcml_buf_1
 .nodeset v(xawake.sg)={VDD}
 
 .control
-* resistance at VBN and at the diode, from 1 uA drawn out of VBN
+* the diode's 1/gm from 1 uA more of IREF, and the resistance at VBN from 1 uA drawn out of it
 op
 let vbn_0 = v(vbn)
-let iref_0 = v(iref)
 set vbn_0 = "$&vbn_0"
-set iref_0 = "$&iref_0"
+alter iref dc = 21e-6
+op
+let z_diode = (v(vbn) - $vbn_0) / 1e-6
+set z_diode = "$&z_diode"
+alter iref dc = 20e-6
 alter itest dc = 1e-6
 op
 let z_out = ($vbn_0 - v(vbn)) / 1e-6
-let z_diode = ($iref_0 - v(iref)) / 1e-6
 alter itest dc = 0
+let z_diode = $z_diode
 print z_out z_diode
 
 * capacitance of the awake cell on VBN

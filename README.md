@@ -28,8 +28,9 @@ A fresh Debian machine of the project's kind (with the EDA tools, the IHP SG13G2
     make          # GDS and LEF of every cell, into build/
     make test     # unit tests, operating-point checks, then signoff run signoff/mcml.toml
 
-`make op-corners` remakes, by hand, the datasheet's operating-point, footer and wake-up rows that
-`make test` does not run. It runs every row and exits with status 1 while any row misses.
+`make op-corners` remakes, by hand, the datasheet's operating-point, footer, resistor-corner,
+loop and wake-up rows that `make test` does not run, and `make mismatch` its mismatch study. Both
+run every row and exit with status 1 while any row misses.
 
 `.ci/run` installs what it uses and calls `make test`. Every built file goes to `build/`, which
 is never committed. The committed LEF under `lef/` is compared with the rebuilt one by the
