@@ -11,8 +11,10 @@ KITS = {
     "ihp-sg13g2": {
         "sg13_lv_nmos": "sg13g2_lv_nmos",
         "sg13_lv_pmos": "sg13g2_lv_pmos",
+        "rppd":         "Rppd",
     },
 }
+RESISTORS = ("rppd",)            # three terminals: two ends and the bulk
 
 # SPICE units, a bare number in metres; lengths are kept in um
 SCALE        = {"": Decimal("1e6"), "m": Decimal("1e3"), "u": Decimal(1), "n": Decimal("1e-3")}
@@ -40,6 +42,29 @@ class Device:
     def kind(self):
         return "pmos" if self.model.endswith("pmos") else "nmos"
 
+    @property
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name:   str
+    first:  str
+    second: str
+    bulk:   str
+    model:  str
+    w:      float
+    l:      float
+
+    @property
+    def kind(self):
+        return "resistor"
+
+    @property
+    def terminals(self):
+        return (self.first, self.second, self.bulk)
+
 
 @dataclass(frozen=True)
 class Schematic:
@@ -57,7 +82,7 @@ class Schematic:
     def nets(self):
         found = set(self.ports)
         for dev in self.devices.values():
-            found.update((dev.drain, dev.gate, dev.source, dev.bulk))
+            found.update(dev.terminals)
         return found
 
 
@@ -109,9 +134,12 @@ def read(path, kit="ihp-sg13g2"):
                 raise SchematicError(f"{where}: device outside .subckt")
             nodes = [w for w in words[1:] if "=" not in w]
             params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-            if len(nodes) != 5:
+            resistor = bool(nodes) and nodes[-1] in RESISTORS
+            if resistor and len(nodes) != 4:
+                raise SchematicError(f"{where}: expected three nodes and a device name")
+            if not resistor and len(nodes) != 5:
                 raise SchematicError(f"{where}: expected four nodes and a device name")
-            model = nodes[4]
+            model = nodes[-1]
             if model not in models:
                 raise SchematicError(f"{where}: device '{model}' is not one of the kit {kit}")
             if "m" in params or "nf" in params:
@@ -125,10 +153,13 @@ def read(path, kit="ihp-sg13g2"):
                     raise SchematicError(f"{where}: {key}= missing")
             if words[0].upper() in (d.upper() for d in devices):
                 raise SchematicError(f"{where}: device {words[0]} given twice")
-            devices[words[0]] = Device(
-                name=words[0], drain=nodes[0], gate=nodes[1], source=nodes[2], bulk=nodes[3],
-                model=model, w=parse_length(params["w"], where), l=parse_length(params["l"], where),
-            )
+            w, l = parse_length(params["w"], where), parse_length(params["l"], where)
+            if resistor:
+                devices[words[0]] = Resistor(name=words[0], first=nodes[0], second=nodes[1],
+                                             bulk=nodes[2], model=model, w=w, l=l)
+            else:
+                devices[words[0]] = Device(name=words[0], drain=nodes[0], gate=nodes[1],
+                                           source=nodes[2], bulk=nodes[3], model=model, w=w, l=l)
         else:
             raise SchematicError(f"{where}: unparsed line '{line}'")
 

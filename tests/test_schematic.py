@@ -25,7 +25,9 @@ def test_buffer_reads():
 def test_bias_reads():
     circuit = schematic.read(BIAS)
     assert circuit.name == "mcml_bias"
-    assert len(circuit.devices) == 9
+    assert len(circuit.devices) == 49
+    resistors = [dev for dev in circuit.devices.values() if dev.kind == "resistor"]
+    assert [dev.name for dev in resistors] == ["XRR1", "XRR2", "XRR3", "XRR4"]
 
 
 def test_known_device_size():
@@ -75,6 +77,8 @@ BAD = [
     ("schematic_ends_twice.spice", ":8: text after .ends"),
     ("schematic_ends_other_name.spice", ":7: .ends other closes .subckt bad"),
     ("schematic_no_ends.spice", ": .subckt bad has no .ends"),
+    ("schematic_resistor_nodes.spice", ":6: expected three nodes and a device name"),
+    ("schematic_resistor_parameter.spice", ":6: parameter b= is not read by the generator"),
 ]
 
 
@@ -139,3 +143,38 @@ def test_every_parameter_read(tmp_path):
                     "XMA A A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends upper\n")
     device = schematic.read(path).device("XMA")
     assert (device.w, device.l) == (1.0, 0.13)
+
+
+# rppd segments
+RESISTOR = """* one segment
+.subckt one A B VSS
+XRA     A       B       VSS     rppd  w={w}  l={l}
+.ends one
+"""
+
+
+def one_resistor(tmp_path, w="0.50u", l="7.40u"):
+    path = tmp_path / "one.spice"
+    path.write_text(RESISTOR.format(w=w, l=l))
+    return schematic.read(path)
+
+
+def test_resistor_reads(tmp_path):
+    circuit = one_resistor(tmp_path)
+    segment = circuit.device("XRA")
+    assert segment.kind == "resistor"
+    assert (segment.first, segment.second, segment.bulk) == ("A", "B", "VSS")
+    assert (segment.w, segment.l) == (0.5, 7.4)
+    assert circuit.nets == {"A", "B", "VSS"}
+
+
+@pytest.mark.parametrize("w, l, message", [("0.50u", "7.401u", "not on the kit's 0.005 um grid"),
+                                           ("0.05u", "7.40u", "outside 0.1 um to 100.0 um")])
+def test_resistor_sizes_judged(tmp_path, w, l, message):
+    with pytest.raises(SchematicError, match=message):
+        one_resistor(tmp_path, w, l)
+
+
+def test_resistor_multiplier_fails(tmp_path):
+    with pytest.raises(SchematicError, match="repeat the instance instead of m= or nf="):
+        one_resistor(tmp_path, l="7.40u m=2")
