@@ -33,6 +33,7 @@ NWELL_TOP    = ROW_HEIGHT + 0.39
 PSD_BOTTOM   = 1.76
 PSD_TOP      = 3.60
 BOUNDARY     = (189, 4)
+POLYRES      = (128, 0)      # rppd body marker of the kit's KLayout LVS
 EDGE_ACTIVE  = 0.55          # n+ device Activ from a cell side, clear of a neighbour's NWell
 
 NMOS_BOTTOM  = 0.48          # bottom of every n device Activ
@@ -43,17 +44,19 @@ CONT         = 0.16
 CONT_GATE    = 0.11
 GATE_SPACE   = 0.18
 ACT_CONT_ENC = 0.07
+PSD_SPACE    = 0.31          # pSD.b
 
 TECH    = ihp.tech
 PRIMS   = TECH.primitives
-ACTIV   = PRIMS["Activ"]
-POLY    = PRIMS["GatPoly"]
-CONTACT = PRIMS["Cont"]
-METAL1  = PRIMS["Metal1"]
-METAL2  = PRIMS["Metal2"]
-VIA1    = PRIMS["Via1"]
-NWELL   = PRIMS["NWell"]
-PSD     = PRIMS["pSD"]
+ACTIV    = PRIMS["Activ"]
+POLY     = PRIMS["GatPoly"]
+CONTACT  = PRIMS["Cont"]
+METAL1   = PRIMS["Metal1"]
+METAL2   = PRIMS["Metal2"]
+VIA1     = PRIMS["Via1"]
+NWELL    = PRIMS["NWell"]
+PSD      = PRIMS["pSD"]
+SALBLOCK = PRIMS["SalBlock"]
 
 
 class FrameError(ValueError):
@@ -95,6 +98,15 @@ class String:
     kind:  str
     nodes: list = field(default_factory=list)
     gates: list = field(default_factory=list)
+
+
+@dataclass
+class Segment:
+    # an rppd segment: its body and the head contact centres of both ends
+    name:   str
+    body:   geo.Rect
+    first:  tuple
+    second: tuple
 
 
 def parse_string(text):
@@ -147,6 +159,19 @@ class Builder:
                                   ("sourcedrain2", right), ("bulk", dev.bulk)):
                     ports.setdefault(net, []).append(inst.ports[port])
             self._plan.append((kind, x, nets, names, centre))
+
+        # resistors: instantiated here, placed by the generator, checked by check_devices
+        self.segments = {}
+        self._resistors = {}
+        for dev in schematic.devices.values():
+            if dev.kind != "resistor":
+                continue
+            prim = PRIMS[sch.primitive_name(dev.model, kit)]
+            inst = self.circuit.instantiate(prim, name=dev.name, width=dev.w, length=dev.l)
+            ports.setdefault(dev.first, []).append(inst.ports["port1"])
+            ports.setdefault(dev.second, []).append(inst.ports["port2"])
+            self._resistors[dev.name] = inst
+            used.add(dev.name)
 
         missing = set(schematic.devices) - used
         if missing:
@@ -249,11 +274,88 @@ class Builder:
         self.metal1(net, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
         self.metal2(net, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
-    def gate_contact(self, net, x, y):
-        # poly pad 0.30 square and a Metal1 pad large enough for M1.d
+    def gate_contact(self, net, x, y, metal="pad"):
+        # poly pad 0.30 square; Metal1 as a pad large enough for M1.d, or the contact's own
+        # Metal1 laid flat or upright, which a wire or a via must then enlarge
         self.poly(net, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.layouter.add_wire(net=self.nets[net], wire=CONTACT, x=x, y=y, bottom=POLY)
-        self.metal1(net, x - 0.155, y - 0.15, x + 0.155, y + 0.15)
+        if metal == "pad":
+            self.layouter.add_wire(net=self.nets[net], wire=CONTACT, x=x, y=y, bottom=POLY)
+            self.metal1(net, x - 0.155, y - 0.15, x + 0.155, y + 0.15)
+        elif metal == "flat":
+            self.layouter.add_wire(net=self.nets[net], wire=CONTACT, x=x, y=y, bottom=POLY,
+                                   top_enclosure="wide")
+        elif metal == "upright":
+            self.layouter.add_wire(net=self.nets[net], wire=CONTACT, x=x, y=y, bottom=POLY)
+        else:
+            raise FrameError(f"gate contact Metal1 '{metal}' is none of pad, flat, upright")
+
+    # ------------------------------------------------------------------------------------------
+    # rppd segments
+    # ------------------------------------------------------------------------------------------
+    def resistor(self, name, x, y, horizontal=True, first=None):
+        # body centred on (x, y); first names the side of the schematic's first node
+        if first is None:
+            first = "left" if horizontal else "bottom"
+        rotations = {(True, "right"): geo.Rotation.R90, (True, "left"): geo.Rotation.R270,
+                     (False, "bottom"): geo.Rotation.R0, (False, "top"): geo.Rotation.R180}
+        if (horizontal, first) not in rotations:
+            raise FrameError(f"{name}: no side '{first}' for a"
+                             f" {'horizontal' if horizontal else 'vertical'} segment")
+        dev = self.schematic.device(name)
+        if dev.kind != "resistor":
+            raise FrameError(f"{name} is {dev.kind}, placed as a resistor")
+        if name in self.segments:
+            raise FrameError(f"{name} placed twice")
+        placed = self.layouter.place(self._resistors[name], x=round(x, 4), y=round(y, 4),
+                                     rotation=rotations[(horizontal, first)])
+
+        # body: the poly under the SalBlock
+        salblock = placed.bounds(mask=SALBLOCK.mask)
+        if horizontal:
+            body = geo.Rect(left=salblock.left, bottom=round(y - dev.w / 2, 4),
+                            right=salblock.right, top=round(y + dev.w / 2, 4))
+        else:
+            body = geo.Rect(left=round(x - dev.w / 2, 4), bottom=salblock.bottom,
+                            right=round(x + dev.w / 2, 4), top=salblock.top)
+        self._check_bulk(dev, body)
+
+        ends = []
+        for net in (dev.first, dev.second):
+            contact = placed.bounds(mask=CONTACT.mask, net=self.nets[net])
+            ends.append((round(contact.center.x, 4), round(contact.center.y, 4)))
+        segment = Segment(name=name, body=body, first=ends[0], second=ends[1])
+        self.segments[name] = segment
+        self._close_implant(placed.bounds(mask=PSD.mask), body)
+        return segment
+
+    def _check_bulk(self, dev, body):
+        # the whole body over the NWell for a VDD bulk, over the substrate for VSS
+        if dev.bulk == "VDD":
+            inside = body.bottom >= NWELL_BOTTOM - 1e-6
+        elif dev.bulk == "VSS":
+            inside = body.top <= NWELL_BOTTOM + 1e-6
+        else:
+            raise FrameError(f"{self.name}: {dev.name} has bulk {dev.bulk}, neither VDD nor VSS")
+        if not inside:
+            region = "NWell" if dev.bulk == "VDD" else "substrate"
+            raise FrameError(
+                f"{self.name}: {dev.name} body from y = {body.bottom:.3f} um to {body.top:.3f} um"
+                f" is not wholly over the {region} of its bulk {dev.bulk}")
+
+    def _close_implant(self, implant, body):
+        # pSD gaps narrower than pSD.b to the VSS tie or the frame's pSD are filled
+        fills = []
+        if TIE_PSD_HALF < implant.bottom < TIE_PSD_HALF + PSD_SPACE:
+            fills.append((0.0, body.bottom))
+        if implant.top < PSD_BOTTOM < implant.top + PSD_SPACE:
+            fills.append((body.top, PSD_BOTTOM))
+        for bottom, top in fills:
+            self.shape(PSD, None, implant.left, bottom, implant.right, top)
+
+    def check_devices(self):
+        missing = set(self._resistors) - set(self.segments)
+        if missing:
+            raise FrameError(f"devices not placed: {', '.join(sorted(missing))}")
 
     # ------------------------------------------------------------------------------------------
     # transistor strings
@@ -386,5 +488,12 @@ class Builder:
         dbu = layout.dbu
         top.shapes(boundary).insert(kdb.Box(0, 0, round(self.width / dbu),
                                             round(ROW_HEIGHT / dbu)))
+
+        # PDKMaster draws no PolyRes marker; the kit's LVS finds each rppd body by it
+        marker = layout.layer(*POLYRES)
+        for segment in self.segments.values():
+            body = segment.body
+            top.shapes(marker).insert(kdb.Box(round(body.left / dbu), round(body.bottom / dbu),
+                                              round(body.right / dbu), round(body.top / dbu)))
         layout.write(str(path))
         return layout

@@ -16,6 +16,7 @@ def build(cell, schematic_path, kit="ihp-sg13g2"):
         raise schematic.SchematicError(f"{schematic_path} holds {sch.name}, not {cell}")
     builder = frame.Builder(sch, module.STRINGS, kit=kit)
     module.draw(builder)
+    builder.check_devices()
     builder.check_pins()
     return builder
 
