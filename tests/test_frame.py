@@ -237,3 +237,86 @@ def test_string_near_left_side(monkeypatch, left, fails):
             generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
     else:
         generate.build("mcml_buf_1", ROOT / "cells/mcml_buf_1/mcml_buf_1.spice")
+
+
+# rppd segments
+ONE_SEGMENT = """* one rppd segment
+.subckt one A B VDD VSS
+XRA     A       B       {bulk}     rppd  w=0.50u  l=2.00u
+.ends one
+"""
+
+
+def one_segment(tmp_path, bulk="VSS"):
+    path = tmp_path / f"one_{bulk}.spice"
+    path.write_text(ONE_SEGMENT.format(bulk=bulk))
+    builder = frame.Builder(schematic.read(path), [])
+    builder.frame(10)
+    return builder
+
+
+@pytest.mark.parametrize("first", ["left", "right"])
+def test_segment_ends(tmp_path, first):
+    segment = one_segment(tmp_path).resistor("XRA", 2.40, 0.80, first=first)
+    body = segment.body
+    assert (body.right - body.left, body.top - body.bottom) == pytest.approx((2.0, 0.5))
+    left, right = sorted((segment.first, segment.second))
+    assert (left[0], right[0]) == pytest.approx((body.left - 0.28, body.right + 0.28))
+    assert segment.first[0] == (left[0] if first == "left" else right[0])
+
+
+@pytest.mark.parametrize("bulk, y, fails", [("VSS", 1.48, False), ("VSS", 1.52, True),
+                                            ("VDD", 2.00, False), ("VDD", 1.98, True)])
+def test_segment_over_its_bulk(tmp_path, bulk, y, fails):
+    builder = one_segment(tmp_path, bulk)
+    if fails:
+        with pytest.raises(FrameError, match=f"XRA body .* is not wholly over the"):
+            builder.resistor("XRA", 2.40, y)
+    else:
+        builder.resistor("XRA", 2.40, y)
+
+
+def test_segment_placed_twice(tmp_path):
+    builder = one_segment(tmp_path)
+    builder.resistor("XRA", 2.40, 0.80)
+    with pytest.raises(FrameError, match="XRA placed twice"):
+        builder.resistor("XRA", 2.40, 0.80)
+
+
+def test_resistor_left_out(monkeypatch):
+    module = importlib.import_module("mcml.cells.mcml_bias")
+
+    def draw(builder):
+        builder.frame(module.SITES)
+        for name, y, first in module.ROWS:
+            if name != "XRR3":
+                builder.resistor(name, module.COLUMN_X, y, first=first)
+
+    monkeypatch.setattr(module, "draw", draw)
+    with pytest.raises(FrameError, match="devices not placed: XRR3"):
+        generate.build("mcml_bias", schematic_path("mcml_bias"))
+
+
+def test_marker_over_every_body(tmp_path):
+    import klayout.db as kdb
+    builder = generate.build("mcml_bias", schematic_path("mcml_bias"))
+    layout = builder.write_gds(tmp_path / "mcml_bias.gds")
+    top = layout.cell("mcml_bias")
+
+    def region(layer):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    bodies = region((5, 0)) & region((28, 0))
+    markers = region(frame.POLYRES)
+    assert markers.count() == 4
+    assert (markers ^ bodies).is_empty()
+    for marker in markers.each():
+        box = marker.bbox()
+        assert (box.width() * layout.dbu, box.height() * layout.dbu) == pytest.approx((7.4, 0.5))
+
+
+def test_vertical_segment(tmp_path):
+    segment = one_segment(tmp_path, "VDD").resistor("XRA", 2.40, 2.76, horizontal=False)
+    body = segment.body
+    assert (body.right - body.left, body.top - body.bottom) == pytest.approx((0.5, 2.0))
+    assert segment.first[1] == pytest.approx(body.bottom - 0.28)
