@@ -51,7 +51,6 @@ LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)(\s.*
 PLACEHOLDER  = re.compile(r"\{[^}]*\}")
 BUFFER       = ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"
 BIAS         = ROOT / "cells/mcml_bias/mcml_bias.spice"
-COMPENSATION = re.compile(r"XMC[PN]\d+$")    # gates of the compensation capacitance on VBP
 SMALL        = 3                             # the compensation is cut to a third of its length
 
 
@@ -324,32 +323,48 @@ def measure_wake_hand(corner, netlists, rundir):
     return {**cells, **parts}
 
 
+def nodes(words):
+    # the four nodes of a MOS line, upper case
+    return [w.upper() for w in words[1:5]]
+
+
 def open_loop(text):
-    # the bias cell with its replica load's gate on an extra port, VBPL
-    lines, found = [], 0
+    # the bias cell with its replica load's gate (drain RPL, gate VBP) on an extra port, VBPL
+    lines, found, loads = [], 0, 0
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "mcml_bias"]:
             line, found = " ".join([".subckt", "mcml_bias_open"] + words[2:] + ["VBPL"]), found + 1
-        elif words[:2] == [".ends", "mcml_bias"]:
+        elif words[:1] == [".ends"] and found == 1:
             line, found = ".ends mcml_bias_open", found + 1
-        elif words[:1] == ["XMRL"]:
-            if words[2] != "VBP":
-                raise CheckError(f"the replica load XMRL has its gate on {words[2]}, not VBP")
-            line, found = " ".join(words[:2] + ["VBPL"] + words[3:]), found + 1
+        elif len(words) > 5 and words[5] == "sg13_lv_pmos" and nodes(words)[0] == "RPL":
+            if nodes(words)[1] != "VBP":
+                raise CheckError(f"the replica load has its gate on {words[2]}, not VBP")
+            line, loads = " ".join(words[:2] + ["VBPL"] + words[3:]), loads + 1
         lines.append(line)
-    if found != 3:
-        raise CheckError("the bias schematic has no .subckt mcml_bias, .ends mcml_bias and XMRL"
-                         " to open the loop at")
+    if found != 2 or loads != 1:
+        raise CheckError(f"the bias netlist has {'no' if found != 2 else 'its'} mcml_bias"
+                         f" subcircuit and {loads} replica loads (drain RPL) to open the loop at")
     return "\n".join(lines) + "\n"
 
 
-def small_compensation(text, pattern=COMPENSATION, factor=SMALL):
+def compensation(words):
+    # a PMOS with its gate on VBP and all else on VDD, or an NMOS with its gate on VDD and its
+    # source and drain on VBP
+    if len(words) < 6:
+        return False
+    drain, gate, source, bulk = nodes(words)
+    if words[5] == "sg13_lv_pmos":
+        return gate == "VBP" and drain == source == bulk == "VDD"
+    return words[5] == "sg13_lv_nmos" and gate == "VDD" and drain == source == "VBP"
+
+
+def small_compensation(text, factor=SMALL):
     # the same cell with every compensation gate cut to 1/factor of its length
     lines, cut = [], 0
     for line in text.splitlines():
         words = line.split()
-        if words and pattern.match(words[0]):
+        if compensation(words):
             match = re.search(r"\bl=([0-9.]+)u\b", line)
             if match is None:
                 raise CheckError(f"{words[0]} has no length in um to cut")
@@ -358,8 +373,8 @@ def small_compensation(text, pattern=COMPENSATION, factor=SMALL):
             cut += 1
         lines.append(line)
     if not cut:
-        raise CheckError("the bias schematic has no compensation device (XMCP or XMCN and a"
-                         " number)")
+        raise CheckError("the bias netlist has no compensation device (gate on VBP, all else on"
+                         " VDD)")
     return "\n".join(lines) + "\n"
 
 

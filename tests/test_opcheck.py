@@ -115,7 +115,7 @@ def test_sweep_prints_none(monkeypatch, capsys):
     monkeypatch.setattr(opcheck, "run", lambda *args, **keywords: values(most=18e-6))
     assert opcheck.sweep("op", ["schematic"], ["slow_1p08V_125C"], {"schematic": []}) == 1
     printed = capsys.readouterr().out
-    assert "      none  the load carries at most 18.00 uA" in printed
+    assert "      none    319.040  the load carries at most 18.00 uA" in printed
 
 
 # ngspice output
@@ -360,8 +360,8 @@ def test_open_loop_moves_only_the_replica_gate():
 
 @pytest.mark.parametrize("change, message", [
     (("XMRL    RPL     VBP ", "XMRL    RPL     VBN "), "gate on VBN, not VBP"),
-    (("XMRL ", "XMRX "), "to open the loop at"),
-    ((".ends mcml_bias", ".ends"), "to open the loop at"),
+    (("XMRL    RPL ", "XMRL    RPX "), "0 replica loads"),
+    ((".subckt mcml_bias ", ".subckt other "), "no mcml_bias subcircuit"),
 ])
 def test_open_loop_fails(change, message):
     with pytest.raises(CheckError, match=message):
@@ -378,6 +378,23 @@ def test_small_compensation_without_fingers_fails():
     text = "\n".join(line for line in BIAS_TEXT.splitlines() if not line.startswith("XMC"))
     with pytest.raises(CheckError, match="no compensation device"):
         opcheck.small_compensation(text)
+
+
+def test_extracted_names_found_by_connection():
+    text = BIAS_TEXT.replace("XMRL    RPL ", "X33 rpl ").replace("XMCP1 ", "X7 ")
+    text = text.replace("XMCP2   VDD     VBP     VDD     VDD     sg13_lv_pmos",
+                        "X8 VBP VDD VBP VSS sg13_lv_nmos")
+    assert opcheck.open_loop(text).splitlines()[2].split()[:3] == ["X33", "rpl", "VBPL"]
+    cut = opcheck.small_compensation(text).splitlines()
+    assert [line.split()[-1] for line in cut if line.startswith(("X7", "X8"))] == ["l=0.667u"] * 2
+
+
+def test_second_replica_load_fails():
+    text = BIAS_TEXT.replace(".ends mcml_bias",
+                             "XMRX    RPL     VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u\n"
+                             ".ends mcml_bias")
+    with pytest.raises(CheckError, match="2 replica loads"):
+        opcheck.open_loop(text)
 
 
 def test_small_compensation_without_length_fails():
