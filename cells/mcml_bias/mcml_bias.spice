@@ -5,7 +5,7 @@
 * opens in sleep, and the diode's node is VBN itself. A replica of one cell half and a reference
 * branch, in which four rppd segments stand for the load, carry the same mirrored current. The
 * amplifier sets VBP so that the replica's low level equals the reference's, VDD less IREF times
-* the rppd, and the compensation on VBP is drawn as short fingers. The rppd segments XRR1 and
+* the rppd, and the compensation on VBP is drawn as short fingers of both kinds. The rppd segments XRR1 and
 * XRR2 lie over the substrate and XRR3 and XRR4 over the NWell, hence their bulk terminals.
 
 .subckt mcml_bias IREF SLEEP_N VBN VBP VDD VSS
@@ -54,7 +54,7 @@ XMP4    N1      P2      VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.25u
 XMN1    N1      N1      VSS     VSS     sg13_lv_nmos  w=0.45u  l=0.25u
 XMN2    VBP     N1      VSS     VSS     sg13_lv_nmos  w=0.45u  l=0.25u
 
-* compensation on VBP, short fingers
+* compensation on VBP, short fingers, p gates on VBP and n gates on VDD
 XMCP1   VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
 XMCP2   VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
 XMCP3   VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
@@ -70,5 +70,11 @@ XMCP12  VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
 XMCP13  VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
 XMCP14  VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
 XMCP15  VDD     VBP     VDD     VDD     sg13_lv_pmos  w=1.20u  l=2.00u
+
+XMCN1   VBP     VDD     VBP     VSS     sg13_lv_nmos  w=0.90u  l=2.30u
+XMCN2   VBP     VDD     VBP     VSS     sg13_lv_nmos  w=0.90u  l=2.30u
+XMCN3   VBP     VDD     VBP     VSS     sg13_lv_nmos  w=0.90u  l=2.30u
+XMCN4   VBP     VDD     VBP     VSS     sg13_lv_nmos  w=0.90u  l=2.30u
+XMCN5   VBP     VDD     VBP     VSS     sg13_lv_nmos  w=0.90u  l=2.30u
 
 .ends mcml_bias
