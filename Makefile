@@ -79,7 +79,7 @@ check-op: extract
 	    --corner fast_1p32V_125C --corner fast_1p32V_m40C
 	$(OPCHECK) leak --netlist schematic --corner fast_1p32V_125C
 	$(OPCHECK) wake_hand --netlist schematic --corner typ_1p20V_25C
-	$(OPCHECK) loop --netlist schematic --corner fast_1p32V_m40C
+	$(OPCHECK) loop --netlist schematic --netlist extracted --corner fast_1p32V_m40C
 
 # the datasheet's other rows of section 5, every one run even where an earlier one misses
 op-corners: extract
@@ -98,7 +98,8 @@ op-corners: extract
 	        --corner slow_1p08V_m40C --corner slow_1p08V_125C --corner fast_1p32V_m40C \
 	        --corner fast_1p32V_125C || status=1; \
 	done; \
-	$(OPCHECK) loop --netlist schematic --corner typ_1p20V_25C --corner typ_1p20V_m40C \
+	$(OPCHECK) loop --netlist schematic --netlist extracted --corner typ_1p20V_25C \
+	    --corner typ_1p20V_m40C \
 	    --corner typ_1p20V_125C \
 	    --corner slow_1p08V_m40C --corner slow_1p08V_125C \
 	    --corner fast_1p32V_125C || status=1; \

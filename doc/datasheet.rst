@@ -29,24 +29,25 @@ The cells built so far are listed below.
      - 48.99
      - PDKMaster
    * - mcml_bias
-     - VBN from IREF, VBP fixed at VSS
-     - 7.68 x 3.78 (16 sites)
-     - 29.03
-     - PDKMaster
+     - VBN from IREF, VBP from a replica loop for a swing of IREF times 15.95 kOhm
+     - 53.28 x 3.78 (111 sites)
+     - 201.4
+     - PDKMaster, with klayout.db for the rppd markers
 
 Both cells are drawn by PDKMaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3: frame, ties, wells,
-devices, contacts, wires and pins. After the export by pdkmaster-io-klayout, klayout.db adds one
-shape, the cell boundary on the kit's layer 189/4, which the export does not write. No shape of
-either cell is drawn by klayout.db otherwise. The areas are the figures of `signoff run` on the
-drawn cells (check lvs).
+devices, rppd segments, contacts, wires and pins. After the export by pdkmaster-io-klayout,
+klayout.db adds the cell boundary on the kit's layer 189/4 to both cells, and to mcml_bias one
+PolyRes marker box (layer 128/0) exactly over the body of each rppd segment. The export writes
+neither, and the kit's KLayout extraction needs the marker to find the resistor. No other shape
+is drawn by klayout.db. The areas are the figures of `signoff run` on the drawn cells (check
+lvs).
 
 2 Cell Frame
 ============
 
 Every cell is a row cell on the kit's CoreSite. The frame follows the kit's own cells, so that
 cells abut each other and the kit's cells in every flip. The generator refuses a cell that breaks
-the NMOS Activ or signal pin rules below, with a message that names the device or pin, before
-PDKMaster draws it.
+the NMOS Activ, rppd or signal pin rules below, with a message that names the device or pin.
 
 .. list-table::
    :header-rows: 1
@@ -63,6 +64,10 @@ PDKMaster draws it.
      - From y = 1.75 um to 0.39 um above the top edge, 0.24 um past each side
    * - NMOS Activ
      - Within y = 0.48 um to 1.43 um (at most 0.95 um wide, 0.32 um below the NWell), contact pads included, and at least 0.55 um from a cell side
+   * - PMOS Activ
+     - Centred at y = 2.95 um, or lower for a wide device (the compensation fingers of mcml_bias at 2.70 um), within the NWell by at least 0.31 um
+   * - rppd segments
+     - Wholly over the substrate (bulk VSS) or wholly over the NWell (bulk VDD), never across the NWell edge
    * - Signal pins
      - Metal1, each holding a routing-grid point (x a multiple of 0.48 um, y of 0.42 um)
    * - VBN, VBP, SLEEP_N
@@ -150,6 +155,11 @@ CS to VSS.
      - sg13_lv_nmos
      - 0.15 / 4.00
      - SG pull-down, gate on VBN
+
+The loads are W 0.6 um so that the replica loop finds a VBP for a 300 mV drop at 20 uA at every
+corner, from about 0.2 V at ss, 1.08 V to about 0.55 V at ff, 1.32 V (section 4). A load of W
+0.15 um carried at most 13.6 uA at ss, 1.08 V, 125 C even with VBP at 0 V and its drain at 0 V,
+and 9.6 uA at a 300 mV drop.
 
 3.3 Operation in Sleep
 ----------------------
@@ -289,6 +299,57 @@ start-up from every node at 0 V.
 The bias cell draws about 80 uA while awake (IREF through the diode, the replica and the reference
 branch at 20 uA each, and the OTA at about 20 uA).
 
+4.5 Swing over PVT and the Resistor Corners
+-------------------------------------------
+
+With the loop, the swing of mcml_buf_1 follows the replica's target of IREF times 15.95 kOhm
+(319 mV) within 7 % at every corner of the tables of section 5.2. The specification's corners
+hold the resistor at typical, so the swing was also run at the kit's rppd corners res_bcs (234
+Ohm per square) and res_wcs (286 Ohm per square), on the schematic (`make op-corners`, check op
+with --res).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - res_bcs (mV)
+     - res_typ (mV)
+     - res_wcs (mV)
+   * - tt, 1.20 V, 25 C
+     - 284.6
+     - 311.5
+     - 338.1
+   * - ss, 1.08 V, -40 C
+     - 273.9
+     - 298.9
+     - 323.9
+   * - ss, 1.08 V, 125 C
+     - 289.1
+     - 311.1
+     - 333.4
+   * - ff, 1.32 V, -40 C
+     - 291.2
+     - 320.8
+     - 350.1
+   * - ff, 1.32 V, 125 C
+     - 278.8
+     - 304.9
+     - 329.4
+
+Every figure lies within the specification's 250 mV to 400 mV. The swing also scales with IREF,
+whose accuracy is that of the chip's reference.
+
+4.6 Mismatch
+------------
+
+Mismatch is not held by the loop, because the replica corrects only what it shares with the cells.
+`make mismatch` runs the operating point at tt, 1.2 V, 25 C with the kit's mismatch models
+(mos_tt_mismatch and res_typ_mismatch) and fixed seeds 1 to 30, on the schematic. The swing had a
+mean of 312.1 mV and a standard deviation of 48.2 mV, from 229.5 mV to 458.6 mV, and 5 of the 30
+samples lay outside the specification's 250 mV to 400 mV. At tt the W 0.6 um loads sit near the
+edge of saturation at a 300 mV drop, so every error of current moves the swing strongly. The
+sizing of the loads and tails against mismatch is open, and the case stands on the pending list.
+
 5 Measured Figures
 ==================
 
@@ -316,17 +377,17 @@ the figure, and the check requires the two to agree within 25 %. The architectur
      - SG (V)
      - Run
    * - ss, 1.08 V, -40 C
-     - 8.84
+     - 9.18
      - 9.72
      - 1.063
      - make check-op
    * - tt, 1.20 V, 25 C
-     - 8.10
+     - 8.11
      - 7.87
      - 1.181
      - make op-corners
    * - ss, 1.08 V, 125 C
-     - 11.29
+     - 12.09
      - 12.17
      - 1.056
      - make op-corners
@@ -334,11 +395,13 @@ the figure, and the check requires the two to agree within 25 %. The architectur
 5.2 Operating Point Against Hand Values
 ---------------------------------------
 
-The tail current is compared with IREF through the 1:1 mirror, and the swing with the drop of one
-load device that carries IREF at the same VBP, taken from a separate DC sweep of that device
-alone (check op). Each row was run on the schematic and on the netlist that `signoff extract`
-writes, and the two give the same operating point to four digits, because their difference is
-capacitance.
+The tail current is compared with IREF through the 1:1 mirror (within 20 %), and the swing with
+two hand values (check op). The first is the replica's target, IREF times the rppd chain by hand
+(319.0 mV, within 15 %). The second is the drop of one load device that carries the cell's own
+tail current at the same VBP, from a separate DC sweep of that device alone (within 25 %). Each
+row was run on the schematic and on the netlist that `signoff extract` writes, and the two give
+the same operating point to four digits, because their difference is capacitance. Every row
+agrees with both hand values.
 
 .. list-table::
    :header-rows: 1
@@ -346,44 +409,49 @@ capacitance.
    * - Corner
      - Tail (uA)
      - Swing (mV)
-     - Hand swing (mV)
-     - Result
+     - One load alone (mV)
      - Run
    * - tt, 1.20 V, 25 C
-     - 20.64
-     - 385.7
-     - 391.4
-     - agrees within the check's 25 %
+     - 20.68
+     - 311.5
+     - 351.1
      - make check-op
    * - tt, 1.20 V, -40 C
-     - 20.43
-     - 286.5
-     - 292.5
-     - agrees
+     - 20.42
+     - 309.5
+     - 351.2
      - make op-corners
    * - tt, 1.20 V, 125 C
-     - 20.77
-     - 539.1
-     - 624.0
-     - agrees
-     - make op-corners
-   * - ss, 1.08 V, 125 C
-     - 18.22
-     - 671.4
-     - none
-     - the load carries at most 13.56 uA at VBP = 0 V
+     - 20.99
+     - 305.8
+     - 353.6
      - make op-corners
    * - ss, 1.08 V, -40 C
-     - 18.02
-     - 751.0
-     - none
-     - the load carries at most 17.64 uA at VBP = 0 V
+     - 18.69
+     - 298.9
+     - 331.3
+     - make op-corners
+   * - ss, 1.08 V, 125 C
+     - 19.46
+     - 311.1
+     - 350.5
+     - make op-corners
+   * - ff, 1.32 V, -40 C
+     - 22.18
+     - 320.8
+     - 376.3
+     - make op-corners
+   * - ff, 1.32 V, 125 C
+     - 22.42
+     - 304.9
+     - 361.8
      - make op-corners
 
-With VBP fixed at VSS, the swing leaves the specification's 250 mV to 400 mV at the slow corner
-and at 125 C. At ss, 1.08 V, 125 C the low output (0.30 V) falls below the input low level, the
-off device of the pair conducts, and the high output sits at 0.966 V, which the logic check of
-`signoff run` flags. The replica loop of mcml_bias is what holds the swing over PVT.
+The load alone needs 30 mV to 55 mV more than the cell's swing to carry the whole tail, because
+the cell's tail current also includes about 0.5 uA that flows through the SG keeper and the
+pull-down rather than through the load, and because the load sits near the edge of saturation,
+where a little more current takes much more drop. The old rows of this table, with VBP fixed at
+VSS, gave a swing of 671 mV and 751 mV at ss, 1.08 V, 125 C and -40 C.
 
 5.3 Sleep at the Fast Corners
 -----------------------------
@@ -402,8 +470,8 @@ extracted netlist). The restorer's inverter stays untripped (SGB at VDD).
      - 13.23
      - 13.21
    * - ff, 1.32 V, -40 C
-     - 0.96
-     - 0.75
+     - 0.98
+     - 0.76
 
 The current at ff, 1.32 V, 125 C was compared once with a second simulation (check leak,
 `make check-op`, schematic). Each off device of the sleeping cell was run alone
@@ -449,58 +517,59 @@ rise of SLEEP_N until it stays within 15 % of its value 50 ns to 60 ns later, ab
      - VBN range after (mV)
    * - tt, 1.20 V, 25 C
      - 1
-     - 0.72
-     - 20.6
+     - 0.67
+     - 20.7
      - 483
-     - 442 to 549
+     - 466 to 502
    * - tt, 1.20 V, 25 C
      - 64
-     - 15.7
-     - 20.5
+     - 8.68
+     - 20.7
      - 483
-     - 403 to 581
+     - 403 to 575
    * - ss, 1.08 V, 125 C
      - 1
-     - 2.01
-     - 18.2
+     - 1.43
+     - 19.5
      - 519
-     - 457 to 603
+     - 503 to 537
    * - ss, 1.08 V, 125 C
      - 64
-     - 23.3
-     - 16.0
+     - 10.8
+     - 19.5
      - 519
-     - 424 to 622
+     - 425 to 614
    * - ss, 1.08 V, -40 C
      - 1
-     - 31.2
-     - 17.3
+     - 21.6
+     - 18.7
      - 556
-     - 479 to 635
+     - 547 to 570
    * - ss, 1.08 V, -40 C
      - 64
-     - 33.5 (not settled)
-     - 7.5
+     - 24.9
+     - 18.7
      - 556
-     - 463 to 644
+     - 478 to 631
 
-With 64 cells the wake-up is far beyond the specification's 2 ns at every corner, because only
-the 20 uA mirror diode restores VBN, and at ss, 1.08 V, -40 C the VBN switch (gate at VDD, source
-near 0.55 V) passes VBN only in weak inversion. At ss, 1.08 V, -40 C even one cell misses the
-limit, because the pass gate lifts SG slowly to the restorer's trip point (finding 1 of the
-architecture's design review). Both items stay on the pending list.
+With 64 cells the wake-up is far beyond the specification's 2 ns at every corner, because only the
+20 uA mirror diode restores VBN after the dip that the waking tails cause. Since VBN became the
+diode's own node (section 4.1), with no switch in series, the 64-cell wake-up fell from 15.7 ns to
+8.7 ns at tt and from 23.3 ns to 10.8 ns at ss, 1.08 V, 125 C. At ss, 1.08 V, -40 C even one cell
+misses the limit, because the pass gate lifts SG slowly to the restorer's trip point (finding 1 of
+the architecture's design review). Both items stay on the pending list.
 
 The 64-cell figure at tt, 1.20 V, 25 C was compared once with a hand estimate (check wake_hand,
 `make check-op`, schematic, with the parts from tests/cases/case_wake_parts.sp). One cell waking
-on a stiff copy of VBN takes a charge of 1.088 fC from it, and an awake cell puts 13.9 fF on VBN,
-so VBN dips by 78.3 mV whatever the number of cells, against 79.7 mV simulated. The bias cell
-restores VBN through its diode (1/gm of 5.62 kOhm) and the VBN switch, 13.13 kOhm in all, both
-found by drawing 1 uA out of VBN. With 64 cells the time constant is 64 x 13.9 fF x 13.13 kOhm =
-11.7 ns. A tail is within 15 % of its current once VBN is within 0.15 x IREF / gm = 16.8 mV of
-its level, which takes 11.7 ns x ln(78.3 / 16.8) = 17.9 ns, against 15.7 ns simulated. The check
-requires the dip within 25 % and the wake-up within 35 % of these values, so a factor of 2 in
-either fails it. The estimate shows that the wake-up of many cells is set by the resistance
-between the diode and VBN times the tail gate capacitance, and by nothing inside the cells.
+on a stiff copy of VBN takes a charge of 1.082 fC from it, and an awake cell puts 13.96 fF on VBN,
+so VBN dips by 77.5 mV whatever the number of cells, against 79.4 mV simulated. The bias cell
+restores VBN through its diode, whose 1/gm is 5.46 kOhm (from 1 uA more of IREF), and VBN sees
+5.62 kOhm in all (from 1 uA drawn out of it). With 64 cells the time constant is 64 x 13.96 fF x
+5.62 kOhm = 5.0 ns. A tail is within 15 % of its current once VBN is within 0.15 x IREF / gm =
+16.4 mV of its level, which takes 5.0 ns x ln(77.5 / 16.4) = 7.8 ns, against 8.7 ns simulated.
+The check requires the dip within 25 % and the wake-up within 35 % of these values, so a factor
+of 2 in either fails it. The estimate shows that the wake-up of many cells is set by the
+resistance that drives VBN times the tail gate capacitance, and by nothing inside the cells.
 
 6 CI Budget
 ===========

@@ -40,19 +40,19 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Section 4.5 places the reference leg of the mirror and the replica each on a footer of the same size and gate drive as in a logic cell.
      - Tail and swing rows of mcml_buf_1, mcml_xor2_1 and mcml_xor3_1 at both CI corners, at -40 C and at 125 C.
-     - No, pending. The reference leg of mcml_bias is drawn on two footer halves equal to those of the logic cell. The swing and tail rows that judge it do not exist yet.
+     - Partly. The mirror's reference leg, the replica and the reference branch of mcml_bias each sit on two footer halves equal to a logic cell's. Check op of make check-op and make op-corners holds the tail of mcml_buf_1 within 20 % of IREF and its swing within 15 % of the replica's target at tt, ss and ff, at -40 C and 125 C, on the schematic and the extracted netlist (18.69 uA to 22.42 uA, 298.9 mV to 320.8 mV). The specification's swing and tail rows wait for their benches.
    * - 3
      - A resistor or threshold reference inside the bias cell cannot keep 20 uA within 15 %. The threshold alone moves from 0.42 V at -40 C to 0.28 V at 125 C, a change of 33 %, and a beta multiplier shifts by about 2.2 times.
      - Serious
      - Sections 2 and 4.5 make the bias cell mirror an external reference current IREF of 20 uA, which the testbench fixture supplies as an ideal source.
      - Tail rows at all eight corners in the full corner run, and one hand calculation of the mirror accuracy in the datasheet.
-     - No, pending. mcml_bias mirrors IREF as drawn. The tail rows at all corners and the hand calculation do not exist yet.
+     - Partly. mcml_bias mirrors IREF, and check op compares the tail with IREF at seven corners (make check-op and make op-corners, within 20 %, found within 5 % at tt, 7 % at ss, 1.08 V and 12 % at ff, 1.32 V). The full corner run and the specification's tail rows do not exist yet.
    * - 4
      - The load on VBP spans about 2 fF (one cell in a testbench) to 130 fF (64 cells and the strap). A single-stage amplifier compensated by this load crosses unity gain near 2.4 GHz at 2 fF, above the replica pole near 1 GHz, and VBP rings in every bench. The extracted netlist also offered no point at which a phase-margin bench could break the loop.
      - Serious
      - Section 4.5 adds a compensation capacitor on VBP inside the bias cell. Section 6 measures stability as the overshoot of VBP after a step of IREF with 1 and with 64 cells of load.
      - Bias rows overshoot_1_pct and overshoot_64_pct at both CI corners.
-     - No, pending. The first mcml_bias holds VBP at a fixed level (VSS). The replica loop and the compensation capacitor are not built yet, and no overshoot rows exist yet.
+     - Yes. The replica loop and its compensation (short p fingers on VBP and n fingers on VDD) are drawn in mcml_bias. The bias bench's rows overshoot_1_pct and overshoot_64_pct run in signoff run at both CI corners, -40 C and 125 C, on the extracted netlist, and check loop compares the loop's own step with its AC phase margin (section 5 below).
    * - 5
      - The sleep rows held the bias cell, the slice and the tile to 200 nA and 2 ns. A bias cell that is awake draws at least 40 uA, and one that wakes from off needs about 10 ns to recharge 0.85 pF of tail gates.
      - Serious
@@ -317,9 +317,12 @@ was done about each.
      - Partly
    * - R4
      - Mismatch spreads the swing beyond the limits. On the rebuild, 40 samples gave a standard
-       deviation of 55 mV at tt. On the drawn schematic, 30 samples with the kit's mismatch
-       models (mos_tt_mismatch, res_typ_mismatch, fixed seeds 1 to 30) gave a mean of 328 mV, a
-       standard deviation of 73 mV and a range of 236 mV to 506 mV.
+       deviation of 55 mV at tt. On the drawn schematic, make mismatch (30 samples with the
+       kit's mismatch models mos_tt_mismatch and res_typ_mismatch, fixed seeds 1 to 30) gave a
+       mean of 312.1 mV, a standard deviation of 48.2 mV and a range of 229.5 mV to 458.6 mV,
+       with 5 samples outside 250 mV to 400 mV. At tt the W 0.6 um loads sit near the edge of
+       saturation at a 300 mV drop (one load alone needs 351 mV to carry the cell's whole
+       tail), so every current error moves the swing strongly.
      - Serious
      - None yet. The cells' own loads and tails set much of the spread, and their sizing is to be
        chosen together with the smaller mcml_buf_1 of the footer repair. The suggested
