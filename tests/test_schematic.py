@@ -25,7 +25,7 @@ def test_buffer_reads():
 def test_bias_reads():
     circuit = schematic.read(BIAS)
     assert circuit.name == "mcml_bias"
-    assert len(circuit.devices) == 49
+    assert len(circuit.devices) == 54
     resistors = [dev for dev in circuit.devices.values() if dev.kind == "resistor"]
     assert [dev.name for dev in resistors] == ["XRR1", "XRR2", "XRR3", "XRR4"]
 

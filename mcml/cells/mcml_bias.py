@@ -43,6 +43,10 @@ FINGER_PITCH = 2.38
 
 FINGERS = " ".join(f"XMCP{k} VDD" for k in range(1, 16))
 
+# n fingers under the tenth p finger onward, their gate contact below that finger's VDD node
+N_FINGER_X = FINGER_X + 9 * FINGER_PITCH + HOOK_REACH
+N_FINGERS  = " ".join(f"XMCN{k} VBP" for k in range(1, 6))
+
 STRINGS = [
     # amplifier, its current sources and the clamps
     ("nmos", LEFT,         "N1 XMN1 VSS"),
@@ -66,10 +70,11 @@ STRINGS = [
     ("nmos", FINGER_X + 18.09, "VSS XMR2 (FR2) XMD2 VBN"),
     # compensation on VBP
     ("pmos", FINGER_X,     "VDD " + FINGERS, 2.70),
+    ("nmos", N_FINGER_X,   "VBP " + N_FINGERS),
 ]
 (SINK_N1, PAIR, CLAMPS, INVERTER_N, LOAD_P2, LOAD_P1, SWITCH, INVERTER_P,
  REFERENCE, REFERENCE_1, REFERENCE_2, REPLICA, REPLICA_1, REPLICA_2, TAIL, MIRROR_1, MIRROR_2,
- COMPENSATION) = range(18)
+ COMPENSATION, COMPENSATION_N) = range(19)
 
 
 def draw(builder):
@@ -196,7 +201,7 @@ def draw(builder):
     # VBN from clamp to switch
     vbn_n, vbn_p = node(CLAMPS, 3), node(SWITCH, 1)
     b.metal1("VBN", vbn_n.x - 0.08, vbn_n.bottom, vbn_n.x + 0.08, vbn_p.top)
-    b.via1("VBN", vbn_p.x, TRACK_D)
+    b.via1("VBN", vbn_p.x, TRACK_C)
 
     # RPL to the replica load
     rpl = node(INVERTER_P, 2)
@@ -214,16 +219,11 @@ def draw(builder):
     b.poly("VBP", load.left, VBP_BAR[0], fingers.gates[-1].right, VBP_BAR[1])
     b.poly("VBP", drop - 0.15, TRACK_C - 0.15, drop + 0.15, VBP_BAR[1])
     b.gate_contact("VBP", drop, TRACK_C, metal="flat")
-    b.via1("VBP", drop, TRACK_C)
-    b.metal1("VBP", drop - 0.145, TRACK_C - 0.16, drop + 0.145, TRACK_C + 0.16)
+    b.metal1("VBP", drop - 0.145, TRACK_C - 0.16, drop + 0.145, TRACK_D)
+    b.via1("VBP", drop, TRACK_D)
     vbp = node(LOAD_P1, 2)
-    b.via1("VBP", vbp.x, TRACK_C)
-    wire2("VBP", vbp.x, TRACK_C, drop, TRACK_C)
-
-    # VBN down to track C past the VBP contact
-    jog = drop + 0.56
-    wire2("VBN", vbn_p.x, TRACK_D, jog, TRACK_D)
-    wire2("VBN", jog, TRACK_D, jog, TRACK_C)
+    b.via1("VBP", vbp.x, TRACK_D)
+    wire2("VBP", vbp.x, TRACK_D, drop, TRACK_D)
 
     # ------------------------------------------------------------------------------------------
     # legs below the fingers
@@ -242,7 +242,7 @@ def draw(builder):
         wire1(net, x, HOOK_Y, x, track)
         b.via1(net, x, track)
 
-    vbn_east = [jog]
+    vbn_east = [vbn_p.x]
     sleep_east = [sleep_x]
     for first, cascode_net in ((REFERENCE, "REF"), (REPLICA, "RPL")):
         cascode, half_1, half_2 = b.strings[first:first + 3]
@@ -310,6 +310,28 @@ def draw(builder):
     wire2("SLEEP_N", min(sleep_east), TRACK_B, max(sleep_east), TRACK_B)
 
     # ------------------------------------------------------------------------------------------
+    # n compensation fingers
+    # ------------------------------------------------------------------------------------------
+    # One poly bar above the Activ joins the five gates and leads over the first VBP node to a
+    # contact under a p finger's VDD node, so the gate reaches VDD by one Metal1 riser.
+    n_fingers = b.strings[COMPENSATION_N]
+    start, end = n_fingers.nodes[0], n_fingers.nodes[-1]
+    x = hook("VDD", n_fingers.gates[0], start, -1)
+    b.poly("VDD", x - 0.15, HOOK_BAR[0], n_fingers.gates[-1].right, HOOK_BAR[1])
+    for g in n_fingers.gates[1:]:
+        b.poly("VDD", g.left, g.top, g.right, HOOK_BAR[1])
+    above = min(fingers.nodes, key=lambda n: abs(n.x - x))
+    b.gate_contact("VDD", x, HOOK_Y, metal="upright")
+    b.metal1("VDD", x - 0.08, HOOK_Y, x + 0.08, above.bottom + 0.1)
+
+    # VBP nodes on a band track, fed from track D
+    for n in n_fingers.nodes:
+        b.via1("VBP", n.x, BAND_LOW)
+    wire2("VBP", start.x, BAND_LOW, end.x, BAND_LOW)
+    wire2("VBP", drop, TRACK_D, start.x, TRACK_D)
+    wire2("VBP", start.x, TRACK_D, start.x, BAND_LOW)
+
+    # ------------------------------------------------------------------------------------------
     # pins
     # ------------------------------------------------------------------------------------------
     vbp_column = node(CLAMPS, 1)
@@ -317,6 +339,9 @@ def draw(builder):
     iref = node(SWITCH, 0)
     b.metal1("IREF", iref.x - 0.21, 2.60, iref.x + 0.08, 3.30, pin=True)
     b.metal1("VBN", vbn_n.x - 0.24, 1.95, vbn_n.x + 0.08, 2.25, pin=True)
+    # Metal1 fills the gap between the pin and the via pad on track C, which would otherwise
+    # be a notch narrower than M1.b.
+    b.metal1("VBN", vbn_p.x - 0.145, 2.20, vbn_p.x + 0.08, TRACK_C)
     # SLEEP_N on the reference footers' riser, clear of the Metal2 buses
     sleep_pin = sleep_east[1]
     b.metal1("SLEEP_N", sleep_pin - 0.08, 1.10, sleep_pin + 0.16, 1.40, pin=True)
