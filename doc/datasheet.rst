@@ -188,9 +188,10 @@ VDD less that current times the load's resistance, and the reference branch's (R
 the same current times the rppd chain. A symmetrical OTA (input pair on RPL and REF, tail on VBN,
 PMOS mirrors to the output and to an NMOS mirror) drives VBP until the two are equal, so the load
 of every cell takes the resistance of the rppd chain. Fifteen PMOS fingers with their gates on
-VBP (W 1.20 um, L 2.00 um each, 36 um2 in all, about 0.43 pF) set the loop's dominant pole on VBP
-whatever the load, and no finger is longer than 2 um, so that the capacitance does not behave as
-a distributed RC line at the loop's crossover.
+VBP (W 1.20 um, L 2.00 um) and five NMOS fingers under them with their gates on VDD and their
+source and drain on VBP (W 0.90 um, L 2.30 um), about 0.58 pF in all, set the loop's dominant
+pole on VBP whatever the load. No finger is longer than 2.3 um, so that the capacitance does not
+behave as a distributed RC line at the loop's crossover.
 
 The rppd chain is 15.95 kOhm by hand, from the kit's sheet resistance of 260 Ohm per square and a
 head of 70 Ohm at each contact: four segments of 0.5 um by 7.4 um give 4 x (260 x 14.8 + 2 x 70)
@@ -285,6 +286,10 @@ them.
      - sg13_lv_pmos
      - 1.20 / 2.00 each
      - Compensation on VBP, gate on VBP, source and drain on VDD
+   * - XMCN1 to XMCN5
+     - sg13_lv_nmos
+     - 0.90 / 2.30 each
+     - Compensation on VBP, gate on VDD, source and drain on VBP
 
 4.4 Sleep and Start-up
 ----------------------
@@ -299,7 +304,132 @@ start-up from every node at 0 V.
 The bias cell draws about 80 uA while awake (IREF through the diode, the replica and the reference
 branch at 20 uA each, and the OTA at about 20 uA).
 
-4.5 Swing over PVT and the Resistor Corners
+4.5 Loop Stability and the Bias Bench
+-------------------------------------
+
+The compensation on VBP is 15 p fingers (W 1.20 um, L 2.00 um, gate on VBP) and, under them, 5 n
+fingers (W 0.90 um, L 2.30 um, gate on VDD, source and drain on VBP), about 0.58 pF in all. The
+loop's phase margin was taken from an AC run with the loop opened at the replica load's gate
+(check loop, tests/cases/case_bias_loop.sp, one cell of load). For a loop with two poles, the step
+overshoot follows from the margin as exp(-pi zeta / sqrt(1 - zeta^2)), where the damping zeta
+satisfies tan(PM) = 2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2). The specification's 10 %
+corresponds to 58.6 deg, 5 % to 64.6 deg, and no overshoot to 76 deg or more.
+
+The check compares that prediction with the overshoot of the loop's own step, a 5 mV step injected
+in series at the opened gate, once with the drawn compensation and once with every compensation
+gate cut to a third of its length, where the loop rings. It requires agreement within 2
+percentage points plus 35 % of the prediction. It also prints the overshoot after a step of IREF
+from 20 uA to 22 uA, the stimulus of the specification's rows. The table below gives the runs on
+the extracted netlist (`make check-op` at ff, 1.32 V, -40 C, `make op-corners` at the others).
+Every row agrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin (deg)
+     - Loop step (%)
+     - From margin (%)
+     - IREF step (%)
+     - Margin at a third (deg)
+     - Loop step at a third (%)
+     - From margin at a third (%)
+   * - tt, 1.20 V, 25 C
+     - 77.8
+     - 0.0
+     - 0.0
+     - 0.3
+     - 60.0
+     - 10.4
+     - 8.8
+   * - tt, 1.20 V, -40 C
+     - 72.0
+     - 0.5
+     - 0.6
+     - 5.8
+     - 50.4
+     - 20.6
+     - 17.7
+   * - tt, 1.20 V, 125 C
+     - 83.8
+     - 0.0
+     - 0.0
+     - 0.0
+     - 71.8
+     - 0.6
+     - 0.6
+   * - ss, 1.08 V, -40 C
+     - 74.3
+     - 0.0
+     - 0.0
+     - 3.3
+     - 54.1
+     - 16.7
+     - 14.1
+   * - ss, 1.08 V, 125 C
+     - 85.3
+     - 0.0
+     - 0.0
+     - 0.0
+     - 74.1
+     - 0.3
+     - 0.1
+   * - ff, 1.32 V, -40 C
+     - 67.7
+     - 3.4
+     - 2.8
+     - 11.0
+     - 44.0
+     - 28.1
+     - 24.4
+   * - ff, 1.32 V, 125 C
+     - 81.8
+     - 0.0
+     - 0.0
+     - 0.0
+     - 67.8
+     - 2.9
+     - 2.8
+
+Because the reference branch carries the same mirrored current as the replica, a step of IREF
+moves RPL and REF together, and VBP settles only about 14 mV lower, since the triode load needs a
+little more drive at a 10 % larger drop. The IREF-step overshoot is therefore that of a small
+disturbance, which mostly exceeds the loop's own step overshoot and does not follow the margin as
+a loop with two poles would. At ff, 1.32 V, -40 C, a corner of the full corner run only, it is
+11.0 %, beyond the specification's 10 %, and the case stands on the pending list. On the
+schematic, whose devices carry no junction areas, every margin is 3 deg to 9 deg higher.
+
+The bias bench (benches/bias/bias.sp with benches/bias/post.py) runs in `signoff run` on the
+extracted netlists. It starts one bias cell with one mcml_buf_1 and one with 64 and 100 fF of
+strap from every node at 0 V, steps their IREF from 20 uA to 22 uA at 400 ns, and holds a third
+bias cell asleep with its IREF from a PMOS mirror. The figures of the run of 2026-12-22 are given
+below, the greatest over -40 C and 125 C at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.20 V
+     - ss, 1.08 V
+     - Limit
+   * - Start-up, VBN and VBP within 5 % (ns)
+     - 46.8
+     - 62.4
+     - 200
+   * - Standby, VDD and IREF pins (nA)
+     - 20.7
+     - 4.9
+     - 200
+   * - VBP overshoot after the IREF step, one cell (%)
+     - 5.8
+     - 3.3
+     - 10
+   * - VBP overshoot after the IREF step, 64 cells and strap (%)
+     - 0.0
+     - 0.0
+     - 10
+
+4.6 Swing over PVT and the Resistor Corners
 -------------------------------------------
 
 With the loop, the swing of mcml_buf_1 follows the replica's target of IREF times 15.95 kOhm
@@ -339,7 +469,7 @@ with --res).
 Every figure lies within the specification's 250 mV to 400 mV. The swing also scales with IREF,
 whose accuracy is that of the chip's reference.
 
-4.6 Mismatch
+4.7 Mismatch
 ------------
 
 Mismatch is not held by the loop, because the replica corrects only what it shares with the cells.
