@@ -717,25 +717,25 @@ clone, pinned to two cores.
      - Time
      - Budget
    * - Python venv with the pinned packages (make venv)
-     - 21 s
+     - 24 s
      - 5 min, with apt
    * - GDS and LEF of both cells (make)
-     - 10 s
+     - 12 s
      - 5 min, with extraction
    * - Unit tests (make unit)
-     - 3 s
+     - 4 s
      -
-   * - Extraction and operating-point checks, the 64-cell wake-up included (make check-op)
-     - 27 s
+   * - Extraction and operating-point checks, the 64-cell wake-up and the loop check included (make check-op)
+     - 59 s
      -
-   * - signoff run, the tail_node_cut fault included
-     - 26 s
+   * - signoff run, the tail_node_cut fault and the bias bench included
+     - 108 s
      - 20 min
    * - Whole run, 8 cores
-     - 84 s
+     - 158 s
      - 60 min
    * - Whole run, two cores
-     - 113 s
+     - 194 s
      - 60 min
 
 Characterisation and the routed block are not built yet, so their parts of the budget (15 min
