@@ -301,8 +301,10 @@ VSS. The logic cells on VBN then carry no tail current, and their outputs rise t
 SLEEP_N rises, IREF charges VBN and the loop brings VBP up from VSS. The bias bench times this
 start-up from every node at 0 V.
 
-The bias cell draws about 80 uA while awake (IREF through the diode, the replica and the reference
-branch at 20 uA each, and the OTA at about 20 uA).
+While awake, the bias cell draws 60 uA from its VDD pin at tt, 1.2 V, 25 C, 54 uA at ss, 1.08 V,
+-40 C and 65 uA at ff, 1.32 V, 125 C (the replica, the reference branch and the OTA, about 20 uA
+each), besides the 20 uA of IREF. These figures come from operating points of the schematic run
+on 2026-12-22 outside the make targets.
 
 4.5 Loop Stability and the Bias Bench
 -------------------------------------
