@@ -7,7 +7,7 @@ not depend on the data. Each logic cell sits on its own footer sleep transistor,
 driven from the SLEEP_N track through two NMOS pass gates on the cell's input pair, restored to
 VDD by a skewed inverter and a weak keeper and held low by a long pull-down on VBN. The bias cell
 mcml_bias mirrors an external 20 uA reference (IREF) onto VBN through a reference leg on the same
-footer. Cells are drawn on the kit's CoreSite (0.48 um by 3.78 um) by Python generators built on
+footer, and a replica loop sets VBP so that the swing is IREF times a 15.95 kOhm rppd chain. Cells are drawn on the kit's CoreSite (0.48 um by 3.78 um) by Python generators built on
 PDKMaster, from hand-written SPICE schematics, and operate at 1.2 V from -40 C to 125 C on sg13_lv
 devices. The datasheet (doc/datasheet.rst) lists the cells, their figures and the runs that made
 them, and doc/design_review.rst holds the project's review table.
