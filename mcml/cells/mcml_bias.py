@@ -244,6 +244,24 @@ def draw(builder):
 
     vbn_east = [vbn_p.x]
     sleep_east = [sleep_x]
+
+    def halves(half_1, half_2, diode=False):
+        # tail gates outward to VBN, footer gates inward to one SLEEP_N contact
+        for half, side in ((half_1, -1), (half_2, 1)):
+            end = half.nodes[0] if side < 0 else half.nodes[-1]
+            tail = half.gates[0] if side < 0 else half.gates[-1]
+            x = hook("VBN", tail, end, side)
+            tap("VBN", x, TRACK_C)
+            if diode:
+                wire1("VBN", x, HOOK_Y, end.x, HOOK_Y)
+            vbn_east.append(x)
+            footer = half.gates[-1] if side < 0 else half.gates[0]
+            ground = half.nodes[-1] if side < 0 else half.nodes[0]
+            x = hook("SLEEP_N", footer, ground, -side)
+            to_vss(ground)
+        tap("SLEEP_N", x, TRACK_B)
+        sleep_east.append(x)
+
     for first, cascode_net in ((REFERENCE, "REF"), (REPLICA, "RPL")):
         cascode, half_1, half_2 = b.strings[first:first + 3]
         source = cascode.nodes[1].net
@@ -254,19 +272,7 @@ def draw(builder):
         b.gate_contact("VDD", x, HOOK_Y, metal="upright")
         b.metal1("VDD", x - 0.08, HOOK_Y, x + 0.08, above.bottom + 0.1)
 
-        # tails outward, footers on one contact
-        for half, side in ((half_1, -1), (half_2, 1)):
-            end = half.nodes[0] if side < 0 else half.nodes[-1]
-            tail = half.gates[0] if side < 0 else half.gates[-1]
-            x = hook("VBN", tail, end, side)
-            tap("VBN", x, TRACK_C)
-            vbn_east.append(x)
-            footer = half.gates[-1] if side < 0 else half.gates[0]
-            ground = half.nodes[-1] if side < 0 else half.nodes[0]
-            x = hook("SLEEP_N", footer, ground, -side)
-            to_vss(ground)
-        tap("SLEEP_N", x, TRACK_B)
-        sleep_east.append(x)
+        halves(half_1, half_2)
 
         # source node and cascode drain on Metal2
         for n in (cascode.nodes[1], half_1.nodes[0], half_2.nodes[-1]):
@@ -291,19 +297,7 @@ def draw(builder):
     sleep_east.append(x)
 
     # mirror diode halves
-    for half, side in ((b.strings[MIRROR_1], -1), (b.strings[MIRROR_2], 1)):
-        end = half.nodes[0] if side < 0 else half.nodes[-1]
-        diode = half.gates[0] if side < 0 else half.gates[-1]
-        x = hook("VBN", diode, end, side)
-        tap("VBN", x, TRACK_C)
-        wire1("VBN", x, HOOK_Y, end.x, HOOK_Y)
-        vbn_east.append(x)
-        footer = half.gates[-1] if side < 0 else half.gates[0]
-        ground = half.nodes[-1] if side < 0 else half.nodes[0]
-        x = hook("SLEEP_N", footer, ground, -side)
-        to_vss(ground)
-    tap("SLEEP_N", x, TRACK_B)
-    sleep_east.append(x)
+    halves(b.strings[MIRROR_1], b.strings[MIRROR_2], diode=True)
 
     # buses
     wire2("VBN", min(vbn_east), TRACK_C, max(vbn_east), TRACK_C)
