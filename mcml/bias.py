@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+from . import measure
 from .opcheck import CheckError
 
 WAVES     = "bias_waves.txt"
@@ -20,34 +21,7 @@ MIN_STEP  = 1e-3            # least VBP step that an overshoot can be taken of
 # waveforms
 # ----------------------------------------------------------------------------------------------
 def read_waves(path, names=NAMES):
-    # wrdata writes a time column before every vector
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    times, columns = [], [[] for _ in names]
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            numbers = [float(word) for word in line.split()]
-        except ValueError:
-            raise CheckError(f"{path.name}:{number}: garbled line '{line.strip()}'") from None
-        if len(numbers) != 2 * len(names):
-            raise CheckError(f"{path.name}:{number}: {len(numbers)} numbers, expected"
-                             f" {2 * len(names)}")
-        if any(abs(t - numbers[0]) > 1e-15 for t in numbers[0::2]):
-            raise CheckError(f"{path.name}:{number}: the time columns differ")
-        if times and numbers[0] <= times[-1]:
-            raise CheckError(f"{path.name}:{number}: time does not increase")
-        times.append(numbers[0])
-        for column, value in zip(columns, numbers[1::2]):
-            column.append(value)
-    if len(times) < 2:
-        raise CheckError(f"{path.name} holds no waveform")
-    if times[-1] < STOP * (1 - 1e-6):
-        raise CheckError(f"{path.name} ends at {times[-1] * 1e9:.1f} ns, before"
-                         f" {STOP * 1e9:.0f} ns")
-    return times, dict(zip(names, columns))
+    return measure.read_columns(path, names, stop=STOP)
 
 
 def mean(times, values, start, stop):
