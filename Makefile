@@ -9,15 +9,21 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+JOBS    ?= $(shell nproc)
+
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
+LIBS     := $(CORNERS:%=build/lib/mcml_%.lib)
+MODELS   := $(CELLS:%=build/verilog/%.v)
 SOURCES  := $(wildcard mcml/*.py)
+CHARACTERISER := mcml/characterise.py mcml/liberty.py mcml/measure.py mcml/opcheck.py
 
 .SECONDEXPANSION:
-.PHONY: all gds gds-fresh lef venv test unit extract check-op op-corners mismatch signoff \
-        update-lef clean
+.PHONY: all gds gds-fresh lef lib verilog venv test unit extract check-op check-arcs \
+        op-corners mismatch signoff update-lef update-lib clean
 
-all: gds lef
+all: gds lef lib verilog
 
 # ----------------------------------------------------------------------------------------------
 # Python environment
@@ -59,15 +65,37 @@ update-lef: lef
 	cp $(LEF) lef/
 
 # ----------------------------------------------------------------------------------------------
+# Liberty, characterised on the netlists that signoff extract writes
+# ----------------------------------------------------------------------------------------------
+build/extracted/.done: $(GDS)
+	signoff extract signoff/mcml.toml $(CELLS)
+	touch $@
+
+lib: $(LIBS)
+
+build/lib/mcml_%.lib: build/extracted/.done $(CHARACTERISER) signoff/mcml.toml $(wildcard lef/*.lef)
+	$(PYTHON) -m mcml.characterise --corner $* --out $@ --jobs $(JOBS)
+
+# Verilog models, their path delays written from the committed typical Liberty
+verilog: $(MODELS)
+
+build/verilog/%.v: cells/$$*/$$*.v lib/mcml_typ_1p20V_25C.lib mcml/verilog.py mcml/liberty.py
+	$(PYTHON) -m mcml.verilog --liberty lib/mcml_typ_1p20V_25C.lib --out build/verilog $<
+
+update-lib: lib
+	cp $(LIBS) lib/
+	$(MAKE) verilog
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
+# ----------------------------------------------------------------------------------------------
 # tests
 # ----------------------------------------------------------------------------------------------
-test: unit check-op signoff
+test: unit check-op check-arcs signoff
 
 unit: | $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-extract: all
-	signoff extract signoff/mcml.toml $(CELLS)
+extract: build/extracted/.done
 
 OPCHECK := $(PYTHON) -m mcml.opcheck
 
@@ -80,6 +108,11 @@ check-op: extract
 	$(OPCHECK) leak --netlist schematic --corner fast_1p32V_125C
 	$(OPCHECK) wake_hand --netlist schematic --corner typ_1p20V_25C
 	$(OPCHECK) loop --netlist schematic --netlist extracted --corner fast_1p32V_m40C
+
+# the committed tables against ngspice's own measures, with both pins of a pair switching together
+check-arcs: build/extracted/.done
+	$(PYTHON) -m mcml.arccheck --corner typ_1p20V_25C --liberty lib/mcml_typ_1p20V_25C.lib
+	$(PYTHON) -m mcml.arccheck --corner slow_1p08V_125C --liberty lib/mcml_slow_1p08V_125C.lib
 
 # the datasheet's other rows of section 5, every one run even where an earlier one misses
 op-corners: extract
@@ -113,4 +146,5 @@ signoff: all
 	signoff run signoff/mcml.toml
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff build/op
+	rm -rf build/gds build/lef build/extracted build/signoff build/op build/lib build/verilog \
+	    build/characterise build/arccheck

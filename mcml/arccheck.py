@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------------------------
+# arccheck.py  Liberty delays and slews against ngspice's own measures
+# ----------------------------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import characterise as ch
+from . import liberty as lib
+from .opcheck import CORNERS, CheckError
+
+SHARE    = 0.05              # the arcs check's tolerance, a share of the table value
+FLOOR    = 2e-3              # or 2 ps, in ns
+POINTS   = ((0, 0), (1, 3), (2, 2), (3, 1), (4, 4))     # slew and load indices
+
+
+class ArcError(CheckError):
+    pass
+
+
+def agrees(table, measured, share=SHARE, floor=FLOOR):
+    return abs(table - measured) <= max(share * abs(table), floor)
+
+
+def thresholds(path):
+    # delay and slew levels, in volts, from a library's percentages
+    text = Path(path).read_text()
+    found = {}
+    for key in ("nom_voltage", "input_threshold_pct_rise", "output_threshold_pct_rise",
+                "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"):
+        match = re.search(rf"^\s*{key}\s*:\s*([-+0-9.eE]+)\s*;", text, re.M)
+        if match is None:
+            raise ArcError(f"{Path(path).name} has no {key}")
+        found[key] = float(match.group(1))
+    vdd = found["nom_voltage"]
+    return {"vdd": vdd,
+            "input": vdd * found["input_threshold_pct_rise"] / 100,
+            "output": vdd * found["output_threshold_pct_rise"] / 100,
+            "low": vdd * found["slew_lower_threshold_pct_rise"] / 100,
+            "high": vdd * found["slew_upper_threshold_pct_rise"] / 100}
+
+
+def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, slews, loads,
+         nodes):
+    _, vdd, _ = CORNERS[corner]
+    inputs = [p for pair in logic.pairs for p in pair]
+    before = ch.pin_values(logic, edge.before)
+    after = ch.pin_values(logic, edge.after)
+    lines = ch.header(corner, f"arc check of {cell}, {ch.describe(logic, edge)}")
+    lines += ch.bench(cell, ports, entry, corner, netlists)
+    for pin in inputs:
+        low, high = (ch.level(x, vdd) for x in entry["levels"][pin])
+        value = high if before[pin] else low
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {value:.6f} 1 {value:.6f})")
+    for pin in logic.functions:
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
+    lines += nodes + [ch.OPTIONS, ".control", f"stop after {ch.MAX_POINTS}"]
+
+    # the ramp's full time is the slew over the 20 % to 80 % share of the swing
+    span = (levels_v["high"] - levels_v["low"]) / ch.SWING
+    names = []
+    switching = logic.pairs[edge.pair]
+    for k, (i, j) in enumerate(points):
+        full = slews[i] * 1e-9 / span
+        for pin in switching:
+            low, high = (ch.level(x, vdd) for x in entry["levels"][pin])
+            first, second = (low, high) if after[pin] else (high, low)
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {first:.6f} {ch.START:.4e} {first:.6f}"
+                         f" {ch.START + full:.6e} {second:.6f} 1 {second:.6f} ]")
+        for pin in logic.functions:
+            lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
+        lines.append(f"tran {ch.STEP:.3e} {ch.START + full + ch.SETTLE:.6e} 0 {ch.MAX_STEP:.3e}")
+        source = switching[0].lower()
+        sense_in = "rise" if after[switching[0]] else "fall"
+        lines.append(f"meas tran tin{k} when v({source})={levels_v['input']:.6f} {sense_in}=1")
+        for pin in logic.functions:
+            was, becomes = (ch.evaluate(logic.functions[pin], v) for v in (before, after))
+            if was == becomes:
+                continue
+            p, sense = pin.lower(), ("rise" if becomes else "fall")
+            first, second = ("low", "high") if becomes else ("high", "low")
+            lines += [f"meas tran tout_{p}{k} when v({p})={levels_v['output']:.6f} {sense}=1",
+                      f"meas tran ta_{p}{k} when v({p})={levels_v[first]:.6f} {sense}=1",
+                      f"meas tran tb_{p}{k} when v({p})={levels_v[second]:.6f} {sense}=1",
+                      f"let delay_{p}{k} = (tout_{p}{k} - tin{k}) * 1e9",
+                      f"let slew_{p}{k} = (tb_{p}{k} - ta_{p}{k}) * 1e9",
+                      f"print delay_{p}{k} slew_{p}{k}"]
+            names += [f"delay_{p}{k}", f"slew_{p}{k}"]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, jobs=1):
+    # every logic cell, every edge, at the five points; returns the lines of disagreement
+    liberty_path = Path(liberty_path)
+    tables = lib.read_tables(liberty_path)
+    levels_v = thresholds(liberty_path)
+    slews = loads = None
+    cells, entries = ch.read_config(config)
+    netlists = [Path(extracted) / f"{c}.spice" for c in cells]
+    failures, compared = [], 0
+    for cell in cells:
+        if cell not in ch.LOGIC:
+            continue
+        if cell not in tables:
+            raise ArcError(f"{liberty_path.name} has no cell {cell}")
+        logic, entry = ch.LOGIC[cell], entries[cell]
+        ports = ch.subckt_ports(Path(extracted) / f"{cell}.spice", cell)
+        ops = ch.static_run(cell, ports, entry, corner, netlists, Path(work) / cell / "op", logic)
+        start = {state: nodes for state, _, nodes, _ in ops}
+        for number, edge in enumerate(ch.edges(logic)):
+            arcs = tables[cell]
+            some = next(iter(t for t in arcs.values() if "cell_rise" in t), None)
+            if some is None:
+                raise ArcError(f"{cell} has no timing table")
+            slews, loads = some["cell_rise"][0], some["cell_rise"][1]
+            text, names = deck(cell, ports, entry, corner, netlists, logic, edge, POINTS,
+                               levels_v, slews, loads, start[edge.before])
+            output = ch.ngspice(text, Path(work) / cell / f"edge{number}")
+            values = ch.printed(output, names)
+            after = ch.pin_values(logic, edge.after)
+            for k, (i, j) in enumerate(POINTS):
+                for pin in logic.functions:
+                    key = f"delay_{pin.lower()}{k}"
+                    if key not in values:
+                        continue
+                    becomes = ch.evaluate(logic.functions[pin], after)
+                    for related in logic.pairs[edge.pair]:
+                        arc = arcs.get((related, pin))
+                        if arc is None:
+                            raise ArcError(f"{cell} has no arc from {related} to {pin}")
+                        delay_kind = "cell_rise" if becomes else "cell_fall"
+                        slew_kind = "rise_transition" if becomes else "fall_transition"
+                        # a complement pin crosses with its partner, so the delay is the same
+                        for kind, measured in ((delay_kind, values[key]),
+                                               (slew_kind, values[f"slew_{pin.lower()}{k}"])):
+                            table = arc[kind][2][i][j]
+                            compared += 1
+                            if not agrees(table, measured):
+                                failures.append(f"{cell} {related}->{pin} {kind} at slew"
+                                                f" {slews[i] * 1e3:g} ps, load {loads[j]:g} fF:"
+                                                f" table {table * 1e3:.2f} ps, ngspice"
+                                                f" {measured * 1e3:.2f} ps")
+    if compared == 0:
+        raise ArcError(f"{liberty_path.name}: nothing was compared")
+    return compared, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mcml.arccheck")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--work", default=str(ch.ROOT / "build/arccheck"))
+    args = parser.parse_args(argv)
+    try:
+        compared, failures = check(args.liberty, args.corner, Path(args.work) / args.corner)
+    except CheckError as error:
+        print(f"arccheck: {error}", file=sys.stderr)
+        return 1
+    for line in failures:
+        print(f"arccheck: FAIL {line}")
+    print(f"arccheck: {args.corner}: {compared - len(failures)} of {compared} table entries"
+          f" within 5 % or 2 ps of ngspice")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

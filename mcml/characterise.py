@@ -1,0 +1,592 @@
+# ----------------------------------------------------------------------------------------------
+# characterise.py  NLDM Liberty of the library from ngspice
+# ----------------------------------------------------------------------------------------------
+import argparse
+import itertools
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import liberty as lib
+from . import measure
+from .opcheck import CORNERS, IREF, MODELS, PDK_ROOT, ROOT, CheckError
+
+CONFIG    = ROOT / "signoff/mcml.toml"
+EXTRACTED = ROOT / "build/extracted"
+GENERATOR = "mcml/characterise.py (ngspice on the netlists of signoff extract)"
+
+SWING     = 0.3                                   # stated MCML swing below VDD
+SLEWS     = (0.01, 0.04, 0.08, 0.16, 0.32)         # ns, 20 % to 80 % of the swing
+LOADS     = (0.5, 1.0, 2.5, 5.0, 10.0)             # fF on each output of a pair
+START     = 0.1e-9                                # input ramps start here
+SETTLE    = 3.0e-9                                # run on after the ramp ends
+STEP      = 1e-12                                 # print step of every transient
+MAX_STEP  = 4e-12                                 # largest internal time step
+QUIET     = 0.5e-3                                # settled: last 0.3 ns within 0.5 mV
+TAIL      = 0.3e-9
+AC_HZ     = 10e6                                  # frequency of the pin capacitance runs
+MAX_POINTS = 100000
+OPTIONS   = ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 vntol=1e-6"
+AC_OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6"     # KLU fails ac with rppd
+
+
+class CharacteriseError(CheckError):
+    pass
+
+
+# ----------------------------------------------------------------------------------------------
+# cells
+# ----------------------------------------------------------------------------------------------
+@dataclass
+class Logic:
+    pairs: tuple                 # (true, complement) input pins
+    functions: dict              # output pin: Liberty function of the true inputs
+
+
+LOGIC = {
+    "mcml_buf_1": Logic(pairs=(("A", "A_N"),), functions={"Y": "A", "Y_N": "A_N"}),
+}
+
+
+def evaluate(function, values):
+    # Liberty's ! & | ^ and parentheses, over pins named in values
+    text = re.sub(r"[A-Za-z_]\w*", lambda m: _pin(m.group(0), values), function)
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    text = text.replace("^", " != ")
+    if re.search(r"[^ ()TFnotadr!=]", text.replace("True", "T").replace("False", "F")):
+        raise CharacteriseError(f"cannot evaluate function '{function}'")
+    try:
+        return bool(eval(text, {"__builtins__": {}}, {}))
+    except SyntaxError:
+        raise CharacteriseError(f"cannot evaluate function '{function}'") from None
+
+
+def _pin(name, values):
+    if name not in values:
+        raise CharacteriseError(f"function names pin '{name}', which has no value")
+    return "True" if values[name] else "False"
+
+
+def pin_values(logic, state):
+    # state: one truth value for each pair's true pin
+    values = {}
+    for (true, complement), level in zip(logic.pairs, state):
+        values[true], values[complement] = level, not level
+    return values
+
+
+def states(logic):
+    return list(itertools.product((False, True), repeat=len(logic.pairs)))
+
+
+@dataclass
+class Edge:
+    pair: int                    # index of the switching pair
+    before: tuple                # state of every pair before the edge
+    rising: bool                 # sense of the pair's true pin
+
+    @property
+    def after(self):
+        return tuple(not v if i == self.pair else v for i, v in enumerate(self.before))
+
+
+def edges(logic):
+    found = []
+    for pair in range(len(logic.pairs)):
+        for before in states(logic):
+            found.append(Edge(pair, before, not before[pair]))
+    return found
+
+
+# ----------------------------------------------------------------------------------------------
+# configuration
+# ----------------------------------------------------------------------------------------------
+def read_config(path=CONFIG):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"configuration {path} is missing")
+    with path.open("rb") as handle:
+        config = tomllib.load(handle)
+    cells = config.get("library", {}).get("cells")
+    if not cells:
+        raise CharacteriseError(f"{path.name} names no library cells")
+    entries = {entry["name"]: entry for entry in config.get("cell", [])}
+    return cells, entries
+
+
+def subckt_ports(netlist, cell):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"netlist {netlist} is missing; run make extract")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError(f"{netlist.name} has no subcircuit {cell}")
+
+
+def cell_area(cell, lef_dir=ROOT / "lef"):
+    path = Path(lef_dir) / f"{cell}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"LEF {path} is missing")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if match is None:
+        raise CharacteriseError(f"{path.name} has no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def level(text, vdd):
+    # "vdd - 0.3" or a number
+    match = re.fullmatch(r"\s*vdd\s*(?:-\s*([0-9.]+))?\s*", str(text))
+    if match:
+        return vdd - float(match.group(1) or 0)
+    try:
+        return float(text)
+    except ValueError:
+        raise CharacteriseError(f"cannot read level '{text}'") from None
+
+
+# ----------------------------------------------------------------------------------------------
+# decks
+# ----------------------------------------------------------------------------------------------
+def header(corner, title):
+    model, vdd, temp = CORNERS[corner]
+    models = MODELS / "models"
+    return [f"* {title} at {corner}",
+            f".lib {models / 'cornerMOSlv.lib'} {model}",
+            f".lib {models / 'cornerRES.lib'} res_typ",
+            f".lib {models / 'cornerCAP.lib'} cap_typ",
+            f".temp {temp}",
+            f".param vdd={vdd}"]
+
+
+def bench(cell, ports, entry, corner, netlists, pin_nodes=None):
+    # the cell on its own VDD and SLEEP_N sources inside the fixture of its [[cell]] entry
+    _, vdd, _ = CORNERS[corner]
+    lines = [f".include {Path(n).resolve()}" for n in netlists]
+    defaults = {"VDD": "vdd_dut", "VSS": "0", "SLEEP_N": "sleep_dut"}
+    nodes = {p: (pin_nodes or {}).get(p, defaults.get(p, p.lower())) for p in ports}
+    lines.append("xdut " + " ".join(nodes[p] for p in ports) + f" {cell}")
+    lines += [f"vdd_dut vdd_dut 0 {vdd}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+              f"vsleep sleep_n 0 {vdd}"]
+    if "SLEEP_N" in ports:
+        lines.append(f"vsleep_dut sleep_dut 0 {vdd}")
+    fixture = entry.get("fixture", "")
+    lines += [line for line in fixture.splitlines() if line.strip()]
+    return lines
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + " ]"
+
+
+def ramp(low, high, rising, slew):
+    # a straight ramp whose 20 % to 80 % time is slew
+    full = slew / 0.6
+    first, second = (low, high) if rising else (high, low)
+    return [(0.0, first), (START, first), (START + full, second), (1.0, second)]
+
+
+# ----------------------------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------------------------
+def ngspice(text, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    (folder / "deck.sp").write_text(text)
+    init = (MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    (folder / ".spiceinit").write_text(init)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.txt").write_text(output)
+    lowered = output.lower()
+    if "simulation interrupted" in lowered:
+        raise CharacteriseError(f"ngspice stopped after {MAX_POINTS} points in {folder}")
+    if result.returncode != 0:
+        raise CharacteriseError(f"ngspice ended with exit status {result.returncode} in {folder}")
+    for line in output.splitlines():
+        if "error" in line.lower():
+            raise CharacteriseError(f"ngspice reported an error in {folder}: {line.strip()}")
+    return result.stdout
+
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed(output, names):
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise CharacteriseError(f"ngspice printed no value for {', '.join(missing)}")
+    return values
+
+
+# ----------------------------------------------------------------------------------------------
+# operating points, leakage and bias pin capacitance
+# ----------------------------------------------------------------------------------------------
+def static_run(cell, ports, entry, corner, netlists, folder, logic, extra=(), probes=()):
+    # every static state's operating point, once per corner; the transients start from these
+    _, vdd, _ = CORNERS[corner]
+    levels = entry.get("levels", {})
+    lines = header(corner, f"operating points of {cell}")
+    lines += bench(cell, ports, entry, corner, netlists) + list(extra)
+    inputs = [p for pair in (logic.pairs if logic else ()) for p in pair]
+    for pin in inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
+    lines += [OPTIONS, ".control", f"stop after {MAX_POINTS}"]
+    names = []
+    for k, state in enumerate(states(logic) if logic else [()]):
+        values = pin_values(logic, state) if logic else {}
+        for pin in inputs:
+            low, high = (level(x, vdd) for x in levels[pin])
+            lines.append(f"alter @v{pin.lower()}[dc] = {high if values[pin] else low:.6f}")
+        lines += ["op", f"let supply{k} = -i(vdd_dut)", f"print supply{k}"]
+        names.append(f"supply{k}")
+        if "SLEEP_N" in ports:
+            lines += [f"let sleep{k} = -i(vsleep_dut)", f"print sleep{k}"]
+            names.append(f"sleep{k}")
+        for node in probes:
+            lines += [f"let {node}{k} = v({node})", f"print {node}{k}"]
+            names.append(f"{node}{k}")
+        lines.append(f"wrnodev op{k}.nodes")
+    lines += ["quit", ".endc", ".end"]
+    output = ngspice("\n".join(lines) + "\n", folder)
+    values = printed(output, names)
+    result = []
+    for k, state in enumerate(states(logic) if logic else [()]):
+        power = vdd * values[f"supply{k}"] + vdd * values.get(f"sleep{k}", 0.0)
+        nodes = nodesets(Path(folder) / f"op{k}.nodes")
+        probed = {node: values[f"{node}{k}"] for node in probes}
+        result.append((state, power, nodes, probed))
+    return result
+
+
+def nodesets(path):
+    # wrnodev writes .ic lines, taken here as .nodeset so that each analysis still solves
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing; ngspice wrote no node voltages")
+    kept = [".nodeset" + line[3:] for line in path.read_text().splitlines()
+            if line.lower().startswith(".ic ")]
+    if not kept:
+        raise CharacteriseError(f"{path.name} holds no node voltage")
+    return kept
+
+
+def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, extra=()):
+    # small-signal capacitance of bias and sleep pins at the awake operating point
+    lines = header(corner, f"bias pin capacitance of {cell}")
+    renamed = {p: f"probe_{p.lower()}" for p in pins}
+    lines += bench(cell, ports, entry, corner, netlists, renamed) + list(extra)
+    for pin in pins:
+        source = "sleep_dut" if pin == "SLEEP_N" else pin.lower()
+        lines.append(f"vprobe_{pin.lower()} probe_{pin.lower()} {source} dc 0 ac 0")
+    lines += nodes
+    lines += [AC_OPTIONS, ".control", f"stop after {MAX_POINTS}"]
+    for pin in pins:
+        name = pin.lower()
+        for other in pins:
+            lines.append(f"alter @vprobe_{other.lower()}[acmag] = {1 if other == pin else 0}")
+        lines += [f"ac lin 1 {AC_HZ:.0f} {AC_HZ:.0f}",
+                  f"let cap_{name} = abs(imag(i(vprobe_{name}))) / (2 * pi * {AC_HZ:.0f}) * 1e15",
+                  f"print cap_{name}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    output = ngspice("\n".join(lines) + "\n", folder)
+    values = printed(output, [f"cap_{p.lower()}" for p in pins])
+    return {p: values[f"cap_{p.lower()}"] for p in pins}
+
+
+# ----------------------------------------------------------------------------------------------
+# transients of one edge over the whole grid
+# ----------------------------------------------------------------------------------------------
+def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes):
+    _, vdd, _ = CORNERS[corner]
+    levels = entry.get("levels", {})
+    outputs = list(logic.functions)
+    inputs = [p for pair in logic.pairs for p in pair]
+    before = pin_values(logic, edge.before)
+    lines = header(corner, f"{cell}, {describe(logic, edge)}")
+    lines += bench(cell, ports, entry, corner, netlists)
+    for pin in inputs:
+        low, high = (level(x, vdd) for x in levels[pin])
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {high if before[pin] else low:.6f}"
+                     f" 1 {high if before[pin] else low:.6f})")
+    for pin in outputs:
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
+    lines += nodes
+    lines += [OPTIONS, ".control", f"stop after {MAX_POINTS}"]
+    switching = logic.pairs[edge.pair]
+    vectors = " ".join([f"v({p.lower()})" for p in inputs + outputs]
+                       + ["i(vdd_dut)"] + [f"i(v{p.lower()})" for p in inputs])
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            for pin, rising in ((switching[0], edge.rising), (switching[1], not edge.rising)):
+                low, high = (level(x, vdd) for x in levels[pin])
+                lines.append(f"alter @v{pin.lower()}[pwl] = "
+                             + pwl(ramp(low, high, rising, slew * 1e-9)))
+            for pin in outputs:
+                lines.append(f"alter cload_{pin.lower()} = {load * 1e-15:.4e}")
+            stop = START + slew * 1e-9 / 0.6 + SETTLE
+            lines += [f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                      f"wrdata point_{i}_{j}.txt {vectors}",
+                      "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", folder)
+    return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
+            for i in range(len(SLEWS))]
+
+
+def describe(logic, edge):
+    true = logic.pairs[edge.pair][0]
+    others = [f"{pair[0]}={int(v)}" for k, (pair, v) in enumerate(zip(logic.pairs, edge.before))
+              if k != edge.pair]
+    return f"{true} {'rising' if edge.rising else 'falling'}" + \
+        (f" with {' '.join(others)}" if others else "")
+
+
+@dataclass
+class Point:
+    delays: dict                 # (input pin, output pin): ns
+    slews: dict                  # output pin: ns
+    energy: float                # fJ beyond the static supply current
+    capacitance: dict            # input pin: fF
+
+
+def measure_point(path, logic, edge, vdd, slew, levels):
+    inputs = [p for pair in logic.pairs for p in pair]
+    outputs = list(logic.functions)
+    names = [p.lower() for p in inputs + outputs] + ["idd"] + [f"i_{p.lower()}" for p in inputs]
+    stop = START + slew * 1e-9 / 0.6 + SETTLE
+    times, waves = measure.read_columns(path, names, stop=stop)
+    mid, low, high = (vdd - (1 - s) * SWING for s in (0.5, 0.2, 0.8))
+    before, after = pin_values(logic, edge.before), pin_values(logic, edge.after)
+
+    # the cell must have settled before the next edge could come
+    for pin in outputs:
+        wave = waves[pin.lower()]
+        end = measure.value_at(times, wave, times[-1])
+        if abs(end - measure.value_at(times, wave, times[-1] - TAIL)) > QUIET:
+            raise CharacteriseError(f"{path.name}: {pin} has not settled by"
+                                    f" {times[-1] * 1e9:.2f} ns")
+
+    delays, slews = {}, {}
+    switching = logic.pairs[edge.pair]
+    for pin in outputs:
+        was, becomes = evaluate(logic.functions[pin], before), \
+            evaluate(logic.functions[pin], after)
+        if was == becomes:
+            continue
+        t_out = measure.crossing(times, waves[pin.lower()], mid, becomes, START, pin)
+        slews[pin] = measure.transition(times, waves[pin.lower()], low, high, becomes, START,
+                                        pin) * 1e9
+        for source in switching:
+            t_in = measure.crossing(times, waves[source.lower()], mid, after[source], 0.0,
+                                    source)
+            delays[(source, pin)] = (t_out - t_in) * 1e9
+
+    supply = [-i for i in waves["idd"]]
+    energy = measure.switching_energy(times, supply, 0.0, times[-1], vdd, supply[0]) * 1e15
+    capacitance = {}
+    for pin in switching:
+        current = [-i for i in waves[f"i_{pin.lower()}"]]
+        capacitance[pin] = measure.charge_over_swing(times, current, 0.0, times[-1], SWING,
+                                                     current[0]) * 1e15
+    return Point(delays, slews, energy, capacitance)
+
+
+# ----------------------------------------------------------------------------------------------
+# a whole cell at one corner
+# ----------------------------------------------------------------------------------------------
+def sense(logic, related, pin):
+    # how pin follows related over every edge of related's pair
+    found = set()
+    for edge in edges(logic):
+        pair = logic.pairs[edge.pair]
+        if related not in pair:
+            continue
+        before, after = pin_values(logic, edge.before), pin_values(logic, edge.after)
+        was, becomes = evaluate(logic.functions[pin], before), \
+            evaluate(logic.functions[pin], after)
+        if was != becomes:
+            found.add(after[related] == becomes)
+    if not found:
+        return None
+    if found == {True}:
+        return "positive_unate"
+    if found == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def worst(tables):
+    # entry by entry, the largest of several tables
+    if not tables:
+        raise CharacteriseError("no table to take the worst of")
+    return [[max(t[i][j] for t in tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
+
+
+def mean_table(tables):
+    return [[sum(t[i][j] for t in tables) / len(tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
+
+
+def logic_cell(cell, ports, entry, corner, netlists, folder, logic, jobs):
+    _, vdd, _ = CORNERS[corner]
+    levels = entry.get("levels", {})
+    folder = Path(folder)
+    ops = static_run(cell, ports, entry, corner, netlists, folder / "op", logic)
+    start = {state: nodes for state, _, nodes, _ in ops}
+    bias_pins = [p for p in ports if p not in ("VDD", "VSS")
+                 and p not in [q for pair in logic.pairs for q in pair]
+                 and p not in logic.functions]
+
+    work = edges(logic)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        capacitance_job = pool.submit(pin_capacitance, cell, ports, entry, corner, netlists,
+                                      folder / "pins", bias_pins, start[states(logic)[0]])
+        files = list(pool.map(lambda k: edge_run(cell, ports, entry, corner, netlists,
+                                                 folder / f"edge{k}", logic, work[k],
+                                                 start[work[k].before]),
+                              range(len(work))))
+        bias_capacitance = capacitance_job.result()
+
+    # points of every edge
+    grids = []
+    for edge, grid in zip(work, files):
+        grids.append([[measure_point(path, logic, edge, vdd, slew, levels)
+                       for path in row] for row, slew in zip(grid, SLEWS)])
+
+    pins = []
+    inputs = [p for pair in logic.pairs for p in pair]
+    for pin in inputs:
+        values = [point.capacitance[pin] for edge, grid in zip(work, grids) for row in grid
+                  for point in row if pin in point.capacitance]
+        pins.append(lib.Pin(pin, "input", capacitance=sum(values) / len(values)))
+    for pin in bias_pins:
+        pins.append(lib.Pin(pin, "input", capacitance=bias_capacitance[pin]))
+
+    for pin, function in logic.functions.items():
+        output = lib.Pin(pin, "output", function=function)
+        for related in inputs:
+            arc_sense = sense(logic, related, pin)
+            if arc_sense is None:
+                continue
+            tables, energies = {}, {"rise_power": [], "fall_power": []}
+            for becomes, delay_kind, slew_kind, power_kind in (
+                    (True, "cell_rise", "rise_transition", "rise_power"),
+                    (False, "cell_fall", "fall_transition", "fall_power")):
+                delays, slews = [], []
+                for edge, grid in zip(work, grids):
+                    after = pin_values(logic, edge.after)
+                    if related not in logic.pairs[edge.pair] or \
+                            evaluate(function, after) != becomes or \
+                            (related, pin) not in grid[0][0].delays:
+                        continue
+                    delays.append([[p.delays[(related, pin)] for p in row] for row in grid])
+                    slews.append([[p.slews[pin] for p in row] for row in grid])
+                    # the edge's energy is shared by the outputs that switch in it
+                    share = len(grid[0][0].slews)
+                    energies[power_kind].append([[p.energy / share for p in row]
+                                                 for row in grid])
+                tables[delay_kind] = worst(delays)
+                tables[slew_kind] = worst(slews)
+            output.timing.append(lib.Timing(related, arc_sense, tables))
+            output.power.append(lib.Power(related, {k: mean_table(v)
+                                                    for k, v in energies.items()}))
+        pins.append(output)
+
+    leakage = [(when_text(logic, state), power * 1e9) for state, power, _, _ in ops]
+    total = sum(value for _, value in leakage) / len(leakage)
+    return lib.Cell(cell, cell_area(cell), total, leakage, pins)
+
+
+def when_text(logic, state):
+    values = pin_values(logic, state)
+    return " & ".join(p if values[p] else f"!{p}" for pair in logic.pairs for p in pair)
+
+
+def plain_cell(cell, ports, entry, corner, netlists, folder):
+    # a cell with no logic (the bias cell): pins, area, leakage and input capacitance
+    if "IREF" not in ports:
+        raise CharacteriseError(f"{cell} has no logic and no IREF pin")
+    folder = Path(folder)
+    ops = static_run(cell, ports, entry, corner, netlists, folder / "op", None,
+                     [f"iref_src vdd iref {IREF:.3e}"], ["iref"])
+    _, power, nodes, probed = ops[0]
+
+    # IREF held at its own operating voltage, so that the probe sees the cell alone
+    inputs = [p for p in ports if p not in ("VDD", "VSS", "VBN", "VBP")]
+    capacitance = pin_capacitance(cell, ports, entry, corner, netlists, folder / "pins", inputs,
+                                  nodes, [f"viref_src iref 0 {probed['iref']:.6f}"])
+    pins = [lib.Pin(p, "input", capacitance=capacitance[p]) for p in inputs]
+    pins += [lib.Pin(p, "output") for p in ports if p in ("VBN", "VBP")]
+    return lib.Cell(cell, cell_area(cell), power * 1e9, [], pins)
+
+
+# ----------------------------------------------------------------------------------------------
+# library
+# ----------------------------------------------------------------------------------------------
+def characterise(corner, out, work, jobs=1, config=CONFIG, extracted=EXTRACTED):
+    if corner not in CORNERS:
+        raise CharacteriseError(f"unknown corner '{corner}'")
+    model, vdd, temp = CORNERS[corner]
+    cells, entries = read_config(config)
+    netlists = [Path(extracted) / f"{c}.spice" for c in cells]
+    for netlist in netlists:
+        if not netlist.is_file():
+            raise CharacteriseError(f"netlist {netlist} is missing; run make extract")
+    library = lib.Library(f"mcml_{corner}", model.split("_")[-1], vdd, temp, SWING, SLEWS,
+                          LOADS, GENERATOR)
+    work = Path(work) / corner
+    if work.exists():
+        shutil.rmtree(work)
+    for cell in cells:
+        entry = entries.get(cell, {})
+        ports = subckt_ports(Path(extracted) / f"{cell}.spice", cell)
+        if cell in LOGIC:
+            library.cells.append(logic_cell(cell, ports, entry, corner, netlists, work / cell,
+                                            LOGIC[cell], jobs))
+        elif "bench" in entry:
+            library.cells.append(plain_cell(cell, ports, entry, corner, netlists, work / cell))
+        else:
+            raise CharacteriseError(f"{cell} has neither logic nor a bench to stand in")
+    lib.write(library, out)
+    return library
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mcml.characterise")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--work", default=str(ROOT / "build/characterise"))
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        characterise(args.corner, args.out, args.work, max(1, args.jobs))
+    except CheckError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
