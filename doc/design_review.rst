@@ -64,13 +64,13 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Section 6 drives the characterised cell with ideal complementary ramps between the stated levels and loads it with capacitors, with the levels and legal keys declared. Buffers drive and load the specification benches only.
      - Arcs check of the signoff run on mcml_buf_1 and mcml_xor2_1 at both CI corners.
-     - No, pending.
+     - Partly. The characteriser drives mcml_buf_1 with aligned complementary ramps and loads it with capacitors, and the delays of its tables pass the arcs check at both CI corners. The check ramps the two pins of a pair apart (K1 in section 6), so its slew items stay on the pending list as a 'tool:' row, and make check-arcs compares delays and slews with ngspice on aligned ramps in their place. mcml_xor2_1 is not built yet.
    * - 7
      - About 100 arcs at 25 points and two corners, with the setup and hold searches, come to some 9,000 transient runs. At 0.5 s to 2 s per run, including the start-up of the bias fixture, this takes 37 min to 147 min on two cores against a budget of 15 min.
      - Serious
      - Section 6 settles the fixture once per corner by an operating point, runs all points of one arc in one ngspice process and reduces constraint tables to 3 by 3. Section 10 requires the time per point to be measured on the first cell.
      - CI wall time of the whole run on a machine with two cores, recorded in the datasheet with the run that produced it.
-     - Partly. The CI wall time is in the datasheet. The characterisation part does not exist yet.
+     - Partly. The characteriser settles the fixture by one operating point for each static state and corner, runs the 25 points of one edge in one ngspice process and measured 0.58 s per point for mcml_buf_1 on one core. The datasheet's CI budget gives the time of make lib and an estimate for the whole library. Setup and hold searches do not exist yet.
    * - 8
      - mcml_slice4 has 256 × 255 = 65,280 ordered pairs of input states, about 131 us of transient on an extracted netlist, and the tile has 2\ :sup:`64` states. Neither fits in CI.
      - Serious
@@ -100,7 +100,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Moderate
      - Section 6 characterises the energy as it is. If the arcs check cannot compare it, a 'tool:' row in the pending list records what was seen, and a unit test of the project compares energy and leakage with the hand values.
      - Unit test of the energy figure against VDD times the tail current times the window.
-     - No, pending.
+     - Yes. The arcs check gives -1.379 fJ where the tables hold 0.006 fJ, because it takes off the load's C times VDD squared (K3 in section 6), so its energy items stay on the pending list as a 'tool:' row. make check-arcs compares the supply energy of each checked point with VDD times IREF times the window (within 10 %) and the tables' energy of the edge with ngspice's integral less the static part (within 1 % of that product), and tests/test_characterise.py compares the leakage with VDD times the tail current.
 
 3 Second review of the plan
 ===========================
@@ -382,3 +382,64 @@ was done about each.
        sharing one bias cell between slices follows from it.
      - The rated load in the datasheet, once stated
      - No
+
+
+6 Characteriser and the Arcs Check
+==================================
+
+The first runs of the characteriser on mcml_buf_1 and of the arcs check of `signoff run` on its
+Liberty files, at typ_1p20V_25C and slow_1p08V_125C, brought up the cases below. The arcs check
+was read through the decks that it writes for each corner. Cases K1 to K3 concern the sign-off
+command, which the project does not change, so each stands on the pending list as a 'tool:' row
+with the project's own check in its place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 14 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists yet
+   * - K1
+     - The arcs check never ramps the two pins of a legal pair together. Its decks ramp A and A_N
+       one after the other, three quarters of the ramp time apart in either order, and it takes
+       the output slew of the slower order. An MCML output follows the difference of its inputs,
+       so at input slews of 40 ps to 160 ps the check reports output slews of 85 ps to 396 ps
+       against 60 ps to 130 ps for aligned ramps. Its delays pass, because it accepts any table
+       value between those of the two orders.
+     - Serious
+     - None in the project. The tables keep aligned complementary ramps, which is how a
+       differential driver moves a pair. The slew items are a 'tool:' row of the pending list.
+     - make check-arcs (mcml/arccheck.py), five grid points of every edge at both CI corners,
+       measured with ngspice's own measure statements, within 5 % or 2 ps
+     - Yes
+   * - K2
+     - The arcs check takes the power of every source in its deck as the cell's leakage, and so
+       counts the fixture's mcml_bias and its IREF (120.8 uW at typ_1p20V_25C against 24.8 uW
+       through the cell's own pins).
+     - Moderate
+     - None in the project. The Liberty leakage is the power drawn through the cell's VDD and
+       SLEEP_N pins, since one bias cell serves many logic cells.
+     - tests/test_characterise.py, leakage against VDD times IREF within 15 % at both corners
+     - Yes
+   * - K3
+     - The arcs check takes the load's C times VDD squared off the supply energy for each
+       output, as for a rail-to-rail output. An MCML output swings 0.3 V out of its constant tail
+       current, so the check's figure is negative (-1.379 fJ for 0.5 fF at typ_1p20V_25C).
+     - Moderate
+     - None in the project (finding 12).
+     - make check-arcs, energy of each checked edge against ngspice's integral and VDD times
+       IREF times the window
+     - Yes
+   * - K4
+     - ngspice stops an ac analysis with "out of memory" when KLU solves a deck that holds the
+       kit's rppd resistor, so the capacitance of the bias cell's IREF pin could not be taken.
+     - Minor
+     - The capacitance runs use the default sparse solver, and every transient and operating
+       point keeps KLU.
+     - make lib, the bias cell's IREF and SLEEP_N capacitances in both Liberty files
+     - Yes
+

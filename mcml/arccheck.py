@@ -8,10 +8,12 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import liberty as lib
-from .opcheck import CORNERS, CheckError
+from .opcheck import CORNERS, IREF, CheckError
 
 SHARE    = 0.05              # the arcs check's tolerance, a share of the table value
 FLOOR    = 2e-3              # or 2 ps, in ns
+TAIL_TOL = 0.10              # supply energy against VDD times IREF times the window
+ENERGY_TOL = 0.01            # switching energy against ngspice's, a share of that product
 POINTS   = ((0, 0), (1, 3), (2, 2), (3, 1), (4, 4))     # slew and load indices
 
 
@@ -70,7 +72,14 @@ def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, sl
                          f" {ch.START + full:.6e} {second:.6f} 1 {second:.6f} ]")
         for pin in logic.functions:
             lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
-        lines.append(f"tran {ch.STEP:.3e} {ch.START + full + ch.SETTLE:.6e} 0 {ch.MAX_STEP:.3e}")
+        stop = ch.START + full + ch.SETTLE
+        lines.append(f"tran {ch.STEP:.3e} {stop:.6e} 0 {ch.MAX_STEP:.3e}")
+        lines += [f"meas tran charge{k} integ i(vdd_dut) from=0 to={stop:.6e}",
+                  f"meas tran still{k} find i(vdd_dut) at=0",
+                  f"let energy{k} = -{vdd} * charge{k} * 1e15",
+                  f"let static{k} = -{vdd} * still{k} * {stop:.6e} * 1e15",
+                  f"print energy{k} static{k}"]
+        names += [f"energy{k}", f"static{k}"]
         source = switching[0].lower()
         sense_in = "rise" if after[switching[0]] else "fall"
         lines.append(f"meas tran tin{k} when v({source})={levels_v['input']:.6f} {sense_in}=1")
@@ -122,6 +131,9 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
             values = ch.printed(output, names)
             after = ch.pin_values(logic, edge.after)
             for k, (i, j) in enumerate(POINTS):
+                compared += 1
+                failures += energy_failures(cell, logic, edge, arcs, values, k, i, j, slews,
+                                            loads, CORNERS[corner][1])
                 for pin in logic.functions:
                     key = f"delay_{pin.lower()}{k}"
                     if key not in values:
@@ -148,6 +160,34 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
     return compared, failures
 
 
+def energy_failures(cell, logic, edge, arcs, values, k, i, j, slews, loads, vdd):
+    # the supply's energy against the tail's, and the table's share of the edge against ngspice
+    stop = ch.START + slews[i] * 1e-9 / 0.6 + ch.SETTLE
+    hand = vdd * IREF * stop * 1e15
+    total, static = values[f"energy{k}"], values[f"static{k}"]
+    where = f"{cell} {ch.describe(logic, edge)} at slew {slews[i] * 1e3:g} ps, load {loads[j]:g} fF"
+    found = []
+    if abs(total - hand) > TAIL_TOL * hand:
+        found.append(f"{where}: supply energy {total:.2f} fJ, VDD times IREF times"
+                     f" {stop * 1e9:.3f} ns gives {hand:.2f} fJ")
+    before = ch.pin_values(logic, edge.before)
+    after = ch.pin_values(logic, edge.after)
+    table = 0.0
+    for pin, function in logic.functions.items():
+        was, becomes = ch.evaluate(function, before), ch.evaluate(function, after)
+        if was == becomes:
+            continue
+        power = arcs.get((logic.pairs[edge.pair][0], pin), {})
+        kind = "rise_power" if becomes else "fall_power"
+        if kind not in power:
+            raise ArcError(f"{cell} has no {kind} from {logic.pairs[edge.pair][0]} on {pin}")
+        table += power[kind][2][i][j]
+    if abs(table - (total - static)) > ENERGY_TOL * hand:
+        found.append(f"{where}: the tables give {table:.3f} fJ for the edge, ngspice"
+                     f" {total - static:.3f} fJ beyond the static current")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mcml.arccheck")
     parser.add_argument("--corner", required=True)
@@ -161,8 +201,8 @@ def main(argv=None):
         return 1
     for line in failures:
         print(f"arccheck: FAIL {line}")
-    print(f"arccheck: {args.corner}: {compared - len(failures)} of {compared} table entries"
-          f" within 5 % or 2 ps of ngspice")
+    print(f"arccheck: {args.corner}: {compared - len(failures)} of {compared} delays, slews and"
+          f" edge energies agree with ngspice")
     return 1 if failures else 0
 
 

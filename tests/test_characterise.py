@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------------------------
+# test_characterise.py  arcs, tables and measurements of the characteriser
+# ----------------------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import pytest
+
+from mcml import arccheck
+from mcml import characterise as ch
+from mcml import liberty as lib
+from mcml.opcheck import IREF, CheckError
+
+ROOT = Path(__file__).resolve().parent.parent
+BUF = ch.LOGIC["mcml_buf_1"]
+XOR = ch.Logic(pairs=(("A", "A_N"), ("B", "B_N")), functions={"Y": "A ^ B", "Y_N": "!(A ^ B)"})
+LEVELS = {p: ["vdd - 0.3", "vdd"] for p in ("A", "A_N", "Y", "Y_N")}
+
+
+# ----------------------------------------------------------------------------------------------
+# functions and arcs
+# ----------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("function, values, result", [
+    ("A", {"A": True}, True),
+    ("!A", {"A": True}, False),
+    ("A & B", {"A": True, "B": False}, False),
+    ("A | B", {"A": False, "B": True}, True),
+    ("A ^ B", {"A": True, "B": True}, False),
+    ("!(A ^ B)", {"A": True, "B": False}, False),
+    ("A_N", {"A_N": False}, False),
+])
+def test_evaluate(function, values, result):
+    assert ch.evaluate(function, values) is result
+
+
+@pytest.mark.parametrize("function, message", [
+    ("C", "pin 'C'"),
+    ("A +", "cannot evaluate"),
+    ("A & (", "cannot evaluate"),
+    ("__import__", "pin '__import__'"),
+])
+def test_evaluate_refuses(function, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.evaluate(function, {"A": True})
+
+
+def test_edges_of_one_and_two_pairs():
+    assert [(e.pair, e.before, e.rising) for e in ch.edges(BUF)] == \
+        [(0, (False,), True), (0, (True,), False)]
+    xor = ch.edges(XOR)
+    assert len(xor) == 8
+    assert all(e.after[e.pair] != e.before[e.pair] for e in xor)
+    assert all(e.after[1 - e.pair] == e.before[1 - e.pair] for e in xor)
+
+
+@pytest.mark.parametrize("logic, related, pin, sense", [
+    (BUF, "A", "Y", "positive_unate"),
+    (BUF, "A_N", "Y", "negative_unate"),
+    (BUF, "A", "Y_N", "negative_unate"),
+    (BUF, "A_N", "Y_N", "positive_unate"),
+    (XOR, "A", "Y", "non_unate"),
+    (XOR, "B_N", "Y_N", "non_unate"),
+])
+def test_sense(logic, related, pin, sense):
+    assert ch.sense(logic, related, pin) == sense
+
+
+def test_sense_of_an_unrelated_pin():
+    logic = ch.Logic(pairs=(("A", "A_N"), ("B", "B_N")), functions={"Y": "A"})
+    assert ch.sense(logic, "B", "Y") is None
+
+
+def test_when_text():
+    assert ch.when_text(BUF, (True,)) == "A & !A_N"
+    assert ch.when_text(XOR, (False, True)) == "!A & A_N & B & !B_N"
+
+
+# ----------------------------------------------------------------------------------------------
+# tables
+# ----------------------------------------------------------------------------------------------
+def test_worst_takes_each_entry_in_either_order():
+    low = [[1.0, 5.0], [3.0, 2.0]]
+    high = [[2.0, 4.0], [3.5, 1.0]]
+    expected = [[2.0, 5.0], [3.5, 2.0]]
+    assert ch.worst([low, high]) == expected
+    assert ch.worst([high, low]) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError, match="no table"):
+        ch.worst([])
+
+
+def test_mean_table():
+    assert ch.mean_table([[[1.0, -2.0]], [[3.0, 2.0]]]) == [[2.0, 0.0]]
+
+
+# ----------------------------------------------------------------------------------------------
+# levels, ramps and configuration
+# ----------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("text, value", [("vdd", 1.2), ("vdd - 0.3", 0.9), ("vdd-0.25", 0.95),
+                                         ("0.7", 0.7), (0.5, 0.5)])
+def test_level(text, value):
+    assert ch.level(text, 1.2) == pytest.approx(value)
+
+
+def test_level_garbled():
+    with pytest.raises(ch.CharacteriseError, match="cannot read level"):
+        ch.level("vdd * 2", 1.2)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_slew_is_its_20_to_80_percent_time(rising):
+    points = ch.ramp(0.9, 1.2, rising, 40e-12)
+    (t0, v0), (t1, v1) = points[1], points[2]
+    at = [t0 + (t1 - t0) * s for s in (0.2, 0.8)]
+    assert at[1] - at[0] == pytest.approx(40e-12)
+    assert (v0, v1) == ((0.9, 1.2) if rising else (1.2, 0.9))
+    assert t0 == ch.START
+
+
+def test_subckt_ports(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* x\n.subckt other P Q\n.ends\n.subckt cell A Y VDD VSS\n.ends\n")
+    assert ch.subckt_ports(netlist, "cell") == ["A", "Y", "VDD", "VSS"]
+    with pytest.raises(ch.CharacteriseError, match="no subcircuit missing"):
+        ch.subckt_ports(netlist, "missing")
+    with pytest.raises(ch.CharacteriseError, match="make extract"):
+        ch.subckt_ports(tmp_path / "none.spice", "cell")
+
+
+def test_cell_area(tmp_path):
+    (tmp_path / "cell.lef").write_text("MACRO cell\n  SIZE 12.960 BY 3.780 ;\nEND cell\n")
+    assert ch.cell_area("cell", tmp_path) == pytest.approx(48.9888)
+    (tmp_path / "bare.lef").write_text("MACRO bare\nEND bare\n")
+    with pytest.raises(ch.CharacteriseError, match="no SIZE"):
+        ch.cell_area("bare", tmp_path)
+    with pytest.raises(ch.CharacteriseError, match="missing"):
+        ch.cell_area("none", tmp_path)
+
+
+def test_read_config(tmp_path):
+    config = tmp_path / "lib.toml"
+    config.write_text('[library]\ncells = ["a", "b"]\n[[cell]]\nname = "a"\nlegal = "x"\n')
+    cells, entries = ch.read_config(config)
+    assert cells == ["a", "b"] and entries["a"]["legal"] == "x"
+    config.write_text('[library]\ncells = []\n')
+    with pytest.raises(ch.CharacteriseError, match="names no library cells"):
+        ch.read_config(config)
+    with pytest.raises(ch.CharacteriseError, match="is missing"):
+        ch.read_config(tmp_path / "none.toml")
+
+
+def test_printed():
+    values = ch.printed("supply0 = 2.0e-05\nsleep0 = -1e-12\nnoise\n", ["supply0", "sleep0"])
+    assert values == {"supply0": 2e-5, "sleep0": -1e-12}
+    with pytest.raises(ch.CharacteriseError, match="no value for supply1"):
+        ch.printed("supply0 = 1\n", ["supply0", "supply1"])
+
+
+def test_nodesets(tmp_path):
+    path = tmp_path / "op.nodes"
+    path.write_text("* Recorded at simulation time: 0\n.ic v(xdut.cs) = 0.5\n.ic v(y) = 1.1\n")
+    assert ch.nodesets(path) == [".nodeset v(xdut.cs) = 0.5", ".nodeset v(y) = 1.1"]
+    path.write_text("* nothing\n")
+    with pytest.raises(ch.CharacteriseError, match="holds no node voltage"):
+        ch.nodesets(path)
+    with pytest.raises(ch.CharacteriseError, match="wrote no node voltages"):
+        ch.nodesets(tmp_path / "none.nodes")
+
+
+# ----------------------------------------------------------------------------------------------
+# one grid point from a waveform file
+# ----------------------------------------------------------------------------------------------
+VDD, SLEW = 1.2, 0.04                 # V, ns
+FULL = SLEW * 1e-9 / 0.6
+DELAY, TAU = 30e-12, 25e-12           # output edge: start after the input's midpoint, RC
+STATIC, BUMP = 20e-6, 1e-18           # supply current and the charge of its bump
+
+
+def output(t, rising, delay=DELAY):
+    # an RC edge between VDD - 0.3 V and VDD that starts `delay` after the input's midpoint
+    start = ch.START + FULL / 2 + delay - TAU * math.log(2)
+    low, high = VDD - 0.3, VDD
+    if t <= start:
+        return low if rising else high
+    settled = 1 - math.exp(-(t - start) / TAU)
+    return low + 0.3 * settled if rising else high - 0.3 * settled
+
+
+def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False):
+    stop = stop if stop is not None else ch.START + FULL + ch.SETTLE
+    rows = []
+    steps = int(round(stop / 1e-12))
+    for n in range(steps + 1):
+        t = n * 1e-12
+        share = min(max((t - ch.START) / FULL, 0.0), 1.0)
+        a = VDD - 0.3 + 0.3 * (share if rising else 1 - share)
+        a_n = 2 * VDD - 0.3 - a
+        y = output(t, rising, delay) + (10e-3 * t / stop if unsettled else 0.0)
+        y_n = 2 * VDD - 0.3 - y
+        idd = -(STATIC + (BUMP / 10e-12 if 200e-12 <= t < 210e-12 else 0.0))
+        ia = -2.5e-15 * 0.3 / FULL if ch.START <= t < ch.START + FULL else 0.0
+        values = [a, a_n, y, y_n, idd, ia if rising else -ia, -ia if rising else ia]
+        rows.append(" ".join(f"{t:.6e} {v:.9e}" for v in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_measure_point(tmp_path, rising):
+    path = tmp_path / "point.txt"
+    write_point(path, rising)
+    edge = ch.Edge(0, (not rising,), rising)
+    point = ch.measure_point(path, BUF, edge, VDD, SLEW, LEVELS)
+    for source in ("A", "A_N"):
+        assert point.delays[(source, "Y")] == pytest.approx(DELAY * 1e9, abs=2e-4)
+        assert point.delays[(source, "Y_N")] == pytest.approx(DELAY * 1e9, abs=2e-4)
+    assert point.slews["Y"] == pytest.approx(TAU * math.log(4) * 1e9, rel=0.02)
+    assert point.energy == pytest.approx(VDD * BUMP * 1e15, rel=0.02)
+    assert point.capacitance["A"] == pytest.approx(2.5, rel=0.02)
+
+
+def test_measure_point_delay_is_not_swapped(tmp_path):
+    # a later output gives a longer delay, so input and output are not taken the other way
+    short, long = tmp_path / "short.txt", tmp_path / "long.txt"
+    write_point(short, delay=20e-12)
+    write_point(long, delay=60e-12)
+    edge = ch.Edge(0, (False,), True)
+    assert ch.measure_point(short, BUF, edge, VDD, SLEW, LEVELS).delays[("A", "Y")] < \
+        ch.measure_point(long, BUF, edge, VDD, SLEW, LEVELS).delays[("A", "Y")]
+
+
+def test_measure_point_unsettled(tmp_path):
+    path = tmp_path / "point.txt"
+    write_point(path, unsettled=True)
+    with pytest.raises(ch.CharacteriseError, match="has not settled"):
+        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LEVELS)
+
+
+def test_measure_point_output_never_moves(tmp_path):
+    path = tmp_path / "point.txt"
+    write_point(path, delay=10e-9)
+    with pytest.raises(CheckError, match="never crosses"):
+        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LEVELS)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "is missing"),
+    ("empty", "holds no waveform"),
+    ("truncated", "ends at"),
+    ("garbled", "garbled line"),
+])
+def test_measure_point_bad_file(tmp_path, damage, message):
+    path = tmp_path / "point.txt"
+    write_point(path)
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "truncated":
+        path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    else:
+        lines[10] = lines[10].replace("e", "x", 3)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CheckError, match=message):
+        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LEVELS)
+
+
+# ----------------------------------------------------------------------------------------------
+# the committed tables against hand values
+# ----------------------------------------------------------------------------------------------
+def cell_leakage(path, cell):
+    text = path.read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    return float(body.split("cell_leakage_power :")[1].split(";")[0])
+
+
+@pytest.mark.parametrize("corner, vdd", [("typ_1p20V_25C", 1.20), ("slow_1p08V_125C", 1.08)])
+def test_leakage_against_vdd_times_tail(corner, vdd):
+    # a constant-current cell burns VDD times its tail, which mirrors IREF 1:1
+    leakage = cell_leakage(ROOT / f"lib/mcml_{corner}.lib", "mcml_buf_1") * 1e-9
+    assert leakage == pytest.approx(vdd * IREF, rel=0.15)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_committed_tables(corner):
+    cells = lib.read_tables(ROOT / f"lib/mcml_{corner}.lib")
+    arcs = cells["mcml_buf_1"]
+    assert set(arcs) == {("A", "Y"), ("A_N", "Y"), ("A", "Y_N"), ("A_N", "Y_N")}
+    for arc in arcs.values():
+        rows = arc["cell_rise"][2]
+        assert len(rows) == 5 and all(len(r) == 5 for r in rows)
+        # delay grows with load at every slew
+        assert all(r == sorted(r) for r in rows)
+
+
+# ----------------------------------------------------------------------------------------------
+# the own arc check
+# ----------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("table, measured, result", [
+    (0.100, 0.1049, True), (0.100, 0.1051, False), (0.100, 0.0951, True), (0.100, 0.0949, False),
+    (0.020, 0.0219, True), (0.020, 0.0221, False), (0.020, 0.0181, True), (0.020, 0.0179, False),
+])
+def test_agrees(table, measured, result):
+    assert arccheck.agrees(table, measured) is result
+
+
+def test_thresholds(tmp_path):
+    path = tmp_path / "a.lib"
+    path.write_text("library (a) {\n  nom_voltage : 1.2;\n  input_threshold_pct_rise : 87.5;\n"
+                    "  output_threshold_pct_rise : 87.5;\n  slew_lower_threshold_pct_rise : 80;\n"
+                    "  slew_upper_threshold_pct_rise : 95;\n}\n")
+    levels = arccheck.thresholds(path)
+    assert levels["input"] == pytest.approx(1.05) and levels["low"] == pytest.approx(0.96)
+    assert levels["high"] == pytest.approx(1.14)
+    path.write_text("library (a) {\n  nom_voltage : 1.2;\n}\n")
+    with pytest.raises(arccheck.ArcError, match="no input_threshold_pct_rise"):
+        arccheck.thresholds(path)
+
+
+def power_arcs(rise, fall):
+    table = ([0.01], [0.5], [[rise]])
+    other = ([0.01], [0.5], [[fall]])
+    return {("A", "Y"): {"rise_power": table, "fall_power": other},
+            ("A", "Y_N"): {"rise_power": table, "fall_power": other}}
+
+
+@pytest.mark.parametrize("total, static, tables, failures", [
+    (77.0, 77.0, (0.0, 0.0), 0),
+    (77.0, 77.0, (0.74, 0.0), 0),                 # the edge just inside 1 % of VDD IREF T
+    (77.0, 77.0, (0.76, 0.0), 1),                 # and just past it
+    (77.0, 0.0, (0.0, 0.0), 1),                   # static part not taken off
+    (2 * 77.0, 2 * 77.0, (0.0, 0.0), 1),          # twice the tail current
+])
+def test_energy_failures(total, static, tables, failures):
+    slews, loads = [0.01], [0.5]
+    stop = ch.START + slews[0] * 1e-9 / 0.6 + ch.SETTLE
+    scale = 1.2 * IREF * stop * 1e15 / 77.0
+    values = {"energy0": total * scale, "static0": static * scale}
+    found = arccheck.energy_failures("mcml_buf_1", BUF, ch.Edge(0, (False,), True),
+                                     power_arcs(*tables), values, 0, 0, 0, slews, loads, 1.2)
+    assert len(found) == failures

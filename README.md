@@ -25,16 +25,25 @@ A fresh Debian machine of the project's kind (with the EDA tools, the IHP SG13G2
 
 ## Build and test
 
-    make          # GDS and LEF of every cell, into build/
-    make test     # unit tests, operating-point checks, then signoff run signoff/mcml.toml
+    make          # GDS, LEF, Liberty and Verilog of every cell, into build/
+    make test     # unit tests, operating-point and arc checks, then signoff run signoff/mcml.toml
 
 `make op-corners` remakes, by hand, the datasheet's operating-point, footer, resistor-corner,
 loop and wake-up rows that `make test` does not run, and `make mismatch` its mismatch study. Both
 run every row and exit with status 1 while any row misses.
 
 `.ci/run` installs what it uses and calls `make test`. Every built file goes to `build/`, which
-is never committed. The committed LEF under `lef/` is compared with the rebuilt one by the
-sign-off; `make update-lef` refreshes it after a layout change.
+is never committed. The committed LEF under `lef/`, the Liberty files under `lib/` and the
+Verilog models under `cells/` are compared with the rebuilt ones by the sign-off. `make
+update-lef` refreshes the LEF after a layout change, and `make update-lib` the Liberty files and
+the path delays of the Verilog models after a change to a cell or to the characteriser.
+
+The characteriser (`python -m mcml.characterise`, run by `make lib`) simulates the netlists that
+`signoff extract` writes, with the kit's ngspice models, the fixture of each cell's sign-off
+entry, ideal complementary input ramps between the MCML levels and capacitor loads. It writes one
+Liberty file for each CI corner, typ_1p20V_25C and slow_1p08V_125C, with thresholds at 50 % of
+the 0.3 V swing for delay and 20 % to 80 % of it for slew. `make check-arcs` compares five points
+of every table with ngspice's own measures.
 
 ## Sign-off
 
