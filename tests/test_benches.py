@@ -1,0 +1,311 @@
+# ----------------------------------------------------------------------------------------------
+# test_benches.py  swing, tail and delay figures of mcml_buf_1
+# ----------------------------------------------------------------------------------------------
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from mcml import benches, measure
+from mcml.measure import MeasureError
+
+ROOT   = Path(__file__).resolve().parent.parent
+VDD    = 1.20
+LEVEL  = 0.30                                      # MCML input swing of the driver's sources
+LIMITS = {row["name"]: row for row in
+          tomllib.loads((ROOT / "signoff/mcml.limits.toml").read_text())["spec"]}
+
+STATE_TIMES = [i * 0.1e-9 for i in range(401)]     # 0 to 40 ns
+DELAY_TIMES = [i * 1e-12 for i in range(6001)]     # 0 to 6 ns
+
+
+def write(path, columns, times):
+    # wrdata's layout, a time column before every vector
+    lines = [" ".join(f"{t:.6e} {column[i]:.9e}" for column in columns)
+             for i, t in enumerate(times)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def in_state(t, first, second, slope=0.0):
+    # first until the inputs switch at 20 ns, then second, moving by slope per ns
+    if t < 20.05e-9:
+        return first
+    return second + slope * (t - 20e-9) * 1e9
+
+
+# ----------------------------------------------------------------------------------------------
+# picking
+# ----------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("found, expected", [({"a_high": 0.30, "a_low": 0.32}, "a_high"),
+                                             ({"a_high": 0.32, "a_low": 0.30}, "a_low")])
+def test_least_either_order(found, expected):
+    assert benches.least(found) == (expected, found[expected])
+
+
+@pytest.mark.parametrize("found, expected", [({"fall": 50e-12, "rise": 70e-12}, "rise"),
+                                             ({"fall": 70e-12, "rise": 50e-12}, "fall")])
+def test_worst_either_order(found, expected):
+    assert benches.worst(found) == (expected, found[expected])
+
+
+@pytest.mark.parametrize("found, expected", [
+    ({"a_high": 18e-6, "a_low": 22.5e-6}, "a_low"),
+    ({"a_high": 22.5e-6, "a_low": 18e-6}, "a_high"),
+    ({"a_high": 16.9e-6, "a_low": 23.05e-6}, "a_high"),
+    ({"a_high": 23.05e-6, "a_low": 16.9e-6}, "a_low"),
+    ({"a_high": 20.5e-6, "a_low": 19.0e-6}, "a_low"),
+])
+def test_farthest_either_side_either_order(found, expected):
+    assert benches.farthest(found, 20e-6) == (expected, found[expected])
+
+
+@pytest.mark.parametrize("pick", [benches.least, benches.worst,
+                                  lambda found: benches.farthest(found, 20e-6)])
+def test_pick_from_nothing_fails(pick):
+    with pytest.raises(MeasureError, match="no value to pick from"):
+        pick({})
+
+
+# ----------------------------------------------------------------------------------------------
+# swing
+# ----------------------------------------------------------------------------------------------
+def swing_file(folder, high=0.31, low=0.31, slope=0.0):
+    # A high: Y at VDD and Y_N below it by high; A low: the other way round by low
+    y = [in_state(t, VDD, VDD - low, slope) for t in STATE_TIMES]
+    y_n = [in_state(t, VDD - high, VDD) for t in STATE_TIMES]
+    vbp = [0.37 for _ in STATE_TIMES]
+    return write(Path(folder) / benches.SWING_WAVES, [y, y_n, vbp], STATE_TIMES)
+
+
+@pytest.mark.parametrize("high, low", [(0.30, 0.32), (0.32, 0.30)])
+def test_swing_least_either_order(tmp_path, high, low):
+    swing_file(tmp_path, high, low)
+    found = benches.swing_figures(tmp_path)
+    assert found["mcml_buf_1_mv"] == pytest.approx(300.0)
+    assert found["mcml_buf_1_a_high_mv"] == pytest.approx(high * 1e3)
+    assert found["mcml_buf_1_a_low_mv"] == pytest.approx(low * 1e3)
+
+
+@pytest.mark.parametrize("bound, past", [("min", -0.1), ("max", 0.1)])
+def test_swing_just_past_limit(tmp_path, bound, past):
+    # the least state just outside the specification's window, the other well inside or above
+    limit = LIMITS["buf_1_swing"][bound]
+    least = (limit + past) * 1e-3
+    swing_file(tmp_path, least, least + 0.05)
+    found = benches.swing_figures(tmp_path)["mcml_buf_1_mv"]
+    assert found == pytest.approx(limit + past, abs=1e-6)
+    row = LIMITS["buf_1_swing"]
+    assert not row["min"] <= found <= row["max"]
+
+
+def test_swing_of_output_not_following_fails(tmp_path):
+    swing_file(tmp_path, high=-0.31)
+    with pytest.raises(MeasureError, match="with a_high, so Y does not follow A"):
+        benches.swing_figures(tmp_path)
+
+
+@pytest.mark.parametrize("slope, fails", [(0.4e-3, False), (0.6e-3, True)])
+def test_swing_settled(tmp_path, slope, fails):
+    # the two 2 ns windows' means differ by twice the slope per ns, against 1 mV
+    swing_file(tmp_path, slope=slope)
+    if fails:
+        with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(a_low\) moves by .* has not"
+                                               " settled"):
+            benches.swing_figures(tmp_path)
+    else:
+        assert benches.swing_figures(tmp_path)["mcml_buf_1_a_low_mv"] < 310.0
+
+
+# ----------------------------------------------------------------------------------------------
+# tail
+# ----------------------------------------------------------------------------------------------
+def tail_file(folder, high=20e-6, low=20e-6, slope=0.0):
+    current = [in_state(t, high, low, slope) for t in STATE_TIMES]
+    return write(Path(folder) / benches.TAIL_WAVES, [current], STATE_TIMES)
+
+
+@pytest.mark.parametrize("high, low, expected", [(18.0, 22.5, 22.5), (22.5, 18.0, 22.5),
+                                                 (19.0, 20.5, 19.0), (20.5, 19.0, 19.0)])
+def test_tail_farthest_either_order(tmp_path, high, low, expected):
+    tail_file(tmp_path, high * 1e-6, low * 1e-6)
+    found = benches.tail_figures(tmp_path)
+    assert found["mcml_buf_1_ua"] == pytest.approx(expected)
+    assert found["mcml_buf_1_a_high_ua"] == pytest.approx(high)
+    assert found["mcml_buf_1_a_low_ua"] == pytest.approx(low)
+
+
+@pytest.mark.parametrize("bound, past", [("min", -0.1), ("max", 0.1)])
+def test_tail_just_past_limit(tmp_path, bound, past):
+    limit = LIMITS["buf_1_tail"][bound]
+    tail_file(tmp_path, 20e-6, (limit + past) * 1e-6)
+    found = benches.tail_figures(tmp_path)["mcml_buf_1_ua"]
+    assert found == pytest.approx(limit + past, abs=1e-6)
+    row = LIMITS["buf_1_tail"]
+    assert not row["min"] <= found <= row["max"]
+
+
+@pytest.mark.parametrize("slope, fails", [(0.04e-6, False), (0.06e-6, True)])
+def test_tail_settled(tmp_path, slope, fails):
+    tail_file(tmp_path, slope=slope)
+    if fails:
+        with pytest.raises(MeasureError, match=r"I\(VDD\) \(a_low\) moves by .* has not settled"):
+            benches.tail_figures(tmp_path)
+    else:
+        assert benches.tail_figures(tmp_path)["mcml_buf_1_ua"] > 20.0
+
+
+# ----------------------------------------------------------------------------------------------
+# delay
+# ----------------------------------------------------------------------------------------------
+def ramp(t, start, first, last, length=40e-12):
+    if t <= start:
+        return first
+    if t >= start + length:
+        return last
+    return first + (last - first) * (t - start) / length
+
+
+def delay_file(folder, fall=50e-12, rise=60e-12, follows=True):
+    # A falls from 2 ns and rises from 4 ns; Y follows each edge later by fall or rise
+    low = VDD - LEVEL
+    a = [ramp(t, 2e-9, VDD, low) if t < 3e-9 else ramp(t, 4e-9, low, VDD) for t in DELAY_TIMES]
+    y = [ramp(t, 2e-9 + fall, VDD, low) if t < 3e-9 else ramp(t, 4e-9 + rise, low, VDD)
+         for t in DELAY_TIMES]
+    if not follows:
+        y = [2 * VDD - LEVEL - v for v in y]
+    columns = [a, [2 * VDD - LEVEL - v for v in a], y, [2 * VDD - LEVEL - v for v in y]]
+    return write(Path(folder) / benches.DELAY_WAVES, columns, DELAY_TIMES)
+
+
+@pytest.mark.parametrize("fall, rise", [(50, 70), (70, 50)])
+def test_delay_worst_either_order(tmp_path, fall, rise):
+    delay_file(tmp_path, fall * 1e-12, rise * 1e-12)
+    found = benches.delay_figures(tmp_path)
+    assert found["mcml_buf_1_ps"] == pytest.approx(70.0, abs=1e-6)
+    assert found["mcml_buf_1_fall_ps"] == pytest.approx(fall, abs=1e-6)
+    assert found["mcml_buf_1_rise_ps"] == pytest.approx(rise, abs=1e-6)
+
+
+def test_delay_just_past_limit(tmp_path):
+    limit = LIMITS["buf_1_delay"]["max"]
+    delay_file(tmp_path, 50e-12, (limit + 0.1) * 1e-12)
+    found = benches.delay_figures(tmp_path)["mcml_buf_1_ps"]
+    assert found == pytest.approx(limit + 0.1, abs=1e-6)
+    assert found > limit
+
+
+def test_delay_of_output_not_switching_fails(tmp_path):
+    delay_file(tmp_path)
+    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, ("a", "a_n", "y", "y_n"))
+    waves["y"], waves["y_n"] = [VDD] * len(times), [VDD - LEVEL] * len(times)
+    with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(fall\) never crosses"):
+        benches.edge_delays(times, waves)
+
+
+def test_delay_of_inverted_output_fails(tmp_path):
+    # the output's edge in the right sense comes only with the next input edge
+    delay_file(tmp_path, follows=False)
+    with pytest.raises(MeasureError, match=r"\(fall\) crosses 0 V at 4\.0.* after the edge's end"):
+        benches.delay_figures(tmp_path)
+
+
+def test_delay_after_edge_end_fails(tmp_path):
+    delay_file(tmp_path)
+    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, ("a", "a_n", "y", "y_n"))
+    with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(fall\) crosses 0 V at 2\.070"):
+        benches.edge_delays(times, waves, (("fall", False, 2e-9, 2.05e-9),))
+
+
+# ----------------------------------------------------------------------------------------------
+# the waveform files
+# ----------------------------------------------------------------------------------------------
+FILES = {"swing": (benches.SWING_WAVES, 3, benches.swing_figures),
+         "tail":  (benches.TAIL_WAVES, 1, benches.tail_figures),
+         "delay": (benches.DELAY_WAVES, 4, benches.delay_figures)}
+
+
+def rows(count, times):
+    return "".join(" ".join(f"{t:.6e} 1.0" for _ in range(count)) + "\n" for t in times)
+
+
+def short_row(count):
+    # a last row that lost its last number
+    return " ".join((["2e-9", "1.0"] * count)[:-1]) + "\n"
+
+
+@pytest.mark.parametrize("bench", sorted(FILES))
+def test_missing_file(tmp_path, bench):
+    name, _, figures = FILES[bench]
+    with pytest.raises(MeasureError, match=f"{name} is missing"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("bench", sorted(FILES))
+@pytest.mark.parametrize("kind, message", [
+    ("empty", "holds no waveform"),
+    ("garbled", "garbled line"),
+    ("short row", "numbers, expected"),
+    ("not finite", "not finite"),
+    ("cut off", "ends at 1.0 ns"),
+])
+def test_bad_file(tmp_path, bench, kind, message):
+    name, count, figures = FILES[bench]
+    good = rows(count, [0.0, 0.5e-9, 1e-9])
+    text = {"empty":      "",
+            "garbled":    good.replace("1.0", "1.x", 1),
+            "short row":  good + short_row(count),
+            "not finite": good.replace("1.0", "nan", 1),
+            "cut off":    good}[kind]
+    (tmp_path / name).write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        figures(tmp_path)
+
+
+def test_swing_file_cut_mid_state(tmp_path):
+    # a run that stopped after the first state
+    swing_file(tmp_path)
+    lines = (tmp_path / benches.SWING_WAVES).read_text().splitlines()
+    (tmp_path / benches.SWING_WAVES).write_text("\n".join(lines[:300]) + "\n")
+    with pytest.raises(MeasureError, match="ends at 29.9 ns, before 40.0 ns"):
+        benches.swing_figures(tmp_path)
+
+
+# ----------------------------------------------------------------------------------------------
+# the post scripts as signoff runs them
+# ----------------------------------------------------------------------------------------------
+POSTED = {"swing": (swing_file, ["mcml_buf_1_mv", "mcml_buf_1_a_high_mv", "mcml_buf_1_a_low_mv"]),
+          "tail":  (tail_file, ["mcml_buf_1_ua", "mcml_buf_1_a_high_ua", "mcml_buf_1_a_low_ua"]),
+          "delay": (delay_file, ["mcml_buf_1_ps", "mcml_buf_1_fall_ps", "mcml_buf_1_rise_ps"])}
+
+
+def post(bench, env):
+    return subprocess.run([sys.executable, str(ROOT / f"benches/{bench}/post.py")], env=env,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("bench", sorted(POSTED))
+def test_post_prints_figures(tmp_path, bench):
+    make, names = POSTED[bench]
+    make(tmp_path)
+    result = post(bench, {"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == names
+
+
+@pytest.mark.parametrize("bench", sorted(POSTED))
+def test_post_fails_without_waves(tmp_path, bench):
+    result = post(bench, {"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 1
+    assert f"{bench} post: " in result.stderr and "is missing" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("bench", sorted(POSTED))
+def test_post_fails_without_folder(bench):
+    result = post(bench, {})
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
