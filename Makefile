@@ -71,8 +71,10 @@ extract: all
 
 OPCHECK := $(PYTHON) -m mcml.opcheck
 
-# operating point, footer drop, sleep, and the second values of sleep current and wake-up
+# operating point, footer drop, sleep, and the second values of sleep current, wake-up, and of
+# the swing and delay benches (the tests marked ngspice, which need the extracted netlists)
 check-op: extract
+	$(PYTHON) -m pytest -q -m ngspice tests
 	$(OPCHECK) op --netlist schematic --netlist extracted --corner typ_1p20V_25C
 	$(OPCHECK) footer --netlist schematic --corner slow_1p08V_m40C
 	$(OPCHECK) sleep --netlist schematic --netlist extracted \

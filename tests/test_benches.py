@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mcml import benches, measure
+from mcml import benches, measure, opcheck, schematic
 from mcml.measure import MeasureError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -309,3 +309,122 @@ def test_post_fails_without_folder(bench):
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
 
+
+# ----------------------------------------------------------------------------------------------
+# second values from ngspice: extracted netlists at typ_1p20V_25C (tt, 1.2 V, 25 C)
+# ----------------------------------------------------------------------------------------------
+CORNER     = "typ_1p20V_25C"
+EXTRACTED  = [ROOT / "build/extracted/mcml_bias.spice", ROOT / "build/extracted/mcml_buf_1.spice"]
+SWING_TOL  = 0.15          # swing against the tail times one load's resistance
+DELAY_TOL  = 0.35          # delay against 0.69 R C
+EXTRACTED_VIEWS = pytest.mark.skipif(not all(path.is_file() for path in EXTRACTED),
+                                     reason="build/extracted is missing (make extract)")
+
+
+def bench_template(bench, folder):
+    # the bench's deck with the placeholders of mcml/opcheck.py in place of signoff's header
+    lines = (ROOT / f"benches/{bench}/{bench}.sp").read_text().splitlines()
+    header = [lines[0], ".lib {LIB} {CORNER}", ".lib {RES} {RES_CORNER}", ".temp {TEMP}",
+              "{NETLISTS}"]
+    body = "\n".join(lines[1:]).replace("{vdd", "{VDD")
+    path = Path(folder) / f"{bench}.sp"
+    path.write_text("\n".join(header) + "\n" + body + "\n")
+    return path
+
+
+def wire_capacitance(netlist, net):
+    # extracted coupling capacitors on net, each taken to ground, and the one to the opposite
+    # output twice, because that output moves the other way
+    opposite = {"Y": "Y_N", "Y_N": "Y"}[net]
+    total = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C") and net in words[1:3]:
+            other = words[2] if words[1] == net else words[1]
+            total += float(words[3]) * (2 if other == opposite else 1)
+    if total <= 0.0:
+        raise MeasureError(f"{Path(netlist).name} holds no capacitor on {net}")
+    return total
+
+
+@pytest.fixture(scope="module")
+def bench_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    for bench in ("swing", "tail", "delay"):
+        opcheck.run(bench_template(bench, folder), CORNER, EXTRACTED, (), folder / bench)
+    return folder
+
+
+@pytest.mark.ngspice
+@EXTRACTED_VIEWS
+def test_swing_against_load_alone(bench_runs, tmp_path):
+    # each state's swing against its tail times the resistance of one load PMOS, run alone at
+    # the bench's VBP with its drain swept, at that tail (extracted netlists, typ_1p20V_25C)
+    times, waves = measure.read_columns(bench_runs / "swing" / benches.SWING_WAVES,
+                                        ("y", "y_n", "vbp"))
+    swings = benches.state_swings(times, waves)
+    vbp = benches.settled(times, waves["vbp"], benches.STATES[0][2], benches.SWING_DRIFT)
+    tails = benches.state_tails(*measure.read_columns(bench_runs / "tail" / benches.TAIL_WAVES,
+                                                      ("i_vdut",)))
+    load = schematic.read(opcheck.BUFFER).device("XML1")
+    assert (load.model, load.w, load.l) == ("sg13_lv_pmos", 0.6, 0.2)
+    opcheck.run(ROOT / "tests/cases/case_load_dc.sp", CORNER, [], (), tmp_path,
+                values={"VBP": vbp, "W_LOAD": load.w * 1e-6, "L_LOAD": load.l * 1e-6})
+    drains, currents = measure.read_columns(tmp_path / "load_dc.txt", ("i_vd",))
+    vdd = opcheck.CORNERS[CORNER][1]
+    for state, swing in swings.items():
+        tail = tails[state]
+        drop = vdd - measure.crossing(drains, currents["i_vd"], tail, False, name="load current")
+        resistance = drop / tail
+        hand = tail * resistance
+        print(f"{state}: swing {swing * 1e3:.1f} mV, tail {tail * 1e6:.3f} uA, VBP {vbp:.4f} V,"
+              f" load {resistance * 1e-3:.2f} kOhm, hand {hand * 1e3:.1f} mV")
+        assert abs(swing / hand - 1.0) <= SWING_TOL
+
+
+def without_wires(netlist, folder):
+    # a copy of the extracted cell without its wire capacitors
+    lines = [line for line in Path(netlist).read_text().splitlines()
+             if not line.upper().startswith("CW")]
+    path = Path(folder) / f"{Path(netlist).stem}_devices.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.ngspice
+@EXTRACTED_VIEWS
+def test_delay_against_rc(bench_runs, tmp_path):
+    # the worst delay against 0.69 R C (extracted netlists, typ_1p20V_25C). R is the bench's
+    # swing over its tail. C on Y is the extracted wire capacitance, the cell's own devices by AC
+    # at the middle of the swing, and the load's input capacitance from the charge that ideal
+    # sources give its A and A_N over the MCML swing.
+    swing = benches.swing_figures(bench_runs / "swing")["mcml_buf_1_mv"] * 1e-3
+    tail = benches.tail_figures(bench_runs / "tail")["mcml_buf_1_ua"] * 1e-6
+    delay = benches.delay_figures(bench_runs / "delay")["mcml_buf_1_ps"] * 1e-12
+    vdd = opcheck.CORNERS[CORNER][1]
+
+    # the load's input
+    opcheck.run(ROOT / "tests/cases/case_input_cap.sp", CORNER, EXTRACTED, (), tmp_path / "in")
+    times, waves = measure.read_columns(tmp_path / "in/input_cap.txt", ("i_va", "i_van"))
+    inputs = []
+    for name in ("i_va", "i_van"):
+        static = measure.average(times, waves[name], 0.5e-9, 0.9e-9)
+        for start in (0.9e-9, 2.9e-9):
+            inputs.append(measure.charge_over_swing(times, waves[name], start, start + 2e-9,
+                                                    LEVEL, static))
+    load = sum(inputs) / len(inputs)
+
+    # the cell's own devices and wires
+    devices = opcheck.run(ROOT / "tests/cases/case_output_cap.sp", CORNER,
+                          [EXTRACTED[0], without_wires(EXTRACTED[1], tmp_path)],
+                          ("c_high", "c_low"), tmp_path / "out", values={"YMID": vdd - swing / 2})
+    own = (devices["c_high"] + devices["c_low"]) / 2
+    wire = wire_capacitance(EXTRACTED[1], "Y")
+
+    resistance = swing / tail
+    hand = 0.69 * resistance * (wire + own + load)
+    print(f"delay {delay * 1e12:.1f} ps, R {resistance * 1e-3:.2f} kOhm, wire {wire * 1e15:.3f}"
+          f" fF, own devices {own * 1e15:.3f} fF, load input {load * 1e15:.3f} fF,"
+          f" hand {hand * 1e12:.1f} ps, without the own devices"
+          f" {0.69 * resistance * (wire + load) * 1e12:.1f} ps")
+    assert abs(delay / hand - 1.0) <= DELAY_TOL
