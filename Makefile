@@ -92,8 +92,9 @@ update-lib: lib
 # ----------------------------------------------------------------------------------------------
 test: unit check-op check-arcs signoff
 
+# the tests marked ngspice need the extracted netlists and run in check-op
 unit: | $(VENV)/.done
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not ngspice" tests
 
 extract: build/extracted/.done
 

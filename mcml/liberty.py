@@ -62,6 +62,11 @@ class Library:
 
     def threshold(self, share):
         # a level `share` of the way up the swing, as a percentage of VDD
+        if not 0 < self.swing < self.vdd:
+            raise LibertyError(f"swing {self.swing} V does not lie between 0 and VDD"
+                               f" {self.vdd} V")
+        if not 0 <= share <= 1:
+            raise LibertyError(f"share {share} of the swing lies outside 0 to 1")
         return 100.0 * (self.vdd - (1.0 - share) * self.swing) / self.vdd
 
 
@@ -86,6 +91,13 @@ def index(values):
     return '"' + ", ".join(number(v) for v in values) + '"'
 
 
+def rising(values, name):
+    if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise LibertyError(f"the {name} index is empty or holds a value that is not finite")
+    if any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+        raise LibertyError(f"the {name} index must rise and be positive")
+
+
 def table(kind, template, values, rows, columns, indent):
     if len(values) != rows or any(len(row) != columns for row in values):
         raise LibertyError(f"{kind} table is not {rows} by {columns}")
@@ -100,10 +112,8 @@ def table(kind, template, values, rows, columns, indent):
 
 def write(library, path):
     rows, columns = len(library.slews), len(library.loads)
-    if list(library.slews) != sorted(set(library.slews)) or min(library.slews) <= 0:
-        raise LibertyError("the slew index must rise and be positive")
-    if list(library.loads) != sorted(set(library.loads)) or min(library.loads) <= 0:
-        raise LibertyError("the load index must rise and be positive")
+    rising(list(library.slews), "slew")
+    rising(list(library.loads), "load")
     if not library.cells:
         raise LibertyError(f"library {library.name} holds no cell")
 
@@ -208,6 +218,8 @@ def cell_lines(cell, rows, columns):
             out += ["      internal_power () {",
                     f'        related_pin : "{power.related}";']
             for kind in POWER_KINDS:
+                if kind not in power.tables:
+                    raise LibertyError(f"{cell.name}/{pin.name} from {power.related}: no {kind}")
                 out += table(kind, "energy_template", power.tables[kind], rows, columns, 8)
             out.append("      }")
         out.append("    }")
@@ -229,11 +241,15 @@ class Group:
         return [g for g in self.groups if g.kind == kind]
 
 
-TOKEN = re.compile(r'\s*("(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+)')
+TOKEN  = re.compile(r'\s*("(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+)')
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+MARKS  = ("{", "}", "(", ")", ";", ":", ",")
 
 
 def tokens(text, path):
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    if "/*" in text:
+        raise LibertyError(f"{path.name}: a comment is not closed")
     position, found = 0, []
     while position < len(text):
         match = TOKEN.match(text, position)
@@ -258,18 +274,26 @@ def parse(text, path=Path("liberty")):
             stack.pop()
             i += 1
             continue
+        if word in MARKS:
+            raise LibertyError(f"{path.name}: unexpected '{word}'")
         if i + 1 < len(words) and words[i + 1] == ":":
-            end = words.index(";", i) if ";" in words[i:] else -1
-            if end < 0:
+            # a value ends at the first mark, to keep a lost semicolon from taking what follows
+            end = i + 2
+            while end < len(words) and words[end] not in ("{", "}", ":", ";"):
+                end += 1
+            if end >= len(words) or words[end] != ";":
                 raise LibertyError(f"{path.name}: attribute {word} has no semicolon")
+            if end == i + 2:
+                raise LibertyError(f"{path.name}: attribute {word} has no value")
             stack[-1].attributes[word] = " ".join(words[i + 2:end]).strip('"')
             i = end + 1
             continue
         if i + 1 < len(words) and words[i + 1] == "(":
-            try:
-                close = words.index(")", i)
-            except ValueError:
-                raise LibertyError(f"{path.name}: '{word} (' is not closed") from None
+            close = i + 2
+            while close < len(words) and words[close] not in MARKS[:5]:
+                close += 1
+            if close >= len(words) or words[close] != ")":
+                raise LibertyError(f"{path.name}: '{word} (' is not closed")
             arguments = [w.strip('"') for w in words[i + 2:close] if w != ","]
             after = words[close + 1] if close + 1 < len(words) else ";"
             if after == "{":
@@ -288,10 +312,17 @@ def parse(text, path=Path("liberty")):
 
 
 def numbers(values, where):
-    try:
-        return [float(v) for text in values for v in text.replace(",", " ").split()]
-    except ValueError:
-        raise LibertyError(f"{where}: garbled numbers in {values}") from None
+    # a simple attribute holds one string, a complex one a list of them
+    if isinstance(values, str):
+        values = [values]
+    found = []
+    for word in (v for text in values for v in text.replace(",", " ").split()):
+        if not NUMBER.fullmatch(word):
+            raise LibertyError(f"{where}: garbled number '{word}'")
+        found.append(float(word))
+        if not math.isfinite(found[-1]):
+            raise LibertyError(f"{where}: {word} is not finite")
+    return found
 
 
 def read_tables(path):
@@ -303,13 +334,21 @@ def read_tables(path):
     if len(libraries) != 1:
         raise LibertyError(f"{path.name} holds {len(libraries)} libraries, not one")
     library = libraries[0]
+
+    # templates
     templates = {}
     for group in library.children("lu_table_template") + library.children("power_lut_template"):
-        templates[group.name] = tuple(numbers(group.attributes.get(key, []), path.name)
-                                      for key in ("index_1", "index_2"))
+        if group.name in templates:
+            raise LibertyError(f"{path.name}: template '{group.name}' is defined twice")
+        templates[group.name] = {key: indices(group, key, {}, f"{path.name}: {group.name}")
+                                 for key in ("index_1", "index_2")}
+
+    # tables of every arc
     cells = {}
     for cell in library.children("cell"):
-        arcs = cells.setdefault(cell.name, {})
+        if cell.name in cells:
+            raise LibertyError(f"{path.name}: cell {cell.name} is defined twice")
+        arcs = cells[cell.name] = {}
         for pin in cell.children("pin"):
             for group in pin.children("timing") + pin.children("internal_power"):
                 related = group.attributes.get("related_pin")
@@ -318,16 +357,37 @@ def read_tables(path):
                                        f" group without related_pin")
                 arc = arcs.setdefault((related, pin.name), {})
                 if "timing_sense" in group.attributes:
+                    if group.attributes["timing_sense"] not in SENSES:
+                        raise LibertyError(f"{path.name}: {cell.name}/{pin.name} has timing"
+                                           f" sense '{group.attributes['timing_sense']}'")
                     arc["sense"] = group.attributes["timing_sense"]
                 for tab in group.groups:
                     if tab.name not in templates:
                         raise LibertyError(f"{path.name}: template '{tab.name}' is not defined")
-                    where = f"{path.name}: {cell.name}/{pin.name} {tab.kind}"
-                    rows = [numbers([row], where) for row in tab.attributes.get("values", [])]
-                    index_1, index_2 = templates[tab.name]
+                    where = f"{path.name}: {cell.name}/{pin.name} {tab.kind} from {related}"
+                    if tab.kind in arc:
+                        raise LibertyError(f"{where} is given twice")
+                    index_1, index_2 = (indices(tab, key, templates[tab.name], where)
+                                        for key in ("index_1", "index_2"))
+                    values = tab.attributes.get("values", [])
+                    rows = [numbers(row, where) for row in
+                            ([values] if isinstance(values, str) else values)]
                     if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
                         raise LibertyError(f"{where} is not {len(index_1)} by {len(index_2)}")
                     arc[tab.kind] = (index_1, index_2, rows)
     if not cells:
         raise LibertyError(f"{path.name} holds no cell")
     return cells
+
+
+def indices(group, key, default, where):
+    # a table's own index overrides its template's
+    if key in group.attributes:
+        values = numbers(group.attributes[key], f"{where} {key}")
+    elif key in default:
+        return default[key]
+    else:
+        raise LibertyError(f"{where} has no {key}")
+    if not values or any(b <= a for a, b in zip(values, values[1:])):
+        raise LibertyError(f"{where}: {key} is empty or does not rise")
+    return values

@@ -52,8 +52,19 @@ def _check(times, values):
         raise MeasureError(f"{len(times)} times against {len(values)} values")
     if len(times) < 2:
         raise MeasureError("a waveform needs at least two points")
+    if not all(math.isfinite(x) for x in list(times) + list(values)):
+        raise MeasureError("a time or value of the waveform is not finite")
     if any(t1 <= t0 for t0, t1 in zip(times, times[1:])):
         raise MeasureError("time does not increase")
+
+
+def _finite(name, value):
+    try:
+        finite = math.isfinite(value)
+    except TypeError:
+        finite = False
+    if not finite:
+        raise MeasureError(f"{name} {value!r} is not a finite number")
 
 
 # ----------------------------------------------------------------------------------------------
@@ -62,12 +73,16 @@ def _check(times, values):
 def crossing(times, values, level, rising, after=None, name="waveform"):
     # first crossing of level in the given sense at or after `after`, interpolated linearly
     _check(times, values)
+    _finite("level", level)
     start = times[0] if after is None else after
+    _finite("after", start)
     for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
         if t1 < start:
             continue
         if rising and v0 < level <= v1 or not rising and v0 > level >= v1:
-            t = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+            # a level met at a sample takes that sample's time, since t0 + (t1 - t0) can
+            # round below t1 and miss a crossing that lies exactly at `after`
+            t = t1 if v1 == level else t0 + (level - v0) / (v1 - v0) * (t1 - t0)
             if t >= start:
                 return t
     sense = "rising" if rising else "falling"
@@ -120,6 +135,8 @@ def average(times, values, start, stop):
 
 def charge_over_swing(times, current, start, stop, swing, static=0.0):
     # input capacitance from the charge a source delivers over an edge, less its DC part
+    _finite("swing", swing)
+    _finite("static current", static)
     if swing <= 0:
         raise MeasureError(f"swing {swing} V is not positive")
     charge = integral(times, current, start, stop) - static * (stop - start)
@@ -128,4 +145,8 @@ def charge_over_swing(times, current, start, stop, swing, static=0.0):
 
 def switching_energy(times, current, start, stop, vdd, static):
     # energy drawn from a supply over [start, stop] beyond its static current
+    _finite("supply", vdd)
+    _finite("static current", static)
+    if vdd <= 0:
+        raise MeasureError(f"supply {vdd} V is not positive")
     return vdd * (integral(times, current, start, stop) - static * (stop - start))

@@ -2,6 +2,7 @@
 # verilog.py  writes the specify delays of each cell from Liberty
 # ----------------------------------------------------------------------------------------------
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -18,11 +19,23 @@ class VerilogError(CheckError):
 
 
 def nearest(index, value):
-    return min(range(len(index)), key=lambda k: (abs(index[k] - value), k))
+    # a tie goes to the greater index value (the slower entry) in either order of the index
+    # distances within a billionth of the scale count as equal, which ties 0.025 to 0.01 and 0.04
+    if not index:
+        raise VerilogError("an empty index has no nearest entry")
+    if not all(math.isfinite(x) for x in list(index) + [value]):
+        raise VerilogError(f"index {list(index)} or value {value} is not finite")
+    distances = [abs(x - value) for x in index]
+    scale = 1e-9 * max(abs(x) for x in list(index) + [value])
+    tied = [k for k, d in enumerate(distances) if d <= min(distances) + scale]
+    return max(tied, key=lambda k: index[k])
 
 
 def entry(table, slew=SLEW, load=LOAD):
+    # rows follow index_1 (slew), columns index_2 (load)
     index_1, index_2, rows = table
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise VerilogError(f"a table is not {len(index_1)} by {len(index_2)}")
     return rows[nearest(index_1, slew)][nearest(index_2, load)]
 
 
@@ -46,12 +59,15 @@ def specify(arcs, source):
 
 def with_delays(text, arcs, source, cell):
     # the model with its specify block, old one replaced, before endmodule
-    body = re.sub(r"\n[ \t]*// path delays from[^\n]*\n[ \t]*specify.*?endspecify[ \t]*\n",
-                  "\n", text, flags=re.S)
+    body = re.sub(r"\n(?:[ \t]*\n)?[ \t]*// path delays from[^\n]*\n[ \t]*specify.*?"
+                  r"endspecify[ \t]*\n", "\n", text, flags=re.S)
     if re.search(r"\bspecify\b", body):
         raise VerilogError(f"{cell}: a specify block that this script did not write")
-    if body.count("endmodule") != 1:
+    modules = re.findall(r"^[ \t]*module\s+(\w+)", body, flags=re.M)
+    if len(modules) != 1 or body.count("endmodule") != 1:
         raise VerilogError(f"{cell}: expected one module")
+    if modules[0] != cell:
+        raise VerilogError(f"{cell}: the model holds module {modules[0]}")
     block = specify(arcs, source)
     if not block:
         return body
@@ -67,16 +83,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cells = lib.read_tables(args.liberty)
+        source = f"{Path(args.liberty).name} at {SLEW * 1000:.0f} ps and {LOAD:g} fF"
+        texts = {}
         for model in map(Path, args.models):
             if not model.is_file():
                 raise VerilogError(f"model {model} is missing")
             cell = model.stem
             if cell not in cells:
                 raise VerilogError(f"{args.liberty} has no cell {cell}")
-            source = f"{Path(args.liberty).name} at {SLEW * 1000:.0f} ps and {LOAD:g} fF"
-            text = with_delays(model.read_text(), cells[cell], source, cell)
-            Path(args.out).mkdir(parents=True, exist_ok=True)
-            (Path(args.out) / model.name).write_text(text)
+            texts[model.name] = with_delays(model.read_text(), cells[cell], source, cell)
+
+        # every model gets its delays before any is written, to leave no partial set on failure
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        for name, text in texts.items():
+            (Path(args.out) / name).write_text(text)
     except CheckError as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1

@@ -317,8 +317,6 @@ CORNER     = "typ_1p20V_25C"
 EXTRACTED  = [ROOT / "build/extracted/mcml_bias.spice", ROOT / "build/extracted/mcml_buf_1.spice"]
 SWING_TOL  = 0.15          # swing against the tail times one load's resistance
 DELAY_TOL  = 0.35          # delay against 0.69 R C
-EXTRACTED_VIEWS = pytest.mark.skipif(not all(path.is_file() for path in EXTRACTED),
-                                     reason="build/extracted is missing (make extract)")
 
 
 def bench_template(bench, folder):
@@ -356,7 +354,6 @@ def bench_runs(tmp_path_factory):
 
 
 @pytest.mark.ngspice
-@EXTRACTED_VIEWS
 def test_swing_against_load_alone(bench_runs, tmp_path):
     # each state's swing against its tail times the resistance of one load PMOS, run alone at
     # the bench's VBP with its drain swept, at that tail (extracted netlists, typ_1p20V_25C)
@@ -392,7 +389,6 @@ def without_wires(netlist, folder):
 
 
 @pytest.mark.ngspice
-@EXTRACTED_VIEWS
 def test_delay_against_rc(bench_runs, tmp_path):
     # the worst delay against 0.69 R C (extracted netlists, typ_1p20V_25C). R is the bench's
     # swing over its tail. C on Y is the extracted wire capacitance, the cell's own devices by AC

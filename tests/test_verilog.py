@@ -1,0 +1,212 @@
+# ----------------------------------------------------------------------------------------------
+# test_verilog.py  specify delays of the cell models from Liberty
+# ----------------------------------------------------------------------------------------------
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from mcml import verilog
+from mcml.verilog import VerilogError
+
+ROOT    = Path(__file__).resolve().parent.parent
+LIBERTY = ROOT / "lib/mcml_typ_1p20V_25C.lib"
+SLEWS   = [0.01, 0.04, 0.08]                 # three slews against four loads expose a swap
+LOADS   = [0.5, 1.0, 2.5, 5.0]
+MODEL   = """// ----------------------------------------------------------------------------------
+// mcml_buf_1.v  functional model of the MCML buffer, drive 1
+// ----------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module mcml_buf_1 (A, A_N, Y, Y_N, VBN, VBP, SLEEP_N);
+    input  A, A_N;
+    output Y, Y_N;
+    input  VBN, VBP, SLEEP_N;
+
+    assign Y   = SLEEP_N ? A   : 1'b1;
+    assign Y_N = SLEEP_N ? A_N : 1'b1;
+endmodule
+"""
+
+
+def table(offset):
+    # entry [i][j] is offset + 10 i + j, in ps
+    return (SLEWS, LOADS, [[(offset + 10 * i + j) / 1000 for j in range(len(LOADS))]
+                           for i in range(len(SLEWS))])
+
+
+def arcs(offset=0):
+    return {("A", "Y"): {"sense": "positive_unate", "cell_rise": table(offset),
+                         "cell_fall": table(offset + 100)},
+            ("A", "Y_N"): {"sense": "negative_unate", "cell_rise": table(offset + 200),
+                           "cell_fall": table(offset + 300)}}
+
+
+# ----------------------------------------------------------------------------------------------
+# table look-up
+# ----------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("value, expected", [
+    (0.04, 0.04), (0.05, 0.04), (0.07, 0.08), (0.001, 0.01), (1.0, 0.08), (-1.0, 0.01),
+], ids=["exact", "nearer below", "nearer above", "below the first", "above the last",
+        "negative"])
+def test_nearest(value, expected):
+    for index in (SLEWS, SLEWS[::-1]):
+        assert index[verilog.nearest(index, value)] == expected
+
+
+@pytest.mark.parametrize("index, value, expected", [
+    ([1.0, 2.0], 1.5, 2.0), ([0.01, 0.04], 0.025, 0.04), ([0.5, 1.0, 2.5], 1.75, 2.5),
+    ([1.0, 2.0], 1.5 - 1e-6, 1.0), ([1.0, 2.0], 1.5 + 1e-6, 2.0),
+], ids=["tie", "decimal tie", "tie of three", "just below the tie", "just above the tie"])
+def test_nearest_tie_takes_the_greater(index, value, expected):
+    # a tie goes to the greater index value in either order of the index
+    assert index[verilog.nearest(index, value)] == expected
+    assert index[::-1][verilog.nearest(index[::-1], value)] == expected
+
+
+@pytest.mark.parametrize("index, value, message", [
+    ([], 0.04, "an empty index"), (SLEWS, math.nan, "is not finite"),
+    ([0.01, math.inf], 0.04, "is not finite"),
+], ids=["empty", "nan value", "infinite index"])
+def test_nearest_bad(index, value, message):
+    with pytest.raises(VerilogError, match=message):
+        verilog.nearest(index, value)
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.04, 2.5, 0.012), (0.01, 5.0, 0.003), (0.08, 0.5, 0.020), (0.08, 5.0, 0.023),
+], ids=["default", "first row last column", "last row first column", "corner"])
+def test_entry(slew, load, expected):
+    assert verilog.entry(table(0), slew, load) == pytest.approx(expected)
+
+
+def test_entry_defaults():
+    assert (verilog.SLEW, verilog.LOAD) == (0.04, 2.5)
+    assert verilog.entry(table(0)) == pytest.approx(0.012)
+
+
+@pytest.mark.parametrize("rows", [[[0.0] * 4] * 2, [[0.0] * 4] * 2 + [[0.0] * 3],
+                                  [[0.0] * 3] * 4], ids=["short", "ragged", "transposed"])
+def test_entry_wrong_size(rows):
+    with pytest.raises(VerilogError, match="is not 3 by 4"):
+        verilog.entry((SLEWS, LOADS, rows))
+
+
+# ----------------------------------------------------------------------------------------------
+# specify blocks
+# ----------------------------------------------------------------------------------------------
+def test_specify():
+    assert verilog.specify(arcs(), "x.lib") == [
+        "    // path delays from x.lib, written by mcml/verilog.py",
+        "    specify",
+        "        (A => Y) = (0.0120, 0.1120);",
+        "        (A => Y_N) = (0.2120, 0.3120);",
+        "    endspecify"]
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_specify_arc_lacks_table(kind):
+    found = arcs()
+    del found[("A", "Y_N")][kind]
+    with pytest.raises(VerilogError, match=f"arc A to Y_N has no {kind} table"):
+        verilog.specify(found, "x.lib")
+
+
+def test_specify_skips_power_only_arc():
+    found = arcs()
+    found[("SLEEP_N", "Y")] = {"rise_power": table(0)}
+    assert not any("SLEEP_N" in line for line in verilog.specify(found, "x.lib"))
+
+
+def test_specify_without_timing():
+    assert verilog.specify({}, "x.lib") == []
+    assert verilog.specify({("A", "Y"): {"rise_power": table(0)}}, "x.lib") == []
+
+
+# ----------------------------------------------------------------------------------------------
+# models
+# ----------------------------------------------------------------------------------------------
+def test_with_delays_places_block_before_endmodule():
+    text = verilog.with_delays(MODEL, arcs(), "x.lib", "mcml_buf_1")
+    assert text.endswith("1'b1;\n\n" + "\n".join(verilog.specify(arcs(), "x.lib"))
+                         + "\nendmodule\n")
+
+
+def test_with_delays_replaces_old_block():
+    old = verilog.with_delays(MODEL, arcs(offset=500), "old.lib", "mcml_buf_1")
+    new = verilog.with_delays(old, arcs(), "x.lib", "mcml_buf_1")
+    assert new == verilog.with_delays(MODEL, arcs(), "x.lib", "mcml_buf_1")
+    assert new.count("endspecify") == 1 and new.count("// path delays from") == 1
+    assert "old.lib" not in new and "0.5120" not in new
+    assert verilog.with_delays(new, arcs(), "x.lib", "mcml_buf_1") == new
+
+
+def test_with_delays_removes_block_without_timing():
+    old = verilog.with_delays(MODEL, arcs(), "x.lib", "mcml_buf_1")
+    assert verilog.with_delays(old, {}, "x.lib", "mcml_buf_1") == MODEL
+
+
+def test_with_delays_hand_written_block():
+    text = MODEL.replace("endmodule", "    specify\n        (A => Y) = (1, 1);\n"
+                                      "    endspecify\nendmodule")
+    with pytest.raises(VerilogError, match="a specify block that this script did not write"):
+        verilog.with_delays(text, arcs(), "x.lib", "mcml_buf_1")
+
+
+@pytest.mark.parametrize("text, message", [
+    (MODEL + MODEL.replace("mcml_buf_1", "mcml_buf_2"), "expected one module"),
+    (MODEL.replace("endmodule\n", ""), "expected one module"),
+    (MODEL.replace("module mcml_buf_1", "mcml_buf_1"), "expected one module"),
+    (MODEL.replace("module mcml_buf_1", "module mcml_buf_2"),
+     "the model holds module mcml_buf_2"),
+], ids=["two modules", "no endmodule", "no module", "another module"])
+def test_with_delays_module(text, message):
+    with pytest.raises(VerilogError, match=message):
+        verilog.with_delays(text, arcs(), "x.lib", "mcml_buf_1")
+
+
+# ----------------------------------------------------------------------------------------------
+# the command
+# ----------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", ["mcml_buf_1", "mcml_bias"])
+def test_main_repeats_committed_models(tmp_path, cell):
+    model = ROOT / f"cells/{cell}/{cell}.v"
+    assert verilog.main(["--liberty", str(LIBERTY), "--out", str(tmp_path / "out"),
+                         str(model)]) == 0
+    assert (tmp_path / "out" / model.name).read_text() == model.read_text()
+
+
+def run_failing(tmp_path, capsys, liberty, models, message):
+    assert verilog.main(["--liberty", str(liberty), "--out", str(tmp_path / "out"),
+                         *map(str, models)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_main_missing_model(tmp_path, capsys):
+    run_failing(tmp_path, capsys, LIBERTY, [tmp_path / "mcml_buf_1.v"], "is missing")
+
+
+def test_main_cell_not_in_liberty(tmp_path, capsys):
+    (tmp_path / "mcml_inv_1.v").write_text(MODEL.replace("mcml_buf_1", "mcml_inv_1"))
+    run_failing(tmp_path, capsys, LIBERTY, [tmp_path / "mcml_inv_1.v"], "has no cell mcml_inv_1")
+
+
+def test_main_missing_liberty(tmp_path, capsys):
+    run_failing(tmp_path, capsys, tmp_path / "none.lib", [ROOT / "cells/mcml_buf_1/mcml_buf_1.v"],
+                "none.lib is missing")
+
+
+def test_main_garbled_liberty(tmp_path, capsys):
+    text = LIBERTY.read_text().replace("0.045139", "0.04x139")
+    (tmp_path / "typ.lib").write_text(text)
+    run_failing(tmp_path, capsys, tmp_path / "typ.lib", [ROOT / "cells/mcml_buf_1/mcml_buf_1.v"],
+                "garbled number '0.04x139'")
+
+
+def test_main_writes_nothing_when_a_later_model_fails(tmp_path, capsys):
+    shutil.copy(ROOT / "cells/mcml_buf_1/mcml_buf_1.v", tmp_path)
+    (tmp_path / "mcml_inv_1.v").write_text(MODEL.replace("mcml_buf_1", "mcml_inv_1"))
+    run_failing(tmp_path, capsys, LIBERTY, [tmp_path / "mcml_buf_1.v", tmp_path / "mcml_inv_1.v"],
+                "has no cell mcml_inv_1")
