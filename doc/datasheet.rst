@@ -703,7 +703,205 @@ The check requires the dip within 25 % and the wake-up within 35 % of these valu
 of 2 in either fails it. The estimate shows that the wake-up of many cells is set by the
 resistance that drives VBN times the tail gate capacitance, and by nothing inside the cells.
 
-6 CI Budget
+6 Timing Models and Specification Figures
+=========================================
+
+6.1 Characterisation
+--------------------
+
+The Liberty files lib/mcml_typ_1p20V_25C.lib and lib/mcml_slow_1p08V_125C.lib are written by
+mcml/characterise.py (`make lib`) and hold every built cell. The characteriser simulates the
+netlists that `signoff extract` writes, with the kit's ngspice models at the corner, and places
+each cell inside the fixture of its sign-off entry (one mcml_bias fed with an ideal 20 uA IREF).
+The cell under test has VDD and SLEEP_N sources of its own, so that its supply current is read
+apart from the fixture's. The operating point of every static input state is solved once per
+corner, and every transient starts from it through node sets. All 25 points of one input edge
+run in one ngspice process with one thread and its own run folder.
+
+The inputs are ideal complementary ramps between VDD minus 0.3 V and VDD, aligned so that both
+pins of a pair cross their midpoint together, and each output is loaded by a capacitor. Delays
+are taken at 50 % of the 0.3 V swing, and slews from 20 % to 80 % of it, on each single-ended
+pin. Liberty states these thresholds as percentages of the corner's supply, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Delay threshold
+     - Slew thresholds
+   * - typ_1p20V_25C (tt, 25 C)
+     - 1.20 V
+     - 87.5 %
+     - 80 % and 95 %
+   * - slow_1p08V_125C (ss, 125 C)
+     - 1.08 V
+     - 86.111 %
+     - 77.778 % and 94.444 %
+
+The tables are 5 by 5, with input slews of 10 ps, 40 ps, 80 ps, 160 ps and 320 ps and loads of
+0.5 fF, 1 fF, 2.5 fF, 5 fF and 10 fF on each output of the pair. A delay table of an output holds
+the worst over the states of the other inputs. The pin capacitance of a data input is the charge
+that its source delivers over an edge, less its static part, divided by the swing, averaged over
+every point. The capacitance of a bias or sleep pin is taken from an ac analysis at 10 MHz about
+the awake operating point. The leakage is the static power drawn through the cell's own VDD and
+SLEEP_N pins, which for a logic cell is VDD times its tail current. The energy of an edge is the
+charge drawn from the cell's VDD pin beyond its static current, times VDD. It is nearly zero and
+of either sign (-0.13 fJ to 0.07 fJ), and it is shared equally between the two outputs that
+switch together. The Verilog model's path delays are written by mcml/verilog.py from the typical
+Liberty file, at the entry for 40 ps and 2.5 fF, which lies near a fanout-1 edge.
+
+The pin figures of the two Liberty files are given below, from `make lib` on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and pin
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - mcml_buf_1 A, A_N
+     - 2.590 fF, 2.341 fF
+     - 2.534 fF, 2.284 fF
+   * - mcml_buf_1 VBN, VBP, SLEEP_N
+     - 17.47 fF, 3.043 fF, 0.944 fF
+     - 16.76 fF, 2.888 fF, 0.971 fF
+   * - mcml_buf_1 leakage
+     - 24.81 uW
+     - 21.02 uW
+   * - mcml_buf_1 A to Y, rise and fall delay at 40 ps and 2.5 fF
+     - 41.7 ps, 53.7 ps
+     - 47.4 ps, 55.9 ps
+   * - mcml_buf_1 Y, rise and fall slew at 40 ps and 2.5 fF
+     - 67.8 ps, 141.2 ps
+     - 76.7 ps, 137.1 ps
+   * - mcml_bias IREF, SLEEP_N
+     - 5.543 fF, 19.91 fF
+     - 8.057 fF, 19.56 fF
+   * - mcml_bias leakage (its VDD pin)
+     - 71.95 uW
+     - 61.08 uW
+
+Note that the falling edge of an output is about twice as slow as the rising one. As the output
+falls, the W 0.6 um load approaches saturation and its resistance rises, so the last part of the
+edge settles more slowly (the same cause as the mismatch sensitivity of section 4.7). Note also
+that the rise delay is negative at the slowest input slew and the lightest loads (down to
+-30.7 ps at typ_1p20V_25C), because the output leaves its old level once the differential input
+is within the pair's switching window, before the input reaches its midpoint.
+
+6.2 Agreement with ngspice
+--------------------------
+
+The arcs check of `signoff run` simulates the tables again. At both CI corners the delays,
+the slews at 10 ps and the input capacitances of mcml_buf_1 pass. Three kinds of item cannot be
+served by that check for an MCML cell, and each stands on the pending list as a 'tool:' row
+(section 6 of the design review table): it ramps the two pins of a pair three quarters of a ramp
+apart, which doubles the output slew at slow input edges, it counts the fixture's bias cell in
+the leakage, and it takes the load's C times VDD squared off the energy. `make check-arcs`
+(mcml/arccheck.py) stands in. It solves the operating points again, runs five points of every
+edge (the two ends and three inner points of the table's diagonal and anti-diagonal) with aligned
+ramps at the thresholds read back from the Liberty file, and measures them with ngspice's own
+measure statements. Every delay and slew must agree within 5 % or 2 ps. The supply energy of each
+point must lie within 10 % of VDD times IREF times the window, and the tables' energy of the edge
+within 1 % of that product of ngspice's integral less the static part. In `make test` on
+2026-12-22 all 90 comparisons agreed at each corner.
+
+6.3 Specification Figures of mcml_buf_1
+---------------------------------------
+
+The swing, tail and delay benches (benches/swing, benches/tail and benches/delay) bias
+mcml_buf_1 from one mcml_bias on an ideal 20 uA, drive it from one mcml_buf_1 and load it with
+another (fanout 1). The swing is the least settled magnitude of V(Y) minus V(Y_N) over both input
+states, the tail is the cell's VDD current farthest from 20 uA, and the delay is the worst of both
+edges from the zero crossing of the differential input to that of the differential output. The
+figures below are those of `signoff run signoff/mcml.toml` in `make test` on 2026-12-22, on the
+extracted netlists, at the temperatures that the specification's rows name. The 25 C figures at
+typ_1p20V_25C come from `signoff sim signoff/mcml.toml BENCH --corner typ_1p20V_25C --at
+temp=25`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Swing (mV)
+     - Tail (uA)
+     - Delay (ps)
+     - Toggle rate
+   * - tt, 1.20 V, -40 C
+     - 310.3
+     - 20.42
+     - 55.4
+     - Not yet measured
+   * - tt, 1.20 V, 25 C
+     - 313.4
+     - 20.67
+     - 56.0
+     - Not yet measured
+   * - tt, 1.20 V, 125 C
+     - 307.5
+     - 20.97
+     - 57.7
+     - Not yet measured
+   * - ss, 1.08 V, -40 C
+     - 298.7
+     - 18.69
+     - 57.2
+     - Not yet measured
+   * - ss, 1.08 V, 125 C
+     - 313.8
+     - 19.44
+     - 61.3
+     - Not yet measured
+   * - Specification
+     - 250 to 400
+     - 17 to 23
+     - at most 120 (stretch 50)
+     - at least 2 GHz
+
+Every binding row is met. The stretch delay of 50 ps is missed at every corner. The tail figure
+is the whole VDD current of the cell, which includes about 0.5 uA through the SG keeper and
+pull-down beside the tail itself.
+
+6.4 Hand Values
+---------------
+
+Each kind of figure that `signoff` does not simulate again was compared once with a hand value or
+a second simulation. The comparisons run as tests, listed below with their results at
+typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand value or second simulation
+     - Result
+     - Test
+   * - Swing
+     - Tail current (20.67 uA) times the resistance of one W 0.6 um load run alone at the bench's
+       VBP (16.96 kOhm), 350.5 mV
+     - 313.4 mV, -10.6 % (limit 15 %)
+     - tests/test_benches.py, in make check-op
+   * - Delay
+     - 0.69 R C with R the swing over the tail (15.17 kOhm) and C the output's wire, own device
+       and load input capacitance (0.53 fF, 1.46 fF and 2.47 fF), 46.7 ps
+     - 56.0 ps, +20 % (limit 35 %)
+     - tests/test_benches.py, in make check-op
+   * - Leakage
+     - VDD times IREF, 24.0 uW at typ_1p20V_25C and 21.6 uW at slow_1p08V_125C
+     - 24.81 uW and 21.02 uW (limit 15 %)
+     - tests/test_characterise.py
+   * - Energy
+     - VDD times IREF times the window, less the static part, which leaves nearly zero
+     - within 1 % of VDD times IREF times the window at all 10 checked points of each corner
+     - make check-arcs
+   * - Delay and slew tables
+     - ngspice's own measure statements on aligned ramps
+     - 80 of 80 within 5 % or 2 ps at each corner
+     - make check-arcs
+
+The delay lies 20 % above 0.69 R C because the input of the cell under test is itself an RC edge
+from the driver, and two equal RC stages in cascade give about 0.98 R C between midpoints.
+
+7 CI Budget
 ===========
 
 The CI wall time below was measured on 2026-12-22 by running `.ci/run` on a clean clone of main
