@@ -904,11 +904,10 @@ from the driver, and two equal RC stages in cascade give about 0.98 R C between 
 7 CI Budget
 ===========
 
-The CI wall time below was measured on 2026-12-22 by running `.ci/run` on a clean clone of main
-with an empty HOME and a copy of the shared lock beside it, on this project's machine (8 cores),
-once with all cores and once pinned to two cores with `taskset -c 0,1`. Both runs ended in
-SIGNOFF OPEN with exit status 0. The steps were timed one `make` target at a time on a third clean
-clone, pinned to two cores.
+The CI wall time below was measured on 2026-12-22 on this project's machine. `.ci/run` ran on a
+clean clone of main with an empty HOME and a copy of the shared lock beside it, pinned to two
+cores with `taskset -c 0,1`, and ended in SIGNOFF OPEN with exit status 0. The steps were timed
+one `make` target at a time on a second clean clone, pinned to two other cores at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -917,26 +916,39 @@ clone, pinned to two cores.
      - Time
      - Budget
    * - Python venv with the pinned packages (make venv)
-     - 24 s
+     - 26 s
      - 5 min, with apt
-   * - GDS and LEF of both cells (make)
-     - 12 s
+   * - GDS and LEF of all cells (make gds lef)
+     - 14 s
      - 5 min, with extraction
    * - Unit tests (make unit)
-     - 4 s
+     - 6 s
      -
-   * - Extraction and operating-point checks, the 64-cell wake-up and the loop check included (make check-op)
-     - 59 s
+   * - Extraction, both Liberty files and the Verilog models (make lib verilog)
+     - 37 s
+     - 15 min
+   * - Operating-point checks, the bench comparisons, the 64-cell wake-up and the loop check
+       (make check-op)
+     - 78 s
      -
-   * - signoff run, the tail_node_cut fault and the bias bench included
-     - 108 s
+   * - Own arc check at both corners (make check-arcs)
+     - 16 s
+     -
+   * - signoff run, the tail_node_cut fault and the bias, swing, tail and delay benches included
+     - 166 s
      - 20 min
-   * - Whole run, 8 cores
-     - 158 s
-     - 60 min
    * - Whole run, two cores
-     - 194 s
+     - 332 s
      - 60 min
 
-Characterisation and the routed block are not built yet, so their parts of the budget (15 min
-and 10 min) are not measured.
+In `.ci/run` the Liberty files are built inside the sign-off step, since `make signoff` builds
+every view first. The characteriser took 0.58 s per grid point for mcml_buf_1 on one core (one
+ngspice process ran the 25 points of one edge in 14.4 s, `make lib` on 2026-12-22), and the two
+corners of the present library take 37 s on two cores. The library of the architecture has about
+80 input edges when every side state is counted (2 for each buffer and converter, 8 for each
+2-input cell and the latch, 24 for each 3-input cell), which at 25 points and two corners makes
+4,000 points. At 0.58 s each that is about 19 min on two cores, and the latch's setup and hold
+searches add about 3 min. This is above the architecture's 15 min for characterisation but within
+the 60 min of the whole run. The 3 ns that every point runs on after its input edge, so that the
+energy and the settled check see the whole edge, is the largest share, and is the first place to
+save time once more cells exist.
