@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import liberty as lib
-from .opcheck import CORNERS, IREF, CheckError
+from .opcheck import CORNERS, IREF, CheckError, parse, simulate
 
 SHARE    = 0.05              # the arcs check's tolerance, a share of the table value
 FLOOR    = 2e-3              # or 2 ps, in ns
@@ -127,8 +127,8 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
             slews, loads = some["cell_rise"][0], some["cell_rise"][1]
             text, names = deck(cell, ports, entry, corner, netlists, logic, edge, POINTS,
                                levels_v, slews, loads, start[edge.before])
-            output = ch.ngspice(text, Path(work) / cell / f"edge{number}")
-            values = ch.printed(output, names)
+            output = simulate(text, Path(work) / cell / f"edge{number}")
+            values = parse(output, names)
             after = ch.pin_values(logic, edge.after)
             for k, (i, j) in enumerate(POINTS):
                 compared += 1

@@ -1,12 +1,10 @@
 # ----------------------------------------------------------------------------------------------
 # benches.py  swing, tail and delay figures of mcml_buf_1
 # ----------------------------------------------------------------------------------------------
-import sys
 from pathlib import Path
 
 from . import measure
 from .measure import MeasureError
-from .opcheck import CheckError
 
 CELL         = "mcml_buf_1"
 IREF         = 20e-6
@@ -141,11 +139,4 @@ BENCHES = {"swing": swing_figures, "tail": tail_figures, "delay": delay_figures}
 
 
 def main(bench, folder):
-    try:
-        found = BENCHES[bench](folder)
-    except CheckError as error:
-        print(f"{bench} post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return measure.post(bench, BENCHES[bench], folder)

@@ -2,7 +2,6 @@
 # bias.py  start-up and overshoot figures of the bias bench
 # ----------------------------------------------------------------------------------------------
 import math
-import sys
 from pathlib import Path
 
 from . import measure
@@ -109,11 +108,4 @@ def figures(folder):
 
 
 def main(folder):
-    try:
-        found = figures(folder)
-    except CheckError as error:
-        print(f"bias post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return measure.post("bias", figures, folder)

@@ -3,11 +3,8 @@
 # ----------------------------------------------------------------------------------------------
 import argparse
 import itertools
-import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +13,7 @@ from pathlib import Path
 
 from . import liberty as lib
 from . import measure
-from .opcheck import CORNERS, IREF, MODELS, PDK_ROOT, ROOT, CheckError
+from .opcheck import CORNERS, IREF, MODELS, ROOT, CheckError, parse, simulate
 
 CONFIG    = ROOT / "signoff/mcml.toml"
 EXTRACTED = ROOT / "build/extracted"
@@ -197,46 +194,6 @@ def ramp(low, high, rising, slew):
 # ----------------------------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------------------------
-def ngspice(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    program = shutil.which("ngspice")
-    if program is None:
-        raise CharacteriseError("ngspice is not on PATH")
-    (folder / "deck.sp").write_text(text)
-    init = (MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n"
-    (folder / ".spiceinit").write_text(init)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.txt").write_text(output)
-    lowered = output.lower()
-    if "simulation interrupted" in lowered:
-        raise CharacteriseError(f"ngspice stopped after {MAX_POINTS} points in {folder}")
-    if result.returncode != 0:
-        raise CharacteriseError(f"ngspice ended with exit status {result.returncode} in {folder}")
-    for line in output.splitlines():
-        if "error" in line.lower():
-            raise CharacteriseError(f"ngspice reported an error in {folder}: {line.strip()}")
-    return result.stdout
-
-
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def printed(output, names):
-    values = {}
-    for line in output.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise CharacteriseError(f"ngspice printed no value for {', '.join(missing)}")
-    return values
-
-
 # ----------------------------------------------------------------------------------------------
 # operating points, leakage and bias pin capacitance
 # ----------------------------------------------------------------------------------------------
@@ -266,8 +223,8 @@ def static_run(cell, ports, entry, corner, netlists, folder, logic, extra=(), pr
             names.append(f"{node}{k}")
         lines.append(f"wrnodev op{k}.nodes")
     lines += ["quit", ".endc", ".end"]
-    output = ngspice("\n".join(lines) + "\n", folder)
-    values = printed(output, names)
+    output = simulate("\n".join(lines) + "\n", folder)
+    values = parse(output, names)
     result = []
     for k, state in enumerate(states(logic) if logic else [()]):
         power = vdd * values[f"supply{k}"] + vdd * values.get(f"sleep{k}", 0.0)
@@ -308,8 +265,8 @@ def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, e
                   f"print cap_{name}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    output = ngspice("\n".join(lines) + "\n", folder)
-    values = printed(output, [f"cap_{p.lower()}" for p in pins])
+    output = simulate("\n".join(lines) + "\n", folder)
+    values = parse(output, [f"cap_{p.lower()}" for p in pins])
     return {p: values[f"cap_{p.lower()}"] for p in pins}
 
 
@@ -348,7 +305,7 @@ def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes):
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    ngspice("\n".join(lines) + "\n", folder)
+    simulate("\n".join(lines) + "\n", folder)
     return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
             for i in range(len(SLEWS))]
 

@@ -2,6 +2,7 @@
 # measure.py  crossings, slews and integrals of ngspice waveforms
 # ----------------------------------------------------------------------------------------------
 import math
+import sys
 from pathlib import Path
 
 from .opcheck import CheckError
@@ -150,3 +151,19 @@ def switching_energy(times, current, start, stop, vdd, static):
     if vdd <= 0:
         raise MeasureError(f"supply {vdd} V is not positive")
     return vdd * (integral(times, current, start, stop) - static * (stop - start))
+
+
+# ----------------------------------------------------------------------------------------------
+# post scripts
+# ----------------------------------------------------------------------------------------------
+def post(label, figures, folder):
+    # prints each figure as signoff reads it; any failure exits non-zero
+    try:
+        found = figures(folder)
+    except CheckError as error:
+        print(f"{label} post: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+

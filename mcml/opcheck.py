@@ -111,18 +111,14 @@ def parse(output, names):
     return values
 
 
-def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_POINTS,
-        res="res_typ", seed=None):
+def simulate(text, rundir, max_points=MAX_POINTS, seed=None):
+    # one ngspice process on one thread in its own folder; any error or interruption fails
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    for netlist in netlists:
-        if not Path(netlist).is_file():
-            raise CheckError(f"netlist {netlist} is missing")
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CheckError("ngspice is not on PATH")
-    (rundir / "deck.sp").write_text(deck(template, corner, netlists, values, max_points, res,
-                                         mismatch=seed is not None))
+    (rundir / "deck.sp").write_text(text)
 
     # ngspice starts two threads unless num_threads is set before the circuit is read
     init = (MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n"
@@ -145,7 +141,16 @@ def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_P
     if "error" in text:
         first = next(line for line in output.splitlines() if "error" in line.lower())
         raise CheckError(f"ngspice reported an error in {rundir}: {first.strip()}")
-    return parse(result.stdout, names)
+    return result.stdout
+
+
+def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_POINTS,
+        res="res_typ", seed=None):
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise CheckError(f"netlist {netlist} is missing")
+    text = deck(template, corner, netlists, values, max_points, res, mismatch=seed is not None)
+    return parse(simulate(text, rundir, max_points, seed), names)
 
 
 # ----------------------------------------------------------------------------------------------

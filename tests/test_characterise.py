@@ -151,13 +151,6 @@ def test_read_config(tmp_path):
         ch.read_config(tmp_path / "none.toml")
 
 
-def test_printed():
-    values = ch.printed("supply0 = 2.0e-05\nsleep0 = -1e-12\nnoise\n", ["supply0", "sleep0"])
-    assert values == {"supply0": 2e-5, "sleep0": -1e-12}
-    with pytest.raises(ch.CharacteriseError, match="no value for supply1"):
-        ch.printed("supply0 = 1\n", ["supply0", "supply1"])
-
-
 def test_nodesets(tmp_path):
     path = tmp_path / "op.nodes"
     path.write_text("* Recorded at simulation time: 0\n.ic v(xdut.cs) = 0.5\n.ic v(y) = 1.1\n")
