@@ -72,7 +72,7 @@ def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, sl
                          f" {ch.START + full:.6e} {second:.6f} 1 {second:.6f} ]")
         for pin in logic.functions:
             lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
-        stop = ch.START + full + ch.SETTLE
+        stop = ch.stop_time(slews[i], loads[j])
         lines.append(f"tran {ch.STEP:.3e} {stop:.6e} 0 {ch.MAX_STEP:.3e}")
         lines += [f"meas tran charge{k} integ i(vdd_dut) from=0 to={stop:.6e}",
                   f"meas tran still{k} find i(vdd_dut) at=0",
@@ -139,8 +139,10 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
                     if key not in values:
                         continue
                     becomes = ch.evaluate(logic.functions[pin], after)
+                    side = {n: v for n, v in enumerate(edge.before) if n != edge.pair}
+                    when = ch.side_when(logic, side)
                     for related in logic.pairs[edge.pair]:
-                        arc = arcs.get((related, pin))
+                        arc = arcs.get((related, pin) if when is None else (related, pin, when))
                         if arc is None:
                             raise ArcError(f"{cell} has no arc from {related} to {pin}")
                         delay_kind = "cell_rise" if becomes else "cell_fall"
@@ -162,7 +164,7 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
 
 def energy_failures(cell, logic, edge, arcs, values, k, i, j, slews, loads, vdd):
     # the supply's energy against the tail's, and the table's share of the edge against ngspice
-    stop = ch.START + slews[i] * 1e-9 / 0.6 + ch.SETTLE
+    stop = ch.stop_time(slews[i], loads[j])
     hand = vdd * IREF * stop * 1e15
     total, static = values[f"energy{k}"], values[f"static{k}"]
     where = f"{cell} {ch.describe(logic, edge)} at slew {slews[i] * 1e3:g} ps, load {loads[j]:g} fF"

@@ -23,7 +23,8 @@ SWING     = 0.3                                   # stated MCML swing below VDD
 SLEWS     = (0.01, 0.04, 0.08, 0.16, 0.32)         # ns, 20 % to 80 % of the swing
 LOADS     = (0.5, 1.0, 2.5, 5.0, 10.0)             # fF on each output of a pair
 START     = 0.1e-9                                # input ramps start here
-SETTLE    = 3.0e-9                                # run on after the ramp ends
+SETTLE    = 2.0e-9                                # run on after the ramp ends
+SETTLE_FF = 0.3e-9                                # and this much more for each fF of load
 STEP      = 1e-12                                 # print step of every transient
 MAX_STEP  = 4e-12                                 # largest internal time step
 QUIET     = 0.5e-3                                # settled: last 0.3 ns within 0.5 mV
@@ -48,7 +49,9 @@ class Logic:
 
 
 LOGIC = {
-    "mcml_buf_1": Logic(pairs=(("A", "A_N"),), functions={"Y": "A", "Y_N": "A_N"}),
+    "mcml_buf_1":  Logic(pairs=(("A", "A_N"),), functions={"Y": "A", "Y_N": "A_N"}),
+    "mcml_xor2_1": Logic(pairs=(("A", "A_N"), ("B", "B_N")),
+                         functions={"Y": "A ^ B", "Y_N": "A_N ^ B"}),
 }
 
 
@@ -180,6 +183,11 @@ def bench(cell, ports, entry, corner, netlists, pin_nodes=None):
     return lines
 
 
+def stop_time(slew, load):
+    # end of one grid point's transient: ramp, then time for the loaded output to settle
+    return START + slew * 1e-9 / 0.6 + SETTLE + SETTLE_FF * load
+
+
 def pwl(points):
     return "[ " + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + " ]"
 
@@ -300,7 +308,7 @@ def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes):
                              + pwl(ramp(low, high, rising, slew * 1e-9)))
             for pin in outputs:
                 lines.append(f"alter cload_{pin.lower()} = {load * 1e-15:.4e}")
-            stop = START + slew * 1e-9 / 0.6 + SETTLE
+            stop = stop_time(slew, load)
             lines += [f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
@@ -326,11 +334,11 @@ class Point:
     capacitance: dict            # input pin: fF
 
 
-def measure_point(path, logic, edge, vdd, slew, levels):
+def measure_point(path, logic, edge, vdd, slew, load, levels):
     inputs = [p for pair in logic.pairs for p in pair]
     outputs = list(logic.functions)
     names = [p.lower() for p in inputs + outputs] + ["idd"] + [f"i_{p.lower()}" for p in inputs]
-    stop = START + slew * 1e-9 / 0.6 + SETTLE
+    stop = stop_time(slew, load)
     times, waves = measure.read_columns(path, names, stop=stop)
     mid, low, high = (vdd - (1 - s) * SWING for s in (0.5, 0.2, 0.8))
     before, after = pin_values(logic, edge.before), pin_values(logic, edge.after)
@@ -371,27 +379,6 @@ def measure_point(path, logic, edge, vdd, slew, levels):
 # ----------------------------------------------------------------------------------------------
 # a whole cell at one corner
 # ----------------------------------------------------------------------------------------------
-def sense(logic, related, pin):
-    # how pin follows related over every edge of related's pair
-    found = set()
-    for edge in edges(logic):
-        pair = logic.pairs[edge.pair]
-        if related not in pair:
-            continue
-        before, after = pin_values(logic, edge.before), pin_values(logic, edge.after)
-        was, becomes = evaluate(logic.functions[pin], before), \
-            evaluate(logic.functions[pin], after)
-        if was != becomes:
-            found.add(after[related] == becomes)
-    if not found:
-        return None
-    if found == {True}:
-        return "positive_unate"
-    if found == {False}:
-        return "negative_unate"
-    return "non_unate"
-
-
 def worst(tables):
     # entry by entry, the largest of several tables
     if not tables:
@@ -428,8 +415,8 @@ def logic_cell(cell, ports, entry, corner, netlists, folder, logic, jobs):
     # points of every edge
     grids = []
     for edge, grid in zip(work, files):
-        grids.append([[measure_point(path, logic, edge, vdd, slew, levels)
-                       for path in row] for row, slew in zip(grid, SLEWS)])
+        grids.append([[measure_point(path, logic, edge, vdd, slew, load, levels)
+                       for path, load in zip(row, LOADS)] for row, slew in zip(grid, SLEWS)])
 
     pins = []
     inputs = [p for pair in logic.pairs for p in pair]
@@ -443,36 +430,69 @@ def logic_cell(cell, ports, entry, corner, netlists, folder, logic, jobs):
     for pin, function in logic.functions.items():
         output = lib.Pin(pin, "output", function=function)
         for related in inputs:
-            arc_sense = sense(logic, related, pin)
-            if arc_sense is None:
-                continue
-            tables, energies = {}, {"rise_power": [], "fall_power": []}
-            for becomes, delay_kind, slew_kind, power_kind in (
-                    (True, "cell_rise", "rise_transition", "rise_power"),
-                    (False, "cell_fall", "fall_transition", "fall_power")):
-                delays, slews = [], []
-                for edge, grid in zip(work, grids):
-                    after = pin_values(logic, edge.after)
-                    if related not in logic.pairs[edge.pair] or \
-                            evaluate(function, after) != becomes or \
-                            (related, pin) not in grid[0][0].delays:
-                        continue
-                    delays.append([[p.delays[(related, pin)] for p in row] for row in grid])
-                    slews.append([[p.slews[pin] for p in row] for row in grid])
-                    # the edge's energy is shared by the outputs that switch in it
-                    share = len(grid[0][0].slews)
-                    energies[power_kind].append([[p.energy / share for p in row]
-                                                 for row in grid])
-                tables[delay_kind] = worst(delays)
-                tables[slew_kind] = worst(slews)
-            output.timing.append(lib.Timing(related, arc_sense, tables))
-            output.power.append(lib.Power(related, {k: mean_table(v)
-                                                    for k, v in energies.items()}))
+            pair = next(k for k, p in enumerate(logic.pairs) if related in p)
+            for side in sides(logic, pair):
+                arc = side_arc(logic, work, grids, related, pin, pair, side)
+                if arc is not None:
+                    output.timing.append(arc)
+
+            # the edge's energy is shared by the outputs that switch in it
+            energies = {"rise_power": [], "fall_power": []}
+            for edge, grid in zip(work, grids):
+                if edge.pair != pair or (related, pin) not in grid[0][0].delays:
+                    continue
+                kind = "rise_power" if evaluate(function, pin_values(logic, edge.after)) \
+                    else "fall_power"
+                share = len(grid[0][0].slews)
+                energies[kind].append([[p.energy / share for p in row] for row in grid])
+            if all(energies.values()):
+                output.power.append(lib.Power(related, {k: mean_table(v)
+                                                        for k, v in energies.items()}))
         pins.append(output)
 
     leakage = [(when_text(logic, state), power * 1e9) for state, power, _, _ in ops]
     total = sum(value for _, value in leakage) / len(leakage)
     return lib.Cell(cell, cell_area(cell), total, leakage, pins)
+
+
+def sides(logic, pair):
+    # every state of the pairs other than `pair`, as {pair index: level}
+    others = [k for k in range(len(logic.pairs)) if k != pair]
+    return [dict(zip(others, levels))
+            for levels in itertools.product((False, True), repeat=len(others))]
+
+
+def side_arc(logic, work, grids, related, pin, pair, side):
+    # one timing arc of related to pin with the other pairs held at side
+    function = logic.functions[pin]
+    tables, senses = {}, set()
+    for becomes, delay_kind, slew_kind in ((True, "cell_rise", "rise_transition"),
+                                           (False, "cell_fall", "fall_transition")):
+        delays, slews = [], []
+        for edge, grid in zip(work, grids):
+            if edge.pair != pair or any(edge.before[k] != v for k, v in side.items()):
+                continue
+            after = pin_values(logic, edge.after)
+            if evaluate(function, after) != becomes or (related, pin) not in grid[0][0].delays:
+                continue
+            senses.add(after[related] == becomes)
+            delays.append([[p.delays[(related, pin)] for p in row] for row in grid])
+            slews.append([[p.slews[pin] for p in row] for row in grid])
+        if not delays:
+            return None
+        tables[delay_kind] = worst(delays)
+        tables[slew_kind] = worst(slews)
+    if len(senses) != 1:
+        raise CharacteriseError(f"{related} to {pin} is not unate with the other inputs held")
+    sense_name = "positive_unate" if senses == {True} else "negative_unate"
+    return lib.Timing(related, sense_name, tables, side_when(logic, side))
+
+
+def side_when(logic, side):
+    # Liberty's when of the other pairs, None for a cell of one pair
+    return " & ".join(f"{'' if level else '!'}{logic.pairs[k][0]} & "
+                      f"{'!' if level else ''}{logic.pairs[k][1]}"
+                      for k, level in side.items()) or None
 
 
 def when_text(logic, state):

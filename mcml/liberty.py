@@ -21,6 +21,7 @@ class Timing:
     related: str
     sense: str                   # positive_unate, negative_unate or non_unate
     tables: dict                 # cell_rise, rise_transition, cell_fall, fall_transition
+    when: str = None             # state of the other inputs, for a conditional arc
 
 
 @dataclass
@@ -209,6 +210,8 @@ def cell_lines(cell, rows, columns):
             out += ["      timing () {",
                     f'        related_pin : "{arc.related}";',
                     f"        timing_sense : {arc.sense};"]
+            if arc.when:
+                out += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.when}";']
             for kind in TABLE_KINDS:
                 if kind not in arc.tables:
                     raise LibertyError(f"{cell.name}/{pin.name} from {arc.related}: no {kind}")
@@ -326,7 +329,8 @@ def numbers(values, where):
 
 
 def read_tables(path):
-    # {cell: {(related, pin): {kind: (index_1, index_2, rows), "sense": ...}}}
+    # {cell: {(related, pin) or (related, pin, when): {kind: (index_1, index_2, rows),
+    #  "sense": ...}}}
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} is missing")
@@ -355,7 +359,9 @@ def read_tables(path):
                 if related is None:
                     raise LibertyError(f"{path.name}: {cell.name}/{pin.name} has a {group.kind}"
                                        f" group without related_pin")
-                arc = arcs.setdefault((related, pin.name), {})
+                when = group.attributes.get("when") if group.kind == "timing" else None
+                key = (related, pin.name) if when is None else (related, pin.name, when)
+                arc = arcs.setdefault(key, {})
                 if "timing_sense" in group.attributes:
                     if group.attributes["timing_sense"] not in SENSES:
                         raise LibertyError(f"{path.name}: {cell.name}/{pin.name} has timing"

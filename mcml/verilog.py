@@ -43,13 +43,19 @@ def specify(arcs, source):
     # one path delay (rise, fall) for each timing arc, in ns
     lines = ["    // path delays from " + source + ", written by mcml/verilog.py",
              "    specify"]
-    for (related, pin), tables in sorted(arcs.items()):
+    # a path with conditional arcs takes the slowest of its conditions
+    paths = {}
+    for key, tables in arcs.items():
         if "cell_rise" not in tables and "cell_fall" not in tables:
             continue
+        related, pin = key[0], key[1]
         missing = [k for k in ("cell_rise", "cell_fall") if k not in tables]
         if missing:
             raise VerilogError(f"arc {related} to {pin} has no {missing[0]} table")
         rise, fall = entry(tables["cell_rise"]), entry(tables["cell_fall"])
+        old_rise, old_fall = paths.get((related, pin), (rise, fall))
+        paths[(related, pin)] = (max(rise, old_rise), max(fall, old_fall))
+    for (related, pin), (rise, fall) in sorted(paths.items()):
         lines.append(f"        ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
     if len(lines) == 2:
         return []

@@ -53,21 +53,68 @@ def test_edges_of_one_and_two_pairs():
     assert all(e.after[1 - e.pair] == e.before[1 - e.pair] for e in xor)
 
 
-@pytest.mark.parametrize("logic, related, pin, sense", [
-    (BUF, "A", "Y", "positive_unate"),
-    (BUF, "A_N", "Y", "negative_unate"),
-    (BUF, "A", "Y_N", "negative_unate"),
-    (BUF, "A_N", "Y_N", "positive_unate"),
-    (XOR, "A", "Y", "non_unate"),
-    (XOR, "B_N", "Y_N", "non_unate"),
+def fake_grids(logic, work, base):
+    # one 1 by 1 grid for each edge: delay base + 0.001 k, slew twice that
+    grids = []
+    for k, edge in enumerate(work):
+        before, after = ch.pin_values(logic, edge.before), ch.pin_values(logic, edge.after)
+        delays, slews = {}, {}
+        for pin, function in logic.functions.items():
+            if ch.evaluate(function, before) != ch.evaluate(function, after):
+                slews[pin] = 2 * (base + 0.001 * k)
+                for source in logic.pairs[edge.pair]:
+                    delays[(source, pin)] = base + 0.001 * k
+        grids.append([[ch.Point(delays, slews, 0.0, {})]])
+    return grids
+
+
+def test_sides():
+    assert ch.sides(BUF, 0) == [{}]
+    assert ch.sides(XOR, 0) == [{1: False}, {1: True}]
+    assert ch.sides(XOR, 1) == [{0: False}, {0: True}]
+
+
+@pytest.mark.parametrize("related, pin, side, sense, when", [
+    ("A", "Y", {}, "positive_unate", None),
+    ("A_N", "Y", {}, "negative_unate", None),
+    ("A", "Y_N", {}, "negative_unate", None),
 ])
-def test_sense(logic, related, pin, sense):
-    assert ch.sense(logic, related, pin) == sense
+def test_side_arc_of_the_buffer(related, pin, side, sense, when):
+    work = ch.edges(BUF)
+    arc = ch.side_arc(BUF, work, fake_grids(BUF, work, 0.05), related, pin, 0, side)
+    assert (arc.sense, arc.when) == (sense, when)
 
 
-def test_sense_of_an_unrelated_pin():
+@pytest.mark.parametrize("related, pin, pair, side, sense, when", [
+    ("A", "Y", 0, {1: False}, "positive_unate", "!B & B_N"),
+    ("A", "Y", 0, {1: True}, "negative_unate", "B & !B_N"),
+    ("A_N", "Y", 0, {1: False}, "negative_unate", "!B & B_N"),
+    ("B", "Y", 1, {0: True}, "negative_unate", "A & !A_N"),
+    ("B_N", "Y_N", 1, {0: False}, "positive_unate", "!A & A_N"),
+])
+def test_side_arc_of_the_xor(related, pin, pair, side, sense, when):
+    work = ch.edges(XOR)
+    arc = ch.side_arc(XOR, work, fake_grids(XOR, work, 0.05), related, pin, pair, side)
+    assert (arc.sense, arc.when) == (sense, when)
+
+
+def test_side_arc_takes_its_own_edges():
+    # rise and fall come from the two edges of that side state, not from the other side
+    work = ch.edges(XOR)
+    grids = fake_grids(XOR, work, 0.05)
+    low = ch.side_arc(XOR, work, grids, "A", "Y", 0, {1: False})
+    high = ch.side_arc(XOR, work, grids, "A", "Y", 0, {1: True})
+    index = {(e.pair, e.before): k for k, e in enumerate(work)}
+    assert low.tables["cell_rise"][0][0] == pytest.approx(0.05 + 0.001 * index[(0, (False, False))])
+    assert low.tables["cell_fall"][0][0] == pytest.approx(0.05 + 0.001 * index[(0, (True, False))])
+    assert high.tables["cell_rise"][0][0] == pytest.approx(0.05 + 0.001 * index[(0, (True, True))])
+    assert high.tables["cell_fall"][0][0] == pytest.approx(0.05 + 0.001 * index[(0, (False, True))])
+
+
+def test_side_arc_of_an_unrelated_pin():
     logic = ch.Logic(pairs=(("A", "A_N"), ("B", "B_N")), functions={"Y": "A"})
-    assert ch.sense(logic, "B", "Y") is None
+    work = ch.edges(logic)
+    assert ch.side_arc(logic, work, fake_grids(logic, work, 0.05), "B", "Y", 1, {0: True}) is None
 
 
 def test_when_text():
@@ -165,7 +212,7 @@ def test_nodesets(tmp_path):
 # ----------------------------------------------------------------------------------------------
 # one grid point from a waveform file
 # ----------------------------------------------------------------------------------------------
-VDD, SLEW = 1.2, 0.04                 # V, ns
+VDD, SLEW, LOAD = 1.2, 0.04, 2.5      # V, ns, fF
 FULL = SLEW * 1e-9 / 0.6
 DELAY, TAU = 30e-12, 25e-12           # output edge: start after the input's midpoint, RC
 STATIC, BUMP = 20e-6, 1e-18           # supply current and the charge of its bump
@@ -182,7 +229,7 @@ def output(t, rising, delay=DELAY):
 
 
 def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False):
-    stop = stop if stop is not None else ch.START + FULL + ch.SETTLE
+    stop = stop if stop is not None else ch.stop_time(SLEW, LOAD)
     rows = []
     steps = int(round(stop / 1e-12))
     for n in range(steps + 1):
@@ -204,7 +251,7 @@ def test_measure_point(tmp_path, rising):
     path = tmp_path / "point.txt"
     write_point(path, rising)
     edge = ch.Edge(0, (not rising,), rising)
-    point = ch.measure_point(path, BUF, edge, VDD, SLEW, LEVELS)
+    point = ch.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
     for source in ("A", "A_N"):
         assert point.delays[(source, "Y")] == pytest.approx(DELAY * 1e9, abs=2e-4)
         assert point.delays[(source, "Y_N")] == pytest.approx(DELAY * 1e9, abs=2e-4)
@@ -219,22 +266,22 @@ def test_measure_point_delay_is_not_swapped(tmp_path):
     write_point(short, delay=20e-12)
     write_point(long, delay=60e-12)
     edge = ch.Edge(0, (False,), True)
-    assert ch.measure_point(short, BUF, edge, VDD, SLEW, LEVELS).delays[("A", "Y")] < \
-        ch.measure_point(long, BUF, edge, VDD, SLEW, LEVELS).delays[("A", "Y")]
+    assert ch.measure_point(short, BUF, edge, VDD, SLEW, LOAD, LEVELS).delays[("A", "Y")] < \
+        ch.measure_point(long, BUF, edge, VDD, SLEW, LOAD, LEVELS).delays[("A", "Y")]
 
 
 def test_measure_point_unsettled(tmp_path):
     path = tmp_path / "point.txt"
     write_point(path, unsettled=True)
     with pytest.raises(ch.CharacteriseError, match="has not settled"):
-        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LEVELS)
+        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
 
 
 def test_measure_point_output_never_moves(tmp_path):
     path = tmp_path / "point.txt"
     write_point(path, delay=10e-9)
     with pytest.raises(CheckError, match="never crosses"):
-        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LEVELS)
+        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -257,7 +304,7 @@ def test_measure_point_bad_file(tmp_path, damage, message):
         lines[10] = lines[10].replace("e", "x", 3)
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CheckError, match=message):
-        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LEVELS)
+        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -319,18 +366,20 @@ def power_arcs(rise, fall):
             ("A", "Y_N"): {"rise_power": table, "fall_power": other}}
 
 
-@pytest.mark.parametrize("total, static, tables, failures", [
-    (77.0, 77.0, (0.0, 0.0), 0),
-    (77.0, 77.0, (0.74, 0.0), 0),                 # the edge just inside 1 % of VDD IREF T
-    (77.0, 77.0, (0.76, 0.0), 1),                 # and just past it
-    (77.0, 0.0, (0.0, 0.0), 1),                   # static part not taken off
-    (2 * 77.0, 2 * 77.0, (0.0, 0.0), 1),          # twice the tail current
+@pytest.mark.parametrize("total, static, share, failures", [
+    (1.0, 1.0, 0.0, 0),
+    (1.0, 1.0, 0.98, 0),                          # the edge just inside 1 % of VDD IREF T
+    (1.0, 1.0, 1.02, 1),                          # and just past it
+    (1.0, 1.0, -1.02, 1),
+    (1.0, 0.0, 0.0, 1),                           # static part not taken off
+    (2.0, 2.0, 0.0, 1),                           # twice the tail current
 ])
-def test_energy_failures(total, static, tables, failures):
+def test_energy_failures(total, static, share, failures):
+    # energies as shares of VDD IREF T, the edge's as a share of its 1 % tolerance
     slews, loads = [0.01], [0.5]
-    stop = ch.START + slews[0] * 1e-9 / 0.6 + ch.SETTLE
-    scale = 1.2 * IREF * stop * 1e15 / 77.0
-    values = {"energy0": total * scale, "static0": static * scale}
+    hand = 1.2 * IREF * ch.stop_time(slews[0], loads[0]) * 1e15
+    values = {"energy0": total * hand, "static0": static * hand}
+    tables = (share * arccheck.ENERGY_TOL * hand, 0.0)
     found = arccheck.energy_failures("mcml_buf_1", BUF, ch.Edge(0, (False,), True),
                                      power_arcs(*tables), values, 0, 0, 0, slews, loads, 1.2)
     assert len(found) == failures

@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------------------------
 * mcml_xor2_1.spice  MCML exclusive OR, drive 1, hand-written schematic
 * ----------------------------------------------------------------------------------------------
-* Y = A ^ B. The A pair sits below two cross-connected B pairs, and every pair device is two
-* W 0.9 um fingers, so that the lower pair still steers fully with its sources low at ss, -40 C.
-* XMBA and XMBAN are the balancing devices, source and drain on CS and held on by the A levels,
-* so that A and A_N each drive as much gate as B and B_N (pair, pass gate and balancing device
-* against two pair devices). The tail and footer are two equal halves in parallel.
+* Y = A ^ B. The A pair sits below two cross-connected B pairs. Each A device is two W 0.9 um
+* fingers, so that the lower pair still steers the whole tail with its sources low at ss, 125 C.
+* The A devices then load A and A_N with more gate than the B pairs load B and B_N, and the
+* balancing devices XMBB and XMBBN, source and drain on CS and held on by the B levels, make the
+* input capacitances equal. The tail and footer are two equal halves in parallel.
 
 .subckt mcml_xor2_1 A A_N B B_N Y Y_N VBN VBP SLEEP_N VDD VSS
 
@@ -13,15 +13,11 @@
 XML1    Y       VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u
 XML2    Y_N     VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u
 
-* upper pairs, cross-connected, two fingers each
-XMB1A   Y       B       N1      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMB1B   Y       B       N1      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMBN1A  Y_N     B_N     N1      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMBN1B  Y_N     B_N     N1      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMB2A   Y_N     B       N2      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMB2B   Y_N     B       N2      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMBN2A  Y       B_N     N2      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMBN2B  Y       B_N     N2      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+* upper pairs, cross-connected
+XMB1    Y       B       N1      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMBN1   Y_N     B_N     N1      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMB2    Y_N     B       N2      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMBN2   Y       B_N     N2      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
 * lower pair, two fingers each
 XMAA    N1      A       CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
@@ -29,11 +25,11 @@ XMAB    N1      A       CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMANA   N2      A_N     CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMANB   N2      A_N     CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
-* balancing devices on the A rails, two fingers each
-XMBAA   CS      A       CS      VSS     sg13_lv_nmos  w=0.75u  l=0.13u
-XMBAB   CS      A       CS      VSS     sg13_lv_nmos  w=0.75u  l=0.13u
-XMBANA  CS      A_N     CS      VSS     sg13_lv_nmos  w=0.75u  l=0.13u
-XMBANB  CS      A_N     CS      VSS     sg13_lv_nmos  w=0.75u  l=0.13u
+* balancing devices on the B rails, two fingers each
+XMBBA   CS      B       CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
+XMBBB   CS      B       CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
+XMBBNA  CS      B_N     CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
+XMBBNB  CS      B_N     CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
 
 * tail and footer, two halves
 XMT1    CS      VBN     FT1     VSS     sg13_lv_nmos  w=0.90u  l=0.50u
