@@ -4,8 +4,8 @@
 * Y = A ^ B. The A pair sits below two cross-connected B pairs. Each A device is two W 0.9 um
 * fingers, so that the lower pair still steers the whole tail with its sources low at ss, 125 C.
 * The A devices then load A and A_N with more gate than the B pairs load B and B_N, and the
-* balancing devices XMBB and XMBBN, source and drain on CS and held on by the B levels, make the
-* input capacitances equal. The tail and footer are two equal halves in parallel.
+* balancing devices XMBB and XMBBN, source and drain on VSS and so held on at every MCML level,
+* make the input capacitances equal. The tail and footer are two equal halves in parallel.
 
 .subckt mcml_xor2_1 A A_N B B_N Y Y_N VBN VBP SLEEP_N VDD VSS
 
@@ -26,10 +26,10 @@ XMANA   N2      A_N     CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMANB   N2      A_N     CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
 * balancing devices on the B rails, two fingers each
-XMBBA   CS      B       CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
-XMBBB   CS      B       CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
-XMBBNA  CS      B_N     CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
-XMBBNB  CS      B_N     CS      VSS     sg13_lv_nmos  w=0.50u  l=0.13u
+XMBBA   VSS     B       VSS     VSS     sg13_lv_nmos  w=0.42u  l=0.13u
+XMBBB   VSS     B       VSS     VSS     sg13_lv_nmos  w=0.42u  l=0.13u
+XMBBNA  VSS     B_N     VSS     VSS     sg13_lv_nmos  w=0.42u  l=0.13u
+XMBBNB  VSS     B_N     VSS     VSS     sg13_lv_nmos  w=0.42u  l=0.13u
 
 * tail and footer, two halves
 XMT1    CS      VBN     FT1     VSS     sg13_lv_nmos  w=0.90u  l=0.50u
