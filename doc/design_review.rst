@@ -443,3 +443,87 @@ with the project's own check in its place.
      - make lib, the bias cell's IREF and SLEEP_N capacitances in both Liberty files
      - Yes
 
+
+7 Review of the mcml_xor2_1 Sizing
+==================================
+
+Schematic runs of mcml_xor2_1 showed that the lower A pair does not steer the whole tail when
+every pair device is W 0.9 um, because its sources sit near 0.3 V and the off device still
+conducts at ss, 125 C (swing 253 mV). Two-finger devices in both pairs restored the swing but
+gave an A-arc delay of 136 ps to 148 ps at fanout 1. The chosen sizing keeps the A devices at two
+W 0.9 um fingers and the B devices at one, which leaves A with more input capacitance than B, so
+the balancing devices moved from the A rails to the B rails. This change of the architecture's
+section 4.3 was reviewed first by one reviewer who saw only the specification, the architecture
+and a change note. The findings and their outcome are listed below. The architecture's sentence
+that B loads each rail with two gates and A with one no longer describes the cell, and section 4
+of the datasheet describes the cell as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 14 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists yet
+   * - X1
+     - The swing at tt, 1.2 V, 125 C was 254.9 mV on the schematic, 2 % above the
+       specification's 250 mV, and 249.3 mV at ff, 1.32 V, 125 C, which no row covers. The loss
+       comes from the lower pair, which the one-level replica of the bias cell cannot see.
+     - Serious
+     - None yet. A more resistive load would buy margin at the cost of the A-arc delay, which
+       misses already. The swing rows judge the extracted cell, and a miss stays on the pending
+       list with its value.
+     - xor2_1_swing rows of signoff run
+     - Yes
+   * - X2
+     - The A arc at ss, 1.08 V, 125 C was 115 ps on the schematic against 120 ps, and the
+       extraction adds capacitance on N1 and N2, which set that arc.
+     - Serious
+     - The layout shares the drain diffusion of each A device's two fingers and keeps N1 and N2
+       short. A miss stays on the pending list with its value.
+     - xor2_1_delay rows of signoff run
+     - Yes
+   * - X3
+     - A transitions move N1 and N2 by about 0.22 V, B transitions do not, and the node that is
+       cut off settles slowly, so the charge of a cycle depends on its history (NED and NSD).
+     - Serious
+     - The sizing lowered NED and NSD at tt, 1.2 V, 25 C on the schematic from 1.97 % and
+       0.55 % to 1.11 % and 0.28 %. A weak NMOS from VDD on each of N1 and N2 (W 0.15 um,
+       L 1 um to 4 um) was tried and raised them to 1.19 % to 1.25 %, so it was not kept.
+       Misses stay on the pending list with their values.
+     - xor2_1_ned and xor2_1_nsd rows of the spread bench
+     - Yes
+   * - X4
+     - With source and drain on CS, the balancing device on the low B rail is not inverted at
+       ss, 1.08 V, -40 C (gate drive about 0.39 V with body effect), so the balance held only at
+       the corner where it was measured.
+     - Moderate
+     - Source and drain are on VSS, so the channel is inverted at every MCML level and corner.
+       W 0.42 um per finger gives equal pin capacitance in both Liberty files.
+     - Pin capacitances of lib/mcml_typ_1p20V_25C.lib and lib/mcml_slow_1p08V_125C.lib
+     - Yes
+   * - X5
+     - On CS the balancing devices load the tail node, couple B and B_N into it on any skew,
+       and slow the wake-up.
+     - Moderate
+     - Fixed with X4, as they no longer touch CS.
+     - LVS of signoff run (the devices' nets)
+     - Yes
+   * - X6
+     - The spread bench feeds the drivers from supplies of their own, so it cannot see the
+       balancing devices, whose effect is on the input capacitance.
+     - Moderate
+     - The devices' goal is stated as equal pin capacitance, judged from the Liberty files.
+     - Pin capacitances in the datasheet, section 4
+     - Yes
+   * - X7
+     - A device with source and drain on one net could be dropped by LVS as a shorted dummy.
+     - Minor
+     - Only devices with every terminal on one net are dropped, and the gate is on B or B_N.
+       A wrong gate on a balancing device was made on a copy and failed LVS.
+     - lvs of signoff run
+     - Yes
+
