@@ -1,0 +1,89 @@
+* spread: supply energy of mcml_buf_1, mcml_xor2_1 and sg13g2_xor2_1 in every input transition
+* ----------------------------------------------------------------------------------------------
+* Each cell under test has its own VDD source (vbuf, vxor, vkit), and nothing else draws from
+* it. One mcml_bias on an ideal 20 uA biases the MCML drivers, cells under test and loads, and
+* every output pair is loaded by one mcml_buf_1. The kit's sg13g2_xor2_1 is driven and loaded by
+* sg13g2_buf_1 on a supply of their own. The inputs change in 20 ps at the start of each 1 ns
+* cycle. mcml_buf_1 steps through the states 0 1 1 0 from 1 ns to 5 ns, and then both XORs
+* step together through 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0 (state 2 A + B) from 5 ns to 21 ns,
+* each after holding state 0. So every cell takes each ordered pair of distinct input states
+* once and one cycle with unchanged inputs in every state, and NED and NSD are taken over all
+* of these cycles. benches/spread/post.py reads the states from the cells' inputs, integrates
+* the power of each cell's own source over every cycle and prints NED and NSD in percent.
+
+* mcml_xor2_1 from its schematic until its layout is in the library, which then replaces it
+.include $ROOT/cells/mcml_xor2_1/mcml_xor2_1.spice
+
+* ----------------------------------------------------------------------------------------------
+* MCML cells
+* ----------------------------------------------------------------------------------------------
+* supplies and reference
+vdd     vdd     0       {vdd}
+vbuf    vdd_buf 0       {vdd}
+vxor    vdd_xor 0       {vdd}
+vsleep  sleep_n 0       {vdd}
+iref    vdd     iref    20u
+xbias   iref    sleep_n vbn     vbp     vdd     0       mcml_bias
+
+* driver inputs at the MCML levels
+vin     in      0       pwl(0n {vdd - 0.3} 2n {vdd - 0.3} 2.02n {vdd} 4n {vdd}
++                       4.02n {vdd - 0.3})
+vin_n   in_n    0       pwl(0n {vdd} 2n {vdd} 2.02n {vdd - 0.3} 4n {vdd - 0.3} 4.02n {vdd})
+vina    ina     0       pwl(0n {vdd - 0.3} 8n {vdd - 0.3} 8.02n {vdd} 9n {vdd}
++                       9.02n {vdd - 0.3} 10n {vdd - 0.3} 10.02n {vdd} 11n {vdd}
++                       11.02n {vdd - 0.3} 13n {vdd - 0.3} 13.02n {vdd} 14n {vdd}
++                       14.02n {vdd - 0.3} 15n {vdd - 0.3} 15.02n {vdd} 20n {vdd}
++                       20.02n {vdd - 0.3})
+vina_n  ina_n   0       pwl(0n {vdd} 8n {vdd} 8.02n {vdd - 0.3} 9n {vdd - 0.3} 9.02n {vdd}
++                       10n {vdd} 10.02n {vdd - 0.3} 11n {vdd - 0.3} 11.02n {vdd} 13n {vdd}
++                       13.02n {vdd - 0.3} 14n {vdd - 0.3} 14.02n {vdd} 15n {vdd}
++                       15.02n {vdd - 0.3} 20n {vdd - 0.3} 20.02n {vdd})
+vinb    inb     0       pwl(0n {vdd - 0.3} 6n {vdd - 0.3} 6.02n {vdd} 7n {vdd}
++                       7.02n {vdd - 0.3} 10n {vdd - 0.3} 10.02n {vdd} 13n {vdd}
++                       13.02n {vdd - 0.3} 14n {vdd - 0.3} 14.02n {vdd} 16n {vdd}
++                       16.02n {vdd - 0.3} 18n {vdd - 0.3} 18.02n {vdd} 20n {vdd}
++                       20.02n {vdd - 0.3})
+vinb_n  inb_n   0       pwl(0n {vdd} 6n {vdd} 6.02n {vdd - 0.3} 7n {vdd - 0.3} 7.02n {vdd}
++                       10n {vdd} 10.02n {vdd - 0.3} 13n {vdd - 0.3} 13.02n {vdd} 14n {vdd}
++                       14.02n {vdd - 0.3} 16n {vdd - 0.3} 16.02n {vdd} 18n {vdd}
++                       18.02n {vdd - 0.3} 20n {vdd - 0.3} 20.02n {vdd})
+
+* mcml_buf_1 driven, under test and loaded
+xdrive  in      in_n    a       a_n     vbn     vbp     sleep_n vdd     0       mcml_buf_1
+xbuf    a       a_n     y       y_n     vbn     vbp     sleep_n vdd_buf 0       mcml_buf_1
+xbload  y       y_n     z       z_n     vbn     vbp     sleep_n vdd     0       mcml_buf_1
+
+* mcml_xor2_1 driven, under test and loaded
+xdrivea ina     ina_n   xa      xa_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
+xdriveb inb     inb_n   xb      xb_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
+xxor    xa      xa_n    xb      xb_n    xy      xy_n    vbn     vbp     sleep_n vdd_xor 0
++       mcml_xor2_1
+xxload  xy      xy_n    xz      xz_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
+
+* ----------------------------------------------------------------------------------------------
+* the kit's CMOS XOR
+* ----------------------------------------------------------------------------------------------
+* supplies
+vkdrive vdd_kd  0       {vdd}
+vkit    vdd_kit 0       {vdd}
+
+* driver inputs, rail to rail
+vka     ka_in   0       pwl(0n 0 8n 0 8.02n {vdd} 9n {vdd} 9.02n 0 10n 0 10.02n {vdd} 11n {vdd}
++                       11.02n 0 13n 0 13.02n {vdd} 14n {vdd} 14.02n 0 15n 0 15.02n {vdd}
++                       20n {vdd} 20.02n 0)
+vkb     kb_in   0       pwl(0n 0 6n 0 6.02n {vdd} 7n {vdd} 7.02n 0 10n 0 10.02n {vdd} 13n {vdd}
++                       13.02n 0 14n 0 14.02n {vdd} 16n {vdd} 16.02n 0 18n 0 18.02n {vdd}
++                       20n {vdd} 20.02n 0)
+
+* driven, under test and loaded
+xkdrva  ka      ka_in   vdd_kd  0       sg13g2_buf_1
+xkdrvb  kb      kb_in   vdd_kd  0       sg13g2_buf_1
+xkxor   kx      ka      kb      vdd_kit 0       sg13g2_xor2_1
+xkload  kz      kx      vdd_kd  0       sg13g2_buf_1
+
+.control
+tran 1p 21n 0 5p
+wrdata spread_waves.txt v(vdd_buf) i(vbuf) v(vdd_xor) i(vxor) v(vdd_kit) i(vkit) v(a) v(a_n)
++ v(xa) v(xa_n) v(xb) v(xb_n) v(ka) v(kb)
+.endc
+.end
