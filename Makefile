@@ -5,6 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
 CELLS   := mcml_buf_1 mcml_bias
+KIT     := sg13g2_xor2_1 sg13g2_buf_1
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -16,14 +17,16 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 LIBS     := $(CORNERS:%=build/lib/mcml_%.lib)
 MODELS   := $(CELLS:%=build/verilog/%.v)
+KITNETS  := $(KIT:%=build/extracted/%.spice)
+SPREAD   := build/spread/spread_typ_1p20V_25C.png
 SOURCES  := $(wildcard mcml/*.py)
 CHARACTERISER := mcml/characterise.py mcml/liberty.py mcml/measure.py mcml/opcheck.py
 
 .SECONDEXPANSION:
-.PHONY: all gds gds-fresh lef lib verilog venv test unit extract check-op check-arcs \
+.PHONY: all gds gds-fresh lef lib verilog spread venv test unit extract check-op check-arcs \
         op-corners mismatch signoff update-lef update-lib clean
 
-all: gds lef lib verilog
+all: gds lef lib verilog spread
 
 # ----------------------------------------------------------------------------------------------
 # Python environment
@@ -71,6 +74,10 @@ build/extracted/.done: $(GDS)
 	signoff extract signoff/mcml.toml $(CELLS)
 	touch $@
 
+# the kit's cells of the spread bench, from the kit's own layout
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/mcml.toml sg13g2_$*
+
 lib: $(LIBS)
 
 build/lib/mcml_%.lib: build/extracted/.done $(CHARACTERISER) signoff/mcml.toml $(wildcard lef/*.lef)
@@ -81,6 +88,16 @@ verilog: $(MODELS)
 
 build/verilog/%.v: cells/$$*/$$*.v lib/mcml_typ_1p20V_25C.lib mcml/verilog.py mcml/liberty.py
 	$(PYTHON) -m mcml.verilog --liberty lib/mcml_typ_1p20V_25C.lib --out build/verilog $<
+
+# ----------------------------------------------------------------------------------------------
+# energy per input transition of both XORs, from one run of the spread deck
+# ----------------------------------------------------------------------------------------------
+spread: $(SPREAD)
+
+build/spread/spread_%.png: build/extracted/.done $(KITNETS) benches/spread/spread.sp \
+                           cells/mcml_xor2_1/mcml_xor2_1.spice mcml/spread.py mcml/spreadplot.py \
+                           mcml/measure.py mcml/opcheck.py | $(VENV)/.done
+	$(PYTHON) -m mcml.spreadplot --corner $* --out $@
 
 update-lib: lib
 	cp $(LIBS) lib/
@@ -96,7 +113,7 @@ test: unit check-op check-arcs signoff
 unit: | $(VENV)/.done
 	$(PYTHON) -m pytest -q -m "not ngspice" tests
 
-extract: build/extracted/.done
+extract: build/extracted/.done $(KITNETS)
 
 OPCHECK := $(PYTHON) -m mcml.opcheck
 
@@ -150,4 +167,4 @@ signoff: all
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/signoff build/op build/lib build/verilog \
-	    build/characterise build/arccheck
+	    build/characterise build/arccheck build/spread
