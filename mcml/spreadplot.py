@@ -46,8 +46,8 @@ def plot(energies, corner, out):
         nsd = spread.nsd(cell.values())
         axis.set_title(f"{title}\nNED {ned:.2f} %, NSD {nsd:.2f} %")
         axis.set_xlabel("input transition (A B before \u2192 after), grey: inputs unchanged")
-        axis.set_ylabel("energy from the cell's own VDD in the 1 ns cycle (fJ)"
-                        + (", axis not from 0" if zoomed else ""))
+        axis.set_ylabel("energy from own VDD per cycle (fJ)"
+                        + (", not from 0" if zoomed else ""))
         axis.grid(axis="y", linewidth=0.3)
     figure.suptitle(f"Supply energy per input transition, {corner}")
     out = Path(out)
