@@ -403,10 +403,11 @@ def test_mcml_energy_against_tail(spread_run):
 
 
 def liberty_capacitance(cell, pin):
-    # the pin's capacitance in pF, from the kit's Liberty
+    # the pin's capacitance in farads, from the kit's Liberty, which gives it in pF
     text = KIT_LIB.read_text()
-    start = text.index(f"cell ({cell})")
-    found = re.compile(rf"pin \({pin}\)\s*\{{[^}}]*?\bcapacitance : ([0-9.eE+-]+);").search(text, start)
+    start = text.find(f"cell ({cell})")
+    pattern = re.compile(rf"pin \({pin}\)\s*\{{[^}}]*?\bcapacitance : ([0-9.eE+-]+);")
+    found = pattern.search(text, start) if start >= 0 else None
     if found is None:
         raise MeasureError(f"{KIT_LIB.name} gives no capacitance of {cell} pin {pin}")
     return float(found.group(1)) * 1e-12
