@@ -110,6 +110,17 @@ def value_at(times, values, t):
     raise MeasureError(f"{t * 1e12:.1f} ps was not found")
 
 
+def peak_to_peak(times, values, start, stop):
+    # greatest less least over [start, stop], the ends interpolated
+    _check(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start * 1e12:.1f} ps to {stop * 1e12:.1f} ps lies outside"
+                           f" the waveform")
+    inside = [value_at(times, values, start), value_at(times, values, stop)]
+    inside += [v for t, v in zip(times, values) if start < t < stop]
+    return max(inside) - min(inside)
+
+
 # ----------------------------------------------------------------------------------------------
 # integrals
 # ----------------------------------------------------------------------------------------------

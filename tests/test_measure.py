@@ -202,6 +202,22 @@ def test_value_at_outside(t):
         measure.value_at(*TRIANGLE, t)
 
 
+@pytest.mark.parametrize("start, stop, expected", [(0.0, 4 * NS, 1.0), (0.25 * NS, 0.75 * NS, 0.5),
+                                                   (0.5 * NS, 1.5 * NS, 0.5),
+                                                   (0.9 * NS, 3.1 * NS, 1.0)],
+                         ids=["whole", "inside one segment", "over a peak", "over a trough"])
+def test_peak_to_peak(start, stop, expected):
+    assert measure.peak_to_peak(*TRIANGLE, start, stop) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("start, stop", [(-PS, 1 * NS), (1 * NS, 4 * NS + PS), (2 * NS, 2 * NS),
+                                         (math.nan, 1 * NS)],
+                         ids=["before the start", "after the end", "empty", "nan"])
+def test_peak_to_peak_window_outside(start, stop):
+    with pytest.raises(MeasureError, match="lies outside the waveform"):
+        measure.peak_to_peak(*TRIANGLE, start, stop)
+
+
 # ----------------------------------------------------------------------------------------------
 # integrals
 # ----------------------------------------------------------------------------------------------
