@@ -8,10 +8,9 @@ from . import benches, measure
 from .measure import MeasureError
 from .opcheck import CheckError
 
-# each cell's columns: the driver's ideal inputs, then the cell's outputs
-CELLS = {"mcml_buf_1":  ("in", "in_n", "y", "y_n"),
-         "mcml_xor2_1": ("xor_ina", "xor_ina_n", "xor_y", "xor_y_n")}
-COLUMNS = tuple(name for columns in CELLS.values() for name in columns)
+# each cell's toggling pair, at its driver's ideal inputs; the outputs are those of the swing bench
+CELLS   = {"mcml_buf_1": ("in", "in_n"), "mcml_xor2_1": ("xor_ina", "xor_ina_n")}
+COLUMNS = tuple(name for cell in CELLS for name in (*CELLS[cell], *benches.OUTPUTS[cell]))
 
 STATIC_WAVES = "toggle_static.txt"
 STEP_WAVES   = "toggle_{}.txt"
@@ -38,8 +37,7 @@ STATES = (("a_high", 1.0, 10e-9),
 # ----------------------------------------------------------------------------------------------
 def static_swing(times, waves, cell):
     # the settled swings of both states added, the peak-to-peak of a slow square wave
-    _, _, y, y_n = CELLS[cell]
-    found = benches.state_swings(times, {"y": waves[y], "y_n": waves[y_n]}, STATES)
+    found = benches.state_swings(times, waves, cell, STATES)
     return sum(found.values())
 
 
@@ -50,7 +48,7 @@ def falling_crossings(times, values):
 
 def input_period(times, waves, cell):
     # the mean spacing of the falling edges of the driver's input pair, which must be even
-    a, a_n, _, _ = CELLS[cell]
+    a, a_n = CELLS[cell]
     edges = falling_crossings(times, benches.difference(waves[a], waves[a_n]))
     if len(edges) < 3:
         raise MeasureError(f"the input of {cell} falls {len(edges)} times, too few for a period")
@@ -64,7 +62,7 @@ def input_period(times, waves, cell):
 
 def toggled(times, waves, cell, name="waveform"):
     # rate and peak-to-peak of V(Y) - V(Y_N) over the last periods, which must be periodic
-    _, _, y, y_n = CELLS[cell]
+    y, y_n = benches.OUTPUTS[cell]
     period = input_period(times, waves, cell)
     # ngspice hands the deck's stop time and rate to tran and alterparam with six digits, so a
     # whole run can end a few parts in a million before its last period

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# test_benches.py  swing, tail and delay figures of mcml_buf_1
+# test_benches.py  swing, tail and delay figures of the cells
 # ----------------------------------------------------------------------------------------------
 import subprocess
 import sys
@@ -18,7 +18,11 @@ LIMITS = {row["name"]: row for row in
           tomllib.loads((ROOT / "signoff/mcml.limits.toml").read_text())["spec"]}
 
 STATE_TIMES = [i * 0.1e-9 for i in range(401)]     # 0 to 40 ns
-DELAY_TIMES = [i * 1e-12 for i in range(6001)]     # 0 to 6 ns
+DELAY_TIMES = [i * 1e-12 for i in range(18001)]    # 0 to 18 ns
+XOR         = "mcml_xor2_1"
+KIT         = benches.KIT_XOR
+XOR_STATES  = [name for name, _, _ in benches.STATES[XOR]]
+XOR_ARCS    = [name for name, _, _, _ in benches.XOR_ARCS]
 
 
 def write(path, columns, times):
@@ -34,6 +38,19 @@ def in_state(t, first, second, slope=0.0):
     if t < 20.05e-9:
         return first
     return second + slope * (t - 20e-9) * 1e9
+
+
+def xor_state(t, values):
+    # the value of the state of mcml_xor2_1 at t, its inputs switching at 10, 20 and 30 ns
+    return values[min(3, max(0, int((t - 0.05e-9) // 10e-9)))]
+
+
+def xor_swings(swings=None):
+    # V(XOR_Y) and V(XOR_Y_N) with each state's swing in the sense that A ^ B gives
+    swings = swings or {}
+    signed = [sign * swings.get(name, 0.31) for name, sign, _ in benches.STATES[XOR]]
+    difference = [xor_state(t, signed) for t in STATE_TIMES]
+    return ([VDD - 0.15 + d / 2 for d in difference], [VDD - 0.15 - d / 2 for d in difference])
 
 
 # ----------------------------------------------------------------------------------------------
@@ -72,12 +89,13 @@ def test_pick_from_nothing_fails(pick):
 # ----------------------------------------------------------------------------------------------
 # swing
 # ----------------------------------------------------------------------------------------------
-def swing_file(folder, high=0.31, low=0.31, slope=0.0):
+def swing_file(folder, high=0.31, low=0.31, slope=0.0, xor=None):
     # A high: Y at VDD and Y_N below it by high; A low: the other way round by low
     y = [in_state(t, VDD, VDD - low, slope) for t in STATE_TIMES]
     y_n = [in_state(t, VDD - high, VDD) for t in STATE_TIMES]
     vbp = [0.37 for _ in STATE_TIMES]
-    return write(Path(folder) / benches.SWING_WAVES, [y, y_n, vbp], STATE_TIMES)
+    return write(Path(folder) / benches.SWING_WAVES, [y, y_n, vbp, *xor_swings(xor)],
+                 STATE_TIMES)
 
 
 @pytest.mark.parametrize("high, low", [(0.30, 0.32), (0.32, 0.30)])
@@ -101,9 +119,43 @@ def test_swing_just_past_limit(tmp_path, bound, past):
     assert not row["min"] <= found <= row["max"]
 
 
+@pytest.mark.parametrize("least", XOR_STATES)
+def test_xor_swing_least_of_four(tmp_path, least):
+    # one state 20 mV below the others, which differ among themselves
+    swings = {name: 0.32 + 0.005 * i for i, name in enumerate(XOR_STATES)}
+    swings[least] = 0.30
+    swing_file(tmp_path, xor=swings)
+    found = benches.swing_figures(tmp_path)
+    assert found["mcml_xor2_1_mv"] == pytest.approx(300.0)
+    for name, swing in swings.items():
+        assert found[f"mcml_xor2_1_{name}_mv"] == pytest.approx(swing * 1e3)
+    assert found["mcml_buf_1_mv"] == pytest.approx(310.0)
+
+
+@pytest.mark.parametrize("bound, past", [("min", -0.1), ("max", 0.1)])
+def test_xor_swing_just_past_limit(tmp_path, bound, past):
+    limit = LIMITS["xor2_1_swing"][bound]
+    least = (limit + past) * 1e-3
+    swing_file(tmp_path, xor={name: least + 0.05 * (name != "a_low_b_low")
+                              for name in XOR_STATES})
+    found = benches.swing_figures(tmp_path)["mcml_xor2_1_mv"]
+    assert found == pytest.approx(limit + past, abs=1e-6)
+    row = LIMITS["xor2_1_swing"]
+    assert not row["min"] <= found <= row["max"]
+
+
 def test_swing_of_output_not_following_fails(tmp_path):
     swing_file(tmp_path, high=-0.31)
-    with pytest.raises(MeasureError, match="with a_high, so Y does not follow A"):
+    with pytest.raises(MeasureError, match="with a_high, so Y does not follow A$"):
+        benches.swing_figures(tmp_path)
+
+
+@pytest.mark.parametrize("state", ["a_high_b_high", "a_high_b_low"])
+def test_xor_swing_of_output_not_following_fails(tmp_path, state):
+    # Y as the inverse of A ^ B in one state
+    swing_file(tmp_path, xor={state: -0.31})
+    with pytest.raises(MeasureError, match=f"of mcml_xor2_1 is .* with {state}, so Y does not"
+                                           r" follow A \^ B"):
         benches.swing_figures(tmp_path)
 
 
@@ -112,8 +164,8 @@ def test_swing_settled(tmp_path, slope, fails):
     # the two 2 ns windows' means differ by twice the slope per ns, against 1 mV
     swing_file(tmp_path, slope=slope)
     if fails:
-        with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(a_low\) moves by .* has not"
-                                               " settled"):
+        with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) of mcml_buf_1 \(a_low\)"
+                                               " moves by .* has not settled"):
             benches.swing_figures(tmp_path)
     else:
         assert benches.swing_figures(tmp_path)["mcml_buf_1_a_low_mv"] < 310.0
@@ -122,9 +174,12 @@ def test_swing_settled(tmp_path, slope, fails):
 # ----------------------------------------------------------------------------------------------
 # tail
 # ----------------------------------------------------------------------------------------------
-def tail_file(folder, high=20e-6, low=20e-6, slope=0.0):
+def tail_file(folder, high=20e-6, low=20e-6, slope=0.0, xor=None):
     current = [in_state(t, high, low, slope) for t in STATE_TIMES]
-    return write(Path(folder) / benches.TAIL_WAVES, [current], STATE_TIMES)
+    xor = xor or {}
+    xor_current = [xor_state(t, [xor.get(name, 20e-6) for name in XOR_STATES])
+                   for t in STATE_TIMES]
+    return write(Path(folder) / benches.TAIL_WAVES, [current, xor_current], STATE_TIMES)
 
 
 @pytest.mark.parametrize("high, low, expected", [(18.0, 22.5, 22.5), (22.5, 18.0, 22.5),
@@ -147,11 +202,35 @@ def test_tail_just_past_limit(tmp_path, bound, past):
     assert not row["min"] <= found <= row["max"]
 
 
+@pytest.mark.parametrize("farthest, value", [(name, value) for name in XOR_STATES
+                                             for value in (17.5, 22.5)])
+def test_xor_tail_farthest_of_four(tmp_path, farthest, value):
+    # one state 2.5 uA from 20 uA on either side, the others nearer on both sides
+    currents = dict(zip(XOR_STATES, (19.0, 21.0, 19.5, 20.8)))
+    currents[farthest] = value
+    tail_file(tmp_path, xor={name: current * 1e-6 for name, current in currents.items()})
+    found = benches.tail_figures(tmp_path)
+    assert found["mcml_xor2_1_ua"] == pytest.approx(value)
+    for name, current in currents.items():
+        assert found[f"mcml_xor2_1_{name}_ua"] == pytest.approx(current)
+
+
+@pytest.mark.parametrize("bound, past", [("min", -0.1), ("max", 0.1)])
+def test_xor_tail_just_past_limit(tmp_path, bound, past):
+    limit = LIMITS["xor2_1_tail"][bound]
+    tail_file(tmp_path, xor={"a_low_b_low": (limit + past) * 1e-6})
+    found = benches.tail_figures(tmp_path)["mcml_xor2_1_ua"]
+    assert found == pytest.approx(limit + past, abs=1e-6)
+    row = LIMITS["xor2_1_tail"]
+    assert not row["min"] <= found <= row["max"]
+
+
 @pytest.mark.parametrize("slope, fails", [(0.04e-6, False), (0.06e-6, True)])
 def test_tail_settled(tmp_path, slope, fails):
     tail_file(tmp_path, slope=slope)
     if fails:
-        with pytest.raises(MeasureError, match=r"I\(VDD\) \(a_low\) moves by .* has not settled"):
+        with pytest.raises(MeasureError, match=r"I\(VDD\) of mcml_buf_1 \(a_low\) moves by .* has"
+                                               " not settled"):
             benches.tail_figures(tmp_path)
     else:
         assert benches.tail_figures(tmp_path)["mcml_buf_1_ua"] > 20.0
@@ -168,8 +247,33 @@ def ramp(t, start, first, last, length=40e-12):
     return first + (last - first) * (t - start) / length
 
 
-def delay_file(folder, fall=50e-12, rise=60e-12, follows=True):
-    # A falls from 2 ns and rises from 4 ns; Y follows each edge later by fall or rise
+def levels(t, first, events, length=40e-12):
+    # first, then each (start, level) of events in turn, reached by a ramp of length
+    value = first
+    for start, level in events:
+        if t <= start:
+            break
+        value = ramp(t, start, value, level, length)
+    return value
+
+
+def xor_events(delays, high, low, output_length=40e-12):
+    # A, B and Y of either XOR2 over the arcs, Y later than its input by each arc's delay
+    events = {"a": [], "b": [], "y": []}
+    state = {"a": True, "b": True}
+    for i, (name, pin, rising, _) in enumerate(benches.XOR_ARCS):
+        start = benches.ARC_SPACING * (i + 1)
+        state[pin] = rising
+        events[pin].append((start, high if rising else low))
+        events["y"].append((start + 20e-12 + delays.get(name, 60e-12) - output_length / 2,
+                            high if state["a"] != state["b"] else low))
+    return events
+
+
+def delay_file(folder, fall=50e-12, rise=60e-12, follows=True, xor=None, kit=None,
+               kit_vdd=VDD, kit_output=40e-12):
+    # A falls from 2 ns and rises from 4 ns; Y follows each edge later by fall or rise. The
+    # XOR2s take their arcs with the delays of xor and kit, 60 ps and 30 ps unless given.
     low = VDD - LEVEL
     a = [ramp(t, 2e-9, VDD, low) if t < 3e-9 else ramp(t, 4e-9, low, VDD) for t in DELAY_TIMES]
     y = [ramp(t, 2e-9 + fall, VDD, low) if t < 3e-9 else ramp(t, 4e-9 + rise, low, VDD)
@@ -177,6 +281,20 @@ def delay_file(folder, fall=50e-12, rise=60e-12, follows=True):
     if not follows:
         y = [2 * VDD - LEVEL - v for v in y]
     columns = [a, [2 * VDD - LEVEL - v for v in a], y, [2 * VDD - LEVEL - v for v in y]]
+
+    events = xor_events(xor or {}, VDD, low)
+    for pin in ("a", "b", "y"):
+        first = low if pin == "y" else VDD
+        wave = [levels(t, first, events[pin]) for t in DELAY_TIMES]
+        columns += [wave, [2 * VDD - LEVEL - v for v in wave]]
+
+    events = xor_events({name: 30e-12 for name in XOR_ARCS} | (kit or {}), kit_vdd, 0.0,
+                        kit_output)
+    for pin in ("a", "b", "y"):
+        first = 0.0 if pin == "y" else kit_vdd
+        length = kit_output if pin == "y" else 40e-12
+        columns.append([levels(t, first, events[pin], length) for t in DELAY_TIMES])
+    columns.append([kit_vdd for _ in DELAY_TIMES])
     return write(Path(folder) / benches.DELAY_WAVES, columns, DELAY_TIMES)
 
 
@@ -189,20 +307,53 @@ def test_delay_worst_either_order(tmp_path, fall, rise):
     assert found["mcml_buf_1_rise_ps"] == pytest.approx(rise, abs=1e-6)
 
 
-def test_delay_just_past_limit(tmp_path):
-    limit = LIMITS["buf_1_delay"]["max"]
-    delay_file(tmp_path, 50e-12, (limit + 0.1) * 1e-12)
-    found = benches.delay_figures(tmp_path)["mcml_buf_1_ps"]
-    assert found == pytest.approx(limit + 0.1, abs=1e-6)
+@pytest.mark.parametrize("cell", [XOR, KIT])
+@pytest.mark.parametrize("worst", [XOR_ARCS[0], XOR_ARCS[3], XOR_ARCS[-1]],
+                         ids=["first arc", "middle arc", "last arc"])
+def test_xor_delay_worst_of_eight(tmp_path, cell, worst):
+    # every arc its own delay, the worst 20 ps above the next
+    delays = {name: (40 + 2 * i) * 1e-12 for i, name in enumerate(XOR_ARCS)}
+    delays[worst] = 80e-12
+    delay_file(tmp_path, **{"xor" if cell == XOR else "kit": delays})
+    found = benches.delay_figures(tmp_path)
+    assert found[f"{cell}_ps"] == pytest.approx(80.0, abs=1e-6)
+    for name, delay in delays.items():
+        assert found[f"{cell}_{name}_ps"] == pytest.approx(delay * 1e12, abs=1e-6)
+    other = KIT if cell == XOR else XOR
+    assert found[f"{other}_ps"] == pytest.approx(60.0 if other == XOR else 30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("kit_vdd", [1.20, 1.08])
+def test_kit_delay_at_half_its_supply(tmp_path, kit_vdd):
+    # an output edge of 100 ps crosses half the supply at its middle, so it reads 30 ps at
+    # 1.08 V only if the threshold follows the supply
+    delay_file(tmp_path, kit_vdd=kit_vdd, kit_output=100e-12)
+    found = benches.delay_figures(tmp_path)
+    for name in XOR_ARCS:
+        assert found[f"{KIT}_{name}_ps"] == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("row, cell, past", [("buf_1_delay", "mcml_buf_1", 0.1),
+                                             ("xor2_1_delay", XOR, 0.1),
+                                             ("kit_xor2_delay", KIT, 0.1)])
+def test_delay_just_past_limit(tmp_path, row, cell, past):
+    limit = LIMITS[row]["max"]
+    late = (limit + past) * 1e-12
+    if cell == "mcml_buf_1":
+        delay_file(tmp_path, 50e-12, late)
+    else:
+        delay_file(tmp_path, **{"xor" if cell == XOR else "kit": {"b_rise_a_low": late}})
+    found = benches.delay_figures(tmp_path)[f"{cell}_ps"]
+    assert found == pytest.approx(limit + past, abs=1e-6)
     assert found > limit
 
 
 def test_delay_of_output_not_switching_fails(tmp_path):
     delay_file(tmp_path)
-    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, ("a", "a_n", "y", "y_n"))
+    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, benches.DELAY_COLUMNS)
     waves["y"], waves["y_n"] = [VDD] * len(times), [VDD - LEVEL] * len(times)
     with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(fall\) never crosses"):
-        benches.edge_delays(times, waves)
+        benches.edge_delays(times, waves, benches.EDGES["mcml_buf_1"])
 
 
 def test_delay_of_inverted_output_fails(tmp_path):
@@ -212,19 +363,50 @@ def test_delay_of_inverted_output_fails(tmp_path):
         benches.delay_figures(tmp_path)
 
 
+@pytest.mark.parametrize("cell, label", [(XOR, r"V\(XOR_Y\) - V\(XOR_Y_N\)"),
+                                         (KIT, r"V\(KIT_X\) - VDD/2")])
+def test_xor_delay_of_inverted_output_fails(tmp_path, cell, label):
+    # Y as the inverse of A ^ B: its first edge, at 2 ns, falls where the arc's output rises
+    delay_file(tmp_path)
+    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, benches.DELAY_COLUMNS)
+    waves["kit_half"] = [v / 2 for v in waves["vdd_kit"]]
+    if cell == XOR:
+        waves["xor_y"], waves["xor_y_n"] = waves["xor_y_n"], waves["xor_y"]
+    else:
+        waves["kit_x"] = [VDD - v for v in waves["kit_x"]]
+    with pytest.raises(MeasureError, match=label + r" \(a_fall_b_high\) crosses 0 V at 4\.0.*"
+                                                   " after the edge's end"):
+        benches.edge_delays(times, waves, benches.EDGES[cell])
+
+
 def test_delay_after_edge_end_fails(tmp_path):
     delay_file(tmp_path)
-    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, ("a", "a_n", "y", "y_n"))
+    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, benches.DELAY_COLUMNS)
+    edges = (("fall", ("a", "a_n"), ("y", "y_n"), False, False, 2e-9, 2.05e-9),)
     with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(fall\) crosses 0 V at 2\.070"):
-        benches.edge_delays(times, waves, (("fall", False, 2e-9, 2.05e-9),))
+        benches.edge_delays(times, waves, edges)
+
+
+def test_xor_arcs_cover_every_arc_once():
+    # each input switching both ways with the other held at both levels, and Y = A ^ B
+    state, seen = {"a": True, "b": True}, set()
+    for name, pin, rising, output_rising in benches.XOR_ARCS:
+        other = "b" if pin == "a" else "a"
+        assert state[pin] != rising
+        state[pin] = rising
+        assert name == f"{pin}_{'rise' if rising else 'fall'}_{other}_" + \
+            ("high" if state[other] else "low")
+        assert output_rising == (state["a"] != state["b"])
+        seen.add((pin, rising, state[other]))
+    assert len(seen) == 8
 
 
 # ----------------------------------------------------------------------------------------------
 # the waveform files
 # ----------------------------------------------------------------------------------------------
-FILES = {"swing": (benches.SWING_WAVES, 3, benches.swing_figures),
-         "tail":  (benches.TAIL_WAVES, 1, benches.tail_figures),
-         "delay": (benches.DELAY_WAVES, 4, benches.delay_figures)}
+FILES = {"swing": (benches.SWING_WAVES, len(benches.SWING_COLUMNS), benches.swing_figures),
+         "tail":  (benches.TAIL_WAVES, len(benches.TAIL_COLUMNS), benches.tail_figures),
+         "delay": (benches.DELAY_WAVES, len(benches.DELAY_COLUMNS), benches.delay_figures)}
 
 
 def rows(count, times):
@@ -276,9 +458,16 @@ def test_swing_file_cut_mid_state(tmp_path):
 # ----------------------------------------------------------------------------------------------
 # the post scripts as signoff runs them
 # ----------------------------------------------------------------------------------------------
-POSTED = {"swing": (swing_file, ["mcml_buf_1_mv", "mcml_buf_1_a_high_mv", "mcml_buf_1_a_low_mv"]),
-          "tail":  (tail_file, ["mcml_buf_1_ua", "mcml_buf_1_a_high_ua", "mcml_buf_1_a_low_ua"]),
-          "delay": (delay_file, ["mcml_buf_1_ps", "mcml_buf_1_fall_ps", "mcml_buf_1_rise_ps"])}
+def posted(unit, buf_names, xor_names, kit=False):
+    names = [f"mcml_buf_1_{unit}"] + [f"mcml_buf_1_{name}_{unit}" for name in buf_names]
+    for cell in [XOR] + [KIT] * kit:
+        names += [f"{cell}_{unit}"] + [f"{cell}_{name}_{unit}" for name in xor_names]
+    return names
+
+
+POSTED = {"swing": (swing_file, posted("mv", ["a_high", "a_low"], XOR_STATES)),
+          "tail":  (tail_file, posted("ua", ["a_high", "a_low"], XOR_STATES)),
+          "delay": (delay_file, posted("ps", ["fall", "rise"], XOR_ARCS, kit=True))}
 
 
 def post(bench, env):
@@ -315,6 +504,10 @@ def test_post_fails_without_folder(bench):
 # ----------------------------------------------------------------------------------------------
 CORNER     = "typ_1p20V_25C"
 EXTRACTED  = [ROOT / "build/extracted/mcml_bias.spice", ROOT / "build/extracted/mcml_buf_1.spice"]
+# the decks also hold mcml_xor2_1 and the kit's XOR2, which these tests do not judge, so their
+# schematics serve
+PASSENGERS = [ROOT / "cells/mcml_xor2_1/mcml_xor2_1.spice",
+              opcheck.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
 SWING_TOL  = 0.15          # swing against the tail times one load's resistance
 DELAY_TOL  = 0.35          # delay against 0.69 R C
 
@@ -349,7 +542,8 @@ def wire_capacitance(netlist, net):
 def bench_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
     for bench in ("swing", "tail", "delay"):
-        opcheck.run(bench_template(bench, folder), CORNER, EXTRACTED, (), folder / bench)
+        opcheck.run(bench_template(bench, folder), CORNER, EXTRACTED + PASSENGERS, (),
+                    folder / bench)
     return folder
 
 
@@ -358,11 +552,12 @@ def test_swing_against_load_alone(bench_runs, tmp_path):
     # each state's swing against its tail times the resistance of one load PMOS, run alone at
     # the bench's VBP with its drain swept, at that tail (extracted netlists, typ_1p20V_25C)
     times, waves = measure.read_columns(bench_runs / "swing" / benches.SWING_WAVES,
-                                        ("y", "y_n", "vbp"))
-    swings = benches.state_swings(times, waves)
-    vbp = benches.settled(times, waves["vbp"], benches.STATES[0][2], benches.SWING_DRIFT)
+                                        benches.SWING_COLUMNS)
+    swings = benches.state_swings(times, waves, "mcml_buf_1")
+    vbp = benches.settled(times, waves["vbp"], benches.STATES["mcml_buf_1"][0][2],
+                          benches.SWING_DRIFT)
     tails = benches.state_tails(*measure.read_columns(bench_runs / "tail" / benches.TAIL_WAVES,
-                                                      ("i_vdut",)))
+                                                      benches.TAIL_COLUMNS), "mcml_buf_1")
     load = schematic.read(opcheck.BUFFER).device("XML1")
     assert (load.model, load.w, load.l) == ("sg13_lv_pmos", 0.6, 0.2)
     opcheck.run(ROOT / "tests/cases/case_load_dc.sp", CORNER, [], (), tmp_path,

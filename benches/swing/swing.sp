@@ -1,13 +1,20 @@
-* swing: settled differential output swing of mcml_buf_1 in both input states
+* swing: settled differential output swing of mcml_buf_1 and mcml_xor2_1 in every input state
 * ----------------------------------------------------------------------------------------------
-* One mcml_bias on an ideal 20 uA biases the driver, the cell under test (xdut) and its load of
-* one mcml_buf_1. The driver's inputs hold A high for 20 ns, then A low for 20 ns.
-* benches/swing/post.py takes the settled swing at the end of each state and prints the least.
+* Each cell under test (xdut, xxdut) has a fixture of its own: one mcml_bias on an ideal 20 uA,
+* a driver mcml_buf_1 on each input pair and a load of one mcml_buf_1. The driver of mcml_buf_1
+* holds A high for 20 ns, then A low for 20 ns. Those of mcml_xor2_1 step one input at a time
+* through A and B high, A low, B low and A high again, 10 ns each. benches/swing/post.py takes
+* the settled swing at the end of each state and prints each cell's least.
 
-* supplies and reference
+* supplies
 vdd     vdd     0       {vdd}
 vdut    vdd     vdd_dut 0
+vxdut   vdd     vdd_xor 0
 vsleep  sleep_n 0       {vdd}
+
+* ----------------------------------------------------------------------------------------------
+* mcml_buf_1
+* ----------------------------------------------------------------------------------------------
 iref    vdd     iref    20u
 xbias   iref    sleep_n vbn     vbp     vdd     0       mcml_bias
 
@@ -20,8 +27,26 @@ xdrive  in      in_n    a       a_n     vbn     vbp     sleep_n vdd     0       
 xdut    a       a_n     y       y_n     vbn     vbp     sleep_n vdd_dut 0       mcml_buf_1
 xload   y       y_n     z       z_n     vbn     vbp     sleep_n vdd     0       mcml_buf_1
 
+* ----------------------------------------------------------------------------------------------
+* mcml_xor2_1
+* ----------------------------------------------------------------------------------------------
+ixref   vdd     xor_iref 20u
+xxbias  xor_iref sleep_n xor_vbn xor_vbp vdd    0       mcml_bias
+
+* driver inputs, A falling at 10 ns and rising at 30 ns, B falling at 20 ns
+vxina   xor_ina   0     pwl(0 {vdd} 10n {vdd} 10.05n {vdd - 0.3} 30n {vdd - 0.3} 30.05n {vdd})
+vxina_n xor_ina_n 0     pwl(0 {vdd - 0.3} 10n {vdd - 0.3} 10.05n {vdd} 30n {vdd} 30.05n {vdd - 0.3})
+vxinb   xor_inb   0     pwl(0 {vdd} 20n {vdd} 20.05n {vdd - 0.3})
+vxinb_n xor_inb_n 0     pwl(0 {vdd - 0.3} 20n {vdd - 0.3} 20.05n {vdd})
+
+* drivers, cell under test and load
+xxdrva  xor_ina xor_ina_n xor_a xor_a_n xor_vbn xor_vbp sleep_n vdd 0 mcml_buf_1
+xxdrvb  xor_inb xor_inb_n xor_b xor_b_n xor_vbn xor_vbp sleep_n vdd 0 mcml_buf_1
+xxdut   xor_a xor_a_n xor_b xor_b_n xor_y xor_y_n xor_vbn xor_vbp sleep_n vdd_xor 0 mcml_xor2_1
+xxload  xor_y xor_y_n xor_z xor_z_n xor_vbn xor_vbp sleep_n vdd 0 mcml_buf_1
+
 .control
 tran 10p 40n 0 50p
-wrdata swing_waves.txt v(y) v(y_n) v(vbp)
+wrdata swing_waves.txt v(y) v(y_n) v(vbp) v(xor_y) v(xor_y_n)
 .endc
 .end
