@@ -8,7 +8,7 @@ from . import benches, measure
 from .measure import MeasureError
 from .opcheck import CheckError
 
-# each cell's toggling pair, at its driver's ideal inputs; the outputs are those of the swing bench
+# each cell's toggling pair at its driver's ideal inputs, its outputs those of the swing bench
 CELLS   = {"mcml_buf_1": ("in", "in_n"), "mcml_xor2_1": ("xor_ina", "xor_ina_n")}
 COLUMNS = tuple(name for cell in CELLS for name in (*CELLS[cell], *benches.OUTPUTS[cell]))
 
@@ -16,16 +16,16 @@ STATIC_WAVES = "toggle_static.txt"
 STEP_WAVES   = "toggle_{}.txt"
 
 # the search of benches/toggle/toggle.sp
-STEPS    = 8            # bisection steps
-BOTTOM   = 0.5e9        # Hz
-TOP      = 20e9
-SETTLE   = 1e-9         # time before the counted periods
-PERIODS  = 6            # periods after SETTLE; the last two are measured, the two before checked
-MEASURED = 2
-SHARE    = 0.8          # of the static swing
-PERIODIC_DRIFT = 2e-3   # most that the peak-to-peak may move between the last two pairs of periods
-EVEN_PERIODS   = 0.01   # most that one input period may differ from their mean
-SHORT_END      = 1e-4   # share by which a run may end before its last period
+STEPS          = 8        # bisection steps
+BOTTOM         = 0.5e9    # Hz
+TOP            = 20e9
+SETTLE         = 1e-9     # time before the counted periods
+PERIODS        = 6        # periods after SETTLE, the last two measured and the two before checked
+MEASURED       = 2
+SHARE          = 0.8      # of the static swing
+PERIODIC_DRIFT = 2e-3     # most that the peak-to-peak may move between two pairs of periods
+EVEN_PERIODS   = 0.01     # most that one input period may differ from their mean
+SHORT_END      = 1e-4     # share by which a run may end before its last period
 
 # static states: name, sign of V(Y) - V(Y_N), end of the state
 STATES = (("a_high", 1.0, 10e-9),

@@ -21,8 +21,10 @@ vsleep  sleep_n 0       {vdd}
 iref    vdd     iref    20u
 xbias   iref    sleep_n vbn     vbp     vdd     0       mcml_bias
 
-vin     in      0       pulse({vdd} {vdd - 0.3} {0.5 / rate_buf} 10p 10p {0.5 / rate_buf - 10p} {1 / rate_buf})
-vin_n   in_n    0       pulse({vdd - 0.3} {vdd} {0.5 / rate_buf} 10p 10p {0.5 / rate_buf - 10p} {1 / rate_buf})
+vin     in      0       pulse({vdd} {vdd - 0.3} {0.5 / rate_buf} 10p 10p
++                       {0.5 / rate_buf - 10p} {1 / rate_buf})
+vin_n   in_n    0       pulse({vdd - 0.3} {vdd} {0.5 / rate_buf} 10p 10p
++                       {0.5 / rate_buf - 10p} {1 / rate_buf})
 
 xdrive  in      in_n    a       a_n     vbn     vbp     sleep_n vdd     0       mcml_buf_1
 xdut    a       a_n     y       y_n     vbn     vbp     sleep_n vdd     0       mcml_buf_1
@@ -34,8 +36,10 @@ xload   y       y_n     z       z_n     vbn     vbp     sleep_n vdd     0       
 ixref   vdd     xor_iref 20u
 xxbias  xor_iref sleep_n xor_vbn xor_vbp vdd    0       mcml_bias
 
-vxina   xor_ina   0     pulse({vdd} {vdd - 0.3} {0.5 / rate_xor} 10p 10p {0.5 / rate_xor - 10p} {1 / rate_xor})
-vxina_n xor_ina_n 0     pulse({vdd - 0.3} {vdd} {0.5 / rate_xor} 10p 10p {0.5 / rate_xor - 10p} {1 / rate_xor})
+vxina   xor_ina   0     pulse({vdd} {vdd - 0.3} {0.5 / rate_xor} 10p 10p
++                       {0.5 / rate_xor - 10p} {1 / rate_xor})
+vxina_n xor_ina_n 0     pulse({vdd - 0.3} {vdd} {0.5 / rate_xor} 10p 10p
++                       {0.5 / rate_xor - 10p} {1 / rate_xor})
 vxinb   xor_inb   0     {vdd - 0.3}
 vxinb_n xor_inb_n 0     {vdd}
 
