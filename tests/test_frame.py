@@ -12,7 +12,7 @@ from mcml import frame, generate, schematic
 from mcml.frame import FrameError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("mcml_buf_1", "mcml_bias")
+CELLS = ("mcml_buf_1", "mcml_xor2_1", "mcml_bias")
 RAILS = {"VSS": 0.0, "VDD": frame.ROW_HEIGHT}
 
 
@@ -320,3 +320,46 @@ def test_vertical_segment(tmp_path):
     body = segment.body
     assert (body.right - body.left, body.top - body.bottom) == pytest.approx((0.5, 2.0))
     assert segment.first[1] == pytest.approx(body.bottom - 0.28)
+
+
+# mcml_xor2_1: the pair string and both pass gates mirror about the central CS node
+PARTNER = {"A": "A_N", "A_N": "A", "B": "B", "B_N": "B_N", "Y": "Y_N", "Y_N": "Y",
+           "N1": "N2", "N2": "N1", "CS": "CS"}
+
+
+@pytest.fixture(scope="module")
+def xor():
+    module = importlib.import_module("mcml.cells.mcml_xor2_1")
+    return module, generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
+
+
+def test_xor_pair_string_mirrors(xor):
+    module, builder = xor
+    pair = builder.strings[module.PAIR]
+    centre = pair.nodes[len(pair.nodes) // 2].x
+    for node, other in zip(pair.nodes, reversed(pair.nodes)):
+        assert node.x + other.x == pytest.approx(2 * centre)
+        assert PARTNER[node.net] == other.net
+    for gate, other in zip(pair.gates, reversed(pair.gates)):
+        assert gate.left + other.right == pytest.approx(2 * centre)
+        assert PARTNER[gate.net] == other.net
+
+
+def test_xor_pins_mirror(xor):
+    module, builder = xor
+    pair = builder.strings[module.PAIR]
+    centre = pair.nodes[len(pair.nodes) // 2].x
+    for net, other in (("A", "A_N"), ("Y", "Y_N")):
+        for rect, mirrored in zip(builder.pins[net], builder.pins[other]):
+            assert rect.left + mirrored.right == pytest.approx(2 * centre)
+            assert (rect.bottom, rect.top) == pytest.approx((mirrored.bottom, mirrored.top))
+
+
+def test_xor_pass_gates_must_mirror(monkeypatch):
+    module = importlib.import_module("mcml.cells.mcml_xor2_1")
+    strings = [(kind, x + 0.48 if text.startswith("SLEEP_N XMGAN") else x, text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    monkeypatch.setattr(module, "STRINGS", strings)
+    monkeypatch.setattr(module, "SITES", module.SITES + 1)
+    with pytest.raises(FrameError, match="A_N pass gate .* is not the mirror image"):
+        generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
