@@ -4,7 +4,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
-CELLS   := mcml_buf_1 mcml_bias
+CELLS   := mcml_buf_1 mcml_xor2_1 mcml_bias
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
