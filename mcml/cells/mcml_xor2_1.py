@@ -9,13 +9,14 @@
 #
 # An MCML cell draws a data-dependent supply charge of its swing times the difference of the
 # capacitances of each complementary pair, so A and A_N, B and B_N, and Y and Y_N are drawn to
-# carry the same wiring. The pair string and both pass gates are mirror images about the
-# central CS node, which the generator checks: A and A_N share one Metal2 track, each on its own
-# half, and the output nodes of Y mirror those of Y_N. B and B_N are nested poly bars, B
-# outside, with the B_N bar widened and a B_N Metal1 riser for the length of the B bar. Y and
-# Y_N run on Metal2 tracks between static ones (SG and SLEEP_N around Y, SLEEP_N and VDD around
-# Y_N) to loads left of the pair string, the Y_N track lengthened to the Y track's wiring.
-# The extracted capacitances of each pair agree within 1 % (signoff pex).
+# carry the same wiring, and to couple alike to the nets around them. The pair string and both
+# pass gates are mirror images about the central CS node, which the generator checks: A and A_N
+# share one Metal2 track, each on its own half, and the output nodes of Y mirror those of Y_N.
+# B and B_N are nested poly bars, B outside, the B_N bar widened and given a Metal1 riser for
+# the B bar's greater length. Y and Y_N run to loads left of the pair string on Metal2 tracks
+# on either side of the SG track, each with a VDD track on its other side: the lower one keeps
+# A and A_N from Y, the upper one gives Y_N what the lower gives Y. SLEEP_N crosses the cell in
+# poly along the top. The extracted capacitances of each pair agree within 1 % (signoff pex).
 from .. import frame as fr
 
 SITES = 40
@@ -41,7 +42,7 @@ PINS = {
 LEFT_X = 0.70
 PAIRS  = 9.14
 RIGHT  = 17.93
-LOADS  = 8.90              # Y node of the loads, between the SLEEP_N riser and the B bar
+LOADS  = 6.90              # Y node of the loads, left of the SLEEP_N riser and its poly
 
 STRINGS = [
     ("nmos", LEFT_X, "SGB XMIN VSS XMF1 (FT1) XMT1 CS XMT2 (FT2) XMF2 VSS XMPD SG XMGA SLEEP_N"),
@@ -54,15 +55,14 @@ STRINGS = [
 ]
 LEFT, PAIR, PASS_N, RESTORER_P, LOAD = range(5)
 
-# Metal2 tracks, horizontal: each output between two static tracks
+# Metal2 tracks, horizontal
 CS_TRACK      = 0.62       # over the band: CS
 N_TRACK       = 1.03       # over the band: N1 and N2
 A_TRACK       = 1.52       # A on the left half, A_N on the right half
-SG_TRACK      = 1.93       # static, between the A track and Y
-Y_TRACK       = 2.34
-SLEEP_TRACK   = 2.75       # static, between Y and Y_N
+VDD_TRACK     = 1.93       # VDD between the A track and Y, symmetric about the centre
+Y_TRACK       = 2.34       # Y and Y_N on either side of the static SG, which they couple to
+SG_TRACK      = 2.75       # alike; SG is held only by the weak keeper
 YN_TRACK      = 3.16
-VDD_TRACK     = 3.575      # over Y_N, on vias to the VDD rail; 0.105 um inside the cell
 
 BAR           = (1.45, 1.60)   # poly joining a gate group, 0.07 above the n Activ
 U_BAR         = (1.78, 1.93)   # poly joining a B pair, 0.18 above the group bars
@@ -72,10 +72,15 @@ B_BAR         = (2.32, 2.47)   # poly joining the two B pairs, over the B_N bar
 CENTRE_A      = 3.23           # contact of the central A group, from the pair string's start
 SG_LOW        = (0.46, 0.62)   # Metal1 joining the SG riser to the pull-down's SG node
 VBP_BAR       = (2.32, 2.47)   # poly joining the load gates, 0.18 under their Activ
-VBP_X         = 7.68           # VBP pin contact, left of the SLEEP_N riser
+VBP_X         = 6.24           # VBP pin contact, left of the loads
+SLEEP_BAR     = (3.43, 3.56)   # poly joining the pass gates' SLEEP_N nodes, 0.07 under the tie
+SLEEP_Y       = 3.00           # their contacts, over the Metal2 tracks
+VDD_REACH     = 4.68           # VDD track from the centre, over both A segments
+VDD_TOP       = 3.575          # VDD over Y_N on vias to the rail, 0.105 um inside the cell
+SHIELD        = (10.46, 16.64)  # its reach, for as much VDD over Y_N as under Y
+SG_VIA_Y      = 2.95           # SG riser's via, clear of the keeper's gate contact
 Y_STUB        = 0.24           # Y_N track lengthened past its last node
-SHIELD        = (10.00, 16.80) # VDD track over Y_N, as long as SLEEP_N runs over Y
-BN_RISER      = (2.00, 3.38)   # B_N Metal1 on its pin contact, 0.24 um wide, for B's longer bar
+BN_RISER      = (2.00, 3.38)   # B_N Metal1 on its pin contact, for the B bar's greater length
 SLEEP_PLATE   = (-0.31, 0.18)  # A pass gate's SLEEP_N node widened for M1.d, clear of SG and CS
 SLEEP_RISER   = 0.16           # right pass gate's SLEEP_N riser, right of its node
 PIN_REACH     = 0.25           # A and A_N pins widened outwards to a routing-grid point
@@ -123,10 +128,10 @@ def draw(builder):
     riser = keeper_sg.x
     b.metal1("SG", vss_1.x, T1 - 0.08, riser + 0.08, T1 + 0.08)
     b.metal1("SG", riser - 0.08, SG_LOW[0], riser + 0.08, keeper_sg.top)
-    b.metal1("SG", riser - 0.145, T1 - 0.08, riser + 0.145, SG_TRACK)
     b.metal1("SG", riser - 0.08, SG_LOW[0], sg_1.x + 0.08, SG_LOW[1])
     b.metal1("SG", sg_1.x - 0.08, SG_LOW[0], sg_1.x + 0.08, sg_1.top)
-    b.via1("SG", riser, SG_TRACK)
+    b.via1("SG", riser, SG_VIA_Y)
+    wire2("SG", riser, SG_VIA_Y, riser, SG_TRACK)
     # SG poly from the inverter's contact up to the long inverter p device
     inverter_p = gate(RESTORER_P, 0)
     b.poly("SG", vss_1.x - 0.07, T1, vss_1.x + 0.07, inverter_p.bottom - 0.17)
@@ -168,15 +173,17 @@ def draw(builder):
         raise fr.FrameError(f"{b.name}: the A_N pass gate at {pass_an.x:.3f} um is not the mirror"
                             f" image of the A pass gate about the centre at {centre:.3f} um")
 
-    # SLEEP_N: both pass gates' nodes widened for M1.d, up to the SLEEP_N track
+    # SLEEP_N: both pass gates' nodes widened for M1.d, up to contacts on one poly bar along
+    # the top of the cell, clear of the Metal2 tracks
     east = sleep_n.x + SLEEP_RISER
     west = mirror(east)
     for n_, x, (left, right) in ((sleep, west, SLEEP_PLATE),
                                  (sleep_n, east, (-SLEEP_PLATE[1], -SLEEP_PLATE[0]))):
         b.metal1("SLEEP_N", n_.x + left, n_.bottom, n_.x + right, n_.top, pin=n_ is sleep)
-        b.metal1("SLEEP_N", x - 0.08, n_.bottom, x + 0.08, SLEEP_TRACK)
-        b.via1("SLEEP_N", x, SLEEP_TRACK)
-    wire2("SLEEP_N", west, SLEEP_TRACK, east, SLEEP_TRACK)
+        b.metal1("SLEEP_N", x - 0.08, n_.bottom, x + 0.08, SLEEP_Y)
+        b.gate_contact("SLEEP_N", x, SLEEP_Y, metal="upright")
+        b.poly("SLEEP_N", x - 0.07, SLEEP_Y, x + 0.07, SLEEP_BAR[1])
+    b.poly("SLEEP_N", west - 0.07, SLEEP_BAR[0], east + 0.07, SLEEP_BAR[1])
 
     # SG: the right pass gate's node up to the SG track
     b.metal1("SG", sg_2.x - 0.08, sg_2.bottom, sg_2.x + 0.08, SG_TRACK)
@@ -223,8 +230,8 @@ def draw(builder):
     b.poly("B_N", bn_left, BN_BAR[0], bn_right, BN_BAR[1])
     for g_ in (bn1a, bn1b, bn2a, bn2b):
         rise("B_N", g_, BN_BAR[0])
-    # the bar widened down to the pair level away from the central contacts, for as much poly
-    # over the NWell as the longer B bar has
+    # the bar widened down to the pair level away from the central contacts, towards the
+    # capacitance of the longer B bar
     clear = 0.15 + 0.18
     for left, right in ((bn_left, centre_a - clear), (centre_a + clear, mirror(centre_a) - clear),
                         (mirror(centre_a) + clear, bn_right)):
@@ -238,7 +245,7 @@ def draw(builder):
     for net, x in (("B", n1_l.x), ("B_N", n2_l.x)):
         b.gate_contact(net, x, PAD_Y)
         b.metal1(net, x - 0.155, PAD_Y - 0.15, x + 0.155, 2.20, pin=True)
-    b.metal1("B_N", n2_l.x - 0.12, BN_RISER[0], n2_l.x + 0.12, BN_RISER[1])
+    b.metal1("B_N", n2_l.x - 0.08, BN_RISER[0], n2_l.x + 0.08, BN_RISER[1])
 
     # Y and Y_N: each output node and its load node up to its track
     p_y, p_yn = node(LOAD, 0), node(LOAD, 2)
@@ -255,10 +262,14 @@ def draw(builder):
     b.metal1("Y", y_2.x - 0.08, 1.60, y_2.x + 0.43, 1.76, pin=True)
     b.metal1("Y_N", yn_1.x - 0.43, 1.60, yn_1.x + 0.08, 1.76, pin=True)
 
-    # VDD over Y_N, as SG and SLEEP_N are around Y
+    # VDD: a track between the A track and Y, over both A segments alike, fed at the centre,
+    # and one over Y_N on vias to the rail
+    b.metal1("VDD", centre - 0.08, VDD_TRACK, centre + 0.08, fr.ROW_HEIGHT)
+    b.via1("VDD", centre, VDD_TRACK)
+    wire2("VDD", centre - VDD_REACH, VDD_TRACK, centre + VDD_REACH, VDD_TRACK)
     for x in (SHIELD[0] + 0.145, SHIELD[1] - 0.145):
-        b.via1("VDD", x, VDD_TRACK)
-    wire2("VDD", SHIELD[0] + 0.045, VDD_TRACK, SHIELD[1] - 0.045, VDD_TRACK)
+        b.via1("VDD", x, VDD_TOP)
+    wire2("VDD", SHIELD[0] + 0.045, VDD_TOP, SHIELD[1] - 0.045, VDD_TOP)
 
     # VBP: bar under both load gates, led left to its pin's contact
     load_2 = gate(LOAD, 1)
