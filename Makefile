@@ -4,7 +4,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
-CELLS   := mcml_buf_1 mcml_bias
+CELLS   := mcml_buf_1 mcml_xor2_1 mcml_bias
 KIT     := sg13g2_xor2_1 sg13g2_buf_1
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
@@ -95,8 +95,8 @@ build/verilog/%.v: cells/$$*/$$*.v lib/mcml_typ_1p20V_25C.lib mcml/verilog.py mc
 spread: $(SPREAD)
 
 build/spread/spread_%.png: build/extracted/.done $(KITNETS) benches/spread/spread.sp \
-                           cells/mcml_xor2_1/mcml_xor2_1.spice mcml/spread.py mcml/spreadplot.py \
-                           mcml/measure.py mcml/opcheck.py | $(VENV)/.done
+                           mcml/spread.py mcml/spreadplot.py mcml/measure.py mcml/opcheck.py \
+                           | $(VENV)/.done
 	$(PYTHON) -m mcml.spreadplot --corner $* --out $@
 
 update-lib: lib

@@ -24,9 +24,10 @@ CMOS_READ = 0.2             # an input within this fraction of the supply from a
 NED_LIMIT = 1.0             # the specification's, in percent, applied to the kit's cell too
 NSD_LIMIT = 0.3
 
-# netlists of an own run; mcml_xor2_1 comes from the deck's include of its schematic
+# netlists of an own run
 NETLISTS  = [ROOT / f"build/extracted/{cell}.spice"
-             for cell in ("mcml_bias", "mcml_buf_1", "sg13g2_xor2_1", "sg13g2_buf_1")]
+             for cell in ("mcml_bias", "mcml_buf_1", "mcml_xor2_1", "sg13g2_xor2_1",
+                          "sg13g2_buf_1")]
 
 
 @dataclass(frozen=True)

@@ -11,9 +11,6 @@
 * of these cycles. benches/spread/post.py reads the states from the cells' inputs, integrates
 * the power of each cell's own source over every cycle and prints NED and NSD in percent.
 
-* mcml_xor2_1 from its schematic until its layout is in the library, which then replaces it
-.include $ROOT/cells/mcml_xor2_1/mcml_xor2_1.spice
-
 * ----------------------------------------------------------------------------------------------
 * MCML cells
 * ----------------------------------------------------------------------------------------------
