@@ -21,11 +21,12 @@ A fresh Debian machine of the project's kind (with the EDA tools, the IHP SG13G2
     make venv
 
 `make venv` creates `build/venv` with the pinned Python packages of `requirements.txt`
-(PDKMaster, pdkmaster-io-klayout, c4m-pdk-ihpsg13g2, c4m-flexcell and pytest).
+(PDKMaster, pdkmaster-io-klayout, c4m-pdk-ihpsg13g2, c4m-flexcell, matplotlib for the spread
+plot, and pytest).
 
 ## Build and test
 
-    make          # GDS, LEF, Liberty and Verilog of every cell, into build/
+    make          # GDS, LEF, Liberty, Verilog and the spread plot, into build/
     make test     # unit tests, operating-point and arc checks, then signoff run signoff/mcml.toml
 
 `make op-corners` remakes, by hand, the datasheet's operating-point, footer, resistor-corner,
