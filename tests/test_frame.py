@@ -322,9 +322,9 @@ def test_vertical_segment(tmp_path):
     assert segment.first[1] == pytest.approx(body.bottom - 0.28)
 
 
-# mcml_xor2_1: the pair string and both pass gates mirror about the central CS node
+# mcml_xor2_1: the pair, balancing and pass gate strings mirror about the central VSS node
 PARTNER = {"A": "A_N", "A_N": "A", "B": "B", "B_N": "B_N", "Y": "Y_N", "Y_N": "Y",
-           "N1": "N2", "N2": "N1", "CS": "CS"}
+           "N1": "N2", "N2": "N1", "CS": "CS", "VSS": "VSS", "SG": "SG", "SLEEP_N": "SLEEP_N"}
 
 
 @pytest.fixture(scope="module")
@@ -333,26 +333,59 @@ def xor():
     return module, generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
 
 
-def test_xor_pair_string_mirrors(xor):
+def mirrored(module, builder):
+    strings = [builder.strings[index] for index in module.MIRRORED]
+    nodes = [node for string in strings for node in string.nodes]
+    gates = [gate for string in strings for gate in string.gates]
+    return nodes, gates, nodes[len(nodes) // 2].x
+
+
+def test_xor_pair_strings_mirror(xor):
     module, builder = xor
-    pair = builder.strings[module.PAIR]
-    centre = pair.nodes[len(pair.nodes) // 2].x
-    for node, other in zip(pair.nodes, reversed(pair.nodes)):
+    nodes, gates, centre = mirrored(module, builder)
+    assert nodes[len(nodes) // 2].net == "VSS"
+    for node, other in zip(nodes, reversed(nodes)):
         assert node.x + other.x == pytest.approx(2 * centre)
         assert PARTNER[node.net] == other.net
-    for gate, other in zip(pair.gates, reversed(pair.gates)):
+    for gate, other in zip(gates, reversed(gates)):
         assert gate.left + other.right == pytest.approx(2 * centre)
+        assert (gate.bottom, gate.top) == pytest.approx((other.bottom, other.top))
         assert PARTNER[gate.net] == other.net
+
+
+def test_xor_pass_gates_mirror(xor):
+    module, builder = xor
+    _, _, centre = mirrored(module, builder)
+    left, right = builder.strings[module.LEFT], builder.strings[module.PASS_N]
+    for node, other in zip(left.nodes[-2:], reversed(right.nodes)):
+        assert node.x + other.x == pytest.approx(2 * centre)
+        assert PARTNER[node.net] == other.net
+    gate, other = left.gates[-1], right.gates[0]
+    assert gate.left + other.right == pytest.approx(2 * centre)
+    assert (gate.bottom, gate.top) == pytest.approx((other.bottom, other.top))
+    assert PARTNER[gate.net] == other.net
 
 
 def test_xor_pins_mirror(xor):
     module, builder = xor
-    pair = builder.strings[module.PAIR]
-    centre = pair.nodes[len(pair.nodes) // 2].x
+    _, _, centre = mirrored(module, builder)
     for net, other in (("A", "A_N"), ("Y", "Y_N")):
-        for rect, mirrored in zip(builder.pins[net], builder.pins[other]):
-            assert rect.left + mirrored.right == pytest.approx(2 * centre)
-            assert (rect.bottom, rect.top) == pytest.approx((mirrored.bottom, mirrored.top))
+        for rect, image in zip(builder.pins[net], builder.pins[other]):
+            assert rect.left + image.right == pytest.approx(2 * centre)
+            assert (rect.bottom, rect.top) == pytest.approx((image.bottom, image.top))
+    for net in ("B", "B_N"):
+        rect = builder.pins[net][0]
+        assert rect.left + rect.right == pytest.approx(2 * centre)
+
+
+def test_xor_pair_strings_must_mirror(monkeypatch):
+    module = importlib.import_module("mcml.cells.mcml_xor2_1")
+    turned = "Y_N XMB2 N2 XMANA CS XMANB N2 XMBN2 Y"
+    strings = [(kind, x, turned if text.startswith("Y XMBN2") else text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    monkeypatch.setattr(module, "STRINGS", strings)
+    with pytest.raises(FrameError, match="Y at 9.140 um is not the mirror image of Y"):
+        generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
 
 
 def test_xor_pass_gates_must_mirror(monkeypatch):
