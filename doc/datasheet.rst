@@ -28,15 +28,20 @@ The cells built so far are listed below.
      - 12.96 x 3.78 (27 sites)
      - 48.99
      - PDKMaster
+   * - mcml_xor2_1
+     - Y = A ^ B, with balancing devices on B and B_N
+     - 18.24 x 3.78 (38 sites)
+     - 68.95
+     - PDKMaster
    * - mcml_bias
      - VBN from IREF, VBP from a replica loop for a swing of IREF times 15.95 kOhm
      - 53.28 x 3.78 (111 sites)
      - 201.4
      - PDKMaster, with klayout.db for the rppd markers
 
-Both cells are drawn by PDKMaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3: frame, ties, wells,
+Every cell is drawn by PDKMaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3: frame, ties, wells,
 devices, rppd segments, contacts, wires and pins. After the export by pdkmaster-io-klayout,
-klayout.db adds the cell boundary on the kit's layer 189/4 to both cells, and to mcml_bias one
+klayout.db adds the cell boundary on the kit's layer 189/4 to every cell, and to mcml_bias one
 PolyRes marker box (layer 128/0) exactly over the body of each rppd segment. The export writes
 neither, and the kit's KLayout extraction needs the marker to find the resistor. No other shape
 is drawn by klayout.db. The areas are the figures of `signoff run` on the drawn cells (check
@@ -740,14 +745,17 @@ pin. Liberty states these thresholds as percentages of the corner's supply, as l
      - 77.778 % and 94.444 %
 
 The tables are 5 by 5, with input slews of 10 ps, 40 ps, 80 ps, 160 ps and 320 ps and loads of
-0.5 fF, 1 fF, 2.5 fF, 5 fF and 10 fF on each output of the pair. A delay table of an output holds
-the worst over the states of the other inputs. The pin capacitance of a data input is the charge
+0.5 fF, 1 fF, 2.5 fF, 5 fF and 10 fF on each output of the pair. In a cell of several input
+pairs, every arc has one timing group for each state of the other pairs, named by its `when`
+condition, so that mcml_xor2_1 has positive and negative unate arcs from each input to each
+output. Each point runs on for 2 ns after its input ramp, plus 0.3 ns for every fF of load, and
+its outputs must then have moved by less than 0.5 mV in the last 0.3 ns. The pin capacitance of a data input is the charge
 that its source delivers over an edge, less its static part, divided by the swing, averaged over
 every point. The capacitance of a bias or sleep pin is taken from an ac analysis at 10 MHz about
 the awake operating point. The leakage is the static power drawn through the cell's own VDD and
 SLEEP_N pins, which for a logic cell is VDD times its tail current. The energy of an edge is the
 charge drawn from the cell's VDD pin beyond its static current, times VDD. It is nearly zero and
-of either sign (-0.13 fJ to 0.07 fJ), and it is shared equally between the two outputs that
+of either sign (-0.13 fJ to 0.06 fJ), and it is shared equally between the two outputs that
 switch together. The Verilog model's path delays are written by mcml/verilog.py from the typical
 Liberty file, at the entry for 40 ps and 2.5 fF, which lies near a fanout-1 edge.
 
@@ -774,6 +782,15 @@ The pin figures of the two Liberty files are given below, from `make lib` on 202
    * - mcml_buf_1 Y, rise and fall slew at 40 ps and 2.5 fF
      - 67.8 ps, 141.2 ps
      - 76.7 ps, 137.1 ps
+   * - mcml_xor2_1 A, A_N, B, B_N
+     - 4.925 fF, 4.920 fF, 5.142 fF, 5.148 fF
+     - 4.779 fF, 4.774 fF, 5.016 fF, 5.022 fF
+   * - mcml_xor2_1 VBN, VBP, SLEEP_N
+     - 16.76 fF, 2.776 fF, 2.894 fF
+     - 16.02 fF, 2.664 fF, 2.919 fF
+   * - mcml_xor2_1 leakage
+     - 24.48 uW
+     - 20.70 uW
    * - mcml_bias IREF, SLEEP_N
      - 5.543 fF, 19.91 fF
      - 8.057 fF, 19.56 fF
@@ -830,34 +847,41 @@ temp=25`.
      - 310.3
      - 20.42
      - 55.4
-     - Not yet measured
+     - 1.910 GHz
    * - tt, 1.20 V, 25 C
      - 313.4
      - 20.67
      - 56.0
-     - Not yet measured
+     - Not run at 25 C
    * - tt, 1.20 V, 125 C
      - 307.5
      - 20.97
      - 57.7
-     - Not yet measured
+     - 1.937 GHz
    * - ss, 1.08 V, -40 C
      - 298.7
      - 18.69
      - 57.2
-     - Not yet measured
+     - 1.882 GHz
    * - ss, 1.08 V, 125 C
      - 313.8
      - 19.44
      - 61.3
-     - Not yet measured
+     - 1.829 GHz
    * - Specification
      - 250 to 400
      - 17 to 23
      - at most 120 (stretch 50)
      - at least 2 GHz
 
-Every binding row is met. The stretch delay of 50 ps is missed at every corner. The tail figure
+The swing, tail and delay rows are met. The toggle rate misses the specification's 2 GHz by 3 %
+to 9 %, and the row stands on the pending list with these values. At 1.994 GHz the cell keeps
+78.6 % of its static swing at tt, -40 C, so the miss is not the resolution of the search. The
+falling output settles slowly for the same reason as its slew in section 6.1. The toggle bench
+(benches/toggle) drives the cell from one mcml_buf_1 with a square wave and searches the rate
+by eight bisection steps between 0.5 GHz and 20 GHz, and the figure is the highest rate at which
+the peak-to-peak differential output is still 80 % of the cell's own static peak-to-peak
+swing, measured in the same run. The stretch delay of 50 ps is missed at every corner. The tail figure
 is the whole VDD current of the cell, which includes about 0.5 uA through the SG keeper and
 pull-down beside the tail itself.
 
@@ -901,7 +925,167 @@ typ_1p20V_25C.
 The delay lies 20 % above 0.69 R C because the input of the cell under test is itself an RC edge
 from the driver, and two equal RC stages in cascade give about 0.98 R C between midpoints.
 
-7 CI Budget
+7 mcml_xor2_1
+=============
+
+7.1 Design
+----------
+
+mcml_xor2_1 gives Y = A ^ B. The A pair sits at the lower level and feeds two cross-connected B
+pairs, whose drains are the outputs, above one tail of two halves and one footer of two halves
+as in mcml_buf_1. Its pass gates, SG restorer and pull-down are those of mcml_buf_1, with the pass
+gates on A and A_N. The pins are those of mcml_buf_1 with the second input pair B and B_N added,
+in the order A A_N B B_N Y Y_N VBN VBP SLEEP_N VDD VSS.
+
+The devices that differ from mcml_buf_1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size (W / L, um)
+     - Nets (drain, gate, source)
+   * - XMB1, XMBN1, XMB2, XMBN2 (B pairs)
+     - 0.90 / 0.13, one finger each
+     - Y and Y_N to N1 and N2, gates B and B_N
+   * - XMAA, XMAB, XMANA, XMANB (A pair)
+     - 0.90 / 0.13, two fingers on each side
+     - N1 and N2 to CS, gates A and A_N
+   * - XMBBA, XMBBB, XMBBNA, XMBBNB (balancing)
+     - 0.42 / 0.13, two fingers on each rail
+     - VSS, gates B and B_N, VSS
+
+The lower pair works in triode with its sources near 0.3 V to 0.5 V, so the device that is off
+still sees up to 0.45 V of gate drive. With one W 0.9 um finger in every pair the A pair let part
+of the tail pass on the wrong side, and the swing fell to 253 mV at ss, 1.08 V, 125 C on the
+schematic. Two fingers in the A pair keep its sources higher and restore the swing, while the B
+pairs keep one finger, because the capacitance of N1 and N2 sets the A-arc delay. The A inputs
+then carry more gate than the B inputs, so the balancing devices, channels held on at every
+corner with source and drain on VSS, sit on B and B_N. The sizing and its review are in section
+7 of the design review table. The extracted pin capacitances agree within 4.5 % (A 4.93 fF, B
+5.14 fF at typ_1p20V_25C, A 4.78 fF, B 5.02 fF at slow_1p08V_125C).
+
+The layout is 38 sites wide. The pair strings are mirrored about the central VSS node of the
+balancing string, so that A and A_N, B and B_N, and Y and Y_N carry equal wiring (within 0.4 %
+in the extracted netlist), and Y and Y_N run on either side of the SG track with a VDD track on
+their other sides. An earlier draft in which Y alone coupled 1.6 fF to SG, which is held only by
+the weak keeper, drew 2 % more supply charge on Y's rising edges.
+
+7.2 Specification Figures
+-------------------------
+
+The swing, tail, delay and toggle benches run mcml_xor2_1 beside mcml_buf_1 with the same bias
+cell, drivers and fanout-1 loads. The swing is the least over the four input states, the tail the
+state farthest from 20 uA, the delay the worst over every arc (A edges with B at both levels and
+B edges with A at both levels, both directions), and the toggle rate is taken with A toggling
+and B held low. The figures below are those of `signoff run signoff/mcml.toml` in `make test`
+on 2026-12-22, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Swing (mV)
+     - Tail (uA)
+     - Delay (ps)
+     - Toggle rate (GHz)
+   * - tt, 1.20 V, -40 C
+     - 286.7
+     - 20.12
+     - 155.5
+     - 0.865
+   * - tt, 1.20 V, 125 C
+     - 259.3
+     - 20.73
+     - 156.1
+     - 0.943
+   * - ss, 1.08 V, -40 C
+     - 277.3
+     - 18.37
+     - 162.2
+     - 0.852
+   * - ss, 1.08 V, 125 C
+     - 273.5
+     - 19.14
+     - 168.2
+     - 0.877
+   * - Specification
+     - 250 to 400
+     - 17 to 23
+     - at most 120
+     - at least 2
+
+The swing and tail rows are met, with the least margin at tt, 125 C (259.3 mV). The delay and
+toggle rows are missed and stand on the pending list with these values. The A arc is the slow
+one: the tail must first move the node between the pairs (N1 or N2) by about 0.22 V, and the
+driver of A sees 4.9 fF. The B arcs take 62 ps to 71 ps (Liberty, 40 ps and 2.5 fF). The
+characterised rise and fall delays of the A arc at 40 ps and 2.5 fF are 113.0 ps and 184.1 ps at
+typ_1p20V_25C and 123.4 ps and 189.0 ps at slow_1p08V_125C. The bounding box that the
+specification's stretch area row measures is 82.18 um2, because the rails and wells of the frame
+reach past the cell outline as in every row cell.
+
+8 Supply-Current Spread
+=======================
+
+The spread bench (benches/spread) measures the energy that each cell draws from its own VDD
+source in every 1 ns cycle. Drivers, loads and the bias cell have supplies of their own. The
+inputs change in 20 ps at the start of each cycle and step through every ordered pair of distinct
+input states once, and through one cycle with unchanged inputs in every state: 4 cycles for
+mcml_buf_1 and 16 for each XOR. NED is (Emax - Emin) / Emax and NSD is the standard deviation
+over the mean, as defined by Tiri and Verbauwhede, both taken over all of these cycles. The kit's
+sg13g2_xor2_1 runs in the same deck on its own supply, driven by sg13g2_buf_1 and loaded by one
+kit gate. `make` draws the twelve per-transition energies of both XORs side by side into
+build/spread/spread_typ_1p20V_25C.png.
+
+The figures below, in percent, are those of `signoff run signoff/mcml.toml` in `make test` on
+2026-12-22, on the extracted netlists. The specification's limits are 1.0 % for NED and 0.3 %
+for NSD, and the kit cell's NED row is a stretch row for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - mcml_buf_1 NED, NSD
+     - mcml_xor2_1 NED, NSD
+     - sg13g2_xor2_1 NED, NSD
+   * - tt, 1.20 V, -40 C
+     - 0.149, 0.061
+     - 0.911, 0.248
+     - 118.1, 124.8
+   * - tt, 1.20 V, 125 C
+     - 0.135, 0.048
+     - 0.756, 0.228
+     - 116.9, 122.0
+   * - ss, 1.08 V, -40 C
+     - 0.209, 0.083
+     - 1.046, 0.281
+     - 116.1, 123.2
+   * - ss, 1.08 V, 125 C
+     - 0.143, 0.059
+     - 0.889, 0.265
+     - 115.6, 120.9
+
+mcml_buf_1 meets both limits everywhere. mcml_xor2_1 meets NSD everywhere and NED except at ss,
+1.08 V, -40 C, where 1.046 % stands on the pending list. Its spread comes mostly from A
+transitions, after which the node between the pairs that has been cut off settles slowly, so
+the charge of a cycle depends on its history. The kit's CMOS XOR draws a charge that depends
+on the transition, and in some cycles its inputs return charge to the supply.
+
+The delay bench times the kit's XOR beside the MCML cells, from a kit buffer's edge at 50 % of
+its supply to the output's, worst over its arcs: 91.1 ps (tt, -40 C), 93.4 ps (tt, 125 C),
+153.4 ps (ss, 1.08 V, -40 C) and 148.8 ps (ss, 1.08 V, 125 C), against 155.5 ps to 168.2 ps for
+mcml_xor2_1 at fanout 1.
+
+The post script prints every cell that misses a spread limit with its figures, the kit's cell
+included. Two comparisons with hand values run as tests in `make check-op`. Every MCML cycle
+lies within 5 % of VDD times the tail times the cycle (24 fJ at tt, 1.2 V), at 24.44 fJ to
+24.93 fJ. The mean energy of the kit XOR's twelve transitions, 6.214 fJ, lies within a factor of
+0.9 to 1.6 of VDD squared times the capacitance of the two nodes that swing rail to rail (the
+output, which rises four times, and the inner NOR node, which rises three times), 4.733 fJ. The
+capacitances come from an ac analysis of the extracted cell and the load's Liberty input
+capacitance, and short-circuit current is left out of the hand value.
+
+9 CI Budget
 ===========
 
 The CI wall time below was measured on 2026-12-22 on this project's machine. `.ci/run` ran on a

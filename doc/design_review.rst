@@ -64,7 +64,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Section 6 drives the characterised cell with ideal complementary ramps between the stated levels and loads it with capacitors, with the levels and legal keys declared. Buffers drive and load the specification benches only.
      - Arcs check of the signoff run on mcml_buf_1 and mcml_xor2_1 at both CI corners.
-     - Partly. The characteriser drives mcml_buf_1 with aligned complementary ramps and loads it with capacitors, and the delays of its tables pass the arcs check at both CI corners. The check ramps the two pins of a pair apart (K1 in section 6), so its slew items stay on the pending list as a 'tool:' row, and make check-arcs compares delays and slews with ngspice on aligned ramps in their place. mcml_xor2_1 is not built yet.
+     - Partly. The characteriser drives mcml_buf_1 with aligned complementary ramps and loads it with capacitors, and the delays of its tables pass the arcs check at both CI corners. The check ramps the two pins of a pair apart (K1 in section 6), so its slew items stay on the pending list as a 'tool:' row, and make check-arcs compares delays and slews with ngspice on aligned ramps in their place. For mcml_xor2_1 the check also moves four B-arc delays by 6 % to 8 % through the same staggered ramps, and those items stand on the pending list beside the slew row. make check-arcs covers mcml_xor2_1 at both corners.
    * - 7
      - About 100 arcs at 25 points and two corners, with the setup and hold searches, come to some 9,000 transient runs. At 0.5 s to 2 s per run, including the start-up of the bias fixture, this takes 37 min to 147 min on two cores against a budget of 15 min.
      - Serious
@@ -82,7 +82,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Section 6 judges the toggle rate at 80 % of the static swing of the cell under test.
      - Toggle rows of every logic cell.
-     - No, pending.
+     - Yes. The toggle bench takes each cell's own static swing in the same run and searches the rate by eight bisection steps. The rows of mcml_buf_1 (1.83 GHz to 1.94 GHz) and mcml_xor2_1 (0.85 GHz to 0.94 GHz) run in signoff run at both CI corners, -40 C and 125 C, and both miss the specification's 2 GHz, so they stand on the pending list with their values.
    * - 10
      - A single buffer of drive 1 cannot drive 32 latch clocks of about 2 fF per rail plus the strap, about 90 fF in total with a time constant of 1.35 ns. The tile of phase 1 also had no legal input or output, because the converter cells had been deferred.
      - Serious

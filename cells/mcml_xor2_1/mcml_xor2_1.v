@@ -11,4 +11,16 @@ module mcml_xor2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP, SLEEP_N);
     // asleep, both outputs rise to the supply
     assign Y = SLEEP_N ? A ^ B : 1'b1;
     assign Y_N = SLEEP_N ? A_N ^ B : 1'b1;
+
+    // path delays from mcml_typ_1p20V_25C.lib at 40 ps and 2.5 fF, written by mcml/verilog.py
+    specify
+        (A => Y) = (0.1137, 0.1841);
+        (A => Y_N) = (0.1135, 0.1850);
+        (A_N => Y) = (0.1137, 0.1841);
+        (A_N => Y_N) = (0.1135, 0.1850);
+        (B => Y) = (0.0644, 0.1111);
+        (B => Y_N) = (0.0645, 0.1115);
+        (B_N => Y) = (0.0644, 0.1111);
+        (B_N => Y_N) = (0.0645, 0.1115);
+    endspecify
 endmodule
