@@ -12,7 +12,7 @@ from mcml import frame, generate, schematic
 from mcml.frame import FrameError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("mcml_buf_1", "mcml_bias")
+CELLS = ("mcml_buf_1", "mcml_xor2_1", "mcml_bias")
 RAILS = {"VSS": 0.0, "VDD": frame.ROW_HEIGHT}
 
 
@@ -320,3 +320,79 @@ def test_vertical_segment(tmp_path):
     body = segment.body
     assert (body.right - body.left, body.top - body.bottom) == pytest.approx((0.5, 2.0))
     assert segment.first[1] == pytest.approx(body.bottom - 0.28)
+
+
+# mcml_xor2_1: the pair, balancing and pass gate strings mirror about the central VSS node
+PARTNER = {"A": "A_N", "A_N": "A", "B": "B", "B_N": "B_N", "Y": "Y_N", "Y_N": "Y",
+           "N1": "N2", "N2": "N1", "CS": "CS", "VSS": "VSS", "SG": "SG", "SLEEP_N": "SLEEP_N"}
+
+
+@pytest.fixture(scope="module")
+def xor():
+    module = importlib.import_module("mcml.cells.mcml_xor2_1")
+    return module, generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
+
+
+def mirrored(module, builder):
+    strings = [builder.strings[index] for index in module.MIRRORED]
+    nodes = [node for string in strings for node in string.nodes]
+    gates = [gate for string in strings for gate in string.gates]
+    return nodes, gates, nodes[len(nodes) // 2].x
+
+
+def test_xor_pair_strings_mirror(xor):
+    module, builder = xor
+    nodes, gates, centre = mirrored(module, builder)
+    assert nodes[len(nodes) // 2].net == "VSS"
+    for node, other in zip(nodes, reversed(nodes)):
+        assert node.x + other.x == pytest.approx(2 * centre)
+        assert PARTNER[node.net] == other.net
+    for gate, other in zip(gates, reversed(gates)):
+        assert gate.left + other.right == pytest.approx(2 * centre)
+        assert (gate.bottom, gate.top) == pytest.approx((other.bottom, other.top))
+        assert PARTNER[gate.net] == other.net
+
+
+def test_xor_pass_gates_mirror(xor):
+    module, builder = xor
+    _, _, centre = mirrored(module, builder)
+    left, right = builder.strings[module.LEFT], builder.strings[module.PASS_N]
+    for node, other in zip(left.nodes[-2:], reversed(right.nodes)):
+        assert node.x + other.x == pytest.approx(2 * centre)
+        assert PARTNER[node.net] == other.net
+    gate, other = left.gates[-1], right.gates[0]
+    assert gate.left + other.right == pytest.approx(2 * centre)
+    assert (gate.bottom, gate.top) == pytest.approx((other.bottom, other.top))
+    assert PARTNER[gate.net] == other.net
+
+
+def test_xor_pins_mirror(xor):
+    module, builder = xor
+    _, _, centre = mirrored(module, builder)
+    for net, other in (("A", "A_N"), ("Y", "Y_N")):
+        for rect, image in zip(builder.pins[net], builder.pins[other]):
+            assert rect.left + image.right == pytest.approx(2 * centre)
+            assert (rect.bottom, rect.top) == pytest.approx((image.bottom, image.top))
+    for net in ("B", "B_N"):
+        rect = builder.pins[net][0]
+        assert rect.left + rect.right == pytest.approx(2 * centre)
+
+
+def test_xor_pair_strings_must_mirror(monkeypatch):
+    module = importlib.import_module("mcml.cells.mcml_xor2_1")
+    turned = "Y_N XMB2 N2 XMANA CS XMANB N2 XMBN2 Y"
+    strings = [(kind, x, turned if text.startswith("Y XMBN2") else text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    monkeypatch.setattr(module, "STRINGS", strings)
+    with pytest.raises(FrameError, match="Y at 9.140 um is not the mirror image of Y"):
+        generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
+
+
+def test_xor_pass_gates_must_mirror(monkeypatch):
+    module = importlib.import_module("mcml.cells.mcml_xor2_1")
+    strings = [(kind, x + 0.48 if text.startswith("SLEEP_N XMGAN") else x, text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    monkeypatch.setattr(module, "STRINGS", strings)
+    monkeypatch.setattr(module, "SITES", module.SITES + 1)
+    with pytest.raises(FrameError, match="A_N pass gate .* is not the mirror image"):
+        generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
