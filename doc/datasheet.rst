@@ -1089,9 +1089,10 @@ capacitance, and short-circuit current is left out of the hand value.
 ===========
 
 The CI wall time below was measured on 2026-12-22 on this project's machine. `.ci/run` ran on a
-clean clone of main with an empty HOME and a copy of the shared lock beside it, pinned to two
-cores with `taskset -c 0,1`, and ended in SIGNOFF OPEN with exit status 0. The steps were timed
-one `make` target at a time on a second clean clone, pinned to two other cores at the same time.
+clean clone of main (with mcml_xor2_1 and the spread and toggle benches) with an empty HOME and a
+copy of the shared lock beside it, pinned to two cores with `taskset -c 0,1`, and ended in
+SIGNOFF OPEN with exit status 0. The steps were timed one `make` target at a time on a second
+clean clone, pinned to two other cores at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -1100,39 +1101,42 @@ one `make` target at a time on a second clean clone, pinned to two other cores a
      - Time
      - Budget
    * - Python venv with the pinned packages (make venv)
-     - 26 s
+     - 21 s
      - 5 min, with apt
    * - GDS and LEF of all cells (make gds lef)
-     - 14 s
+     - 16 s
      - 5 min, with extraction
    * - Unit tests (make unit)
-     - 6 s
+     - 22 s
      -
    * - Extraction, both Liberty files and the Verilog models (make lib verilog)
-     - 37 s
+     - 175 s
      - 15 min
+   * - Spread plot (make spread)
+     - 15 s
+     -
    * - Operating-point checks, the bench comparisons, the 64-cell wake-up and the loop check
        (make check-op)
-     - 78 s
+     - 112 s
      -
    * - Own arc check at both corners (make check-arcs)
-     - 16 s
+     - 80 s
      -
-   * - signoff run, the tail_node_cut fault and the bias, swing, tail and delay benches included
-     - 166 s
+   * - signoff run, the tail_node_cut fault and the bias, swing, tail, delay, spread and toggle
+       benches included
+     - 288 s
      - 20 min
    * - Whole run, two cores
-     - 332 s
+     - 715 s
      - 60 min
 
 In `.ci/run` the Liberty files are built inside the sign-off step, since `make signoff` builds
-every view first. The characteriser took 0.58 s per grid point for mcml_buf_1 on one core (one
-ngspice process ran the 25 points of one edge in 14.4 s, `make lib` on 2026-12-22), and the two
-corners of the present library take 37 s on two cores. The library of the architecture has about
-80 input edges when every side state is counted (2 for each buffer and converter, 8 for each
-2-input cell and the latch, 24 for each 3-input cell), which at 25 points and two corners makes
-4,000 points. At 0.58 s each that is about 19 min on two cores, and the latch's setup and hold
-searches add about 3 min. This is above the architecture's 15 min for characterisation but within
-the 60 min of the whole run. The 3 ns that every point runs on after its input edge, so that the
-energy and the settled check see the whole edge, is the largest share, and is the first place to
-save time once more cells exist.
+every view first. The characteriser ran 500 grid points (10 input edges of mcml_buf_1 and
+mcml_xor2_1 at 25 points and two corners) in 175 s on two cores, about 0.7 s of one core per
+point, each point running on 2 ns after its edge plus 0.3 ns for every fF of load. The library of
+the architecture has about 80 input edges when every side state is counted (2 for each buffer
+and converter, 8 for each 2-input cell and the latch, 24 for each 3-input cell), which at 25
+points and two corners makes 4,000 points, about 23 min on two cores, and the latch's setup and
+hold searches add about 3 min. This is above the architecture's 15 min for characterisation but
+within the 60 min of the whole run. The settling time of each point is the largest share, and
+the 3-input cells are where a coarser grid of side states would save most.
