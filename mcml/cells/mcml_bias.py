@@ -332,6 +332,11 @@ def draw(builder):
     b.metal1("VBP", vbp_column.x - 0.08, 1.90, vbp_column.x + 0.08, 2.30, pin=True)
     iref = node(SWITCH, 0)
     b.metal1("IREF", iref.x - 0.21, 2.60, iref.x + 0.08, 3.30, pin=True)
+    # The Metal2 buses close IREF in, so its Metal1 runs down to a via on track B, on which
+    # the router lands a Via2, with Metal2 enough for M2.d.
+    b.metal1("IREF", iref.x - 0.21, TRACK_B, iref.x + 0.08, 2.60)
+    b.via1("IREF", iref.x - 0.065, TRACK_B)
+    b.metal2("IREF", iref.x - 0.66, TRACK_B - 0.10, iref.x + 0.08, TRACK_B + 0.10)
     b.metal1("VBN", vbn_n.x - 0.24, 1.95, vbn_n.x + 0.08, 2.25, pin=True)
     # Metal1 fills the gap between the pin and the via pad on track C, which would otherwise
     # be a notch narrower than M1.b.

@@ -236,6 +236,11 @@ def draw(builder):
     b.gate_contact("B", centre, B_PIN[0])
     b.poly("B", bba.left, B_PIN[0] - 0.15, bbb.right, B_BAR[1])
     b.metal1("B", centre - B_PIN[1], B_PIN[0] - 0.15, centre + B_PIN[1], B_PIN[0] + 0.15, pin=True)
+    # The router reaches B only from above, so B takes the middle of the VDD track on a via
+    # for a Via2 to land on, with Metal2 enough for M2.d. The track there lies over neither A
+    # segment.
+    b.via1("B", centre, VDD_TRACK)
+    b.metal2("B", centre - 0.37, VDD_TRACK - 0.10, centre + 0.37, VDD_TRACK + 0.10)
 
     # Y and Y_N: each output node and its load node up to its track
     p_y, p_yn = node(LOAD, 0), node(LOAD, 2)
@@ -252,12 +257,13 @@ def draw(builder):
     b.metal1("Y", y_2.x - 0.08, 1.60, y_2.x + 0.43, 1.76, pin=True)
     b.metal1("Y_N", yn_1.x - 0.43, 1.60, yn_1.x + 0.08, 1.76, pin=True)
 
-    # VDD: a track between the A track and Y over both A segments alike, and one over Y_N on
-    # vias to the rail
+    # VDD: a track between the A track and Y over both A segments alike, open over the B pin,
+    # and one over Y_N on vias to the rail
     for x in (centre - VDD_FEED, centre + VDD_FEED):
         b.metal1("VDD", x - 0.08, VDD_TRACK, x + 0.08, fr.ROW_HEIGHT)
         b.via1("VDD", x, VDD_TRACK)
-    wire2("VDD", a_x, VDD_TRACK, mirror(a_x), VDD_TRACK)
+    wire2("VDD", a_x, VDD_TRACK, centre - VDD_FEED, VDD_TRACK)
+    wire2("VDD", centre + VDD_FEED, VDD_TRACK, mirror(a_x), VDD_TRACK)
     for x in (SHIELD[0] + 0.145, SHIELD[1] - 0.145):
         b.via1("VDD", x, VDD_TOP)
     wire2("VDD", SHIELD[0] + 0.045, VDD_TOP, SHIELD[1] - 0.045, VDD_TOP)
@@ -267,6 +273,10 @@ def draw(builder):
     b.poly("VBP", VBP_X - 0.15, VBP_BAR[0], load_2.right, VBP_BAR[1])
     b.gate_contact("VBP", VBP_X, T3)
     b.metal1("VBP", VBP_X - 0.155, T3 - 0.15, VBP_X + 0.155, T3 + 0.15, pin=True)
+    # The SG track covers the pin, so VBP gets a via at the Y track's height, left of Y, for
+    # the router to land a Via2 on.
+    b.via1("VBP", VBP_X, Y_TRACK)
+    b.metal2("VBP", VBP_X - 0.64, Y_TRACK - 0.10, VBP_X + 0.145, Y_TRACK + 0.10)
 
     # balancing devices' VSS nodes down to the rail
     for n_ in balancing.nodes:
