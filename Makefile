@@ -24,7 +24,7 @@ CHARACTERISER := mcml/characterise.py mcml/liberty.py mcml/measure.py mcml/opche
 
 .SECONDEXPANSION:
 .PHONY: all gds gds-fresh lef lib verilog spread venv test unit extract check-op check-arcs \
-        op-corners mismatch signoff update-lef update-lib clean
+        op-corners mismatch signoff update-lef update-lib routed clean
 
 all: gds lef lib verilog spread
 
@@ -103,6 +103,24 @@ update-lib: lib
 	cp $(LIBS) lib/
 	$(MAKE) verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
+# ----------------------------------------------------------------------------------------------
+# routed block of every row cell, placed and routed by OpenROAD-flow-scripts
+# ----------------------------------------------------------------------------------------------
+FLOW_HOME ?= /opt/orfs/flow
+ROUTED    := build/routed
+ORFS_OUT  := $(ROUTED)/work/results/ihp-sg13g2/routed/base
+
+routed: $(ROUTED)/6_final.odb
+
+$(ROUTED)/6_final.odb: $(wildcard blocks/routed/*) $(GDS) $(LEF) $(wildcard lib/*.lib)
+	rm -rf $(ROUTED)
+	mkdir -p $(ROUTED)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath blocks/routed/config.mk) \
+	    WORK_HOME=$(abspath $(ROUTED)/work) > $(ROUTED)/flow.log 2>&1 \
+	    || { tail -40 $(ROUTED)/flow.log; exit 1; }
+	cp $(ORFS_OUT)/6_final.gds $(ORFS_OUT)/6_final.v $(ROUTED)/
+	cp $(ORFS_OUT)/6_final.odb $@
 
 # ----------------------------------------------------------------------------------------------
 # tests

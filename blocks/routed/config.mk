@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------------------------
+# config.mk  OpenROAD-flow-scripts configuration of the routed MCML block
+# ----------------------------------------------------------------------------------------------
+BLOCK_DIR := $(realpath $(dir $(DESIGN_CONFIG)))
+PROJECT   := $(realpath $(BLOCK_DIR)/../..)
+CELLS     := mcml_buf_1 mcml_xor2_1 mcml_bias
+
+export DESIGN_NAME     = mcml_routed
+export DESIGN_NICKNAME = routed
+export PLATFORM        = ihp-sg13g2
+
+# structural netlist, no synthesis
+export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/mcml_routed.v
+export SDC_FILE            = $(BLOCK_DIR)/mcml_routed.sdc
+
+# library views
+export ADDITIONAL_LEFS      = $(CELLS:%=$(PROJECT)/build/lef/%.lef)
+export ADDITIONAL_GDS       = $(CELLS:%=$(PROJECT)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS  = $(PROJECT)/lib/mcml_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(PROJECT)/lib/mcml_slow_1p08V_125C.lib
+
+# floorplan
+export DIE_AREA  = 0 0 150 110
+export CORE_AREA = 20 20 130 90
+
+# The resizer must not touch a pair, so every instance and net is dont_touch from the
+# floorplan on, ports are not buffered, and no repair runs after placement.
+export PRE_FLOORPLAN_TCL         = $(BLOCK_DIR)/dont_touch.tcl
+export DONT_BUFFER_PORTS         = 1
+export SKIP_REPAIR_TIE_FANOUT    = 1
+export GPL_TIMING_DRIVEN         = 0
+export SKIP_CTS_REPAIR_TIMING    = 1
+export SKIP_INCREMENTAL_REPAIR   = 1
+export SKIP_LAST_GASP            = 1
+
+# Clock tree synthesis is skipped because a differential MCML clock must not be buffered by a
+# kit cell. The SDC has only a virtual clock, so the CTS step finds no clock net.
+
+# The block holds no kit cell, so it has no slew limit, and the metrics report fails on the
+# infinite limit that STA then gives. The stage reports are not written.
+export SKIP_REPORT_METRICS = 1
+
+# Detailed routing stops after 20 iterations, because stubborn violations otherwise hold it
+# for some 60 iterations and twelve minutes on this block.
+export DETAILED_ROUTE_END_ITERATION = 20
