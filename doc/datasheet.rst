@@ -1085,8 +1085,32 @@ output, which rises four times, and the inner NOR node, which rises three times)
 capacitances come from an ac analysis of the extracted cell and the load's Liberty input
 capacitance, and short-circuit current is left out of the hand value.
 
-9 CI Budget
-===========
+9 Routed Block
+==============
+
+The block blocks/routed (mcml_routed) mixes four data bits with four key bits: each data and
+key pair passes through an mcml_buf_1 into an mcml_xor2_1, and one mcml_bias feeds all of them,
+so the block holds 13 cells and every row cell of the library. Its ports are the pairs D, D_N,
+K, K_N, Y and Y_N of four bits each, IREF and SLEEP_N. VBN, VBP, SLEEP_N and IREF are routed as
+ordinary signal nets, and VDD and VSS come from the platform's power grid. `make routed` places
+and routes it with the installed OpenROAD-flow-scripts platform ihp-sg13g2, with the library's
+built LEF and GDS and the committed Liberty added, into build/routed, and `make test` builds it
+before `signoff run`. Synthesis is skipped, since the netlist is structural. Every instance and
+net is marked dont_touch before the floorplan, because the resizer would otherwise remove a
+buffer whose Liberty function is its input or put kit buffers on one net of a pair. Clock tree
+synthesis is skipped, because a differential MCML clock must not be buffered by a kit cell.
+
+The router could not reach three pins that the cells' Metal2 tracks closed in (B and VBP of
+mcml_xor2_1 and IREF of mcml_bias), so each got a via with a Metal2 pad. It also dropped Via1
+cuts that merged with cuts inside the cells and broke the kit's Via1 width rule, because the
+Magic-written LEF carried no Via1 shape. mcml/lefcuts.py now adds every Via1 cut of a cell to
+the obstructions of its LEF. With both changes the routed block passes the routed check of
+`signoff run`: it uses every row cell as drawn, the kit's KLayout deck finds no violation in its
+GDS, and LVS matches its 1240 devices. `make routed` took 3 min 37 s of wall time and 18 min of
+processor time on this machine (8 cores) on 2026-12-22.
+
+10 CI Budget
+============
 
 The CI wall time below was measured on 2026-12-22 on this project's machine. `.ci/run` ran on a
 clean clone of main (with mcml_xor2_1 and the spread and toggle benches) with an empty HOME and a

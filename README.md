@@ -29,6 +29,9 @@ plot, and pytest).
     make          # GDS, LEF, Liberty, Verilog and the spread plot, into build/
     make test     # unit tests, operating-point and arc checks, then signoff run signoff/mcml.toml
 
+`make routed` places and routes the block of blocks/routed with OpenROAD-flow-scripts
+($FLOW_HOME, platform ihp-sg13g2) into build/routed, which the sign-off's routed check reads.
+
 `make op-corners` remakes, by hand, the datasheet's operating-point, footer, resistor-corner,
 loop and wake-up rows that `make test` does not run, and `make mismatch` its mismatch study. Both
 run every row and exit with status 1 while any row misses.
