@@ -783,17 +783,17 @@ The pin figures of the two Liberty files are given below, from `make lib` on 202
      - 67.8 ps, 141.2 ps
      - 76.7 ps, 137.1 ps
    * - mcml_xor2_1 A, A_N, B, B_N
-     - 4.925 fF, 4.920 fF, 5.142 fF, 5.148 fF
-     - 4.779 fF, 4.774 fF, 5.016 fF, 5.022 fF
+     - 4.925 fF, 4.920 fF, 5.514 fF, 5.215 fF
+     - 4.779 fF, 4.774 fF, 5.387 fF, 5.089 fF
    * - mcml_xor2_1 VBN, VBP, SLEEP_N
-     - 16.76 fF, 2.776 fF, 2.894 fF
-     - 16.02 fF, 2.664 fF, 2.919 fF
+     - 16.76 fF, 3.039 fF, 2.894 fF
+     - 16.02 fF, 2.927 fF, 2.919 fF
    * - mcml_xor2_1 leakage
      - 24.48 uW
      - 20.70 uW
    * - mcml_bias IREF, SLEEP_N
-     - 5.543 fF, 19.91 fF
-     - 8.057 fF, 19.56 fF
+     - 6.391 fF, 19.91 fF
+     - 8.848 fF, 19.56 fF
    * - mcml_bias leakage (its VDD pin)
      - 71.95 uW
      - 61.08 uW
@@ -962,12 +962,15 @@ schematic. Two fingers in the A pair keep its sources higher and restore the swi
 pairs keep one finger, because the capacitance of N1 and N2 sets the A-arc delay. The A inputs
 then carry more gate than the B inputs, so the balancing devices, channels held on at every
 corner with source and drain on VSS, sit on B and B_N. The sizing and its review are in section
-7 of the design review table. The extracted pin capacitances agree within 4.5 % (A 4.93 fF, B
-5.14 fF at typ_1p20V_25C, A 4.78 fF, B 5.02 fF at slow_1p08V_125C).
+7 of the design review table. Before the routed block, the characterised pin capacitances agreed
+within 4.5 % (A 4.93 fF, B 5.14 fF at typ_1p20V_25C). The via and Metal2 pad that the router
+needs on B (section 9) has no twin on B_N yet, so B now carries 5.51 fF against 5.22 fF on B_N
+and 4.93 fF on A at typ_1p20V_25C (5.39 fF, 5.09 fF and 4.78 fF at slow_1p08V_125C). This
+imbalance of B against B_N stands on the pending list as a case.
 
 The layout is 38 sites wide. The pair strings are mirrored about the central VSS node of the
-balancing string, so that A and A_N, B and B_N, and Y and Y_N carry equal wiring (within 0.4 %
-in the extracted netlist), and Y and Y_N run on either side of the SG track with a VDD track on
+balancing string, so that A and A_N and Y and Y_N carry equal wiring (within 0.4 % in the
+extracted netlist), and Y and Y_N run on either side of the SG track with a VDD track on
 their other sides. An earlier draft in which Y alone coupled 1.6 fF to SG, which is held only by
 the weak keeper, drew 2 % more supply charge on Y's rising edges.
 
@@ -1018,9 +1021,9 @@ on 2026-12-22, on the extracted netlists.
 The swing and tail rows are met, with the least margin at tt, 125 C (259.3 mV). The delay and
 toggle rows are missed and stand on the pending list with these values. The A arc is the slow
 one: the tail must first move the node between the pairs (N1 or N2) by about 0.22 V, and the
-driver of A sees 4.9 fF. The B arcs take 62 ps to 71 ps (Liberty, 40 ps and 2.5 fF). The
-characterised rise and fall delays of the A arc at 40 ps and 2.5 fF are 113.0 ps and 184.1 ps at
-typ_1p20V_25C and 123.4 ps and 189.0 ps at slow_1p08V_125C. The bounding box that the
+driver of A sees 4.9 fF. The B arcs rise in 61 ps to 72 ps (Liberty, 40 ps and 2.5 fF). The
+characterised rise and fall delays of the A arc at 40 ps and 2.5 fF are 113.1 ps and 183.1 ps at
+typ_1p20V_25C and 123.5 ps and 188.1 ps at slow_1p08V_125C. The bounding box that the
 specification's stretch area row measures is 82.18 um2, because the rails and wells of the frame
 reach past the cell outline as in every row cell.
 
