@@ -63,6 +63,15 @@ class FrameError(ValueError):
     pass
 
 
+def logic_pins(*pairs):
+    # LEF direction and use of a logic cell's pins: input pairs, output pair, bias, rails
+    pins = {pin: ("input", "signal") for pair in pairs for pin in pair}
+    pins.update({"Y": ("output", "signal"), "Y_N": ("output", "signal")})
+    pins.update({pin: ("input", "signal") for pin in ("VBN", "VBP", "SLEEP_N")})
+    pins.update({"VDD": ("inout", "power"), "VSS": ("inout", "ground")})
+    return pins
+
+
 def sites_for(width):
     return math.ceil(width / SITE_WIDTH - 1e-9)
 

@@ -396,3 +396,12 @@ def test_xor_pass_gates_must_mirror(monkeypatch):
     monkeypatch.setattr(module, "SITES", module.SITES + 1)
     with pytest.raises(FrameError, match="A_N pass gate .* is not the mirror image"):
         generate.build("mcml_xor2_1", schematic_path("mcml_xor2_1"))
+
+
+def test_logic_pins_of_one_and_two_pairs():
+    buffer = frame.logic_pins(("A", "A_N"))
+    assert set(buffer) == {"A", "A_N", "Y", "Y_N", "VBN", "VBP", "SLEEP_N", "VDD", "VSS"}
+    assert buffer["A_N"] == ("input", "signal") and buffer["Y"] == ("output", "signal")
+    assert buffer["VDD"] == ("inout", "power") and buffer["VSS"] == ("inout", "ground")
+    xor = frame.logic_pins(("A", "A_N"), ("B", "B_N"))
+    assert set(xor) - set(buffer) == {"B", "B_N"}

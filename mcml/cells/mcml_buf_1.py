@@ -7,17 +7,7 @@ SITES = 27
 
 T1, T2, T3 = 1.68, 2.10, 2.52
 
-PINS = {
-    "A":       ("input",  "signal"),
-    "A_N":     ("input",  "signal"),
-    "Y":       ("output", "signal"),
-    "Y_N":     ("output", "signal"),
-    "VBN":     ("input",  "signal"),
-    "VBP":     ("input",  "signal"),
-    "SLEEP_N": ("input",  "signal"),
-    "VDD":     ("inout",  "power"),
-    "VSS":     ("inout",  "ground"),
-}
+PINS = fr.logic_pins(("A", "A_N"))
 
 STRINGS = [
     ("nmos",  0.72, "SGB XMIN VSS XMPD SG"),

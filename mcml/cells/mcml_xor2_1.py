@@ -11,19 +11,7 @@ SITES = 38
 
 T1, T2, T3 = 1.68, 2.10, 2.52
 
-PINS = {
-    "A":       ("input",  "signal"),
-    "A_N":     ("input",  "signal"),
-    "B":       ("input",  "signal"),
-    "B_N":     ("input",  "signal"),
-    "Y":       ("output", "signal"),
-    "Y_N":     ("output", "signal"),
-    "VBN":     ("input",  "signal"),
-    "VBP":     ("input",  "signal"),
-    "SLEEP_N": ("input",  "signal"),
-    "VDD":     ("inout",  "power"),
-    "VSS":     ("inout",  "ground"),
-}
+PINS = fr.logic_pins(("A", "A_N"), ("B", "B_N"))
 
 # strings 0.51 um apart from contact to contact, the least for Activ 0.21 um apart
 LEFT_X   = 0.70
