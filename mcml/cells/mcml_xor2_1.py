@@ -53,6 +53,11 @@ BN_PLATE      = (1.05, 1.64, 0.40)  # B_N Metal1 for the B bar's capacitance: bo
                                     # clearance from the inner output risers
 B_PIN         = (2.10, 0.26)   # B pin contact on the B bar at the centre: height, half width
 VDD_FEED      = 0.75           # VDD track fed either side of the B pin
+B_RISER       = (0.145, 0.105) # B Metal1 round its via: half width (V1.c1), half height
+B_PAD         = 0.37           # half length of the B Metal2 pad, for M2.d
+M1_SPACE      = 0.18           # M1.b
+M2_SPACE      = 0.21           # M2.b
+BN_PAD        = 0.36           # half length of each B_N Metal2 pad, the least for M2.d
 PASS_PAD      = 0.725          # A contact outwards of its pass gate, clear of SG and SLEEP_N
 SG_LOW        = (0.46, 0.62)   # Metal1 joining the SG riser to the pull-down's SG node
 VBP_BAR       = (2.32, 2.47)   # poly joining the load gates, 0.18 under their Activ
@@ -214,8 +219,14 @@ def draw(builder):
         b.gate_contact("B_N", spare.x, BN_Y)
         b.poly("B_N", spare.x - 0.15, BN_Y, spare.x + 0.15, BN_BAR[0])
         rise("B_N", spare, BN_Y)
-    b.metal1("B_N", bbna.x, BN_Y - 0.08, bbnb.x, BN_Y + 0.08, pin=True)
-    b.metal1("B_N", yn_1.x + BN_PLATE[2], BN_PLATE[0], y_2.x - BN_PLATE[2], BN_PLATE[1])
+    # The plate and the line are open at the centre for the B riser, whole below it.
+    notch = B_RISER[0] + M1_SPACE
+    notch_bottom = A_TRACK - B_RISER[1] - M1_SPACE
+    for left, right in ((bbna.x, centre - notch), (centre + notch, bbnb.x)):
+        b.metal1("B_N", left, BN_Y - 0.08, right, BN_Y + 0.08, pin=True)
+    b.metal1("B_N", yn_1.x + BN_PLATE[2], BN_PLATE[0], y_2.x - BN_PLATE[2], notch_bottom)
+    b.metal1("B_N", yn_1.x + BN_PLATE[2], notch_bottom, centre - notch, BN_PLATE[1])
+    b.metal1("B_N", centre + notch, notch_bottom, y_2.x - BN_PLATE[2], BN_PLATE[1])
 
     # B: the pair and balancing gates up to one bar over the A contacts and the B_N bars
     for g_ in (b1, bba, bbb, b2):
@@ -224,11 +235,21 @@ def draw(builder):
     b.gate_contact("B", centre, B_PIN[0])
     b.poly("B", bba.left, B_PIN[0] - 0.15, bbb.right, B_BAR[1])
     b.metal1("B", centre - B_PIN[1], B_PIN[0] - 0.15, centre + B_PIN[1], B_PIN[0] + 0.15, pin=True)
-    # The router reaches B only from above, so B takes the middle of the VDD track on a via
-    # for a Via2 to land on, with Metal2 enough for M2.d. The track there lies over neither A
-    # segment.
-    b.via1("B", centre, VDD_TRACK)
-    b.metal2("B", centre - 0.37, VDD_TRACK - 0.10, centre + 0.37, VDD_TRACK + 0.10)
+    # The router reaches B only from above, so B runs down the centre to a via at the A
+    # track's height between the A and A_N segments, with Metal2 enough for M2.d for a Via2
+    # to land on. There it lies on the mirror axis, under the VDD track, and couples to A and
+    # A_N alike and to neither output.
+    b.metal1("B", centre - B_RISER[0], A_TRACK - B_RISER[1], centre + B_RISER[0],
+             B_PIN[0] - 0.15)
+    b.via1("B", centre, A_TRACK)
+    b.metal2("B", centre - B_PAD, A_TRACK - 0.10, centre + B_PAD, A_TRACK + 0.10)
+    # B_N: a twin pad on either side, on vias to the plate, for B_N's capacitance equal to B's
+    for side in (-1, 1):
+        inner = centre + side * (B_PAD + M2_SPACE)
+        outer = inner + side * 2 * BN_PAD
+        x = round((inner + outer) / 2, 4)
+        b.via1("B_N", x, A_TRACK)
+        b.metal2("B_N", min(inner, outer), A_TRACK - 0.10, max(inner, outer), A_TRACK + 0.10)
 
     # Y and Y_N: each output node and its load node up to its track
     p_y, p_yn = node(LOAD, 0), node(LOAD, 2)
@@ -245,13 +266,12 @@ def draw(builder):
     b.metal1("Y", y_2.x - 0.08, 1.60, y_2.x + 0.43, 1.76, pin=True)
     b.metal1("Y_N", yn_1.x - 0.43, 1.60, yn_1.x + 0.08, 1.76, pin=True)
 
-    # VDD: a track between the A track and Y over both A segments alike, open over the B pin,
-    # and one over Y_N on vias to the rail
+    # VDD: a track between the A track and Y over both A segments and the B pad alike, and
+    # one over Y_N on vias to the rail
     for x in (centre - VDD_FEED, centre + VDD_FEED):
         b.metal1("VDD", x - 0.08, VDD_TRACK, x + 0.08, fr.ROW_HEIGHT)
         b.via1("VDD", x, VDD_TRACK)
-    wire2("VDD", a_x, VDD_TRACK, centre - VDD_FEED, VDD_TRACK)
-    wire2("VDD", centre + VDD_FEED, VDD_TRACK, mirror(a_x), VDD_TRACK)
+    wire2("VDD", a_x, VDD_TRACK, mirror(a_x), VDD_TRACK)
     for x in (SHIELD[0] + 0.145, SHIELD[1] - 0.145):
         b.via1("VDD", x, VDD_TOP)
     wire2("VDD", SHIELD[0] + 0.045, VDD_TOP, SHIELD[1] - 0.045, VDD_TOP)
