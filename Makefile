@@ -118,9 +118,11 @@ routed: $(ROUTED)/6_final.odb
 $(ROUTED)/6_final.odb: $(wildcard blocks/routed/*) $(GDS) $(LEF) $(wildcard lib/*.lib)
 	rm -rf $(ROUTED)
 	mkdir -p $(ROUTED)
+	start=$$(date +%s); \
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath blocks/routed/config.mk) \
 	    WORK_HOME=$(abspath $(ROUTED)/work) > $(ROUTED)/flow.log 2>&1 \
-	    || { tail -40 $(ROUTED)/flow.log; exit 1; }
+	    || { tail -40 $(ROUTED)/flow.log; exit 1; }; \
+	echo "routed: the flow took $$(( $$(date +%s) - start )) s of wall time"
 	cp $(ORFS_OUT)/6_final.gds $(ORFS_OUT)/6_final.v $(ROUTED)/
 	cp $(ORFS_OUT)/6_final.odb $@
 

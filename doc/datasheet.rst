@@ -759,7 +759,7 @@ of either sign (-0.13 fJ to 0.06 fJ), and it is shared equally between the two o
 switch together. The Verilog model's path delays are written by mcml/verilog.py from the typical
 Liberty file, at the entry for 40 ps and 2.5 fF, which lies near a fanout-1 edge.
 
-The pin figures of the two Liberty files are given below, from `make lib` on 2026-12-22.
+The pin figures of the two Liberty files are given below, from `make lib` on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -783,8 +783,8 @@ The pin figures of the two Liberty files are given below, from `make lib` on 202
      - 67.8 ps, 141.2 ps
      - 76.7 ps, 137.1 ps
    * - mcml_xor2_1 A, A_N, B, B_N
-     - 4.925 fF, 4.920 fF, 5.514 fF, 5.215 fF
-     - 4.779 fF, 4.774 fF, 5.387 fF, 5.089 fF
+     - 4.927 fF, 4.921 fF, 5.832 fF, 5.958 fF
+     - 4.781 fF, 4.775 fF, 5.705 fF, 5.831 fF
    * - mcml_xor2_1 VBN, VBP, SLEEP_N
      - 16.76 fF, 3.039 fF, 2.894 fF
      - 16.02 fF, 2.927 fF, 2.919 fF
@@ -963,10 +963,11 @@ pairs keep one finger, because the capacitance of N1 and N2 sets the A-arc delay
 then carry more gate than the B inputs, so the balancing devices, channels held on at every
 corner with source and drain on VSS, sit on B and B_N. The sizing and its review are in section
 7 of the design review table. Before the routed block, the characterised pin capacitances agreed
-within 4.5 % (A 4.93 fF, B 5.14 fF at typ_1p20V_25C). The via and Metal2 pad that the router
-needs on B (section 9) has no twin on B_N yet, so B now carries 5.51 fF against 5.22 fF on B_N
-and 4.93 fF on A at typ_1p20V_25C (5.39 fF, 5.09 fF and 4.78 fF at slow_1p08V_125C). This
-imbalance of B against B_N stands on the pending list as a case.
+within 4.5 % (A 4.93 fF, B 5.14 fF at typ_1p20V_25C). The via pads that the router needs on B and
+B_N (section 9) add Metal2 to both, so B now carries 5.83 fF and B_N 5.96 fF against 4.93 fF on
+A at typ_1p20V_25C (5.71 fF, 5.83 fF and 4.78 fF at slow_1p08V_125C). The 2 % imbalance of B
+against B_N stands on the pending list as a case, because a longer B pad that evened it raised
+the cell's own NED (section 9).
 
 The layout is 38 sites wide. The pair strings are mirrored about the central VSS node of the
 balancing string, so that A and A_N and Y and Y_N carry equal wiring (within 0.4 % in the
@@ -981,8 +982,8 @@ The swing, tail, delay and toggle benches run mcml_xor2_1 beside mcml_buf_1 with
 cell, drivers and fanout-1 loads. The swing is the least over the four input states, the tail the
 state farthest from 20 uA, the delay the worst over every arc (A edges with B at both levels and
 B edges with A at both levels, both directions), and the toggle rate is taken with A toggling
-and B held low. The figures below are those of `signoff run signoff/mcml.toml` in `make test`
-on 2026-12-22, on the extracted netlists.
+and B held low. The figures below are those of `signoff run signoff/mcml.toml` on 2026-12-23,
+after `make routed`, on the extracted netlists with the router's pin pads.
 
 .. list-table::
    :header-rows: 1
@@ -995,22 +996,22 @@ on 2026-12-22, on the extracted netlists.
    * - tt, 1.20 V, -40 C
      - 286.7
      - 20.12
-     - 155.5
-     - 0.865
+     - 155.7
+     - 0.852
    * - tt, 1.20 V, 125 C
      - 259.3
      - 20.73
-     - 156.1
+     - 156.3
      - 0.943
    * - ss, 1.08 V, -40 C
      - 277.3
      - 18.37
-     - 162.2
-     - 0.852
+     - 162.4
+     - 0.840
    * - ss, 1.08 V, 125 C
      - 273.5
      - 19.14
-     - 168.2
+     - 168.4
      - 0.877
    * - Specification
      - 250 to 400
@@ -1021,9 +1022,10 @@ on 2026-12-22, on the extracted netlists.
 The swing and tail rows are met, with the least margin at tt, 125 C (259.3 mV). The delay and
 toggle rows are missed and stand on the pending list with these values. The A arc is the slow
 one: the tail must first move the node between the pairs (N1 or N2) by about 0.22 V, and the
-driver of A sees 4.9 fF. The B arcs rise in 61 ps to 72 ps (Liberty, 40 ps and 2.5 fF). The
-characterised rise and fall delays of the A arc at 40 ps and 2.5 fF are 113.1 ps and 183.1 ps at
-typ_1p20V_25C and 123.5 ps and 188.1 ps at slow_1p08V_125C. The bounding box that the
+driver of A sees 4.9 fF. The B arcs rise in 62 ps to 71 ps (Liberty, 40 ps and 2.5 fF). The
+characterised rise and fall delays of the A arc at 40 ps and 2.5 fF are 113.1 ps to 113.9 ps and
+183.9 ps to 185.0 ps at typ_1p20V_25C and 123.5 ps to 124.4 ps and 188.9 ps to 189.9 ps at
+slow_1p08V_125C, over the two states of B. The bounding box that the
 specification's stretch area row measures is 82.18 um2, because the rails and wells of the frame
 reach past the cell outline as in every row cell.
 
@@ -1040,8 +1042,8 @@ sg13g2_xor2_1 runs in the same deck on its own supply, driven by sg13g2_buf_1 an
 kit gate. `make` draws the twelve per-transition energies of both XORs side by side into
 build/spread/spread_typ_1p20V_25C.png.
 
-The figures below, in percent, are those of `signoff run signoff/mcml.toml` in `make test` on
-2026-12-22, on the extracted netlists. The specification's limits are 1.0 % for NED and 0.3 %
+The figures below, in percent, are those of `signoff run signoff/mcml.toml` on 2026-12-23, after
+`make routed`, on the extracted netlists. The specification's limits are 1.0 % for NED and 0.3 %
 for NSD, and the kit cell's NED row is a stretch row for comparison.
 
 .. list-table::
@@ -1052,31 +1054,31 @@ for NSD, and the kit cell's NED row is a stretch row for comparison.
      - mcml_xor2_1 NED, NSD
      - sg13g2_xor2_1 NED, NSD
    * - tt, 1.20 V, -40 C
-     - 0.149, 0.061
-     - 0.911, 0.248
+     - 0.148, 0.061
+     - 0.921, 0.229
      - 118.1, 124.8
    * - tt, 1.20 V, 125 C
      - 0.135, 0.048
-     - 0.756, 0.228
+     - 0.669, 0.168
      - 116.9, 122.0
    * - ss, 1.08 V, -40 C
      - 0.209, 0.083
-     - 1.046, 0.281
+     - 1.045, 0.277
      - 116.1, 123.2
    * - ss, 1.08 V, 125 C
-     - 0.143, 0.059
-     - 0.889, 0.265
+     - 0.142, 0.058
+     - 0.859, 0.215
      - 115.6, 120.9
 
 mcml_buf_1 meets both limits everywhere. mcml_xor2_1 meets NSD everywhere and NED except at ss,
-1.08 V, -40 C, where 1.046 % stands on the pending list. Its spread comes mostly from A
+1.08 V, -40 C, where 1.045 % stands on the pending list. Its spread comes mostly from A
 transitions, after which the node between the pairs that has been cut off settles slowly, so
 the charge of a cycle depends on its history. The kit's CMOS XOR draws a charge that depends
 on the transition, and in some cycles its inputs return charge to the supply.
 
 The delay bench times the kit's XOR beside the MCML cells, from a kit buffer's edge at 50 % of
 its supply to the output's, worst over its arcs: 91.1 ps (tt, -40 C), 93.4 ps (tt, 125 C),
-153.4 ps (ss, 1.08 V, -40 C) and 148.8 ps (ss, 1.08 V, 125 C), against 155.5 ps to 168.2 ps for
+153.4 ps (ss, 1.08 V, -40 C) and 148.8 ps (ss, 1.08 V, 125 C), against 155.7 ps to 168.4 ps for
 mcml_xor2_1 at fanout 1.
 
 The post script prints every cell that misses a spread limit with its figures, the kit's cell
