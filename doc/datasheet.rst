@@ -1106,13 +1106,23 @@ buffer whose Liberty function is its input or put kit buffers on one net of a pa
 synthesis is skipped, because a differential MCML clock must not be buffered by a kit cell.
 
 The router could not reach three pins that the cells' Metal2 tracks closed in (B and VBP of
-mcml_xor2_1 and IREF of mcml_bias), so each got a via with a Metal2 pad. It also dropped Via1
-cuts that merged with cuts inside the cells and broke the kit's Via1 width rule, because the
+mcml_xor2_1 and IREF of mcml_bias), so each got a via with a Metal2 pad for a Via2 to land on.
+The B pad lies on the mirror axis of mcml_xor2_1 at the height of the A track, between the A
+and A_N segments and under the whole VDD track, and B_N has a pad of the same kind on either side
+of it. The pads then couple to A and A_N alike and to neither output. A first B pad in the VDD
+track beside Y raised NED to 2.42 %, and a longer B pad that evened the pin capacitances of B
+and B_N raised it too (section 8 of the design review table). The router also dropped Via1 cuts
+that merged with cuts inside the cells and broke the kit's Via1 width rule, because the
 Magic-written LEF carried no Via1 shape. mcml/lefcuts.py now adds every Via1 cut of a cell to
-the obstructions of its LEF. With both changes the routed block passes the routed check of
-`signoff run`: it uses every row cell as drawn, the kit's KLayout deck finds no violation in its
-GDS, and LVS matches its 1240 devices. `make routed` took 3 min 37 s of wall time and 18 min of
-processor time on this machine (8 cores) on 2026-12-22.
+the obstructions of its LEF.
+
+With these changes the routed block passes the routed check of `signoff run` (2026-12-23): it
+uses every row cell as drawn, the kit's KLayout deck finds no violation in its GDS, and LVS
+matches its 1240 devices. The drc check passes for the cells, and the abutment check finds no
+violation on 57 side-by-side junctions in 11 rows, which by its own description hold every pair
+and flip of the row cells and three kit cells of the CoreSite site. The flow
+of `make routed` took 78 s of wall time on two cores (`taskset -c 6,7` on a clean clone) and
+73 s on this machine's 8 cores, both on 2026-12-23.
 
 10 CI Budget
 ============
@@ -1150,6 +1160,9 @@ clean clone, pinned to two other cores at the same time.
      -
    * - Own arc check at both corners (make check-arcs)
      - 80 s
+     -
+   * - Routed block (make routed), measured on 2026-12-23 on a clean clone of the routed branch
+     - 78 s
      -
    * - signoff run, the tail_node_cut fault and the bias, swing, tail, delay, spread and toggle
        benches included

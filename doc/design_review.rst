@@ -527,3 +527,49 @@ of the datasheet describes the cell as drawn.
      - lvs of signoff run
      - Yes
 
+
+8 Pin Access of the Routed Block
+================================
+
+The routed block of section 9 of the datasheet needed via pads on pins that the cells' Metal2
+tracks closed in. These are layout changes inside the architecture, so no separate review was
+held. The cases that the pads raised are listed below with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 14 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists yet
+   * - P1
+     - The first B pad of mcml_xor2_1 took the middle of the VDD track, under the Y track and
+       beside Y alone, and split the VDD track that shields Y. NED rose to 2.10 % to 2.42 % and
+       NSD to 0.578 % to 0.642 % at both CI corners, -40 C and 125 C.
+     - Serious
+     - The B pad sits on the mirror axis at the A track's height, between the A and A_N
+       segments, and the VDD track is whole again above it. B_N gets a pad on either side of it.
+       NED is 0.669 % to 1.045 % and NSD 0.168 % to 0.277 % (signoff run, 2026-12-23), the
+       1.045 % at ss, 1.08 V, -40 C being the miss that stood before the pads.
+     - xor2_1_ned and xor2_1_nsd rows of the spread bench
+     - Yes
+   * - P2
+     - The pads add Metal2 to B and B_N unequally. B carries 5.83 fF and B_N 5.96 fF at
+       typ_1p20V_25C, so a driver of B draws a charge that depends on the data.
+     - Moderate
+     - None yet. B pads of 0.90 um, 1.04 um and 1.20 um instead of 0.74 um brought the wiring
+       of B to within 0.08 fF, 0.05 fF and 0.01 fF of B_N's, but raised NED at tt, 1.2 V, -40 C
+       to 0.99 %, 1.05 % and 1.11 % (signoff sim spread). The case stands on the pending list.
+     - Pin capacitances of both Liberty files
+     - Yes
+   * - P3
+     - The VBP pad sits at the Y track's height left of Y and adds 0.035 fF between VBP and Y,
+       and none to Y_N, in the extracted netlist.
+     - Minor
+     - None. With the first B pad in place, removing the VBP pad lowered NED at tt, 1.2 V,
+       -40 C by 0.08 % (signoff sim spread), and VBP is a static bias net.
+     - xor2_1_ned rows of the spread bench
+     - Yes
