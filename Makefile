@@ -156,7 +156,8 @@ check-arcs: build/extracted/.done
 	$(PYTHON) -m mcml.arccheck --corner typ_1p20V_25C --liberty lib/mcml_typ_1p20V_25C.lib
 	$(PYTHON) -m mcml.arccheck --corner slow_1p08V_125C --liberty lib/mcml_slow_1p08V_125C.lib
 
-# the datasheet's other rows of section 5, every one run even where an earlier one misses
+# the datasheet's other rows of section 5 and the sleep bench at ss, 1.08 V, -40 C and ff, 1.32 V,
+# -40 C, every one run even where an earlier one misses
 op-corners: extract
 	@status=0; \
 	$(OPCHECK) op --netlist schematic --netlist extracted --corner typ_1p20V_m40C \
@@ -178,6 +179,8 @@ op-corners: extract
 	    --corner typ_1p20V_125C \
 	    --corner slow_1p08V_m40C --corner slow_1p08V_125C \
 	    --corner fast_1p32V_125C || status=1; \
+	$(PYTHON) -m mcml.sleep --netlist schematic --netlist extracted \
+	    --corner slow_1p08V_m40C --corner fast_1p32V_m40C || status=1; \
 	exit $$status
 
 # the swing under the kit's mismatch models, 30 samples with fixed seeds
@@ -189,4 +192,4 @@ signoff: all
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/signoff build/op build/lib build/verilog \
-	    build/characterise build/arccheck build/spread
+	    build/characterise build/arccheck build/spread build/sleep
