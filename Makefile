@@ -139,14 +139,16 @@ extract: build/extracted/.done $(KITNETS)
 
 OPCHECK := $(PYTHON) -m mcml.opcheck
 
-# operating point, footer drop, sleep, and the second values of sleep current, wake-up, and of
-# the swing and delay benches (the tests marked ngspice, which need the extracted netlists)
+# operating point, footer drop, sleep and sleep entry, and the second values of sleep current,
+# wake-up, and of the swing and delay benches (the tests marked ngspice, which need the extracted
+# netlists)
 check-op: extract
 	$(PYTHON) -m pytest -q -m ngspice tests
 	$(OPCHECK) op --netlist schematic --netlist extracted --corner typ_1p20V_25C
 	$(OPCHECK) footer --netlist schematic --corner slow_1p08V_m40C
 	$(OPCHECK) sleep --netlist schematic --netlist extracted \
 	    --corner fast_1p32V_125C --corner fast_1p32V_m40C
+	$(OPCHECK) entry --netlist schematic --netlist extracted --corner fast_1p32V_m40C
 	$(OPCHECK) leak --netlist schematic --corner fast_1p32V_125C
 	$(OPCHECK) wake_hand --netlist schematic --corner typ_1p20V_25C
 	$(OPCHECK) loop --netlist schematic --netlist extracted --corner fast_1p32V_m40C

@@ -41,6 +41,7 @@ WAKE_ERROR   = 0.15        # awake once the tail stays within 15 % of final
 LEAK_TOL     = 0.25        # sleep current against the off devices run alone
 DIP_TOL      = 0.25        # VBN dip against the charge taken over the capacitance
 WAKE_TOL     = 0.35        # 64-cell wake-up against the hand estimate
+ENTRY_SG     = 0.1         # most SG after sleep entry, far below every footer threshold
 WAKE_CELLS   = 64
 LOOP_POINTS  = 2.0         # overshoot against the margin's, in percentage points
 LOOP_SHARE   = 0.35        # and as a share of the predicted overshoot
@@ -214,6 +215,27 @@ def judge_sleep(values, vdd, limit=SLEEP_LIMIT):
         misses.append(f"sleep current {current * 1e9:.1f} nA against {limit * 1e9:.0f} nA")
     if sgb < vdd / 2:
         misses.append(f"restorer tripped, SGB at {sgb:.3f} V")
+    return misses
+
+
+def judge_entry(values, vdd, limit=SLEEP_LIMIT, most=ENTRY_SG):
+    # after SLEEP_N falls, each cell's pass gates must have pulled SG low against the keeper,
+    # left the restorer untripped and brought the cell current under the limit
+    misses = []
+    for cell in ("buf", "xor"):
+        entry, current = values[f"{cell}_entry_ns"], values[f"{cell}_sleep"]
+        sg, sgb = values[f"{cell}_sg"], values[f"{cell}_sgb"]
+        if entry <= 0.0:
+            raise CheckError(f"SG of {cell} falls through VDD/2 {entry} ns after SLEEP_N, not"
+                             " after it")
+        if sg > most:
+            misses.append(f"{cell}: SG at {sg * 1e3:.1f} mV after entry, above"
+                          f" {most * 1e3:.0f} mV")
+        if sgb < vdd / 2:
+            misses.append(f"{cell}: restorer still tripped, SGB at {sgb:.3f} V")
+        if not 0.0 <= current <= limit:
+            misses.append(f"{cell}: current {current * 1e9:.2f} nA after entry against"
+                          f" {limit * 1e9:.0f} nA")
     return misses
 
 
@@ -423,7 +445,9 @@ def judge_loop(values, vdd, points=LOOP_POINTS, share=LOOP_SHARE):
     return misses
 
 
-WAKE_NAMES = ("wake_ns", "tail_final", "vbn_before", "vbn_least", "vbn_most")
+WAKE_NAMES  = ("wake_ns", "tail_final", "vbn_before", "vbn_least", "vbn_most")
+ENTRY_NAMES = tuple(f"{cell}_{name}" for cell in ("buf", "xor")
+                    for name in ("entry_ns", "sleep", "sg", "sgb"))
 
 # check -> measurement, judge, columns of (title, name, scale)
 CHECKS = {
@@ -437,6 +461,11 @@ CHECKS = {
     "sleep":     (single(SLEEP_DECK, ("sleep_na", "sgb_v"), {"PROBES": ""}),
                   judge_sleep,
                   (("sleep nA", "sleep_na", 1e9), ("SGB V", "sgb_v", 1.0))),
+    "entry":     (single("tests/cases/case_sleep_entry.sp", ENTRY_NAMES), judge_entry,
+                  (("buf ns", "buf_entry_ns", 1.0), ("xor ns", "xor_entry_ns", 1.0),
+                   ("buf nA", "buf_sleep", 1e9), ("xor nA", "xor_sleep", 1e9),
+                   ("buf SG mV", "buf_sg", 1e3), ("xor SG mV", "xor_sg", 1e3),
+                   ("buf SGB V", "buf_sgb", 1.0), ("xor SGB V", "xor_sgb", 1.0))),
     "leak":      (measure_leak, judge_leak,
                   (("sleep nA", "sleep_na", 1e9), ("alone nA", "alone_na", 1e9))),
     "wake_1":    (single("tests/cases/case_wake_1_cells.sp", WAKE_NAMES), judge_wake,
@@ -523,9 +552,11 @@ def main(argv=None):
         parser.error("--samples takes 0 or at least 2")
     sources = {
         "schematic": [ROOT / "cells/mcml_bias/mcml_bias.spice",
-                      ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"],
+                      ROOT / "cells/mcml_buf_1/mcml_buf_1.spice",
+                      ROOT / "cells/mcml_xor2_1/mcml_xor2_1.spice"],
         "extracted": [ROOT / "build/extracted/mcml_bias.spice",
-                      ROOT / "build/extracted/mcml_buf_1.spice"],
+                      ROOT / "build/extracted/mcml_buf_1.spice",
+                      ROOT / "build/extracted/mcml_xor2_1.spice"],
     }
     try:
         return sweep(args.check, args.netlist, args.corner, sources, args.res, args.samples)

@@ -11,6 +11,7 @@ import pytest
 
 from mcml import measure, opcheck, schematic, sleep
 from mcml.measure import MeasureError
+from mcml.opcheck import CheckError
 
 ROOT   = Path(__file__).resolve().parent.parent
 VDD    = 1.20
@@ -497,6 +498,38 @@ def test_post_without_step_leaves_out_wake(tmp_path):
     assert result.returncode == 0
     assert "_wake_ns" not in result.stdout and "_sg_mv" in result.stdout
     assert result.stderr.count("never rises") == 2
+
+
+# ----------------------------------------------------------------------------------------------
+# sleep entry (check entry of mcml/opcheck.py)
+# ----------------------------------------------------------------------------------------------
+def entry_values(**changes):
+    values = {f"{cell}_{name}": value for cell in ("buf", "xor")
+              for name, value in (("entry_ns", 0.06), ("sleep", 2e-9), ("sg", 1e-5),
+                                  ("sgb", 1.32))}
+    return values | changes
+
+
+def test_entry_agrees():
+    assert opcheck.judge_entry(entry_values(), 1.32) == []
+
+
+@pytest.mark.parametrize("cell", ["buf", "xor"])
+@pytest.mark.parametrize("name, value, misses", [
+    ("sg", 0.101, True), ("sg", 0.099, False),
+    ("sgb", 0.659, True), ("sgb", 0.661, False),
+    ("sleep", 200.1e-9, True), ("sleep", 199.9e-9, False), ("sleep", -1e-12, True),
+])
+def test_entry_just_past_each_limit(cell, name, value, misses):
+    found = opcheck.judge_entry(entry_values(**{f"{cell}_{name}": value}), 1.32)
+    assert bool(found) is misses
+    assert all(line.startswith(f"{cell}: ") for line in found)
+
+
+@pytest.mark.parametrize("entry", [0.0, -0.01])
+def test_entry_before_sleep_n_fails(entry):
+    with pytest.raises(CheckError, match="not after it"):
+        opcheck.judge_entry(entry_values(xor_entry_ns=entry), 1.32)
 
 
 # ----------------------------------------------------------------------------------------------
