@@ -174,6 +174,9 @@ outputs rise to VDD. While SLEEP_N is high, the pass gate lifts SG until the ske
 and the keeper then pulls SG to VDD. When both inputs are low (at power-up, or driven from outside
 the library), no pass gate conducts and the pull-down keeps SG low, so the cell sleeps.
 
+Sleep entry at ff, 1.32 V, -40 C is shown in section 5.5, and the current in sleep, the wake-up
+time and the shift of SG under a forced current of every logic cell in section 6.5.
+
 4 mcml_bias
 ===========
 
@@ -490,8 +493,8 @@ sizing of the loads and tails against mismatch is open, and the case stands on t
 5 Measured Figures
 ==================
 
-Every figure in this section was made on 2026-12-22 by one of two make targets, and each table
-names the target of each row. `make check-op` runs in `make test`, and so in CI. `make
+Every figure in this section was made by one of two make targets, on 2026-12-22 unless its
+section gives another date, and each table names the target of each row. `make check-op` runs in `make test`, and so in CI. `make
 op-corners` remakes the other rows by hand. It runs every row even where an earlier one misses,
 and it ends with exit status 1 while any row misses a limit or has no hand value.
 
@@ -635,6 +638,12 @@ footer nets are named only in the schematic, so the comparison runs on the schem
      -
      - 13.07, against 13.23 for the cell
 
+The case deck starts from all nodes at 0 V except SG and SGB and averages the current from 150 ns
+to 200 ns, and at ff, 1.32 V, -40 C the sleeping cell has not settled by then. A run of the same
+deck to 3 us gave 0.109 nA from 2.9 us to 3 us (schematic, a one-off run on 2026-12-23), and the
+sleep bench, which starts from the operating point, gives the settled 0.060 nA on the schematic
+and 0.057 nA on the extracted netlist (section 6.5). The 125 C figures settle within the window.
+
 5.4 Wake-up of Many Cells on One Bias Cell
 ------------------------------------------
 
@@ -707,6 +716,49 @@ restores VBN through its diode, whose 1/gm is 5.46 kOhm (from 1 uA more of IREF)
 The check requires the dip within 25 % and the wake-up within 35 % of these values, so a factor
 of 2 in either fails it. The estimate shows that the wake-up of many cells is set by the
 resistance that drives VBN times the tail gate capacitance, and by nothing inside the cells.
+
+5.5 Sleep Entry
+---------------
+
+On sleep entry the conducting pass gates must pull SG below the restorer's trip point against
+the keeper, which is hardest at ff, 1.32 V, -40 C. Check entry (tests/cases/case_sleep_entry.sp,
+`make check-op`, 2026-12-23) starts mcml_buf_1 and mcml_xor2_1 awake on one mcml_bias, each on a
+VDD source of its own with its inputs at the MCML levels, and lets SLEEP_N fall in 50 ps at 5 ns.
+It requires SG below 100 mV and SGB above VDD/2 at 100 ns, and the cell current from 90 ns to
+100 ns under the specification's 200 nA. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and netlist
+     - SG through VDD/2 (ps after the fall starts)
+     - SG at 100 ns (mV)
+     - SGB at 100 ns (V)
+     - Current from 90 ns to 100 ns (nA)
+   * - mcml_buf_1, schematic
+     - 60
+     - 0.009
+     - 1.320
+     - 1.83
+   * - mcml_buf_1, extracted
+     - 62
+     - 0.000
+     - 1.320
+     - 1.41
+   * - mcml_xor2_1, schematic
+     - 60
+     - 0.009
+     - 1.320
+     - 4.24
+   * - mcml_xor2_1, extracted
+     - 71
+     - -0.002
+     - 1.320
+     - 3.66
+
+Both cells enter sleep within 71 ps, since the two pass gates conduct with their gates at VDD and at
+VDD minus the swing while the keeper is a single W 0.15 um, L 0.5 um device. The current is still
+falling at 100 ns, as in section 5.3, and settles at about 0.06 nA (section 6.5).
 
 6 Timing Models and Specification Figures
 =========================================
@@ -921,9 +973,170 @@ typ_1p20V_25C.
      - ngspice's own measure statements on aligned ramps
      - 80 of 80 within 5 % or 2 ps at each corner
      - make check-arcs
+   * - Current in sleep, at ff, 1.32 V, 125 C
+     - The footer's off-state leakage, as below, 12.29 nA
+     - 13.21 nA for both cells, +7.5 % (limit 25 %)
+     - tests/test_sleep.py, in make check-op
 
 The delay lies 20 % above 0.69 R C because the input of the cell under test is itself an RC edge
 from the driver, and two equal RC stages in cascade give about 0.98 R C between midpoints.
+
+The hand estimate of the current in sleep is 2 I_F(V_FT) + I_N + I_K. I_F is the off-state
+current of one footer half alone (W 0.9 um, L 0.13 um, gate and source at 0 V) with its drain at
+V_FT, I_N that of the restorer NMOS, of the same size, with its drain on SGB at VDD, and I_K that
+of the keeper alone across VDD (tests/cases/case_sleep_off_devices.sp, extracted mcml_bias for
+VBN). The tail half above each footer half carries the same subthreshold current with its gate on
+VBN, so for equal thresholds V_FT = VBN - n Ut ln(L_tail / L_footer), with n from the footer
+half's own subthreshold slope. At ff, 1.32 V, 125 C this gives VBN = 0.405 V, n = 1.40,
+V_FT = 0.340 V, I_F = 2.75 nA, I_N = 6.31 nA and I_K = 0.48 nA, 12.29 nA in all, against 13.21 nA
+from the sleep bench on the extracted netlists. The test requires agreement within 25 %, so a
+factor of 2 fails it. At ff, 1.32 V, -40 C the same estimate gave 0.012 nA against 0.057 nA from
+the bench (a one-off run on 2026-12-23), because the off-state currents there are a few pA and
+the estimate covers only part of the current, so the test runs at the hot corner only.
+
+6.5 Sleep, Wake-up and SG Shift
+-------------------------------
+
+The sleep bench (benches/sleep) gives every copy of a cell under test its own mcml_bias on an
+ideal 20 uA, its own mcml_buf_1 drivers at the MCML levels and a fanout-1 load, all awake with
+their SLEEP_N on VDD, so that only the SLEEP_N of the cell under test moves. Each copy whose
+current is measured draws from a VDD source of its own. The operating point holds SG of every
+cell under test at 0 V and SG of every driver and load at VDD, and the transient of 125 ns starts
+from it, so that a floating SG gives a large shift rather than a failed operating point. The
+bench measures the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+   * - Current in sleep (nA)
+     - Supply current of a copy with SLEEP_N low, the mean from 115 ns to 125 ns, which must agree
+       within 0.1 nA with that from 105 ns to 115 ns, greatest over the input states (two for
+       mcml_buf_1, four for mcml_xor2_1)
+   * - Wake-up (ns)
+     - SLEEP_N of one copy with A and B high rises in 50 ps at 5 ns. The wake-up runs from its
+       half-way point to the last time the copy's supply current lies more than 15 % from its
+       final value, the mean from 115 ns to 125 ns, which must agree within 0.1 uA with that from
+       105 ns to 115 ns. The current before the step must lie outside the 15 % band, and the last
+       excursion must end before 105 ns.
+   * - SG shift (mV)
+     - Beside the copy asleep and the copy that wakes stand two copies each with 10 nA forced into
+       SG and drawn out of it. The shift is the magnitude of V(SG) of a forced copy less that of
+       its reference copy at 125 ns, greatest over the four. It must move by at most 0.5 mV over
+       the last 10 ns, unless it is still growing beyond the specification's limit.
+
+The specification asks for the shift under 10 nA forced into SG. The bench also draws 10 nA out of
+SG, because a leak can pull either way, and takes the worse of the two. The supply current stands
+for the tail current in the wake-up figure, and it also carries the 0.5 uA of the keeper and the
+pull-down. A figure that cannot be measured (a cell that never wakes, or a shift that has not
+settled) is left out with its reason in the post's log, so that its row fails while the other
+rows are still judged. The SG rows are thus judged even where a floating SG keeps the same cell
+from waking.
+
+The figures below are those of `signoff run signoff/mcml.toml --only spec` on 2026-12-23, after
+`make routed`, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - mcml_buf_1 sleep (nA)
+     - mcml_buf_1 wake-up (ns)
+     - mcml_buf_1 SG shift (mV)
+     - mcml_xor2_1 sleep (nA)
+     - mcml_xor2_1 wake-up (ns)
+     - mcml_xor2_1 SG shift (mV)
+   * - tt, 1.20 V, -40 C
+     - 0.018
+     - 1.376
+     - 0.273
+     - 0.018
+     - 1.393
+     - 0.273
+   * - tt, 1.20 V, 125 C
+     - 3.069
+     - 0.424
+     - 0.458
+     - 3.068
+     - 0.782
+     - 0.458
+   * - ss, 1.08 V, -40 C
+     - 0.005
+     - 30.30
+     - 0.343
+     - 0.005
+     - 32.73
+     - 0.343
+   * - ss, 1.08 V, 125 C
+     - 0.385
+     - 1.690
+     - 0.587
+     - 0.388
+     - 2.290
+     - 0.587
+   * - Specification
+     - at most 200
+     - at most 2.0
+     - at most 20
+     - at most 200
+     - at most 2.0
+     - at most 20
+
+The current in sleep and the SG shift are met with a wide margin at every point, and the shift
+is largest awake, where the keeper alone holds SG. The wake-up misses the specification's 2 ns at
+ss, 1.08 V, -40 C for both cells and at ss, 1.08 V, 125 C for mcml_xor2_1, and both wake rows stand
+on the pending list with these values. At ss, 1.08 V, -40 C the pass gate lifts SG in weak
+inversion towards the restorer's trip point (finding 1 of the architecture's design review), so
+SG stays near 0.47 V for about 25 ns before the restorer trips.
+
+The same deck also runs at any corner of mcml/opcheck.py with the schematic or the extracted
+netlists (`python -m mcml.sleep`, in `make op-corners`, 2026-12-23). Its figures at the two cold
+corners at which the architecture's section 4.2 judges wake-up and sleep entry are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cell and netlist
+     - Sleep (nA)
+     - Wake-up (ns)
+     - SG shift (mV)
+   * - ss, 1.08 V, -40 C, mcml_buf_1, schematic
+     - 0.0052
+     - 22.13
+     - 0.343
+   * - ss, 1.08 V, -40 C, mcml_buf_1, extracted
+     - 0.0049
+     - 30.30
+     - 0.343
+   * - ss, 1.08 V, -40 C, mcml_xor2_1, schematic
+     - 0.0052
+     - 22.47
+     - 0.343
+   * - ss, 1.08 V, -40 C, mcml_xor2_1, extracted
+     - 0.0049
+     - 32.73
+     - 0.343
+   * - ff, 1.32 V, -40 C, mcml_buf_1, schematic
+     - 0.060
+     - 0.600
+     - 0.240
+   * - ff, 1.32 V, -40 C, mcml_buf_1, extracted
+     - 0.057
+     - 0.764
+     - 0.240
+   * - ff, 1.32 V, -40 C, mcml_xor2_1, schematic
+     - 0.060
+     - 0.472
+     - 0.240
+   * - ff, 1.32 V, -40 C, mcml_xor2_1, extracted
+     - 0.057
+     - 0.537
+     - 0.240
+
+The extracted wiring on SG slows the wake-up at ss, 1.08 V, -40 C from 22.1 ns to 30.3 ns
+(mcml_buf_1), against 21.6 ns for the schematic case deck of section 5.4, which drives the inputs
+from ideal sources. The SG circuit is to be studied separately, and its design is not changed here.
 
 7 mcml_xor2_1
 =============
@@ -1171,6 +1384,13 @@ clean clone, pinned to two other cores at the same time.
    * - Whole run, two cores
      - 715 s
      - 60 min
+
+The sleep bench, check entry and the hand test of the current in sleep came after this
+measurement, and the whole run was not timed again. In `signoff run signoff/mcml.toml --only spec
+-j 2` on 2026-12-23 each of the four runs of the sleep bench took 65 s to 73 s of one core, so the
+bench adds about 2.3 min on two cores. The hand test takes 63 s and check entry about 5 s of
+`make check-op`, which took 172 s on one core on 2026-12-23, a rebuild of the GDS and the
+extraction included.
 
 In `.ci/run` the Liberty files are built inside the sign-off step, since `make signoff` builds
 every view first. The characteriser ran 500 grid points (10 input edges of mcml_buf_1 and

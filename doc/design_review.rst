@@ -34,7 +34,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Section 4.2 adds a skewed inverter and a weak PMOS keeper that pull SG to VDD. The footer is sized for a drop of at most 20 mV with its gate at VDD and is repeated under the bias cell, and the keeper is ratioed for sleep entry at ff, 1.32 V, -40 C. A first schematic run restored SG at every corner, but the trip at ss, 1.08 V, -40 C took about 13 ns, and the wake row at that corner is still open.
      - Tail and wake rows of every logic cell at ss, 1.08 V, -40 C. Sleep entry at ff, 1.32 V, -40 C in the full corner run. Footer drop: schematic run in the datasheet, section on mcml_buf_1.
-     - No, pending. The footer, its pass-gate bias and the SG restorer are drawn in mcml_buf_1, and the footer drop has a schematic run at ss, 1.08 V, -40 C. The wake and tail rows do not exist yet.
+     - Partly. The footer, its pass-gate bias and the SG restorer are drawn in mcml_buf_1 and mcml_xor2_1, and the footer drop has a schematic run at ss, 1.08 V, -40 C. The tail rows of both cells are met at ss, 1.08 V, -40 C (18.69 uA and 18.37 uA, signoff run). The sleep bench gives their wake rows at that corner in signoff run: 30.30 ns (mcml_buf_1) and 32.73 ns (mcml_xor2_1) on the extracted netlists, 22.13 ns and 22.47 ns on the schematics (python -m mcml.sleep in make op-corners), against the specification's 2 ns, so both rows stand on the pending list. Sleep entry at ff, 1.32 V, -40 C is covered by check entry in make check-op rather than by a full corner run, which does not exist: SG of both cells falls through VDD/2 within 71 ps on the schematic and the extracted netlist (datasheet, sections 5.5 and 6.5).
    * - 2
      - The reference and replica of the bias cell had no footer, while every logic tail sits on one. A footer drop of 30 mV acts as about 1.5 kOhm of source degeneration at a gm/I near 17 /V, which lowers the tail to about 11 uA to 15 uA instead of 17 uA to 23 uA and pulls the swing set on the replica below 250 mV.
      - Serious
@@ -58,7 +58,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Sections 6 and 9 judge logic cells with the bias cell awake, give the bias cell separate standby and start-up rows, and judge the slice and the tile with every cell asleep.
      - Sleep rows of every logic cell, bias rows standby_na and startup_ns, and the sleep rows of the slice and the tile.
-     - No, pending.
+     - Partly. The sleep bench judges mcml_buf_1 and mcml_xor2_1 with their bias cells awake, and their sleep rows are met in signoff run at both CI corners, -40 C and 125 C (at most 3.07 nA, at tt, 1.2 V, 125 C). Their wake rows run in the same bench and miss at ss, 1.08 V (finding 1). The bias rows standby_na and startup_ns run in the bias bench. The cells that are not built yet and the slice and the tile have no sleep row yet.
    * - 6
      - The characteriser drove cells with mcml_buf_1 and loaded them with buffers, but the arcs check of signoff simulates again with ramps and capacitors. A fanout-1 edge is 15 % steeper at its midpoint than a ramp of equal slew (about 5 ps on 60 ps), which exceeds 5 % and 2 ps. A single buffer also gives only one slew for a table of 5 by 5.
      - Serious
@@ -94,7 +94,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Moderate
      - Section 6 makes the SG-shift bench a transient that starts with SG at 0 V.
      - The fault entry sleep_gate_floating must fail the SG-shift row with a measured figure rather than a simulator error.
-     - No, pending. The sleep_gate_floating fault is not built yet.
+     - Partly. The sleep bench holds SG of every cell under test at 0 V and SG of every driver and load at VDD in the operating point, and its SG rows are met in signoff run (at most 0.587 mV). Its post prints the SG figure even where the same cell cannot wake. In a one-off run on 2026-12-23 (mcml.sleep.simulate on copies of the extracted netlists of mcml_buf_1 and mcml_xor2_1 without their pass gates and pull-down) the operating point converged and the bench gave SG shifts of 142.4 mV and 88.8 mV at tt, 1.2 V, -40 C and 144.1 mV and 89.4 mV at ss, 1.08 V, 125 C, with the wake-up of mcml_buf_1 left out because it never woke. Before SG of the drivers and loads was held too, the operating point at tt, 1.2 V, -40 C failed and ngspice's transient fallback left every SG at VDD, which gave 0.27 mV. The fault entry itself is not in the configuration yet.
    * - 12
      - The switching energy of a constant-current cell is close to zero, about 0.01 fJ to 0.1 fJ of either sign beside 24 fJ of static energy per nanosecond. Two runs therefore cannot agree within the factor of 1.35 that the arcs check allows.
      - Moderate
