@@ -373,9 +373,13 @@ def test_xor_pins_mirror(xor):
         for rect, image in zip(builder.pins[net], builder.pins[other]):
             assert rect.left + image.right == pytest.approx(2 * centre)
             assert (rect.bottom, rect.top) == pytest.approx((image.bottom, image.top))
+    # B and B_N are their own images, in one piece or in two
     for net in ("B", "B_N"):
-        rect = builder.pins[net][0]
-        assert rect.left + rect.right == pytest.approx(2 * centre)
+        rects = builder.pins[net]
+        for rect in rects:
+            assert any(rect.left + image.right == pytest.approx(2 * centre)
+                       and (rect.bottom, rect.top) == pytest.approx((image.bottom, image.top))
+                       for image in rects)
 
 
 def test_xor_pair_strings_must_mirror(monkeypatch):
