@@ -17,9 +17,11 @@ XML2    Q_N     VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u
 XMD     Q_N     D       NT      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMDN    Q       D_N     NT      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
-* hold pair, cross-coupled, fed while CLK is low
-XMH     Q_N     Q       NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
-XMHN    Q       Q_N     NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+* hold pair, cross-coupled, fed while CLK is low, two fingers each
+XMHA    Q_N     Q       NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMHB    Q_N     Q       NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMHNA   Q       Q_N     NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMHNB   Q       Q_N     NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
 * clock pair, two fingers each
 XMCA    NT      CLK     CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
