@@ -6,6 +6,8 @@ import itertools
 import re
 import shutil
 import sys
+import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,11 +15,15 @@ from pathlib import Path
 
 from . import liberty as lib
 from . import measure
-from .opcheck import CORNERS, IREF, MODELS, ROOT, CheckError, parse, simulate
+from .opcheck import CORNERS, IREF, MODELS, ROOT, CheckError, parse
+from .opcheck import simulate as run_ngspice
 
 CONFIG    = ROOT / "signoff/mcml.toml"
 EXTRACTED = ROOT / "build/extracted"
+SCHEMATIC = ROOT / "cells"
+LEF       = ROOT / "lef"
 GENERATOR = "mcml/characterise.py (ngspice on the netlists of signoff extract)"
+TRIAL     = "mcml/characterise.py (ngspice on the schematic netlists, a trial)"
 
 SWING     = 0.3                                   # stated MCML swing below VDD
 SLEWS     = (0.01, 0.04, 0.08, 0.16, 0.32)         # ns, 20 % to 80 % of the swing
@@ -33,6 +39,37 @@ AC_HZ     = 10e6                                  # frequency of the pin capacit
 MAX_POINTS = 100000
 OPTIONS   = ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 vntol=1e-6"
 AC_OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6"     # KLU fails ac with rppd
+
+# latches
+CONSTRAINT_SLEWS = (0.01, 0.08, 0.32)             # ns, data and clock slews of setup and hold
+CONSTRAINT_LOAD  = 2.5                            # fF on each output while setup and hold run
+SEARCH_RANGE     = (-0.4, 0.8)                    # ns, setup or hold searched
+SEARCH_STEPS     = 9                              # bisection steps, 2.3 ps apart at the end
+PUSH_OUT         = 0.10                           # setup: data-to-output delay growth allowed
+PUSH_FLOOR       = 2e-12                          # or this, whichever is greater
+DISTURB          = 0.10                           # hold: added excursion, share of the swing
+FAST             = 0.01                           # ns, slew of the edges that set a state
+CLOCK_FALL       = 0.1e-9                         # clock arcs: the latch closes here,
+DATA_MOVE        = 0.4e-9                         # its data moves to the new value here,
+CLOCK_EDGE       = 0.8e-9                         # and the clock opens it again here
+CLOSE            = 1.2e-9                         # setup and hold: the clock's midpoint
+
+
+# ----------------------------------------------------------------------------------------------
+# ngspice time, summed over threads
+# ----------------------------------------------------------------------------------------------
+RUN_SECONDS = {}
+RUN_LOCK    = threading.Lock()
+
+
+def simulate(text, folder, label="other"):
+    begin = time.perf_counter()
+    try:
+        return run_ngspice(text, folder)
+    finally:
+        with RUN_LOCK:
+            spent, count = RUN_SECONDS.get(label, (0.0, 0))
+            RUN_SECONDS[label] = (spent + time.perf_counter() - begin, count + 1)
 
 
 class CharacteriseError(CheckError):
@@ -52,6 +89,26 @@ LOGIC = {
     "mcml_buf_1":  Logic(pairs=(("A", "A_N"),), functions={"Y": "A", "Y_N": "A_N"}),
     "mcml_xor2_1": Logic(pairs=(("A", "A_N"), ("B", "B_N")),
                          functions={"Y": "A ^ B", "Y_N": "A_N ^ B"}),
+}
+
+
+@dataclass
+class Latch:
+    data: tuple                  # (true, complement) data pins
+    clock: tuple                 # (true, complement), transparent while the true pin is high
+    outputs: dict                # output pin: True if it follows the data's true pin
+
+    @property
+    def logic(self):
+        # the latch while transparent, its data pair first
+        return Logic(pairs=(self.data, self.clock),
+                     functions={pin: self.data[0 if follows else 1]
+                                for pin, follows in self.outputs.items()})
+
+
+LATCHES = {
+    "mcml_dlat_1": Latch(data=("D", "D_N"), clock=("CLK", "CLK_N"),
+                         outputs={"Q": True, "Q_N": False}),
 }
 
 
@@ -132,7 +189,7 @@ def subckt_ports(netlist, cell):
     raise CharacteriseError(f"{netlist.name} has no subcircuit {cell}")
 
 
-def cell_area(cell, lef_dir=ROOT / "lef"):
+def cell_area(cell, lef_dir=LEF):
     path = Path(lef_dir) / f"{cell}.lef"
     if not path.is_file():
         raise CharacteriseError(f"LEF {path} is missing")
@@ -231,7 +288,7 @@ def static_run(cell, ports, entry, corner, netlists, folder, logic, extra=(), pr
             names.append(f"{node}{k}")
         lines.append(f"wrnodev op{k}.nodes")
     lines += ["quit", ".endc", ".end"]
-    output = simulate("\n".join(lines) + "\n", folder)
+    output = simulate("\n".join(lines) + "\n", folder, "op")
     values = parse(output, names)
     result = []
     for k, state in enumerate(states(logic) if logic else [()]):
@@ -247,8 +304,11 @@ def nodesets(path):
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{path} is missing; ngspice wrote no node voltages")
+    # Nodes inside the fixture are left out: KLU refuses a node set between two of the kit's
+    # resistor subcircuits of the schematic netlist, and the fixture's nodes solve alone.
     kept = [".nodeset" + line[3:] for line in path.read_text().splitlines()
-            if line.lower().startswith(".ic ")]
+            if line.lower().startswith(".ic ")
+            and not re.match(r"\.ic\s+v\((?!xdut\.)[^)]*\.", line.lower())]
     if not kept:
         raise CharacteriseError(f"{path.name} holds no node voltage")
     return kept
@@ -273,7 +333,7 @@ def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, e
                   f"print cap_{name}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    output = simulate("\n".join(lines) + "\n", folder)
+    output = simulate("\n".join(lines) + "\n", folder, "pins")
     values = parse(output, [f"cap_{p.lower()}" for p in pins])
     return {p: values[f"cap_{p.lower()}"] for p in pins}
 
@@ -313,7 +373,7 @@ def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes):
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    simulate("\n".join(lines) + "\n", folder)
+    simulate("\n".join(lines) + "\n", folder, "edge")
     return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
             for i in range(len(SLEWS))]
 
@@ -392,7 +452,7 @@ def mean_table(tables):
             for i in range(len(tables[0]))]
 
 
-def logic_cell(cell, ports, entry, corner, netlists, folder, logic, jobs):
+def logic_cell(cell, ports, entry, corner, netlists, folder, logic, jobs, lef=LEF):
     _, vdd, _ = CORNERS[corner]
     levels = entry.get("levels", {})
     folder = Path(folder)
@@ -452,7 +512,7 @@ def logic_cell(cell, ports, entry, corner, netlists, folder, logic, jobs):
 
     leakage = [(when_text(logic, state), power * 1e9) for state, power, _, _ in ops]
     total = sum(value for _, value in leakage) / len(leakage)
-    return lib.Cell(cell, cell_area(cell), total, leakage, pins)
+    return lib.Cell(cell, cell_area(cell, lef), total, leakage, pins)
 
 
 def sides(logic, pair):
@@ -500,7 +560,7 @@ def when_text(logic, state):
     return " & ".join(p if values[p] else f"!{p}" for pair in logic.pairs for p in pair)
 
 
-def plain_cell(cell, ports, entry, corner, netlists, folder):
+def plain_cell(cell, ports, entry, corner, netlists, folder, lef=LEF):
     # a cell with no logic (the bias cell): pins, area, leakage and input capacitance
     if "IREF" not in ports:
         raise CharacteriseError(f"{cell} has no logic and no IREF pin")
@@ -515,38 +575,434 @@ def plain_cell(cell, ports, entry, corner, netlists, folder):
                                   nodes, [f"viref_src iref 0 {probed['iref']:.6f}"])
     pins = [lib.Pin(p, "input", capacitance=capacitance[p]) for p in inputs]
     pins += [lib.Pin(p, "output") for p in ports if p in ("VBN", "VBP")]
-    return lib.Cell(cell, cell_area(cell), power * 1e9, [], pins)
+    return lib.Cell(cell, cell_area(cell, lef), power * 1e9, [], pins)
+
+
+# ----------------------------------------------------------------------------------------------
+# latches: clock arcs, setup and hold
+# ----------------------------------------------------------------------------------------------
+def clock_stop(slew, load):
+    return CLOCK_EDGE + slew * 1e-9 / 0.6 + SETTLE + SETTLE_FF * load
+
+
+def constraint_stop(offset, data_slew, clock_slew, load=CONSTRAINT_LOAD):
+    # offset in ns: the later of the two edges, then time to settle
+    later = max(CLOSE + abs(offset) * 1e-9 + data_slew * 1e-9 / 1.2,
+                CLOSE + clock_slew * 1e-9 / 1.2)
+    return later + SETTLE + SETTLE_FF * load
+
+
+def centred(low, high, rising, slew, middle):
+    # a straight ramp whose 20 % to 80 % time is slew and whose midpoint lies at middle
+    full = slew / 0.6
+    first, second = (low, high) if rising else (high, low)
+    return [(0.0, first), (middle - full / 2, first), (middle + full / 2, second),
+            (1.0, second)]
+
+
+def latch_sources(latch, levels, vdd, old):
+    # sources of the data and clock pairs, transparent with the data at old, and the loads
+    lines = []
+    for pin in latch.data + latch.clock:
+        low, high = (level(x, vdd) for x in levels[pin])
+        on = old if pin == latch.data[0] else not old if pin == latch.data[1] else \
+            pin == latch.clock[0]
+        value = high if on else low
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {value:.6f} 1 {value:.6f})")
+    for pin in latch.outputs:
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
+    return lines
+
+
+def pair_waves(pair, levels, vdd, points):
+    # pwl of both pins of a pair from the true pin's (time, high) steps
+    waves = {}
+    for k, pin in enumerate(pair):
+        low, high = (level(x, vdd) for x in levels[pin])
+        steps = []
+        for t, up in points:
+            steps.append((t, high if up != bool(k) else low))
+        waves[pin] = steps
+    return waves
+
+
+def latch_vectors(latch):
+    pins = list(latch.data + latch.clock) + list(latch.outputs)
+    vectors = [f"v({p.lower()})" for p in pins] + ["i(vdd_dut)"] + \
+        [f"i(v{p.lower()})" for p in latch.clock]
+    names = [p.lower() for p in pins] + ["idd"] + [f"i_{p.lower()}" for p in latch.clock]
+    return " ".join(vectors), names
+
+
+def clock_run(cell, ports, entry, corner, netlists, folder, latch, new, nodes):
+    # the latch closes on the old data, the data moves to new, and the clock edge under test
+    # opens it again, at every point of the grid
+    _, vdd, _ = CORNERS[corner]
+    levels = entry.get("levels", {})
+    lines = header(corner, f"{cell}, {latch.clock[0]} rising with {latch.data[0]}={int(new)}")
+    lines += bench(cell, ports, entry, corner, netlists)
+    lines += latch_sources(latch, levels, vdd, not new)
+    lines += nodes + [OPTIONS, ".control", f"stop after {MAX_POINTS}"]
+    fast = FAST * 1e-9 / 0.6
+    data = pair_waves(latch.data, levels, vdd,
+                      [(0.0, not new), (DATA_MOVE, not new), (DATA_MOVE + fast, new), (1.0, new)])
+    for pin, points in data.items():
+        lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(points)}")
+    vectors, _ = latch_vectors(latch)
+    for i, slew in enumerate(SLEWS):
+        full = slew * 1e-9 / 0.6
+        clock = pair_waves(latch.clock, levels, vdd,
+                           [(0.0, True), (CLOCK_FALL, True), (CLOCK_FALL + fast, False),
+                            (CLOCK_EDGE, False), (CLOCK_EDGE + full, True), (1.0, True)])
+        for pin, points in clock.items():
+            lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(points)}")
+        for j, load in enumerate(LOADS):
+            for pin in latch.outputs:
+                lines.append(f"alter cload_{pin.lower()} = {load * 1e-15:.4e}")
+            lines += [f"tran {STEP:.3e} {clock_stop(slew, load):.6e} 0 {MAX_STEP:.3e}",
+                      f"wrdata point_{i}_{j}.txt {vectors}",
+                      "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    simulate("\n".join(lines) + "\n", folder, "clock")
+    return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
+            for i in range(len(SLEWS))]
+
+
+def settled(path, times, waves, pins):
+    for pin in pins:
+        wave = waves[pin.lower()]
+        end = measure.value_at(times, wave, times[-1])
+        if abs(end - measure.value_at(times, wave, times[-1] - TAIL)) > QUIET:
+            return False
+    return True
+
+
+def measure_clock_point(path, latch, new, vdd, slew, load):
+    _, names = latch_vectors(latch)
+    times, waves = measure.read_columns(path, names, stop=clock_stop(slew, load))
+    mid, low, high = (vdd - (1 - s) * SWING for s in (0.5, 0.2, 0.8))
+    if not settled(path, times, waves, latch.outputs):
+        raise CharacteriseError(f"{path.name}: an output has not settled by"
+                                f" {times[-1] * 1e9:.2f} ns")
+
+    delays, slews = {}, {}
+    for pin, follows in latch.outputs.items():
+        becomes = new if follows else not new
+        wave = waves[pin.lower()]
+
+        # the latch must hold its old value until the clock opens it
+        held = measure.value_at(times, wave, CLOCK_EDGE)
+        if (held > mid) == becomes:
+            raise CharacteriseError(f"{path.name}: {pin} did not hold its old value while"
+                                    f" {latch.clock[0]} was low")
+        t_out = measure.crossing(times, wave, mid, becomes, CLOCK_EDGE, pin)
+        slews[pin] = measure.transition(times, wave, low, high, becomes, CLOCK_EDGE, pin) * 1e9
+        t_in = measure.crossing(times, waves[latch.clock[0].lower()], mid, True, CLOCK_EDGE,
+                                latch.clock[0])
+        delays[(latch.clock[0], pin)] = (t_out - t_in) * 1e9
+
+    supply = [-i for i in waves["idd"]]
+    still = measure.value_at(times, supply, CLOCK_EDGE)
+    energy = measure.switching_energy(times, supply, CLOCK_EDGE, times[-1], vdd, still) * 1e15
+    capacitance = {}
+    for pin in latch.clock:
+        current = [-i for i in waves[f"i_{pin.lower()}"]]
+        still = measure.value_at(times, current, CLOCK_EDGE)
+        capacitance[pin] = measure.charge_over_swing(times, current, CLOCK_EDGE, times[-1],
+                                                     SWING, still) * 1e15
+    return Point(delays, slews, energy, capacitance)
+
+
+def constraint_run(cell, ports, entry, corner, netlists, folder, latch, kind, new, data_slew,
+                   clock_slew, offset, nodes):
+    # one setup or hold trial: the data moves from old to new `offset` ns before (setup) or
+    # after (hold) the clock's midpoint, as the latch closes
+    _, vdd, _ = CORNERS[corner]
+    levels = entry.get("levels", {})
+    middle = CLOSE - offset * 1e-9 if kind == "setup" else CLOSE + offset * 1e-9
+    lines = header(corner, f"{cell}, {kind} of {latch.data[0]}={int(new)} at {offset:.4f} ns")
+    lines += bench(cell, ports, entry, corner, netlists)
+    lines += latch_sources(latch, levels, vdd, not new)
+    lines += nodes + [OPTIONS, ".control", f"stop after {MAX_POINTS}"]
+    for k, pin in enumerate(latch.data):
+        low, high = (level(x, vdd) for x in levels[pin])
+        rises = new != bool(k)
+        lines.append(f"alter @v{pin.lower()}[pwl] = "
+                     + pwl(centred(low, high, rises, data_slew * 1e-9, middle)))
+    for k, pin in enumerate(latch.clock):
+        low, high = (level(x, vdd) for x in levels[pin])
+        lines.append(f"alter @v{pin.lower()}[pwl] = "
+                     + pwl(centred(low, high, bool(k), clock_slew * 1e-9, CLOSE)))
+    for pin in latch.outputs:
+        lines.append(f"alter cload_{pin.lower()} = {CONSTRAINT_LOAD * 1e-15:.4e}")
+    vectors, _ = latch_vectors(latch)
+    stop = constraint_stop(offset, data_slew, clock_slew)
+    lines += [f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", f"wrdata trial.txt {vectors}",
+              "quit", ".endc", ".end"]
+    simulate("\n".join(lines) + "\n", folder, "constraint")
+    return Path(folder) / "trial.txt"
+
+
+@dataclass
+class Trial:
+    kind: str                    # setup or hold
+    offset: float                # ns
+    settled: bool
+    ends: dict                   # output pin: True if it ends on its new value's side
+    delays: dict                 # output pin: data midpoint to output midpoint, s, or None
+    excursion: dict              # output pin: greatest departure from its first value, V
+
+
+def read_trial(path, latch, kind, new, vdd, offset, data_slew, clock_slew):
+    # the figures of one setup or hold trial that its pass criterion needs
+    _, names = latch_vectors(latch)
+    times, waves = measure.read_columns(path, names,
+                                        stop=constraint_stop(offset, data_slew, clock_slew))
+    mid = vdd - 0.5 * SWING
+    middle = CLOSE - offset * 1e-9 if kind == "setup" else CLOSE + offset * 1e-9
+    t_data = measure.crossing(times, waves[latch.data[0].lower()], mid, new, 0.0, latch.data[0])
+    if abs(t_data - middle) > 2 * STEP:
+        raise CharacteriseError(f"{path.name}: the data crosses its midpoint at"
+                                f" {t_data * 1e12:.1f} ps, not at {middle * 1e12:.1f} ps")
+    ends, delays, excursion = {}, {}, {}
+    for pin, follows in latch.outputs.items():
+        becomes = new if follows else not new
+        wave = waves[pin.lower()]
+        ends[pin] = (wave[-1] > mid) == becomes
+        try:
+            delays[pin] = measure.crossing(times, wave, mid, becomes, 0.0, pin) - t_data
+        except measure.MeasureError:
+            delays[pin] = None
+        excursion[pin] = max(abs(v - wave[0]) for v in wave)
+    return Trial(kind, offset, settled(path, times, waves, latch.outputs), ends, delays,
+                 excursion)
+
+
+def trial_passes(trial, reference):
+    # setup: every output ends on its new side within 10 % (or 2 ps) of the reference's
+    # data-to-output delay; hold: every output ends on its old side and departs from its first
+    # level by at most 10 % of the swing more than in the reference
+    if not trial.settled:
+        return False
+    if trial.kind == "setup":
+        for pin, delay in trial.delays.items():
+            allowed = reference.delays[pin] + max(PUSH_OUT * abs(reference.delays[pin]),
+                                                  PUSH_FLOOR)
+            if not trial.ends[pin] or delay is None or delay > allowed:
+                return False
+        return True
+    # The held level moves by about 25 mV as the data flips in the closed latch, since the
+    # clock pair's 0.3 V does not steer the whole tail; the reference holds that shift.
+    return all(not trial.ends[pin]
+               and excursion <= reference.excursion[pin] + DISTURB * SWING
+               for pin, excursion in trial.excursion.items())
+
+
+def search(passes, low, high, steps):
+    # least passing value by bisection over a fixed count of steps; a range that holds no
+    # passing point, or whose low end passes already, leaves the limit undecided
+    if steps < 1 or not low < high:
+        raise CharacteriseError(f"search of {steps} steps over {low} to {high} is not valid")
+    if not passes(high):
+        raise CharacteriseError(f"no passing point up to {high:g} ns")
+    if passes(low):
+        raise CharacteriseError(f"it passes at {low:g} ns already, so the limit lies below the"
+                                f" searched range")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def constraint(cell, ports, entry, corner, netlists, folder, latch, kind, new, data_slew,
+               clock_slew, nodes):
+    # setup or hold of one data edge at one pair of slews, in ns
+    _, vdd, _ = CORNERS[corner]
+    trials = {}
+
+    def trial(offset):
+        if offset not in trials:
+            path = constraint_run(cell, ports, entry, corner, netlists,
+                                  Path(folder) / f"step{len(trials)}", latch, kind, new,
+                                  data_slew, clock_slew, offset, nodes)
+            trials[offset] = read_trial(path, latch, kind, new, vdd, offset, data_slew,
+                                        clock_slew)
+        return trials[offset]
+
+    low, high = SEARCH_RANGE
+    reference = trial(high)
+    if kind == "setup" and (not reference.settled or not all(reference.ends.values())
+                            or None in reference.delays.values()):
+        raise CharacteriseError(f"{cell}: the data does not reach the outputs {high:g} ns"
+                                f" before the clock closes ({folder})")
+    try:
+        return search(lambda offset: trial_passes(trial(offset), reference), low, high,
+                      SEARCH_STEPS)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell} {kind} of {latch.data[0]}={int(new)} at data slew"
+                                f" {data_slew:g} ns, clock slew {clock_slew:g} ns: {error}"
+                                ) from None
+
+
+def latch_cell(cell, ports, entry, corner, netlists, folder, latch, jobs, lef=LEF):
+    _, vdd, _ = CORNERS[corner]
+    levels = entry.get("levels", {})
+    folder = Path(folder)
+    logic = latch.logic
+    ops = static_run(cell, ports, entry, corner, netlists, folder / "op", logic)
+
+    # only the transparent states have a single operating point
+    start = {state[0]: nodes for state, _, nodes, _ in ops if state[1]}
+    bias_pins = [p for p in ports if p not in ("VDD", "VSS")
+                 and p not in latch.data + latch.clock and p not in latch.outputs]
+    work = [Edge(0, (not rising, True), rising) for rising in (True, False)]
+    searches = [(kind, new, i, j) for kind in ("setup", "hold") for new in (True, False)
+                for i in range(len(CONSTRAINT_SLEWS)) for j in range(len(CONSTRAINT_SLEWS))]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        capacitance_job = pool.submit(pin_capacitance, cell, ports, entry, corner, netlists,
+                                      folder / "pins", bias_pins, start[False])
+        data_jobs = [pool.submit(edge_run, cell, ports, entry, corner, netlists,
+                                 folder / f"data{k}", logic, edge, start[edge.before[0]])
+                     for k, edge in enumerate(work)]
+        clock_jobs = [pool.submit(clock_run, cell, ports, entry, corner, netlists,
+                                  folder / f"clock{int(new)}", latch, new, start[not new])
+                      for new in (True, False)]
+        search_jobs = [pool.submit(constraint, cell, ports, entry, corner, netlists,
+                                   folder / f"{kind}{int(new)}_{i}_{j}", latch, kind, new,
+                                   CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j], start[not new])
+                       for kind, new, i, j in searches]
+        bias_capacitance = capacitance_job.result()
+        data_files = [job.result() for job in data_jobs]
+        clock_files = [job.result() for job in clock_jobs]
+        limits = {key: job.result() for key, job in zip(searches, search_jobs)}
+
+    # transparent arcs from the data pair
+    grids = [[[measure_point(path, logic, edge, vdd, slew, load, levels)
+               for path, load in zip(row, LOADS)] for row, slew in zip(grid, SLEWS)]
+             for edge, grid in zip(work, data_files)]
+    clock_grids = {new: [[measure_clock_point(path, latch, new, vdd, slew, load)
+                          for path, load in zip(row, LOADS)] for row, slew in zip(grid, SLEWS)]
+                   for new, grid in zip((True, False), clock_files)}
+
+    pins = []
+    for pin in latch.data:
+        values = [p.capacitance[pin] for grid in grids for row in grid for p in row]
+        pins.append(lib.Pin(pin, "input", capacitance=sum(values) / len(values)))
+    for pin in latch.clock:
+        values = [p.capacitance[pin] for grid in clock_grids.values() for row in grid
+                  for p in row]
+        pins.append(lib.Pin(pin, "input", capacitance=sum(values) / len(values)))
+    for pin in bias_pins:
+        pins.append(lib.Pin(pin, "input", capacitance=bias_capacitance[pin]))
+
+    # setup and hold of both data pins against the clock's closing edge
+    for k, pin in enumerate(latch.data):
+        for kind in ("setup", "hold"):
+            tables = {}
+            for name, rises in (("rise_constraint", True), ("fall_constraint", False)):
+                new = rises != bool(k)
+                tables[name] = [[limits[(kind, new, i, j)] for j in range(len(CONSTRAINT_SLEWS))]
+                                for i in range(len(CONSTRAINT_SLEWS))]
+            pins[k].timing.append(lib.Timing(latch.clock[0], None, tables,
+                                             kind=f"{kind}_falling"))
+
+    functions = {pin: "IQ" if follows else "IQN" for pin, follows in latch.outputs.items()}
+    for pin, follows in latch.outputs.items():
+        output = lib.Pin(pin, "output", function=functions[pin])
+        for related in latch.data:
+            arc = side_arc(logic, work, grids, related, pin, 0, {1: True})
+            arc.when = None
+            output.timing.append(arc)
+
+        # the clock's edge: the output rises where the new data makes it rise
+        tables = {}
+        for new in (True, False):
+            becomes = new if follows else not new
+            grid = clock_grids[new]
+            delay_kind, slew_kind = ("cell_rise", "rise_transition") if becomes else \
+                ("cell_fall", "fall_transition")
+            tables[delay_kind] = [[p.delays[(latch.clock[0], pin)] for p in row] for row in grid]
+            tables[slew_kind] = [[p.slews[pin] for p in row] for row in grid]
+        output.timing.append(lib.Timing(latch.clock[0], "non_unate", tables, kind="rising_edge"))
+
+        # each edge's energy is shared by the two outputs that switch in it
+        for related, source in ((latch.data[0], grids), (latch.clock[0], None)):
+            energies = {"rise_power": [], "fall_power": []}
+            for new in (True, False):
+                becomes = new if follows else not new
+                grid = clock_grids[new] if source is None else \
+                    source[[e.rising for e in work].index(new)]
+                energies["rise_power" if becomes else "fall_power"].append(
+                    [[p.energy / len(latch.outputs) for p in row] for row in grid])
+            output.power.append(lib.Power(related, {k: mean_table(v)
+                                                    for k, v in energies.items()}))
+        pins.append(output)
+
+    leakage = [(when_text(logic, state), power * 1e9) for state, power, _, _ in ops]
+    total = sum(value for _, value in leakage) / len(leakage)
+    return lib.Cell(cell, cell_area(cell, lef), total, leakage, pins,
+                    latch=lib.Latch(latch.clock[0], latch.data[0]))
 
 
 # ----------------------------------------------------------------------------------------------
 # library
 # ----------------------------------------------------------------------------------------------
-def characterise(corner, out, work, jobs=1, config=CONFIG, extracted=EXTRACTED):
+def netlist_paths(cells, source, extracted=EXTRACTED, schematic=SCHEMATIC):
+    # the extracted netlists of signoff extract, or the schematics for a trial
+    if source == "extracted":
+        return {c: Path(extracted) / f"{c}.spice" for c in cells}
+    if source == "schematic":
+        return {c: Path(schematic) / c / f"{c}.spice" for c in cells}
+    raise CharacteriseError(f"unknown netlist source '{source}'")
+
+
+def characterise(corner, out, work, jobs=1, config=CONFIG, extracted=EXTRACTED, source="extracted",
+                 only=None, lef=LEF):
     if corner not in CORNERS:
         raise CharacteriseError(f"unknown corner '{corner}'")
     model, vdd, temp = CORNERS[corner]
     cells, entries = read_config(config)
-    netlists = [Path(extracted) / f"{c}.spice" for c in cells]
-    for netlist in netlists:
+    chosen = list(only) if only else list(cells)
+    for cell in chosen:
+        if cell not in cells and cell not in entries:
+            raise CharacteriseError(f"{cell} is neither a library cell nor a [[cell]] entry")
+    paths = netlist_paths(list(dict.fromkeys(list(cells) + chosen)), source, extracted)
+    for netlist in paths.values():
         if not netlist.is_file():
-            raise CharacteriseError(f"netlist {netlist} is missing; run make extract")
+            raise CharacteriseError(f"netlist {netlist} is missing"
+                                    + ("; run make extract" if source == "extracted" else ""))
+    netlists = list(paths.values())
     library = lib.Library(f"mcml_{corner}", model.split("_")[-1], vdd, temp, SWING, SLEWS,
-                          LOADS, GENERATOR)
+                          LOADS, GENERATOR if source == "extracted" else TRIAL)
     work = Path(work) / corner
     if work.exists():
         shutil.rmtree(work)
-    for cell in cells:
+    for cell in chosen:
         entry = entries.get(cell, {})
-        ports = subckt_ports(Path(extracted) / f"{cell}.spice", cell)
+        ports = subckt_ports(paths[cell], cell)
         if cell in LOGIC:
             library.cells.append(logic_cell(cell, ports, entry, corner, netlists, work / cell,
-                                            LOGIC[cell], jobs))
+                                            LOGIC[cell], jobs, lef))
+        elif cell in LATCHES:
+            library.constraint_slews = CONSTRAINT_SLEWS
+            library.cells.append(latch_cell(cell, ports, entry, corner, netlists, work / cell,
+                                            LATCHES[cell], jobs, lef))
         elif "bench" in entry:
-            library.cells.append(plain_cell(cell, ports, entry, corner, netlists, work / cell))
+            library.cells.append(plain_cell(cell, ports, entry, corner, netlists, work / cell,
+                                            lef))
         else:
             raise CharacteriseError(f"{cell} has neither logic nor a bench to stand in")
     lib.write(library, out)
     return library
+
+
+def run_times():
+    # ngspice seconds and runs of each kind of deck
+    with RUN_LOCK:
+        return dict(RUN_SECONDS)
 
 
 def main(argv=None):
@@ -555,13 +1011,20 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", default=str(ROOT / "build/characterise"))
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
+    parser.add_argument("--cell", action="append", help="these cells only (default: the library)")
+    parser.add_argument("--lef", default=str(LEF), help="folder of the LEF files (cell area)")
     args = parser.parse_args(argv)
+    begin = time.perf_counter()
     try:
-        characterise(args.corner, args.out, args.work, max(1, args.jobs))
+        characterise(args.corner, args.out, args.work, max(1, args.jobs), source=args.netlist,
+                     only=args.cell, lef=Path(args.lef))
     except CheckError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"characterise: wrote {args.out}")
+    for label, (seconds, runs) in sorted(run_times().items()):
+        print(f"characterise: {label} decks: {runs} ngspice runs, {seconds:.1f} core-seconds")
+    print(f"characterise: wrote {args.out} in {time.perf_counter() - begin:.1f} s of wall time")
     return 0
 
 

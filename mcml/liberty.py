@@ -22,6 +22,7 @@ class Timing:
     sense: str                   # positive_unate, negative_unate or non_unate
     tables: dict                 # cell_rise, rise_transition, cell_fall, fall_transition
     when: str = None             # state of the other inputs, for a conditional arc
+    kind: str = None             # timing_type, None for a combinational arc
 
 
 @dataclass
@@ -41,12 +42,19 @@ class Pin:
 
 
 @dataclass
+class Latch:
+    enable: str
+    data_in: str
+
+
+@dataclass
 class Cell:
     name: str
     area: float                  # um2
     leakage: float               # nW
     states: list = field(default_factory=list)      # (when, nW)
     pins: list = field(default_factory=list)
+    latch: Latch = None          # a latch (IQ, IQN) group
 
 
 @dataclass
@@ -60,6 +68,7 @@ class Library:
     loads: tuple                 # fF
     generator: str
     cells: list = field(default_factory=list)
+    constraint_slews: tuple = ()                    # ns, data and clock index of setup and hold
 
     def threshold(self, share):
         # a level `share` of the way up the swing, as a percentage of VDD
@@ -73,7 +82,10 @@ class Library:
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_KINDS = ("rise_power", "fall_power")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 SENSES      = ("positive_unate", "negative_unate", "non_unate")
+EDGES       = ("rising_edge", "falling_edge")
+CONSTRAINTS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
 DIRECTIONS  = ("input", "output")
 DIGITS      = 5
 
@@ -168,15 +180,24 @@ def write(library, path):
             f"    index_1 ({index(library.slews)});",
             f"    index_2 ({index(library.loads)});",
             "  }"]
+    side = len(library.constraint_slews)
+    if library.constraint_slews:
+        rising(list(library.constraint_slews), "constraint slew")
+        out += ["  lu_table_template (constraint_template) {",
+                "    variable_1 : constrained_pin_transition;",
+                "    variable_2 : related_pin_transition;",
+                f"    index_1 ({index(library.constraint_slews)});",
+                f"    index_2 ({index(library.constraint_slews)});",
+                "  }"]
 
     for cell in library.cells:
-        out += cell_lines(cell, rows, columns)
+        out += cell_lines(cell, rows, columns, side)
     out.append("}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(out) + "\n")
 
 
-def cell_lines(cell, rows, columns):
+def cell_lines(cell, rows, columns, side=0):
     out = [f"  cell ({cell.name}) {{",
            f"    area : {number(cell.area)};",
            "    pg_pin (VDD) {",
@@ -193,6 +214,11 @@ def cell_lines(cell, rows, columns):
                 f'      when : "{when}";',
                 f"      value : {number(value)};",
                 "    }"]
+    if cell.latch is not None:
+        out += ["    latch (IQ, IQN) {",
+                f'      enable : "{cell.latch.enable}";',
+                f'      data_in : "{cell.latch.data_in}";',
+                "    }"]
     for pin in cell.pins:
         if pin.direction not in DIRECTIONS:
             raise LibertyError(f"{cell.name}/{pin.name}: direction '{pin.direction}'")
@@ -205,18 +231,7 @@ def cell_lines(cell, rows, columns):
         if pin.function is not None:
             out.append(f'      function : "{pin.function}";')
         for arc in pin.timing:
-            if arc.sense not in SENSES:
-                raise LibertyError(f"{cell.name}/{pin.name}: timing sense '{arc.sense}'")
-            out += ["      timing () {",
-                    f'        related_pin : "{arc.related}";',
-                    f"        timing_sense : {arc.sense};"]
-            if arc.when:
-                out += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.when}";']
-            for kind in TABLE_KINDS:
-                if kind not in arc.tables:
-                    raise LibertyError(f"{cell.name}/{pin.name} from {arc.related}: no {kind}")
-                out += table(kind, "delay_template", arc.tables[kind], rows, columns, 8)
-            out.append("      }")
+            out += timing_lines(cell, pin, arc, rows, columns, side)
         for power in pin.power:
             out += ["      internal_power () {",
                     f'        related_pin : "{power.related}";']
@@ -228,6 +243,39 @@ def cell_lines(cell, rows, columns):
         out.append("    }")
     out.append("  }")
     return out
+
+
+def timing_lines(cell, pin, arc, rows, columns, side):
+    where = f"{cell.name}/{pin.name} from {arc.related}"
+    out = ["      timing () {", f'        related_pin : "{arc.related}";']
+
+    # setup and hold: two constraint tables, data slew by clock slew
+    if arc.kind in CONSTRAINTS:
+        if not side:
+            raise LibertyError(f"{where}: {arc.kind} needs the library's constraint slews")
+        if arc.sense is not None or arc.when:
+            raise LibertyError(f"{where}: {arc.kind} takes no timing sense and no when")
+        out.append(f"        timing_type : {arc.kind};")
+        for kind in CONSTRAINT_KINDS:
+            if kind not in arc.tables:
+                raise LibertyError(f"{where}: no {kind}")
+            out += table(kind, "constraint_template", arc.tables[kind], side, side, 8)
+        return out + ["      }"]
+
+    if arc.kind is not None and arc.kind not in EDGES:
+        raise LibertyError(f"{where}: timing type '{arc.kind}'")
+    if arc.sense not in SENSES:
+        raise LibertyError(f"{cell.name}/{pin.name}: timing sense '{arc.sense}'")
+    out.append(f"        timing_sense : {arc.sense};")
+    if arc.kind is not None:
+        out.append(f"        timing_type : {arc.kind};")
+    if arc.when:
+        out += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.when}";']
+    for kind in TABLE_KINDS:
+        if kind not in arc.tables:
+            raise LibertyError(f"{where}: no {kind}")
+        out += table(kind, "delay_template", arc.tables[kind], rows, columns, 8)
+    return out + ["      }"]
 
 
 # ----------------------------------------------------------------------------------------------
@@ -329,8 +377,8 @@ def numbers(values, where):
 
 
 def read_tables(path):
-    # {cell: {(related, pin) or (related, pin, when): {kind: (index_1, index_2, rows),
-    #  "sense": ...}}}
+    # {cell: {(related, pin), (related, pin, when) or, for a timing_type, (related, pin, when,
+    #  type): {kind: (index_1, index_2, rows), "sense": ..., "type": ...}}}
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} is missing")
@@ -360,8 +408,16 @@ def read_tables(path):
                     raise LibertyError(f"{path.name}: {cell.name}/{pin.name} has a {group.kind}"
                                        f" group without related_pin")
                 when = group.attributes.get("when") if group.kind == "timing" else None
+                kind = group.attributes.get("timing_type") if group.kind == "timing" else None
                 key = (related, pin.name) if when is None else (related, pin.name, when)
+                if kind is not None:
+                    if kind not in EDGES + CONSTRAINTS:
+                        raise LibertyError(f"{path.name}: {cell.name}/{pin.name} has timing"
+                                           f" type '{kind}'")
+                    key = (related, pin.name, when, kind)
                 arc = arcs.setdefault(key, {})
+                if kind is not None:
+                    arc["type"] = kind
                 if "timing_sense" in group.attributes:
                     if group.attributes["timing_sense"] not in SENSES:
                         raise LibertyError(f"{path.name}: {cell.name}/{pin.name} has timing"

@@ -40,23 +40,48 @@ def entry(table, slew=SLEW, load=LOAD):
 
 
 def specify(arcs, source):
-    # one path delay (rise, fall) for each timing arc, in ns
+    # one path delay (rise, fall) for each timing arc, in ns, and one $setuphold for each
+    # pair of setup and hold groups
     lines = ["    // path delays from " + source + ", written by mcml/verilog.py",
              "    specify"]
     # a path with conditional arcs takes the slowest of its conditions
-    paths = {}
+    paths, checks = {}, {}
     for key, tables in arcs.items():
+        related, pin = key[0], key[1]
+        kind = tables.get("type")
+        if kind in lib.CONSTRAINTS:
+            missing = [k for k in lib.CONSTRAINT_KINDS if k not in tables]
+            if missing:
+                raise VerilogError(f"{kind} of {pin} to {related} has no {missing[0]} table")
+            check, edge = kind.split("_")
+            value = max(entry(tables[k], SLEW, SLEW) for k in lib.CONSTRAINT_KINDS)
+            found = checks.setdefault((related, pin, edge), {})
+            if check in found:
+                raise VerilogError(f"{kind} of {pin} to {related} is given twice")
+            found[check] = value
+            continue
         if "cell_rise" not in tables and "cell_fall" not in tables:
             continue
-        related, pin = key[0], key[1]
         missing = [k for k in ("cell_rise", "cell_fall") if k not in tables]
         if missing:
             raise VerilogError(f"arc {related} to {pin} has no {missing[0]} table")
+        edge = {None: "", "rising_edge": "posedge ", "falling_edge": "negedge "}.get(kind)
+        if edge is None:
+            raise VerilogError(f"arc {related} to {pin} has timing type '{kind}'")
         rise, fall = entry(tables["cell_rise"]), entry(tables["cell_fall"])
-        old_rise, old_fall = paths.get((related, pin), (rise, fall))
-        paths[(related, pin)] = (max(rise, old_rise), max(fall, old_fall))
-    for (related, pin), (rise, fall) in sorted(paths.items()):
-        lines.append(f"        ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+        old_rise, old_fall = paths.get((edge, related, pin), (rise, fall))
+        paths[(edge, related, pin)] = (max(rise, old_rise), max(fall, old_fall))
+    for (edge, related, pin), (rise, fall) in sorted(paths.items()):
+        lines.append(f"        ({edge}{related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+
+    # setup and hold against the clock's edge
+    for (related, pin, edge), found in sorted(checks.items()):
+        if set(found) != {"setup", "hold"}:
+            lacking = "hold" if "setup" in found else "setup"
+            raise VerilogError(f"{pin} against {related} has no {lacking}_{edge} group")
+        sense = "posedge" if edge == "rising" else "negedge"
+        lines.append(f"        $setuphold({sense} {related}, {pin}, {found['setup']:.4f},"
+                     f" {found['hold']:.4f});")
     if len(lines) == 2:
         return []
     lines.append("    endspecify")

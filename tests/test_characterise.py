@@ -383,3 +383,216 @@ def test_energy_failures(total, static, share, failures):
     found = arccheck.energy_failures("mcml_buf_1", BUF, ch.Edge(0, (False,), True),
                                      power_arcs(*tables), values, 0, 0, 0, slews, loads, 1.2)
     assert len(found) == failures
+
+
+# ----------------------------------------------------------------------------------------------
+# latch: setup and hold search
+# ----------------------------------------------------------------------------------------------
+LATCH = ch.LATCHES["mcml_dlat_1"]
+LATCH_LEVELS = {p: ["vdd - 0.3", "vdd"] for p in ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")}
+RESOLUTION = (ch.SEARCH_RANGE[1] - ch.SEARCH_RANGE[0]) / 2 ** ch.SEARCH_STEPS
+
+
+def counted(limit):
+    calls = []
+
+    def passes(value):
+        calls.append(value)
+        return value >= limit
+    return passes, calls
+
+
+@pytest.mark.parametrize("limit", [0.1, 0.1 + 1e-6, 0.8 - RESOLUTION / 2, -0.4 + 1e-6],
+                         ids=["on a step", "just past a step", "near the high end",
+                              "just past the low end"])
+def test_search_finds_the_least_passing_step(limit):
+    passes, calls = counted(limit)
+    found = ch.search(passes, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+    assert limit <= found < limit + RESOLUTION
+    assert len(calls) == ch.SEARCH_STEPS + 2
+
+
+def test_search_just_past_the_high_end_fails():
+    passes, calls = counted(0.8 + 1e-9)
+    with pytest.raises(ch.CharacteriseError, match="no passing point up to 0.8 ns"):
+        ch.search(passes, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+    assert calls == [0.8]
+
+
+@pytest.mark.parametrize("limit", [-0.4, -5.0], ids=["on the low end", "below it"])
+def test_search_passing_at_the_low_end_is_undecided(limit):
+    passes, _ = counted(limit)
+    with pytest.raises(ch.CharacteriseError, match="limit lies below the searched range"):
+        ch.search(passes, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+
+
+def test_search_that_never_passes_fails():
+    with pytest.raises(ch.CharacteriseError, match="no passing point"):
+        ch.search(lambda value: False, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+
+
+@pytest.mark.parametrize("low, high, steps", [(0.8, -0.4, 9), (0.1, 0.1, 9), (-0.4, 0.8, 0)])
+def test_search_bad_range(low, high, steps):
+    with pytest.raises(ch.CharacteriseError, match="is not valid"):
+        ch.search(lambda value: True, low, high, steps)
+
+
+def trial(kind="setup", settled=True, ends=None, delays=None, excursion=None):
+    return ch.Trial(kind, 0.1, settled, ends or {"Q": kind == "setup", "Q_N": kind == "setup"},
+                    delays or {"Q": 50e-12, "Q_N": 50e-12},
+                    excursion or {"Q": 0.025, "Q_N": 0.01})
+
+
+@pytest.mark.parametrize("delay, passes", [(55e-12, True), (55.01e-12, False),
+                                           (51e-12, True), (None, False)],
+                         ids=["at 10 %", "just past 10 %", "within", "never crosses"])
+def test_setup_push_out(delay, passes):
+    assert ch.trial_passes(trial(delays={"Q": 50e-12, "Q_N": delay}), trial()) is passes
+
+
+@pytest.mark.parametrize("reference, delay, passes", [(5e-12, 7e-12, True),
+                                                      (5e-12, 7.01e-12, False),
+                                                      (-30e-12, -27e-12, True),
+                                                      (-30e-12, -26.99e-12, False)],
+                         ids=["floor", "just past the floor", "negative at 10 %",
+                              "negative just past 10 %"])
+def test_setup_push_out_floor(reference, delay, passes):
+    base = trial(delays={"Q": reference, "Q_N": reference})
+    assert ch.trial_passes(trial(delays={"Q": delay, "Q_N": reference}), base) is passes
+
+
+def test_setup_fails_on_the_old_side_or_unsettled():
+    assert not ch.trial_passes(trial(ends={"Q": True, "Q_N": False}), trial())
+    assert not ch.trial_passes(trial(settled=False), trial())
+
+
+@pytest.mark.parametrize("extra, passes", [(0.03, True), (0.0301, False), (0.0, True)],
+                         ids=["at 10 % of the swing", "just past", "none"])
+def test_hold_excursion(extra, passes):
+    reference = trial("hold")
+    found = trial("hold", excursion={"Q": 0.025, "Q_N": 0.01 + extra})
+    assert ch.trial_passes(found, reference) is passes
+
+
+def test_hold_fails_on_the_new_side_or_unsettled():
+    assert not ch.trial_passes(trial("hold", ends={"Q": False, "Q_N": True}), trial("hold"))
+    assert not ch.trial_passes(trial("hold", settled=False), trial("hold"))
+
+
+# synthetic trials: the latch's outputs follow a data edge that comes before the limit
+SETUP_LIMIT, HOLD_LIMIT, LATCH_DELAY = 0.0537, -0.0213, 50e-12
+TRIAL_STEP = 2e-12
+
+
+def write_trial(path, kind, new, offset, data_slew, clock_slew, limit, delay=LATCH_DELAY):
+    stop = ch.constraint_stop(offset, data_slew, clock_slew)
+    middle = ch.CLOSE - offset * 1e-9 if kind == "setup" else ch.CLOSE + offset * 1e-9
+    data_full, clock_full = data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6
+    caught = offset >= limit if kind == "setup" else offset < limit
+    rows = []
+    for n in range(math.ceil(stop / TRIAL_STEP) + 1):
+        t = n * TRIAL_STEP
+        share = min(max((t - middle + data_full / 2) / data_full, 0.0), 1.0)
+        d = VDD - 0.3 + 0.3 * (share if new else 1 - share)
+        share = min(max((t - ch.CLOSE + clock_full / 2) / clock_full, 0.0), 1.0)
+        clk = VDD - 0.3 * share
+        moved = 0.0
+        if caught:
+            moved = min(max((t - middle - delay) / 20e-12 + 0.5, 0.0), 1.0)
+        q = VDD - 0.3 + 0.3 * (moved if new else 1 - moved)
+        values = [d, 2 * VDD - 0.3 - d, clk, 2 * VDD - 0.3 - clk, q, 2 * VDD - 0.3 - q,
+                  -20e-6, 0.0, 0.0]
+        rows.append(" ".join(f"{t:.6e} {v:.9e}" for v in values))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def fake_runs(monkeypatch, limit, damage=None):
+    calls = []
+
+    def run(cell, ports, entry, corner, netlists, folder, latch, kind, new, data_slew,
+            clock_slew, offset, nodes):
+        calls.append(offset)
+        path = Path(folder) / "trial.txt"
+        write_trial(path, kind, new, offset, data_slew, clock_slew, limit)
+        if damage is not None and len(calls) == 3:
+            damage(path)
+        return path
+    monkeypatch.setattr(ch, "constraint_run", run)
+    return calls
+
+
+def search_latch(tmp_path, kind, new=True):
+    return ch.constraint("mcml_dlat_1", [], {"levels": LATCH_LEVELS}, "typ_1p20V_25C", [],
+                         tmp_path, LATCH, kind, new, 0.04, 0.04, [])
+
+
+@pytest.mark.parametrize("kind, limit", [("setup", SETUP_LIMIT), ("hold", HOLD_LIMIT)])
+@pytest.mark.parametrize("new", [True, False], ids=["data rises", "data falls"])
+def test_constraint_search_of_synthetic_trials(tmp_path, monkeypatch, kind, limit, new):
+    calls = fake_runs(monkeypatch, limit)
+    found = search_latch(tmp_path, kind, new)
+    assert limit <= found < limit + RESOLUTION
+    assert len(calls) == ch.SEARCH_STEPS + 2
+    assert calls[:2] == [ch.SEARCH_RANGE[1], ch.SEARCH_RANGE[0]]
+
+
+def test_constraint_setup_that_never_passes_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ch.SEARCH_RANGE[1] + 1e-6)
+    with pytest.raises(ch.CharacteriseError, match="does not reach the outputs"):
+        search_latch(tmp_path, "setup")
+
+
+def test_constraint_hold_that_never_passes_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ch.SEARCH_RANGE[1] + 1e-6)
+    with pytest.raises(ch.CharacteriseError, match="hold of D=1 .* no passing point"):
+        search_latch(tmp_path, "hold")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda p: p.write_text(p.read_text().replace("e", "x", 5)), "garbled line"),
+    (lambda p: p.write_text(""), "holds no waveform"),
+    (lambda p: p.unlink(), "is missing"),
+    (lambda p: p.write_text("\n".join(p.read_text().splitlines()[:100]) + "\n"), "ends at"),
+], ids=["garbled", "empty", "missing", "truncated"])
+def test_constraint_search_bad_trial_file(tmp_path, monkeypatch, damage, message):
+    fake_runs(monkeypatch, SETUP_LIMIT, damage)
+    with pytest.raises(CheckError, match=message):
+        search_latch(tmp_path, "setup")
+
+
+def test_read_trial_data_edge_misplaced(tmp_path):
+    path = tmp_path / "trial.txt"
+    write_trial(path, "setup", True, 0.2, 0.04, 0.04, SETUP_LIMIT)
+    with pytest.raises(ch.CharacteriseError, match="the data crosses its midpoint"):
+        ch.read_trial(path, LATCH, "setup", True, VDD, -0.2, 0.04, 0.04)
+
+
+# ----------------------------------------------------------------------------------------------
+# netlist source and node sets
+# ----------------------------------------------------------------------------------------------
+def test_netlist_paths(tmp_path):
+    assert ch.netlist_paths(["mcml_dlat_1"], "extracted", tmp_path) == \
+        {"mcml_dlat_1": tmp_path / "mcml_dlat_1.spice"}
+    assert ch.netlist_paths(["mcml_dlat_1"], "schematic", tmp_path, ROOT / "cells") == \
+        {"mcml_dlat_1": ROOT / "cells/mcml_dlat_1/mcml_dlat_1.spice"}
+    with pytest.raises(ch.CharacteriseError, match="unknown netlist source 'layout'"):
+        ch.netlist_paths(["mcml_dlat_1"], "layout")
+
+
+def test_characterise_missing_netlist(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="spice is missing; run make extract"):
+        ch.characterise("typ_1p20V_25C", tmp_path / "x.lib", tmp_path, extracted=tmp_path,
+                        only=["mcml_dlat_1"])
+
+
+def test_characterise_unknown_cell(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="neither a library cell nor"):
+        ch.characterise("typ_1p20V_25C", tmp_path / "x.lib", tmp_path, only=["mcml_nand9_1"])
+
+
+def test_nodesets_leave_the_fixture_out(tmp_path):
+    path = tmp_path / "op.nodes"
+    path.write_text(".ic v(xdut.cs) = 0.5\n.ic v(xbias.ra) = 1.1\n.ic v(xbias.xrr1.dt) = 0\n"
+                    ".ic v(q) = 0.9\n")
+    assert ch.nodesets(path) == [".nodeset v(xdut.cs) = 0.5", ".nodeset v(q) = 0.9"]

@@ -374,3 +374,98 @@ def test_committed_library():
             index_1, index_2, rows = arcs[arc][kind]
             assert (index_1, index_2) == (list(SLEWS), list(LOADS))
             assert len(rows) == 5 and all(len(row) == 5 for row in rows)
+
+
+# ----------------------------------------------------------------------------------------------
+# latches
+# ----------------------------------------------------------------------------------------------
+CONSTRAINT_SLEWS = (0.01, 0.08, 0.32)
+
+
+def latch_cell():
+    data = lib.Pin("D", "input", capacitance=2.2)
+    for n, kind in enumerate(("setup_falling", "hold_falling")):
+        tables = {name: grid(0.5 * n + 0.1 * k, 3, 3)
+                  for k, name in enumerate(lib.CONSTRAINT_KINDS)}
+        data.timing.append(lib.Timing("CLK", None, tables, kind=kind))
+    output = lib.Pin("Q", "output", function="IQ")
+    output.timing.append(lib.Timing("D", "positive_unate",
+                                    {kind: grid(0.01 * n) for n, kind in
+                                     enumerate(lib.TABLE_KINDS)}))
+    output.timing.append(lib.Timing("CLK", "non_unate",
+                                    {kind: grid(0.2 + 0.01 * n) for n, kind in
+                                     enumerate(lib.TABLE_KINDS)}, kind="rising_edge"))
+    pins = [data, lib.Pin("CLK", "input", capacitance=4.0), output]
+    return lib.Cell("mcml_dlat_1", 60.0, 24000.0, [], pins, latch=lib.Latch("CLK", "D"))
+
+
+def latch_library(constraint_slews=CONSTRAINT_SLEWS):
+    written = library(cells=[latch_cell()])
+    written.constraint_slews = constraint_slews
+    return written
+
+
+def test_latch_round_trip(tmp_path):
+    lib.write(latch_library(), tmp_path / "latch.lib")
+    text = (tmp_path / "latch.lib").read_text()
+    assert 'latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }' in text
+    assert "variable_1 : constrained_pin_transition;" in text
+    arcs = lib.read_tables(tmp_path / "latch.lib")["mcml_dlat_1"]
+    assert sorted(arcs, key=str) == sorted([("CLK", "D", None, "setup_falling"),
+                                            ("CLK", "D", None, "hold_falling"),
+                                            ("D", "Q"), ("CLK", "Q", None, "rising_edge")],
+                                           key=str)
+    written = latch_cell().pins[0].timing
+    for timing in written:
+        arc = arcs[("CLK", "D", None, timing.kind)]
+        assert arc["type"] == timing.kind and "sense" not in arc
+        for kind, values in timing.tables.items():
+            assert arc[kind] == (list(CONSTRAINT_SLEWS), list(CONSTRAINT_SLEWS), values)
+    edge = arcs[("CLK", "Q", None, "rising_edge")]
+    assert edge["sense"] == "non_unate" and edge["cell_rise"][2] == grid(0.2)
+
+
+def test_write_constraint_without_slews(tmp_path):
+    with pytest.raises(LibertyError, match="needs the library's constraint slews"):
+        lib.write(latch_library(()), tmp_path / "latch.lib")
+
+
+@pytest.mark.parametrize("kind", lib.CONSTRAINT_KINDS)
+def test_write_constraint_table_missing(tmp_path, kind):
+    written = latch_library()
+    del written.cells[0].pins[0].timing[1].tables[kind]
+    with pytest.raises(LibertyError, match=f"D from CLK: no {kind}"):
+        lib.write(written, tmp_path / "latch.lib")
+
+
+def test_write_constraint_not_3_by_3(tmp_path):
+    written = latch_library()
+    written.cells[0].pins[0].timing[0].tables["rise_constraint"] = grid(0, 3, 2)
+    with pytest.raises(LibertyError, match="rise_constraint table is not 3 by 3"):
+        lib.write(written, tmp_path / "latch.lib")
+
+
+@pytest.mark.parametrize("pin, arc, change, message", [
+    (0, 0, {"sense": "positive_unate"}, "takes no timing sense"),
+    (2, 1, {"kind": "three_state_enable"}, "timing type 'three_state_enable'"),
+], ids=["constraint with a sense", "unknown type"])
+def test_write_bad_timing(tmp_path, pin, arc, change, message):
+    written = latch_library()
+    timing = written.cells[0].pins[pin].timing[arc]
+    for key, value in change.items():
+        setattr(timing, key, value)
+    with pytest.raises(LibertyError, match=message):
+        lib.write(written, tmp_path / "latch.lib")
+
+
+def test_write_constraint_slews_do_not_rise(tmp_path):
+    with pytest.raises(LibertyError, match="constraint slew index must rise"):
+        lib.write(latch_library((0.01, 0.32, 0.08)), tmp_path / "latch.lib")
+
+
+def test_read_unknown_timing_type(tmp_path):
+    lib.write(latch_library(), tmp_path / "latch.lib")
+    text = (tmp_path / "latch.lib").read_text().replace("hold_falling", "hold_sideways")
+    (tmp_path / "latch.lib").write_text(text)
+    with pytest.raises(LibertyError, match="timing type 'hold_sideways'"):
+        lib.read_tables(tmp_path / "latch.lib")

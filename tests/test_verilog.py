@@ -210,3 +210,73 @@ def test_main_writes_nothing_when_a_later_model_fails(tmp_path, capsys):
     (tmp_path / "mcml_inv_1.v").write_text(MODEL.replace("mcml_buf_1", "mcml_inv_1"))
     run_failing(tmp_path, capsys, LIBERTY, [tmp_path / "mcml_buf_1.v", tmp_path / "mcml_inv_1.v"],
                 "has no cell mcml_inv_1")
+
+
+# ----------------------------------------------------------------------------------------------
+# latches: clock edge and setup and hold
+# ----------------------------------------------------------------------------------------------
+def constraint(offset):
+    # data slew by clock slew, both on the slew index
+    return (SLEWS, SLEWS, [[(offset + 10 * i + j) / 1000 for j in range(len(SLEWS))]
+                           for i in range(len(SLEWS))])
+
+
+def latch_arcs(setup_rise=0, setup_fall=5, hold_rise=-20, hold_fall=-30):
+    return {("D", "Q"): {"sense": "positive_unate", "cell_rise": table(0),
+                         "cell_fall": table(100)},
+            ("CLK", "Q", None, "rising_edge"): {"sense": "non_unate", "type": "rising_edge",
+                                                "cell_rise": table(400),
+                                                "cell_fall": table(500)},
+            ("CLK", "D", None, "setup_falling"): {"type": "setup_falling",
+                                                  "rise_constraint": constraint(setup_rise),
+                                                  "fall_constraint": constraint(setup_fall)},
+            ("CLK", "D", None, "hold_falling"): {"type": "hold_falling",
+                                                 "rise_constraint": constraint(hold_rise),
+                                                 "fall_constraint": constraint(hold_fall)}}
+
+
+def test_specify_latch():
+    # the entry at 40 ps of data and of clock slew is [1][1], offset + 11 ps
+    assert verilog.specify(latch_arcs(), "x.lib")[2:] == [
+        "        (D => Q) = (0.0120, 0.1120);",
+        "        (posedge CLK => Q) = (0.4120, 0.5120);",
+        "        $setuphold(negedge CLK, D, 0.0160, -0.0090);",
+        "    endspecify"]
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0, 5, "0.0160"), (5, 0, "0.0160")],
+                         ids=["fall greater", "rise greater"])
+def test_specify_setup_takes_the_greater(rise, fall, expected):
+    lines = verilog.specify(latch_arcs(setup_rise=rise, setup_fall=fall), "x.lib")
+    assert f"$setuphold(negedge CLK, D, {expected}, -0.0090);" in lines[-2]
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(-20, -30, "-0.0090"), (-30, -20, "-0.0090")],
+                         ids=["rise greater", "fall greater"])
+def test_specify_hold_takes_the_greater(rise, fall, expected):
+    lines = verilog.specify(latch_arcs(hold_rise=rise, hold_fall=fall), "x.lib")
+    assert lines[-2].endswith(f", {expected});")
+
+
+@pytest.mark.parametrize("kind, lacking", [("setup_falling", "setup"),
+                                           ("hold_falling", "hold")])
+def test_specify_setup_without_hold(kind, lacking):
+    found = latch_arcs()
+    del found[("CLK", "D", None, kind)]
+    with pytest.raises(VerilogError, match=f"D against CLK has no {lacking}_falling group"):
+        verilog.specify(found, "x.lib")
+
+
+@pytest.mark.parametrize("kind", ["rise_constraint", "fall_constraint"])
+def test_specify_constraint_lacks_table(kind):
+    found = latch_arcs()
+    del found[("CLK", "D", None, "hold_falling")][kind]
+    with pytest.raises(VerilogError, match=f"hold_falling of D to CLK has no {kind} table"):
+        verilog.specify(found, "x.lib")
+
+
+def test_specify_unknown_edge_type():
+    found = latch_arcs()
+    found[("CLK", "Q", None, "rising_edge")]["type"] = "clear"
+    with pytest.raises(VerilogError, match="timing type 'clear'"):
+        verilog.specify(found, "x.lib")
