@@ -111,6 +111,8 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
     netlists = [Path(extracted) / f"{c}.spice" for c in cells]
     failures, compared = [], 0
     for cell in cells:
+        if cell in ch.LATCHES:
+            raise ArcError(f"{cell}: this check does not compare a latch's tables yet")
         if cell not in ch.LOGIC:
             continue
         if cell not in tables:

@@ -51,7 +51,10 @@ DISTURB          = 0.10                           # hold: added excursion, share
 FAST             = 0.01                           # ns, slew of the edges that set a state
 CLOCK_FALL       = 0.1e-9                         # clock arcs: the latch closes here,
 DATA_MOVE        = 0.4e-9                         # its data moves to the new value here,
-CLOCK_EDGE       = 0.8e-9                         # and the clock opens it again here
+CLOCK_EDGE       = 1.4e-9                         # and the clock opens it again here
+
+# The data settles for 1 ns before the clock opens the latch: the data pair's common source
+# settles slowly while the clock pair is off, and 0.4 ns made CLK-to-Q 3.5 ps slower at tt.
 CLOSE            = 1.2e-9                         # setup and hold: the clock's midpoint
 
 

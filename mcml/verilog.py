@@ -72,7 +72,15 @@ def specify(arcs, source):
         old_rise, old_fall = paths.get((edge, related, pin), (rise, fall))
         paths[(edge, related, pin)] = (max(rise, old_rise), max(fall, old_fall))
     for (edge, related, pin), (rise, fall) in sorted(paths.items()):
-        lines.append(f"        ({edge}{related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+        target = pin
+        if edge:
+            # an edge path names its data source, the first pin held against that clock
+            data = sorted({p for r, p, _ in checks if r == related})
+            if not data:
+                raise VerilogError(f"edge arc {related} to {pin} has no pin with setup and hold"
+                                   f" against {related}")
+            target = f"({pin} : {data[0]})"
+        lines.append(f"        ({edge}{related} => {target}) = ({rise:.4f}, {fall:.4f});")
 
     # setup and hold against the clock's edge
     for (related, pin, edge), found in sorted(checks.items()):

@@ -596,3 +596,50 @@ def test_nodesets_leave_the_fixture_out(tmp_path):
     path.write_text(".ic v(xdut.cs) = 0.5\n.ic v(xbias.ra) = 1.1\n.ic v(xbias.xrr1.dt) = 0\n"
                     ".ic v(q) = 0.9\n")
     assert ch.nodesets(path) == [".nodeset v(xdut.cs) = 0.5", ".nodeset v(q) = 0.9"]
+
+
+# ----------------------------------------------------------------------------------------------
+# latch: CLK-to-Q against a second simulation of the schematic netlist
+# ----------------------------------------------------------------------------------------------
+CLOCK_CASE = ROOT / "tests/cases/case_dlat_clk_to_q.sp"
+CLOCK_TOL, CLOCK_FLOOR = 0.05, 2e-3          # share of the delay, or ns
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("new", [True, False], ids=["Q rises", "Q falls"])
+def test_clock_to_q_against_a_plain_deck(tmp_path, monkeypatch, new):
+    # Rise and fall differ by about 80 ps and the other clock edge lies 1.2 ns away, so a
+    # margin of 5 % or 2 ps catches a swapped edge or sense.
+    from mcml import opcheck
+    corner, cell = "typ_1p20V_25C", "mcml_dlat_1"
+    cells, entries = ch.read_config()
+    paths = ch.netlist_paths(list(dict.fromkeys(cells + [cell])), "schematic")
+    netlists = list(paths.values())
+    ports = ch.subckt_ports(paths[cell], cell)
+    entry = entries[cell]
+    monkeypatch.setattr(ch, "SLEWS", (0.04,))
+    monkeypatch.setattr(ch, "LOADS", (2.5,))
+
+    ops = ch.static_run(cell, ports, entry, corner, netlists, tmp_path / "op", LATCH.logic)
+    start = {state[0]: nodes for state, _, nodes, _ in ops if state[1]}
+    grid = ch.clock_run(cell, ports, entry, corner, netlists, tmp_path / "clock", LATCH, new,
+                        start[not new])
+    point = ch.measure_clock_point(grid[0][0], LATCH, new, 1.2, 0.04, 2.5)
+    found = point.delays[("CLK", "Q")]
+
+    plain = opcheck.run(CLOCK_CASE, corner, [paths["mcml_bias"], paths[cell]], ["clk_to_q"],
+                        tmp_path / "plain", values={"NEW": "1" if new else "0",
+                                "SENSE": "rise" if new else "fall"})
+    second = plain["clk_to_q"] * 1e9
+    print(f"CLK to Q {'rise' if new else 'fall'}: characteriser {found * 1e3:.2f} ps,"
+          f" plain deck {second * 1e3:.2f} ps")
+    assert abs(found - second) <= max(CLOCK_TOL * abs(second), CLOCK_FLOOR)
+
+
+def test_arccheck_refuses_a_latch(tmp_path):
+    # a latch in the library fails the check rather than being passed over
+    config = tmp_path / "mcml.toml"
+    config.write_text('[library]\ncells = ["mcml_dlat_1"]\n')
+    with pytest.raises(arccheck.ArcError, match="does not compare a latch's tables"):
+        arccheck.check(ROOT / "lib/mcml_typ_1p20V_25C.lib", "typ_1p20V_25C", tmp_path,
+                       config=config, extracted=tmp_path)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -239,7 +240,7 @@ def test_specify_latch():
     # the entry at 40 ps of data and of clock slew is [1][1], offset + 11 ps
     assert verilog.specify(latch_arcs(), "x.lib")[2:] == [
         "        (D => Q) = (0.0120, 0.1120);",
-        "        (posedge CLK => Q) = (0.4120, 0.5120);",
+        "        (posedge CLK => (Q : D)) = (0.4120, 0.5120);",
         "        $setuphold(negedge CLK, D, 0.0160, -0.0090);",
         "    endspecify"]
 
@@ -275,8 +276,60 @@ def test_specify_constraint_lacks_table(kind):
         verilog.specify(found, "x.lib")
 
 
+def test_specify_edge_without_data_pin():
+    found = latch_arcs()
+    del found[("CLK", "D", None, "setup_falling")], found[("CLK", "D", None, "hold_falling")]
+    with pytest.raises(VerilogError, match="edge arc CLK to Q has no pin with setup and hold"):
+        verilog.specify(found, "x.lib")
+
+
 def test_specify_unknown_edge_type():
     found = latch_arcs()
     found[("CLK", "Q", None, "rising_edge")]["type"] = "clear"
     with pytest.raises(VerilogError, match="timing type 'clear'"):
         verilog.specify(found, "x.lib")
+
+
+LATCH_MODEL = ROOT / "cells/mcml_dlat_1/mcml_dlat_1.v"
+LATCH_BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg D = 0, CLK = 0, SLEEP_N = 1;
+    wire Q, Q_N;
+    mcml_dlat_1 dut (.D(D), .D_N(~D), .CLK(CLK), .CLK_N(~CLK), .Q(Q), .Q_N(Q_N),
+                     .VBN(1'b0), .VBP(1'b0), .SLEEP_N(SLEEP_N));
+    initial begin
+        #1 $display("start %b%b", Q, Q_N);
+        D = 1; #1 $display("held %b%b", Q, Q_N);
+        CLK = 1; #1 $display("open %b%b", Q, Q_N);
+        D = 0; #1 $display("follows %b%b", Q, Q_N);
+        CLK = 0; D = 1; #1 $display("closed %b%b", Q, Q_N);
+        SLEEP_N = 0; #1 $display("asleep %b%b", Q, Q_N);
+        SLEEP_N = 1; #1 $display("woken %b%b", Q, Q_N);
+        CLK = 1; #1 $display("open %b%b", Q, Q_N);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_latch_model_takes_its_delays(tmp_path):
+    text = verilog.with_delays(LATCH_MODEL.read_text(), latch_arcs(), "x.lib", "mcml_dlat_1")
+    assert "$setuphold(negedge CLK, D, 0.0160, -0.0090);" in text
+    assert text.rstrip().endswith("endspecify\nendmodule")
+
+
+def test_latch_model_in_iverilog(tmp_path):
+    # power-up state 0, transparent while CLK is high, lost in sleep until open again
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog is not on PATH"
+    (tmp_path / "bench.v").write_text(LATCH_BENCH)
+    model = tmp_path / "mcml_dlat_1.v"
+    model.write_text(verilog.with_delays(LATCH_MODEL.read_text(), latch_arcs(), "x.lib",
+                                         "mcml_dlat_1"))
+    subprocess.run([iverilog, "-o", str(tmp_path / "bench"), str(tmp_path / "bench.v"),
+                    str(model)], check=True)
+    found = subprocess.run([vvp, "-n", str(tmp_path / "bench")], check=True,
+                           capture_output=True, text=True).stdout.split("\n")
+    assert [line for line in found if line and "$finish" not in line] == [
+        "start 01", "held 01", "open 10", "follows 01", "closed 01", "asleep 11", "woken xx",
+        "open 10"]
