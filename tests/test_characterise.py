@@ -636,10 +636,44 @@ def test_clock_to_q_against_a_plain_deck(tmp_path, monkeypatch, new):
     assert abs(found - second) <= max(CLOCK_TOL * abs(second), CLOCK_FLOOR)
 
 
-def test_arccheck_refuses_a_latch(tmp_path):
-    # a latch in the library fails the check rather than being passed over
+def test_arccheck_latch_missing_from_the_liberty(tmp_path):
     config = tmp_path / "mcml.toml"
-    config.write_text('[library]\ncells = ["mcml_dlat_1"]\n')
-    with pytest.raises(arccheck.ArcError, match="does not compare a latch's tables"):
+    config.write_text('[library]\ncells = ["mcml_dlat_1"]\n[[cell]]\nname = "mcml_dlat_1"\n')
+    with pytest.raises(arccheck.ArcError, match="has no cell mcml_dlat_1"):
         arccheck.check(ROOT / "lib/mcml_typ_1p20V_25C.lib", "typ_1p20V_25C", tmp_path,
                        config=config, extracted=tmp_path)
+
+
+CLOCK_ARC = {"cell_rise": ([0.04], [2.5], [[0.100]]), "rise_transition": ([0.04], [2.5], [[0.050]])}
+
+
+@pytest.mark.parametrize("delay, slew, failures", [(0.105, 0.050, 0), (0.10501, 0.050, 1),
+                                                   (0.0951, 0.0524, 0), (0.100, 0.05251, 1),
+                                                   (0.0949, 0.0474, 2)],
+                         ids=["delay at 5 %", "delay just past", "both within",
+                              "slew just past 5 %", "both out"])
+def test_arccheck_compare(delay, slew, failures):
+    values = {"delay_q0": delay, "slew_q0": slew}
+    count, found = arccheck.compare("mcml_dlat_1", "CLK", "Q", CLOCK_ARC, True, values, "q0", 0,
+                                    0, 0, [0.04], [2.5])
+    assert count == 2 and len(found) == failures
+
+
+def test_arccheck_compare_lacks_table():
+    with pytest.raises(arccheck.ArcError, match="no cell_fall from CLK to Q"):
+        arccheck.compare("mcml_dlat_1", "CLK", "Q", CLOCK_ARC, False,
+                         {"delay_q0": 0.1, "slew_q0": 0.05}, "q0", 0, 0, 0, [0.04], [2.5])
+
+
+@pytest.mark.parametrize("total, table, failures", [
+    (24.0, 0.0, 0), (24.0 * 1.1 + 0.01, 0.0, 2), (24.0, 0.24, 0), (24.0, 0.2401, 1)],
+    ids=["tail", "tail just past 10 %", "edge at 1 %", "edge just past 1 %"])
+def test_arccheck_edge_energy(total, table, failures):
+    # 1.2 V times 20 uA times 1 ns is 24 fJ; the static part is the whole of it
+    window = 1e-9
+    arcs = {("CLK", "Q"): {"rise_power": ([0.04], [2.5], [[table / 2]])},
+            ("CLK", "Q_N"): {"fall_power": ([0.04], [2.5], [[table / 2]])}}
+    values = {"energy0": total, "static0": 24.0}
+    found = arccheck.edge_energy("mcml_dlat_1", "here", arcs, "CLK", {"Q": True, "Q_N": False},
+                                 values, 0, 0, 0, 1.2, window)
+    assert len(found) == failures
