@@ -1,10 +1,10 @@
 * case: CLK-to-Q delay of mcml_dlat_1 at 40 ps and 2.5 fF, on its own sources and measures
 * ----------------------------------------------------------------------------------------------
-* Placeholders filled by mcml/opcheck.py: LIB, CORNER, RES, RES_CORNER, VDD, TEMP, NETLISTS, and
+* Placeholders filled by mcml/opcheck.py: LIB, CORNER, RES, RES_CORNER, VDD, TEMP, NETLISTS,
 * NEW (1 or 0), the data that the latch takes when CLK rises, and SENSE (rise or fall), the edge
-* of Q that follows. The latch closes on the other
-* value at 0.3 ns, its data moves at 0.6 ns, and CLK rises from 1.5 ns with a full ramp of
-* 66.7 ps (40 ps from 20 % to 80 %). Both outputs carry 2.5 fF.
+* of Q that follows. The latch closes on the other value at 0.3 ns, its data moves at 0.6 ns,
+* and CLK rises from 1.5 ns with a full ramp of 66.7 ps (40 ps from 20 % to 80 %). Both outputs
+* carry 2.5 fF.
 
 .lib {LIB} {CORNER}
 .lib {RES} {RES_CORNER}
