@@ -6,7 +6,7 @@ from pathlib import Path
 from . import measure
 from .measure import MeasureError
 
-CELLS        = ("mcml_buf_1", "mcml_xor2_1")
+CELLS        = ("mcml_buf_1", "mcml_xor2_1", "mcml_dlat_1")
 KIT_XOR      = "sg13g2_xor2_1"
 IREF         = 20e-6
 SWING_WAVES  = "swing_waves.txt"
@@ -17,15 +17,17 @@ SWING_DRIFT  = 1e-3         # most that a settled swing may move between two win
 TAIL_DRIFT   = 0.1e-6       # and a settled tail current
 
 # the columns that each deck writes
-SWING_COLUMNS = ("y", "y_n", "vbp", "xor_y", "xor_y_n")
-TAIL_COLUMNS  = ("i_vdut", "i_vxdut")
+SWING_COLUMNS = ("y", "y_n", "vbp", "xor_y", "xor_y_n", "lat_q", "lat_q_n")
+TAIL_COLUMNS  = ("i_vdut", "i_vxdut", "i_vldut")
 DELAY_COLUMNS = ("a", "a_n", "y", "y_n", "xor_a", "xor_a_n", "xor_b", "xor_b_n", "xor_y",
                  "xor_y_n", "kit_a", "kit_b", "kit_x", "vdd_kit")
 
 # each MCML cell's outputs, supply current and function
-OUTPUTS   = {"mcml_buf_1": ("y", "y_n"), "mcml_xor2_1": ("xor_y", "xor_y_n")}
-SUPPLIES  = {"mcml_buf_1": "i_vdut", "mcml_xor2_1": "i_vxdut"}
-FUNCTIONS = {"mcml_buf_1": "A", "mcml_xor2_1": "A ^ B"}
+OUTPUTS   = {"mcml_buf_1": ("y", "y_n"), "mcml_xor2_1": ("xor_y", "xor_y_n"),
+             "mcml_dlat_1": ("lat_q", "lat_q_n")}
+SUPPLIES  = {"mcml_buf_1": "i_vdut", "mcml_xor2_1": "i_vxdut", "mcml_dlat_1": "i_vldut"}
+FUNCTIONS = {"mcml_buf_1": "A", "mcml_xor2_1": "A ^ B",
+             "mcml_dlat_1": "D, latched while CLK is low"}
 
 # input states of the swing and tail benches: name, sign of V(Y) - V(Y_N), end of the state
 STATES = {"mcml_buf_1":  (("a_high",        1.0, 20e-9),
@@ -33,7 +35,11 @@ STATES = {"mcml_buf_1":  (("a_high",        1.0, 20e-9),
           "mcml_xor2_1": (("a_high_b_high", -1.0, 10e-9),
                           ("a_low_b_high",   1.0, 20e-9),
                           ("a_low_b_low",   -1.0, 30e-9),
-                          ("a_high_b_low",   1.0, 40e-9))}
+                          ("a_high_b_low",   1.0, 40e-9)),
+          "mcml_dlat_1": (("clk_high_d_high", 1.0, 10e-9),
+                          ("clk_low_q_high",  1.0, 20e-9),
+                          ("clk_high_d_low", -1.0, 30e-9),
+                          ("clk_low_q_low",  -1.0, 40e-9))}
 STATE_STOP = 40e-9
 
 # arcs of the XOR2s, one each 2 ns from 2 ns: name, switching input, its sense, sense of Y

@@ -23,6 +23,8 @@ XOR         = "mcml_xor2_1"
 KIT         = benches.KIT_XOR
 XOR_STATES  = [name for name, _, _ in benches.STATES[XOR]]
 XOR_ARCS    = [name for name, _, _, _ in benches.XOR_ARCS]
+LATCH       = "mcml_dlat_1"
+LAT_STATES  = [name for name, _, _ in benches.STATES[LATCH]]
 
 
 def write(path, columns, times):
@@ -45,10 +47,11 @@ def xor_state(t, values):
     return values[min(3, max(0, int((t - 0.05e-9) // 10e-9)))]
 
 
-def xor_swings(swings=None):
-    # V(XOR_Y) and V(XOR_Y_N) with each state's swing in the sense that A ^ B gives
+def xor_swings(swings=None, cell=XOR):
+    # V(Y) and V(Y_N) of a cell of four states with each state's swing in the sense that its
+    # function gives
     swings = swings or {}
-    signed = [sign * swings.get(name, 0.31) for name, sign, _ in benches.STATES[XOR]]
+    signed = [sign * swings.get(name, 0.31) for name, sign, _ in benches.STATES[cell]]
     difference = [xor_state(t, signed) for t in STATE_TIMES]
     return ([VDD - 0.15 + d / 2 for d in difference], [VDD - 0.15 - d / 2 for d in difference])
 
@@ -89,13 +92,13 @@ def test_pick_from_nothing_fails(pick):
 # ----------------------------------------------------------------------------------------------
 # swing
 # ----------------------------------------------------------------------------------------------
-def swing_file(folder, high=0.31, low=0.31, slope=0.0, xor=None):
+def swing_file(folder, high=0.31, low=0.31, slope=0.0, xor=None, latch=None):
     # A high: Y at VDD and Y_N below it by high; A low: the other way round by low
     y = [in_state(t, VDD, VDD - low, slope) for t in STATE_TIMES]
     y_n = [in_state(t, VDD - high, VDD) for t in STATE_TIMES]
     vbp = [0.37 for _ in STATE_TIMES]
-    return write(Path(folder) / benches.SWING_WAVES, [y, y_n, vbp, *xor_swings(xor)],
-                 STATE_TIMES)
+    return write(Path(folder) / benches.SWING_WAVES,
+                 [y, y_n, vbp, *xor_swings(xor), *xor_swings(latch, LATCH)], STATE_TIMES)
 
 
 @pytest.mark.parametrize("high, low", [(0.30, 0.32), (0.32, 0.30)])
@@ -159,6 +162,39 @@ def test_xor_swing_of_output_not_following_fails(tmp_path, state):
         benches.swing_figures(tmp_path)
 
 
+@pytest.mark.parametrize("least", LAT_STATES)
+def test_latch_swing_least_of_four(tmp_path, least):
+    # one state, transparent or holding, 20 mV below the others
+    swings = {name: 0.32 + 0.005 * i for i, name in enumerate(LAT_STATES)}
+    swings[least] = 0.30
+    swing_file(tmp_path, latch=swings)
+    found = benches.swing_figures(tmp_path)
+    assert found["mcml_dlat_1_mv"] == pytest.approx(300.0)
+    for name, swing in swings.items():
+        assert found[f"mcml_dlat_1_{name}_mv"] == pytest.approx(swing * 1e3)
+
+
+@pytest.mark.parametrize("bound, past", [("min", -0.1), ("max", 0.1)])
+def test_latch_swing_just_past_limit(tmp_path, bound, past):
+    limit = LIMITS["dlat_1_swing"][bound]
+    least = (limit + past) * 1e-3
+    swing_file(tmp_path, latch={name: least + 0.05 * (name != "clk_low_q_high")
+                                for name in LAT_STATES})
+    found = benches.swing_figures(tmp_path)["mcml_dlat_1_mv"]
+    assert found == pytest.approx(limit + past, abs=1e-6)
+    row = LIMITS["dlat_1_swing"]
+    assert not row["min"] <= found <= row["max"]
+
+
+@pytest.mark.parametrize("state", ["clk_low_q_high", "clk_low_q_low", "clk_high_d_low"])
+def test_latch_swing_of_output_not_holding_fails(tmp_path, state):
+    # Q flips while CLK is low, or fails to follow D while it is high
+    swing_file(tmp_path, latch={state: -0.31})
+    with pytest.raises(MeasureError, match=f"of mcml_dlat_1 is .* with {state}, so Y does not"
+                                           " follow D, latched while CLK is low"):
+        benches.swing_figures(tmp_path)
+
+
 @pytest.mark.parametrize("slope, fails", [(0.4e-3, False), (0.6e-3, True)])
 def test_swing_settled(tmp_path, slope, fails):
     # the two 2 ns windows' means differ by twice the slope per ns, against 1 mV
@@ -174,12 +210,15 @@ def test_swing_settled(tmp_path, slope, fails):
 # ----------------------------------------------------------------------------------------------
 # tail
 # ----------------------------------------------------------------------------------------------
-def tail_file(folder, high=20e-6, low=20e-6, slope=0.0, xor=None):
+def tail_file(folder, high=20e-6, low=20e-6, slope=0.0, xor=None, latch=None):
     current = [in_state(t, high, low, slope) for t in STATE_TIMES]
-    xor = xor or {}
+    xor, latch = xor or {}, latch or {}
     xor_current = [xor_state(t, [xor.get(name, 20e-6) for name in XOR_STATES])
                    for t in STATE_TIMES]
-    return write(Path(folder) / benches.TAIL_WAVES, [current, xor_current], STATE_TIMES)
+    lat_current = [xor_state(t, [latch.get(name, 20e-6) for name in LAT_STATES])
+                   for t in STATE_TIMES]
+    return write(Path(folder) / benches.TAIL_WAVES, [current, xor_current, lat_current],
+                 STATE_TIMES)
 
 
 @pytest.mark.parametrize("high, low, expected", [(18.0, 22.5, 22.5), (22.5, 18.0, 22.5),
@@ -222,6 +261,28 @@ def test_xor_tail_just_past_limit(tmp_path, bound, past):
     found = benches.tail_figures(tmp_path)["mcml_xor2_1_ua"]
     assert found == pytest.approx(limit + past, abs=1e-6)
     row = LIMITS["xor2_1_tail"]
+    assert not row["min"] <= found <= row["max"]
+
+
+@pytest.mark.parametrize("farthest, value", [(name, value) for name in LAT_STATES
+                                             for value in (17.5, 22.5)])
+def test_latch_tail_farthest_of_four(tmp_path, farthest, value):
+    currents = dict(zip(LAT_STATES, (19.0, 21.0, 19.5, 20.8)))
+    currents[farthest] = value
+    tail_file(tmp_path, latch={name: current * 1e-6 for name, current in currents.items()})
+    found = benches.tail_figures(tmp_path)
+    assert found["mcml_dlat_1_ua"] == pytest.approx(value)
+    for name, current in currents.items():
+        assert found[f"mcml_dlat_1_{name}_ua"] == pytest.approx(current)
+
+
+@pytest.mark.parametrize("bound, past", [("min", -0.1), ("max", 0.1)])
+def test_latch_tail_just_past_limit(tmp_path, bound, past):
+    limit = LIMITS["dlat_1_tail"][bound]
+    tail_file(tmp_path, latch={"clk_low_q_low": (limit + past) * 1e-6})
+    found = benches.tail_figures(tmp_path)["mcml_dlat_1_ua"]
+    assert found == pytest.approx(limit + past, abs=1e-6)
+    row = LIMITS["dlat_1_tail"]
     assert not row["min"] <= found <= row["max"]
 
 
@@ -458,15 +519,19 @@ def test_swing_file_cut_mid_state(tmp_path):
 # ----------------------------------------------------------------------------------------------
 # the post scripts as signoff runs them
 # ----------------------------------------------------------------------------------------------
-def posted(unit, buf_names, xor_names, kit=False):
+def posted(unit, buf_names, xor_names, kit=False, latch_names=()):
     names = [f"mcml_buf_1_{unit}"] + [f"mcml_buf_1_{name}_{unit}" for name in buf_names]
     for cell in [XOR] + [KIT] * kit:
         names += [f"{cell}_{unit}"] + [f"{cell}_{name}_{unit}" for name in xor_names]
+    if latch_names:
+        names += [f"{LATCH}_{unit}"] + [f"{LATCH}_{name}_{unit}" for name in latch_names]
     return names
 
 
-POSTED = {"swing": (swing_file, posted("mv", ["a_high", "a_low"], XOR_STATES)),
-          "tail":  (tail_file, posted("ua", ["a_high", "a_low"], XOR_STATES)),
+POSTED = {"swing": (swing_file, posted("mv", ["a_high", "a_low"], XOR_STATES,
+                                       latch_names=LAT_STATES)),
+          "tail":  (tail_file, posted("ua", ["a_high", "a_low"], XOR_STATES,
+                                      latch_names=LAT_STATES)),
           "delay": (delay_file, posted("ps", ["fall", "rise"], XOR_ARCS, kit=True))}
 
 
@@ -504,9 +569,10 @@ def test_post_fails_without_folder(bench):
 # ----------------------------------------------------------------------------------------------
 CORNER     = "typ_1p20V_25C"
 EXTRACTED  = [ROOT / "build/extracted/mcml_bias.spice", ROOT / "build/extracted/mcml_buf_1.spice"]
-# the decks also hold mcml_xor2_1 and the kit's XOR2, which these tests do not judge, so their
-# schematics serve
+# the decks also hold mcml_xor2_1, mcml_dlat_1 and the kit's XOR2, which these tests do not
+# judge, so their schematics serve
 PASSENGERS = [ROOT / "cells/mcml_xor2_1/mcml_xor2_1.spice",
+              ROOT / "cells/mcml_dlat_1/mcml_dlat_1.spice",
               opcheck.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
 SWING_TOL  = 0.15          # swing against the tail times one load's resistance
 DELAY_TOL  = 0.35          # delay against 0.69 R C
