@@ -20,7 +20,8 @@ TAIL_DRIFT   = 0.1e-6       # and a settled tail current
 SWING_COLUMNS = ("y", "y_n", "vbp", "xor_y", "xor_y_n", "lat_q", "lat_q_n")
 TAIL_COLUMNS  = ("i_vdut", "i_vxdut", "i_vldut")
 DELAY_COLUMNS = ("a", "a_n", "y", "y_n", "xor_a", "xor_a_n", "xor_b", "xor_b_n", "xor_y",
-                 "xor_y_n", "kit_a", "kit_b", "kit_x", "vdd_kit")
+                 "xor_y_n", "kit_a", "kit_b", "kit_x", "vdd_kit", "lat_d", "lat_d_n", "lat_clk",
+                 "lat_clk_n", "lat_q", "lat_q_n")
 
 # each MCML cell's outputs, supply current and function
 OUTPUTS   = {"mcml_buf_1": ("y", "y_n"), "mcml_xor2_1": ("xor_y", "xor_y_n"),
@@ -60,6 +61,11 @@ def xor_edges(inputs, output):
                  zip(XOR_ARCS, [ARC_SPACING * (i + 1) for i in range(len(XOR_ARCS))]))
 
 
+# pairs of the latch
+LAT_D = ("lat_d", "lat_d_n")
+LAT_C = ("lat_clk", "lat_clk_n")
+LAT_Q = ("lat_q", "lat_q_n")
+
 # edges of the delay bench: name, input and output as pairs of columns whose difference
 # crosses 0 V, sense of the input and of the output, start, end; kit_half is half of vdd_kit
 EDGES = {"mcml_buf_1":  (("fall", ("a", "a_n"), ("y", "y_n"), False, False, 2e-9, 4e-9),
@@ -67,7 +73,11 @@ EDGES = {"mcml_buf_1":  (("fall", ("a", "a_n"), ("y", "y_n"), False, False, 2e-9
          "mcml_xor2_1": xor_edges({"a": ("xor_a", "xor_a_n"), "b": ("xor_b", "xor_b_n")},
                                   ("xor_y", "xor_y_n")),
          KIT_XOR:       xor_edges({"a": ("kit_a", "kit_half"), "b": ("kit_b", "kit_half")},
-                                  ("kit_x", "kit_half"))}
+                                  ("kit_x", "kit_half")),
+         "mcml_dlat_1": (("d_fall",          LAT_D, LAT_Q, False, False, 2e-9,  4e-9),
+                         ("d_rise",          LAT_D, LAT_Q, True,  True,  4e-9,  6e-9),
+                         ("clk_rise_q_fall", LAT_C, LAT_Q, True,  False, 8e-9,  10e-9),
+                         ("clk_rise_q_rise", LAT_C, LAT_Q, True,  True,  12e-9, 14e-9))}
 EDGE_STOP = max(edge[-1] for edges in EDGES.values() for edge in edges)
 
 
@@ -151,8 +161,12 @@ def edge_delays(times, waves, edges):
     for name, inputs, outputs, rising, output_rising, start, end in edges:
         into = measure.crossing(times, difference(waves[inputs[0]], waves[inputs[1]]), 0.0,
                                 rising, start, f"{_label(inputs)} ({name})")
-        out = measure.crossing(times, difference(waves[outputs[0]], waves[outputs[1]]), 0.0,
-                               output_rising, into, f"{_label(outputs)} ({name})")
+        output = difference(waves[outputs[0]], waves[outputs[1]])
+        if (measure.value_at(times, output, into) > 0.0) == output_rising:
+            raise MeasureError(f"{_label(outputs)} ({name}) has already switched when"
+                               f" {_label(inputs)} crosses 0 V at {into * 1e9:.3f} ns")
+        out = measure.crossing(times, output, 0.0, output_rising, into,
+                               f"{_label(outputs)} ({name})")
         for label, t in ((_label(inputs), into), (_label(outputs), out)):
             if t > end:
                 raise MeasureError(f"{label} ({name}) crosses 0 V at {t * 1e9:.3f} ns, after"

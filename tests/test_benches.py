@@ -331,8 +331,18 @@ def xor_events(delays, high, low, output_length=40e-12):
     return events
 
 
+def latch_events(delays, high, low, output_length=40e-12):
+    # D, CLK and Q of the latch over its arcs, Q later than D or CLK by each arc's delay
+    events = {"d": [(2e-9, low), (4e-9, high), (7e-9, low), (11e-9, high)],
+              "clk": [(6e-9, low), (8e-9, high), (10e-9, low), (12e-9, high)], "q": []}
+    for name, start, level in (("d_fall", 2e-9, low), ("d_rise", 4e-9, high),
+                               ("clk_rise_q_fall", 8e-9, low), ("clk_rise_q_rise", 12e-9, high)):
+        events["q"].append((start + 20e-12 + delays.get(name, 80e-12) - output_length / 2, level))
+    return events
+
+
 def delay_file(folder, fall=50e-12, rise=60e-12, follows=True, xor=None, kit=None,
-               kit_vdd=VDD, kit_output=40e-12):
+               kit_vdd=VDD, kit_output=40e-12, latch=None):
     # A falls from 2 ns and rises from 4 ns; Y follows each edge later by fall or rise. The
     # XOR2s take their arcs with the delays of xor and kit, 60 ps and 30 ps unless given.
     low = VDD - LEVEL
@@ -356,6 +366,11 @@ def delay_file(folder, fall=50e-12, rise=60e-12, follows=True, xor=None, kit=Non
         length = kit_output if pin == "y" else 40e-12
         columns.append([levels(t, first, events[pin], length) for t in DELAY_TIMES])
     columns.append([kit_vdd for _ in DELAY_TIMES])
+
+    events = latch_events(latch or {}, VDD, low)
+    for pin in ("d", "clk", "q"):
+        wave = [levels(t, VDD, events[pin]) for t in DELAY_TIMES]
+        columns += [wave, [2 * VDD - LEVEL - v for v in wave]]
     return write(Path(folder) / benches.DELAY_WAVES, columns, DELAY_TIMES)
 
 
@@ -420,7 +435,8 @@ def test_delay_of_output_not_switching_fails(tmp_path):
 def test_delay_of_inverted_output_fails(tmp_path):
     # the output's edge in the right sense comes only with the next input edge
     delay_file(tmp_path, follows=False)
-    with pytest.raises(MeasureError, match=r"\(fall\) crosses 0 V at 4\.0.* after the edge's end"):
+    with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(fall\) has already switched"
+                                           r" when V\(A\) - V\(A_N\) crosses 0 V at 2\.0"):
         benches.delay_figures(tmp_path)
 
 
@@ -435,8 +451,7 @@ def test_xor_delay_of_inverted_output_fails(tmp_path, cell, label):
         waves["xor_y"], waves["xor_y_n"] = waves["xor_y_n"], waves["xor_y"]
     else:
         waves["kit_x"] = [VDD - v for v in waves["kit_x"]]
-    with pytest.raises(MeasureError, match=label + r" \(a_fall_b_high\) crosses 0 V at 4\.0.*"
-                                                   " after the edge's end"):
+    with pytest.raises(MeasureError, match=label + r" \(a_fall_b_high\) has already switched"):
         benches.edge_delays(times, waves, benches.EDGES[cell])
 
 
@@ -446,6 +461,53 @@ def test_delay_after_edge_end_fails(tmp_path):
     edges = (("fall", ("a", "a_n"), ("y", "y_n"), False, False, 2e-9, 2.05e-9),)
     with pytest.raises(MeasureError, match=r"V\(Y\) - V\(Y_N\) \(fall\) crosses 0 V at 2\.070"):
         benches.edge_delays(times, waves, edges)
+
+
+@pytest.mark.parametrize("worst", ["d_fall", "d_rise", "clk_rise_q_fall", "clk_rise_q_rise"])
+def test_latch_delay_worst_of_four(tmp_path, worst):
+    # one arc 30 ps slower than the others, which differ among themselves
+    delays = dict(zip(("d_fall", "d_rise", "clk_rise_q_fall", "clk_rise_q_rise"),
+                      (70e-12, 75e-12, 85e-12, 90e-12)))
+    delays[worst] = 120e-12
+    delay_file(tmp_path, latch=delays)
+    found = benches.delay_figures(tmp_path)
+    assert found["mcml_dlat_1_ps"] == pytest.approx(120.0, abs=0.5)
+    for name, delay in delays.items():
+        assert found[f"mcml_dlat_1_{name}_ps"] == pytest.approx(delay * 1e12, abs=0.5)
+
+
+@pytest.mark.parametrize("arc", ["d_rise", "clk_rise_q_fall"])
+def test_latch_delay_just_past_limit(tmp_path, arc):
+    limit = LIMITS["dlat_1_delay"]["max"]
+    delay_file(tmp_path, latch={arc: (limit + 0.1) * 1e-12})
+    found = benches.delay_figures(tmp_path)["mcml_dlat_1_ps"]
+    assert found == pytest.approx(limit + 0.1, abs=1e-6)
+    assert found > limit
+
+
+def test_latch_transparent_while_clk_low_fails(tmp_path):
+    # Q follows D when it falls at 7 ns with CLK low, so it has fallen before CLK rises at 8 ns
+    delay_file(tmp_path)
+    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, benches.DELAY_COLUMNS)
+    low = VDD - LEVEL
+    events = latch_events({}, VDD, low)["q"]
+    events[2] = (7e-9 + 80e-12, low)
+    waves["lat_q"] = [levels(t, VDD, events) for t in times]
+    waves["lat_q_n"] = [2 * VDD - LEVEL - v for v in waves["lat_q"]]
+    with pytest.raises(MeasureError, match=r"V\(LAT_Q\) - V\(LAT_Q_N\) \(clk_rise_q_fall\) has"
+                                           r" already switched when V\(LAT_CLK\)"):
+        benches.edge_delays(times, waves, benches.EDGES["mcml_dlat_1"])
+
+
+def test_latch_holding_through_clk_fails(tmp_path):
+    # Q never follows CLK rising at 12 ns
+    delay_file(tmp_path)
+    times, waves = measure.read_columns(tmp_path / benches.DELAY_WAVES, benches.DELAY_COLUMNS)
+    events = latch_events({}, VDD, VDD - LEVEL)["q"][:3]
+    waves["lat_q"] = [levels(t, VDD, events) for t in times]
+    waves["lat_q_n"] = [2 * VDD - LEVEL - v for v in waves["lat_q"]]
+    with pytest.raises(MeasureError, match=r"\(clk_rise_q_rise\) never crosses"):
+        benches.edge_delays(times, waves, benches.EDGES["mcml_dlat_1"])
 
 
 def test_xor_arcs_cover_every_arc_once():
@@ -532,7 +594,9 @@ POSTED = {"swing": (swing_file, posted("mv", ["a_high", "a_low"], XOR_STATES,
                                        latch_names=LAT_STATES)),
           "tail":  (tail_file, posted("ua", ["a_high", "a_low"], XOR_STATES,
                                       latch_names=LAT_STATES)),
-          "delay": (delay_file, posted("ps", ["fall", "rise"], XOR_ARCS, kit=True))}
+          "delay": (delay_file, posted("ps", ["fall", "rise"], XOR_ARCS, kit=True,
+                                       latch_names=[edge[0] for edge in
+                                                    benches.EDGES[LATCH]]))}
 
 
 def post(bench, env):
