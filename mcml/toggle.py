@@ -8,8 +8,10 @@ from . import benches, measure
 from .measure import MeasureError
 from .opcheck import CheckError
 
-# each cell's toggling pair at its driver's ideal inputs, its outputs those of the swing bench
-CELLS   = {"mcml_buf_1": ("in", "in_n"), "mcml_xor2_1": ("xor_ina", "xor_ina_n")}
+# each cell's toggling pair at its driver's ideal inputs, its outputs those of the swing bench;
+# the latch toggles D with CLK held high
+CELLS   = {"mcml_buf_1": ("in", "in_n"), "mcml_xor2_1": ("xor_ina", "xor_ina_n"),
+           "mcml_dlat_1": ("lat_ind", "lat_ind_n")}
 COLUMNS = tuple(name for cell in CELLS for name in (*CELLS[cell], *benches.OUTPUTS[cell]))
 
 STATIC_WAVES = "toggle_static.txt"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# test_toggle.py  toggle-rate figures of mcml_buf_1 and mcml_xor2_1
+# test_toggle.py  toggle-rate figures of the MCML cells
 # ----------------------------------------------------------------------------------------------
 import math
 import re
@@ -96,7 +96,7 @@ def corner_at(edges):
     return lambda cell, rate: toggle.SHARE * math.sqrt(edges[cell] / rate)
 
 
-EDGES = {"mcml_buf_1": 2.2 * GHZ, "mcml_xor2_1": 1.3 * GHZ}
+EDGES = {"mcml_buf_1": 2.2 * GHZ, "mcml_xor2_1": 1.3 * GHZ, "mcml_dlat_1": 1.6 * GHZ}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -126,9 +126,10 @@ def test_just_past_the_share(tmp_path, past, kept):
         step_file(tmp_path, step, {cell: rate * GHZ for cell in toggle.CELLS},
                   {cell: swing for cell in toggle.CELLS})
     found, _ = toggle.toggle_figures(tmp_path)
-    assert found["mcml_buf_1_ghz"] == pytest.approx(2.5 if kept else 1.5, rel=1e-6)
-    if kept:
-        assert found["mcml_buf_1_kept_pct"] == pytest.approx(80.0 + past / (2 * STATIC) * 100)
+    for cell in ("mcml_buf_1", "mcml_dlat_1"):
+        assert found[f"{cell}_ghz"] == pytest.approx(2.5 if kept else 1.5, rel=1e-6)
+        if kept:
+            assert found[f"{cell}_kept_pct"] == pytest.approx(80.0 + past / (2 * STATIC) * 100)
 
 
 def test_static_swing_of_own_states(tmp_path):
@@ -288,7 +289,7 @@ def test_missing_file(tmp_path, name):
 @pytest.mark.parametrize("kind, message", [
     ("empty", "holds no waveform"),
     ("garbled", "garbled line"),
-    ("short row", "numbers, expected 16"),
+    ("short row", "numbers, expected 24"),
     ("not finite", "not finite"),
 ])
 def test_bad_file(tmp_path, name, kind, message):
@@ -341,11 +342,11 @@ def test_deck_search_constants():
 
 
 def test_deck_writes_the_columns_read():
-    written = re.findall(r"(?m)^\s*wrdata (\S+) (.*)$", DECK)
+    written = re.findall(r"(?m)^\s*wrdata (\S+) (.*(?:\n\s*\+.*)*)$", DECK)
     assert [name for name, _ in written] == [toggle.STATIC_WAVES,
                                               toggle.STEP_WAVES.format("{$&k}")]
     for _, vectors in written:
-        assert vectors.split() == [f"v({name})" for name in toggle.COLUMNS]
+        assert vectors.replace("+", " ").split() == [f"v({name})" for name in toggle.COLUMNS]
 
 
 def test_deck_static_states():
@@ -382,7 +383,7 @@ def test_post_notes_the_top(tmp_path):
     result = post({"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     notes = [line for line in result.stdout.splitlines() if " = " not in line]
-    assert len(notes) == 2 and all("is the top of the search" in note for note in notes)
+    assert len(notes) == len(toggle.CELLS) and all("is the top of the search" in note for note in notes)
 
 
 def test_post_fails_when_never_kept(tmp_path):
