@@ -16,9 +16,10 @@ ROOT      = Path(__file__).resolve().parent.parent
 DECK      = ROOT / "benches/spread/spread.sp"
 WAVES     = "spread_waves.txt"
 COLUMNS   = ("vdd_buf", "i_vbuf", "vdd_xor", "i_vxor", "vdd_kit", "i_vkit",
-             "a", "a_n", "xa", "xa_n", "xb", "xb_n", "ka", "kb")
+             "a", "a_n", "xa", "xa_n", "xb", "xb_n", "ka", "kb",
+             "vdd_lat", "i_vlat", "ld", "ld_n", "lc", "lc_n", "lq", "lq_n")
 CYCLE     = 1e-9
-STOP      = 21e-9
+STOP      = 33e-9
 MCML_READ = 0.1             # least |V(A) - V(A_N)| that reads as a state, in volts
 CMOS_READ = 0.2             # an input within this fraction of the supply from a rail
 NED_LIMIT = 1.0             # the specification's, in percent, applied to the kit's cell too
@@ -26,8 +27,8 @@ NSD_LIMIT = 0.3
 
 # netlists of an own run
 NETLISTS  = [ROOT / f"build/extracted/{cell}.spice"
-             for cell in ("mcml_bias", "mcml_buf_1", "mcml_xor2_1", "sg13g2_xor2_1",
-                          "sg13g2_buf_1")]
+             for cell in ("mcml_bias", "mcml_buf_1", "mcml_xor2_1", "mcml_dlat_1",
+                          "sg13g2_xor2_1", "sg13g2_buf_1")]
 
 
 @dataclass(frozen=True)
@@ -38,15 +39,26 @@ class Cell:
     inputs:  tuple          # column of each input and of its complement, None for CMOS
     first:   float          # start of the first measured cycle
     cycles:  int
+    stored:  tuple = None   # a latch's output pair, read while its last input, CLK, is low
+    repeats: int = 0        # cycles that repeat an earlier one, left out of the set
 
     def states(self):
         return ["".join(bits) for bits in product("01", repeat=len(self.inputs))]
+
+    def start_states(self):
+        # the input states, and a latch's holding ones with either stored value
+        if self.stored is None:
+            return self.states()
+        return [state + stored for state in self.states()
+                for stored in (("",) if state[-1] == "1" else ("0", "1"))]
 
 
 CELLS = (
     Cell("mcml_buf_1",    "vdd_buf", "i_vbuf", (("a", "a_n"),),                  1e-9, 4),
     Cell("mcml_xor2_1",   "vdd_xor", "i_vxor", (("xa", "xa_n"), ("xb", "xb_n")), 5e-9, 16),
     Cell("sg13g2_xor2_1", "vdd_kit", "i_vkit", (("ka", None), ("kb", None)),     5e-9, 16),
+    Cell("mcml_dlat_1",   "vdd_lat", "i_vlat", (("ld", "ld_n"), ("lc", "lc_n")), 1e-9, 32,
+         stored=("lq", "lq_n"), repeats=8),
 )
 
 
@@ -79,6 +91,18 @@ def state_at(times, waves, cell, t):
         if complement is not None:
             value -= measure.value_at(times, waves[complement], t)
         bits.append(read_bit(cell, pin, value, supply, t))
+    if cell.stored is None:
+        return "".join(bits)
+
+    # a latch's Q, which must follow D while CLK is high and is part of the state while it is low
+    true, complement = cell.stored
+    value = measure.value_at(times, waves[true], t) - measure.value_at(times, waves[complement], t)
+    stored = read_bit(cell, cell.stored, value, supply, t)
+    if bits[-1] == "0":
+        return "".join(bits) + stored
+    if stored != bits[0]:
+        raise MeasureError(f"{cell.name}: V({true}) - V({complement}) is {value * 1e3:.1f} mV at"
+                           f" {t * 1e9:.3f} ns with CLK high, so Q does not follow D")
     return "".join(bits)
 
 
@@ -98,23 +122,29 @@ def cycle_windows(times, cell):
 
 
 def cycle_energies(times, waves, cell):
-    # {(state before, state after): energy drawn from the cell's own source over the cycle}
+    # {(state before, input state after): energy drawn from the cell's own source over the
+    # cycle}. A latch's state before holds Q while CLK is low, and a repeated cycle keeps the
+    # energy of its first run.
     power = [-v * i for v, i in zip(waves[cell.supply], waves[cell.current])]
+    width = len(cell.inputs)
     found, repeated = {}, []
     for start, stop in cycle_windows(times, cell):
-        pair = (state_at(times, waves, cell, start), state_at(times, waves, cell, stop))
+        pair = (state_at(times, waves, cell, start), state_at(times, waves, cell, stop)[:width])
         if pair in found:
             repeated.append(f"{pair[0]} to {pair[1]} again at {start * 1e9:.3f} ns")
+            continue
         found[pair] = measure.integral(times, power, start, stop)
 
     # every ordered pair of states once, the unchanged ones included
-    wanted = list(product(cell.states(), repeat=2))
+    wanted = list(product(cell.start_states(), cell.states()))
     missing = [f"{before} to {after}" for before, after in wanted if (before, after) not in found]
     faults = []
     if missing:
         faults.append(f"has no cycle from {', '.join(missing)}")
-    if repeated:
+    if len(repeated) != cell.repeats and not cell.repeats:
         faults.append(f"goes from {', '.join(repeated)}")
+    elif len(repeated) != cell.repeats:
+        faults.append(f"repeats {len(repeated)} cycles where {cell.repeats} are expected")
     if faults:
         raise MeasureError(f"{cell.name} " + ", and ".join(faults))
     return {pair: found[pair] for pair in wanted}

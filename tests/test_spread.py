@@ -20,17 +20,42 @@ LEVEL  = 0.30                                      # MCML input swing of the dri
 LIMITS = {row["name"]: row for row in
           tomllib.loads((ROOT / "signoff/mcml.limits.toml").read_text())["spec"]}
 
-TIMES  = [i * 10e-12 for i in range(2101)]         # 0 to 21 ns
+TIMES  = [i * 10e-12 for i in range(3301)]         # 0 to 33 ns
 SWITCH = 20e-12                                    # inputs take their new state this late
 PULSE  = (0.2e-9, 0.4e-9, 0.6e-9)                  # triangle of extra current in each cycle
-BASE   = {"mcml_buf_1": 24e-15, "mcml_xor2_1": 24e-15, "sg13g2_xor2_1": 5e-15}
+BASE   = {"mcml_buf_1": 24e-15, "mcml_xor2_1": 24e-15, "sg13g2_xor2_1": 5e-15,
+          "mcml_dlat_1": 24e-15}
 
 # the deck's sequences: the held state, then the state of each cycle
 SEQUENCES = {"mcml_buf_1":    ("0", ["0", "1", "1", "0"]),
              "mcml_xor2_1":   ("00", ["00", "01", "00", "10", "00", "11", "01", "01",
                                       "10", "01", "11", "10", "10", "11", "11", "00"])}
 SEQUENCES["sg13g2_xor2_1"] = SEQUENCES["mcml_xor2_1"]
+SEQUENCES["mcml_dlat_1"] = ("11", "00 00 01 00 10 00 11 01 01 10 00 00 01 11 10 01 10 10 11 11"
+                                  " 10 00 10 00 11 00 10 01 00 10 10 11".split())
 CELLS = {cell.name: cell for cell in spread.CELLS}
+LATCH = "mcml_dlat_1"
+
+
+def walk(cell, sequence):
+    # each cycle's (state before, input state after), and the full state held in each cycle.
+    # A latch's full state adds Q while CLK is low, and D and CLK falling together store the
+    # new D.
+    held, states = sequence
+    before, keys, fulls = held, [], []
+    for after in states:
+        keys.append((before, after))
+        if cell.stored is None or after[-1] == "1":
+            before = after
+        else:
+            before = after + (before[2] if before[1] == "0" else after[0])
+        fulls.append(before)
+    return keys, fulls
+
+
+def pairs_of(name):
+    cell = CELLS[name]
+    return list(itertools.product(cell.start_states(), cell.states()))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -47,20 +72,21 @@ def states_in_time(cell, sequence):
 
 
 def supply_current(cell, energies, sequence):
-    # a constant current for the base energy, and a triangle in each cycle for the rest
-    held, states = sequence
+    # a constant current for the base energy, and a triangle in each cycle for the rest; a
+    # repeated cycle draws half as much again, so that it shows if it is taken
     current = [BASE[cell.name] / VDD / spread.CYCLE] * len(TIMES)
-    before = held
-    for k, after in enumerate(states):
+    seen = set()
+    for k, key in enumerate(walk(cell, sequence)[0]):
         start = cell.first + k * spread.CYCLE
-        extra = (energies[(before, after)] - BASE[cell.name]) / VDD
+        energy = energies[key] * (1.5 if key in seen else 1.0)
+        seen.add(key)
+        extra = (energy - BASE[cell.name]) / VDD
         peak = 2 * extra / (PULSE[2] - PULSE[0])
         for i, t in enumerate(TIMES):
             rise, top, fall = (start + offset for offset in PULSE)
             if rise < t < fall:
                 share = (t - rise) / (top - rise) if t <= top else (fall - t) / (fall - top)
                 current[i] += peak * share
-        before = after
     return [-value for value in current]
 
 
@@ -74,13 +100,29 @@ def inputs(cell, sequence):
         else:
             columns[true] = [VDD if state[bit] == "1" else VDD - LEVEL for state in states]
             columns[complement] = [2 * VDD - LEVEL - v for v in columns[true]]
+    if cell.stored is not None:
+        held, _ = sequence
+        fulls = walk(cell, sequence)[1]
+        held_q = [held] + fulls
+        stored = [q_of(held_q[max(0, min(k + 1, len(fulls)))]) for k in cycle_indices(cell)]
+        true, complement = cell.stored
+        columns[true] = [VDD if bit == "1" else VDD - LEVEL for bit in stored]
+        columns[complement] = [2 * VDD - LEVEL - v for v in columns[true]]
     return columns
+
+
+def q_of(full):
+    # Q of a latch's full state: the stored bit while CLK is low, else D
+    return full[2] if full[1] == "0" else full[0]
+
+
+def cycle_indices(cell):
+    return [math.floor((t - cell.first - SWITCH) / spread.CYCLE + 1e-6) for t in TIMES]
 
 
 def default_energies(name):
     # unequal energies, each pair's own
-    cell = CELLS[name]
-    pairs = list(itertools.product(cell.states(), repeat=2))
+    pairs = pairs_of(name)
     step = 0.001 if name.startswith("mcml_") else 0.3
     return {pair: BASE[name] * (1 + step * k) for k, pair in enumerate(pairs)}
 
@@ -102,15 +144,14 @@ def wave_file(folder, energies=None, sequences=None):
 
 def with_one(name, low):
     # every energy equal but one, which lies below the others by the fraction low
-    energies = {pair: BASE[name] for pair in itertools.product(CELLS[name].states(), repeat=2)}
+    energies = {pair: BASE[name] for pair in pairs_of(name)}
     energies[next(iter(energies))] = BASE[name] * (1 - low)
     return energies
 
 
 def split(name, deviation):
     # half the energies above the mean and half below by deviation, so NSD equals it
-    pairs = list(itertools.product(CELLS[name].states(), repeat=2))
-    return {pair: BASE[name] * (1 + deviation * (-1) ** k) for k, pair in enumerate(pairs)}
+    return {pair: BASE[name] * (1 + deviation * (-1) ** k) for k, pair in enumerate(pairs_of(name))}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -134,6 +175,47 @@ def test_unchanged_cycles_are_in_the_set(tmp_path):
     wave_file(tmp_path, {"mcml_xor2_1": energies})
     found = spread.figures(spread.all_energies(tmp_path))
     assert found["mcml_xor2_1_ned_pct"] == pytest.approx(2.0 / 1.02, rel=1e-5)
+
+
+@pytest.mark.parametrize("state", ["000", "001", "100", "101"])
+def test_latch_holding_cycles_with_either_q_are_in_the_set(tmp_path, state):
+    # a high energy in one unchanged cycle while CLK is low, with Q low or high, alone sets NED
+    energies = {pair: BASE[LATCH] for pair in pairs_of(LATCH)}
+    energies[(state, state[:2])] *= 1.02
+    wave_file(tmp_path, {LATCH: energies})
+    found = spread.figures(spread.all_energies(tmp_path))
+    assert found["mcml_dlat_1_ned_pct"] == pytest.approx(2.0 / 1.02, rel=1e-5)
+
+
+def test_latch_takes_24_pairs_and_leaves_out_repeats(tmp_path):
+    # every repeated cycle draws half as much again, and none of them may reach the set
+    wave_file(tmp_path, {LATCH: {pair: BASE[LATCH] for pair in pairs_of(LATCH)}})
+    found = spread.all_energies(tmp_path)[LATCH]
+    assert len(found) == 24
+    assert spread.ned(found.values()) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_latch_q_not_following_d_fails(tmp_path):
+    # Q stays low from 7 ns, where CLK and D are high
+    path = wave_file(tmp_path)
+    times, waves = measure.read_columns(path, spread.COLUMNS)
+    waves["lq"] = [VDD - LEVEL if t > 7.1e-9 else v for t, v in zip(times, waves["lq"])]
+    waves["lq_n"] = [2 * VDD - LEVEL - v for v in waves["lq"]]
+    with pytest.raises(MeasureError, match=r"mcml_dlat_1: V\(lq\) - V\(lq_n\) is .* mV at"
+                                           " 8.000 ns with CLK high, so Q does not follow D"):
+        spread.cycle_energies(times, waves, CELLS[LATCH])
+
+
+def test_latch_storing_the_old_d_fails(tmp_path):
+    # D and CLK falling together at 1 ns store the old D, so the cycles from there start from
+    # other states than the deck's
+    path = wave_file(tmp_path)
+    times, waves = measure.read_columns(path, spread.COLUMNS)
+    waves["lq"] = [VDD if 1.1e-9 < t < 3.1e-9 else v for t, v in zip(times, waves["lq"])]
+    waves["lq_n"] = [2 * VDD - LEVEL - v for v in waves["lq"]]
+    with pytest.raises(MeasureError, match="mcml_dlat_1 has no cycle from 000 to 00, 000 to 01, and"
+                                           " repeats 10 cycles where 8 are expected"):
+        spread.cycle_energies(times, waves, CELLS[LATCH])
 
 
 def test_negative_cycle_energy_is_kept(tmp_path):
@@ -198,13 +280,15 @@ def test_nsd_without_positive_mean_fails():
 @pytest.mark.parametrize("row, limit", [("buf_1_ned", spread.NED_LIMIT),
                                         ("xor2_1_ned", spread.NED_LIMIT),
                                         ("kit_xor2_ned", spread.NED_LIMIT),
+                                        ("dlat_1_ned", spread.NED_LIMIT),
                                         ("buf_1_nsd", spread.NSD_LIMIT),
-                                        ("xor2_1_nsd", spread.NSD_LIMIT)])
+                                        ("xor2_1_nsd", spread.NSD_LIMIT),
+                                        ("dlat_1_nsd", spread.NSD_LIMIT)])
 def test_limits_are_the_specifications(row, limit):
     assert LIMITS[row]["max"] == limit
 
 
-@pytest.mark.parametrize("name", ["mcml_xor2_1", "sg13g2_xor2_1"])
+@pytest.mark.parametrize("name", ["mcml_xor2_1", "sg13g2_xor2_1", "mcml_dlat_1"])
 @pytest.mark.parametrize("past, missed", [(0.001, True), (-0.001, False)])
 def test_ned_just_past_limit(tmp_path, name, past, missed):
     # one energy low by the limit and a thousandth of a per cent; NSD stays below its limit
@@ -220,7 +304,7 @@ def test_ned_just_past_limit(tmp_path, name, past, missed):
         assert lines == []
 
 
-@pytest.mark.parametrize("name", ["mcml_buf_1", "mcml_xor2_1", "sg13g2_xor2_1"])
+@pytest.mark.parametrize("name", ["mcml_buf_1", "mcml_xor2_1", "sg13g2_xor2_1", "mcml_dlat_1"])
 @pytest.mark.parametrize("past, missed", [(0.001, True), (-0.001, False)])
 def test_nsd_just_past_limit(tmp_path, name, past, missed):
     # NED of such a split is 0.6 %, below its limit
@@ -306,7 +390,7 @@ def test_missing_file(tmp_path):
 @pytest.mark.parametrize("kind, message", [
     ("empty", "holds no waveform"),
     ("garbled", "garbled line"),
-    ("short row", "numbers, expected 28"),
+    ("short row", "numbers, expected 44"),
     ("not finite", "not finite"),
 ])
 def test_bad_file(tmp_path, kind, message):
@@ -328,14 +412,15 @@ def test_truncated_run_fails(tmp_path):
     path = wave_file(tmp_path)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:1551]) + "\n")
-    with pytest.raises(MeasureError, match="ends at 15.5 ns, before 21.0 ns"):
+    with pytest.raises(MeasureError, match="ends at 15.5 ns, before 33.0 ns"):
         spread.all_energies(tmp_path)
 
 
 # ----------------------------------------------------------------------------------------------
 # the post script as signoff runs it
 # ----------------------------------------------------------------------------------------------
-NAMES = [f"{cell}_{kind}_pct" for cell in ("mcml_buf_1", "mcml_xor2_1", "sg13g2_xor2_1")
+NAMES = [f"{cell}_{kind}_pct" for cell in ("mcml_buf_1", "mcml_xor2_1", "sg13g2_xor2_1",
+                                          "mcml_dlat_1")
          for kind in ("ned", "nsd")]
 VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")       # how signoff reads a printed figure
 
@@ -354,7 +439,7 @@ def test_post_prints_figures_then_misses(tmp_path):
     assert [line.split(" = ")[0] for line in figures] == NAMES
     assert lines[:len(NAMES)] == figures
     missed = lines[len(NAMES):]
-    assert [line.split()[2] for line in missed] == ["mcml_xor2_1", "sg13g2_xor2_1"]
+    assert [line.split()[2] for line in missed] == ["mcml_xor2_1", "sg13g2_xor2_1", "mcml_dlat_1"]
     assert all(line.startswith("spread miss: ") for line in missed)
 
 

@@ -383,7 +383,8 @@ def test_post_notes_the_top(tmp_path):
     result = post({"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     notes = [line for line in result.stdout.splitlines() if " = " not in line]
-    assert len(notes) == len(toggle.CELLS) and all("is the top of the search" in note for note in notes)
+    assert len(notes) == len(toggle.CELLS)
+    assert all("is the top of the search" in note for note in notes)
 
 
 def test_post_fails_when_never_kept(tmp_path):

@@ -1,6 +1,6 @@
-* spread: supply energy of mcml_buf_1, mcml_xor2_1 and sg13g2_xor2_1 in every input transition
+* spread: supply energy of the MCML cells and sg13g2_xor2_1 in every input transition
 * ----------------------------------------------------------------------------------------------
-* Each cell under test has its own VDD source (vbuf, vxor, vkit), and nothing else draws from
+* Each cell under test has its own VDD source (vbuf, vxor, vlat, vkit), and nothing else draws from
 * it. One mcml_bias on an ideal 20 uA biases the MCML drivers, cells under test and loads, and
 * every output pair is loaded by one mcml_buf_1. The kit's sg13g2_xor2_1 is driven and loaded by
 * sg13g2_buf_1 on a supply of their own. The inputs change in 20 ps at the start of each 1 ns
@@ -8,7 +8,13 @@
 * step together through 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0 (state 2 A + B) from 5 ns to 21 ns,
 * each after holding state 0. So every cell takes each ordered pair of distinct input states
 * once and one cycle with unchanged inputs in every state, and NED and NSD are taken over all
-* of these cycles. benches/spread/post.py reads the states from the cells' inputs, integrates
+* of these cycles. mcml_dlat_1 starts transparent with D high and steps from 1 ns to 33 ns
+* through the (D, CLK) states 00 00 01 00 10 00 11 01 01 10 00 00 01 11 10 01 10 10 11 11 10
+* 00 10 00 11 00 10 01 00 10 10 11 (state 2 D + CLK). While CLK is low the stored Q is part of
+* the latch's state, so it takes every ordered pair from each of its six states (D and CLK, and Q
+* where CLK is low) to each of the four input states once. D and CLK falling together store the
+* new D, and the eight cycles that repeat an earlier pair on the way are left out of the set.
+* benches/spread/post.py reads the states from the cells' inputs and the latch's Q, integrates
 * the power of each cell's own source over every cycle and prints NED and NSD in percent.
 
 * ----------------------------------------------------------------------------------------------
@@ -18,6 +24,7 @@
 vdd     vdd     0       {vdd}
 vbuf    vdd_buf 0       {vdd}
 vxor    vdd_xor 0       {vdd}
+vlat    vdd_lat 0       {vdd}
 vsleep  sleep_n 0       {vdd}
 iref    vdd     iref    20u
 xbias   iref    sleep_n vbn     vbp     vdd     0       mcml_bias
@@ -57,6 +64,51 @@ xxor    xa      xa_n    xb      xb_n    xy      xy_n    vbn     vbp     sleep_n 
 +       mcml_xor2_1
 xxload  xy      xy_n    xz      xz_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
 
+* driver inputs of mcml_dlat_1, D and CLK
+vld     ld_in   0       pwl(0n {vdd} 1n {vdd} 1.02n {vdd - 0.3} 5n {vdd - 0.3} 5.02n {vdd}
++                       6n {vdd} 6.02n {vdd - 0.3} 7n {vdd - 0.3} 7.02n {vdd}
++                       8n {vdd} 8.02n {vdd - 0.3} 10n {vdd - 0.3} 10.02n {vdd}
++                       11n {vdd} 11.02n {vdd - 0.3} 14n {vdd - 0.3} 14.02n {vdd}
++                       16n {vdd} 16.02n {vdd - 0.3} 17n {vdd - 0.3} 17.02n {vdd}
++                       22n {vdd} 22.02n {vdd - 0.3} 23n {vdd - 0.3} 23.02n {vdd}
++                       24n {vdd} 24.02n {vdd - 0.3} 25n {vdd - 0.3} 25.02n {vdd}
++                       26n {vdd} 26.02n {vdd - 0.3} 27n {vdd - 0.3} 27.02n {vdd}
++                       28n {vdd} 28.02n {vdd - 0.3} 30n {vdd - 0.3} 30.02n {vdd})
+vld_n   ld_in_n 0       pwl(0n {vdd - 0.3} 1n {vdd - 0.3} 1.02n {vdd}
++                       5n {vdd} 5.02n {vdd - 0.3} 6n {vdd - 0.3} 6.02n {vdd}
++                       7n {vdd} 7.02n {vdd - 0.3} 8n {vdd - 0.3} 8.02n {vdd}
++                       10n {vdd} 10.02n {vdd - 0.3} 11n {vdd - 0.3} 11.02n {vdd}
++                       14n {vdd} 14.02n {vdd - 0.3} 16n {vdd - 0.3} 16.02n {vdd}
++                       17n {vdd} 17.02n {vdd - 0.3} 22n {vdd - 0.3} 22.02n {vdd}
++                       23n {vdd} 23.02n {vdd - 0.3} 24n {vdd - 0.3} 24.02n {vdd}
++                       25n {vdd} 25.02n {vdd - 0.3} 26n {vdd - 0.3} 26.02n {vdd}
++                       27n {vdd} 27.02n {vdd - 0.3} 28n {vdd - 0.3} 28.02n {vdd}
++                       30n {vdd} 30.02n {vdd - 0.3})
+vlc     lc_in   0       pwl(0n {vdd} 1n {vdd} 1.02n {vdd - 0.3} 3n {vdd - 0.3} 3.02n {vdd}
++                       4n {vdd} 4.02n {vdd - 0.3} 7n {vdd - 0.3} 7.02n {vdd}
++                       10n {vdd} 10.02n {vdd - 0.3} 13n {vdd - 0.3} 13.02n {vdd}
++                       15n {vdd} 15.02n {vdd - 0.3} 16n {vdd - 0.3} 16.02n {vdd}
++                       17n {vdd} 17.02n {vdd - 0.3} 19n {vdd - 0.3} 19.02n {vdd}
++                       21n {vdd} 21.02n {vdd - 0.3} 25n {vdd - 0.3} 25.02n {vdd}
++                       26n {vdd} 26.02n {vdd - 0.3} 28n {vdd - 0.3} 28.02n {vdd}
++                       29n {vdd} 29.02n {vdd - 0.3} 32n {vdd - 0.3} 32.02n {vdd})
+vlc_n   lc_in_n 0       pwl(0n {vdd - 0.3} 1n {vdd - 0.3} 1.02n {vdd}
++                       3n {vdd} 3.02n {vdd - 0.3} 4n {vdd - 0.3} 4.02n {vdd}
++                       7n {vdd} 7.02n {vdd - 0.3} 10n {vdd - 0.3} 10.02n {vdd}
++                       13n {vdd} 13.02n {vdd - 0.3} 15n {vdd - 0.3} 15.02n {vdd}
++                       16n {vdd} 16.02n {vdd - 0.3} 17n {vdd - 0.3} 17.02n {vdd}
++                       19n {vdd} 19.02n {vdd - 0.3} 21n {vdd - 0.3} 21.02n {vdd}
++                       25n {vdd} 25.02n {vdd - 0.3} 26n {vdd - 0.3} 26.02n {vdd}
++                       28n {vdd} 28.02n {vdd - 0.3} 29n {vdd - 0.3} 29.02n {vdd}
++                       32n {vdd} 32.02n {vdd - 0.3})
+
+* mcml_dlat_1 driven, under test and loaded
+xdrived ld_in   ld_in_n ld      ld_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
+xdrivec lc_in   lc_in_n lc      lc_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
+xlat    ld      ld_n    lc      lc_n    lq      lq_n    vbn     vbp     sleep_n vdd_lat 0
++       mcml_dlat_1
+xlload  lq      lq_n    lz      lz_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
+
 * ----------------------------------------------------------------------------------------------
 * the kit's CMOS XOR
 * ----------------------------------------------------------------------------------------------
@@ -79,8 +131,9 @@ xkxor   kx      ka      kb      vdd_kit 0       sg13g2_xor2_1
 xkload  kz      kx      vdd_kd  0       sg13g2_buf_1
 
 .control
-tran 1p 21n 0 5p
+tran 1p 33n 0 5p
 wrdata spread_waves.txt v(vdd_buf) i(vbuf) v(vdd_xor) i(vxor) v(vdd_kit) i(vkit) v(a) v(a_n)
-+ v(xa) v(xa_n) v(xb) v(xb_n) v(ka) v(kb)
++ v(xa) v(xa_n) v(xb) v(xb_n) v(ka) v(kb) v(vdd_lat) i(vlat) v(ld) v(ld_n) v(lc) v(lc_n)
++ v(lq) v(lq_n)
 .endc
 .end
