@@ -1,8 +1,9 @@
 * spread: supply energy of the MCML cells and sg13g2_xor2_1 in every input transition
 * ----------------------------------------------------------------------------------------------
-* Each cell under test has its own VDD source (vbuf, vxor, vlat, vkit), and nothing else draws from
-* it. One mcml_bias on an ideal 20 uA biases the MCML drivers, cells under test and loads, and
-* every output pair is loaded by one mcml_buf_1. The kit's sg13g2_xor2_1 is driven and loaded by
+* Each cell under test has its own VDD source (vbuf, vxor, vlat, vkit), and nothing else draws
+* from it. One mcml_bias on an ideal 20 uA biases the MCML drivers, cells under test and loads
+* (those of mcml_dlat_1 have one of their own), and every output pair is loaded by one
+* mcml_buf_1. The kit's sg13g2_xor2_1 is driven and loaded by
 * sg13g2_buf_1 on a supply of their own. The inputs change in 20 ps at the start of each 1 ns
 * cycle. mcml_buf_1 steps through the states 0 1 1 0 from 1 ns to 5 ns, and then both XORs
 * step together through 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0 (state 2 A + B) from 5 ns to 21 ns,
@@ -64,6 +65,10 @@ xxor    xa      xa_n    xb      xb_n    xy      xy_n    vbn     vbp     sleep_n 
 +       mcml_xor2_1
 xxload  xy      xy_n    xz      xz_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
 
+* mcml_dlat_1 on a bias cell of its own, so that its switching leaves the others' VBN and VBP
+ilref   vdd     lat_iref 20u
+xlbias  lat_iref sleep_n lat_vbn lat_vbp vdd    0       mcml_bias
+
 * driver inputs of mcml_dlat_1, D and CLK
 vld     ld_in   0       pwl(0n {vdd} 1n {vdd} 1.02n {vdd - 0.3} 5n {vdd - 0.3} 5.02n {vdd}
 +                       6n {vdd} 6.02n {vdd - 0.3} 7n {vdd - 0.3} 7.02n {vdd}
@@ -103,11 +108,11 @@ vlc_n   lc_in_n 0       pwl(0n {vdd - 0.3} 1n {vdd - 0.3} 1.02n {vdd}
 +                       32n {vdd} 32.02n {vdd - 0.3})
 
 * mcml_dlat_1 driven, under test and loaded
-xdrived ld_in   ld_in_n ld      ld_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
-xdrivec lc_in   lc_in_n lc      lc_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
-xlat    ld      ld_n    lc      lc_n    lq      lq_n    vbn     vbp     sleep_n vdd_lat 0
+xdrived ld_in   ld_in_n ld      ld_n    lat_vbn lat_vbp sleep_n vdd     0       mcml_buf_1
+xdrivec lc_in   lc_in_n lc      lc_n    lat_vbn lat_vbp sleep_n vdd     0       mcml_buf_1
+xlat    ld      ld_n    lc      lc_n    lq      lq_n    lat_vbn lat_vbp sleep_n vdd_lat 0
 +       mcml_dlat_1
-xlload  lq      lq_n    lz      lz_n    vbn     vbp     sleep_n vdd     0       mcml_buf_1
+xlload  lq      lq_n    lz      lz_n    lat_vbn lat_vbp sleep_n vdd     0       mcml_buf_1
 
 * ----------------------------------------------------------------------------------------------
 * the kit's CMOS XOR
