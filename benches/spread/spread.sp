@@ -3,9 +3,8 @@
 * Each cell under test has its own VDD source (vbuf, vxor, vlat, vkit), and nothing else draws
 * from it. One mcml_bias on an ideal 20 uA biases the MCML drivers, cells under test and loads
 * (those of mcml_dlat_1 have one of their own), and every output pair is loaded by one
-* mcml_buf_1. The kit's sg13g2_xor2_1 is driven and loaded by
-* sg13g2_buf_1 on a supply of their own. The inputs change in 20 ps at the start of each 1 ns
-* cycle. mcml_buf_1 steps through the states 0 1 1 0 from 1 ns to 5 ns, and then both XORs
+* mcml_buf_1. The kit's sg13g2_xor2_1 is driven and loaded by sg13g2_buf_1 on a supply of their
+* own. The inputs change in 20 ps at the start of each 1 ns cycle. mcml_buf_1 steps through the states 0 1 1 0 from 1 ns to 5 ns, and then both XORs
 * step together through 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0 (state 2 A + B) from 5 ns to 21 ns,
 * each after holding state 0. So every cell takes each ordered pair of distinct input states
 * once and one cycle with unchanged inputs in every state, and NED and NSD are taken over all
