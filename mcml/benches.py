@@ -6,7 +6,7 @@ from pathlib import Path
 from . import measure
 from .measure import MeasureError
 
-CELLS        = ("mcml_buf_1", "mcml_xor2_1")
+CELLS        = ("mcml_buf_1", "mcml_xor2_1", "mcml_dlat_1")
 KIT_XOR      = "sg13g2_xor2_1"
 IREF         = 20e-6
 SWING_WAVES  = "swing_waves.txt"
@@ -17,15 +17,18 @@ SWING_DRIFT  = 1e-3         # most that a settled swing may move between two win
 TAIL_DRIFT   = 0.1e-6       # and a settled tail current
 
 # the columns that each deck writes
-SWING_COLUMNS = ("y", "y_n", "vbp", "xor_y", "xor_y_n")
-TAIL_COLUMNS  = ("i_vdut", "i_vxdut")
+SWING_COLUMNS = ("y", "y_n", "vbp", "xor_y", "xor_y_n", "lat_q", "lat_q_n")
+TAIL_COLUMNS  = ("i_vdut", "i_vxdut", "i_vldut")
 DELAY_COLUMNS = ("a", "a_n", "y", "y_n", "xor_a", "xor_a_n", "xor_b", "xor_b_n", "xor_y",
-                 "xor_y_n", "kit_a", "kit_b", "kit_x", "vdd_kit")
+                 "xor_y_n", "kit_a", "kit_b", "kit_x", "vdd_kit", "lat_d", "lat_d_n", "lat_clk",
+                 "lat_clk_n", "lat_q", "lat_q_n")
 
 # each MCML cell's outputs, supply current and function
-OUTPUTS   = {"mcml_buf_1": ("y", "y_n"), "mcml_xor2_1": ("xor_y", "xor_y_n")}
-SUPPLIES  = {"mcml_buf_1": "i_vdut", "mcml_xor2_1": "i_vxdut"}
-FUNCTIONS = {"mcml_buf_1": "A", "mcml_xor2_1": "A ^ B"}
+OUTPUTS   = {"mcml_buf_1": ("y", "y_n"), "mcml_xor2_1": ("xor_y", "xor_y_n"),
+             "mcml_dlat_1": ("lat_q", "lat_q_n")}
+SUPPLIES  = {"mcml_buf_1": "i_vdut", "mcml_xor2_1": "i_vxdut", "mcml_dlat_1": "i_vldut"}
+FUNCTIONS = {"mcml_buf_1": "A", "mcml_xor2_1": "A ^ B",
+             "mcml_dlat_1": "D, latched while CLK is low"}
 
 # input states of the swing and tail benches: name, sign of V(Y) - V(Y_N), end of the state
 STATES = {"mcml_buf_1":  (("a_high",        1.0, 20e-9),
@@ -33,7 +36,11 @@ STATES = {"mcml_buf_1":  (("a_high",        1.0, 20e-9),
           "mcml_xor2_1": (("a_high_b_high", -1.0, 10e-9),
                           ("a_low_b_high",   1.0, 20e-9),
                           ("a_low_b_low",   -1.0, 30e-9),
-                          ("a_high_b_low",   1.0, 40e-9))}
+                          ("a_high_b_low",   1.0, 40e-9)),
+          "mcml_dlat_1": (("clk_high_d_high", 1.0, 10e-9),
+                          ("clk_low_q_high",  1.0, 20e-9),
+                          ("clk_high_d_low", -1.0, 30e-9),
+                          ("clk_low_q_low",  -1.0, 40e-9))}
 STATE_STOP = 40e-9
 
 # arcs of the XOR2s, one each 2 ns from 2 ns: name, switching input, its sense, sense of Y
@@ -54,6 +61,11 @@ def xor_edges(inputs, output):
                  zip(XOR_ARCS, [ARC_SPACING * (i + 1) for i in range(len(XOR_ARCS))]))
 
 
+# pairs of the latch
+LAT_D = ("lat_d", "lat_d_n")
+LAT_C = ("lat_clk", "lat_clk_n")
+LAT_Q = ("lat_q", "lat_q_n")
+
 # edges of the delay bench: name, input and output as pairs of columns whose difference
 # crosses 0 V, sense of the input and of the output, start, end; kit_half is half of vdd_kit
 EDGES = {"mcml_buf_1":  (("fall", ("a", "a_n"), ("y", "y_n"), False, False, 2e-9, 4e-9),
@@ -61,7 +73,11 @@ EDGES = {"mcml_buf_1":  (("fall", ("a", "a_n"), ("y", "y_n"), False, False, 2e-9
          "mcml_xor2_1": xor_edges({"a": ("xor_a", "xor_a_n"), "b": ("xor_b", "xor_b_n")},
                                   ("xor_y", "xor_y_n")),
          KIT_XOR:       xor_edges({"a": ("kit_a", "kit_half"), "b": ("kit_b", "kit_half")},
-                                  ("kit_x", "kit_half"))}
+                                  ("kit_x", "kit_half")),
+         "mcml_dlat_1": (("d_fall",          LAT_D, LAT_Q, False, False, 2e-9,  4e-9),
+                         ("d_rise",          LAT_D, LAT_Q, True,  True,  4e-9,  6e-9),
+                         ("clk_rise_q_fall", LAT_C, LAT_Q, True,  False, 8e-9,  10e-9),
+                         ("clk_rise_q_rise", LAT_C, LAT_Q, True,  True,  12e-9, 14e-9))}
 EDGE_STOP = max(edge[-1] for edges in EDGES.values() for edge in edges)
 
 
@@ -145,8 +161,12 @@ def edge_delays(times, waves, edges):
     for name, inputs, outputs, rising, output_rising, start, end in edges:
         into = measure.crossing(times, difference(waves[inputs[0]], waves[inputs[1]]), 0.0,
                                 rising, start, f"{_label(inputs)} ({name})")
-        out = measure.crossing(times, difference(waves[outputs[0]], waves[outputs[1]]), 0.0,
-                               output_rising, into, f"{_label(outputs)} ({name})")
+        output = difference(waves[outputs[0]], waves[outputs[1]])
+        if (measure.value_at(times, output, into) > 0.0) == output_rising:
+            raise MeasureError(f"{_label(outputs)} ({name}) has already switched when"
+                               f" {_label(inputs)} crosses 0 V at {into * 1e9:.3f} ns")
+        out = measure.crossing(times, output, 0.0, output_rising, into,
+                               f"{_label(outputs)} ({name})")
         for label, t in ((_label(inputs), into), (_label(outputs), out)):
             if t > end:
                 raise MeasureError(f"{label} ({name}) crosses 0 V at {t * 1e9:.3f} ns, after"
