@@ -27,7 +27,7 @@ MODES      = ("asleep", "awake")
 DIRECTIONS = ("in", "out")
 
 # the deck's prefix of each cell's columns
-PREFIXES = {"mcml_buf_1": "buf", "mcml_xor2_1": "xor"}
+PREFIXES = {"mcml_buf_1": "buf", "mcml_xor2_1": "xor", "mcml_dlat_1": "lat"}
 
 
 def cell_columns(cell):
@@ -217,7 +217,7 @@ def main(folder):
 # ----------------------------------------------------------------------------------------------
 NETLISTS = {kind: [ROOT / (f"cells/{cell}/{cell}.spice" if kind == "schematic"
                            else f"build/extracted/{cell}.spice")
-                   for cell in ("mcml_bias", "mcml_buf_1", "mcml_xor2_1")]
+                   for cell in ("mcml_bias", "mcml_buf_1", "mcml_xor2_1", "mcml_dlat_1")]
             for kind in ("schematic", "extracted")}
 
 

@@ -22,9 +22,9 @@ FINAL  = 20e-6                                     # and awake
 AWAKE  = 1.18                                      # SG awake
 LIMIT  = 0.020                                     # the specification's SG shift
 CELLS  = tuple(sleep.PREFIXES)
-BUF, XOR = CELLS
-BUF_STATES = [name for name, _, _ in sleep.STATES[BUF]]
-XOR_STATES = [name for name, _, _ in sleep.STATES[XOR]]
+BUF, XOR, LATCH = CELLS
+STATES = {cell: [name for name, _, _ in sleep.STATES[cell]] for cell in CELLS}
+BUF_STATES, XOR_STATES = STATES[BUF], STATES[XOR]
 SG_CASES   = [f"{mode}_{d}" for mode in sleep.MODES for d in sleep.DIRECTIONS]
 
 
@@ -57,7 +57,7 @@ def waking(awake_at=6.0e-9, final=FINAL, asleep=ASLEEP):
 def cell_waves(cell, sleep_currents=None, wake=None, shifts=None):
     # one cell's columns; shifts holds V(SG forced) - V(SG reference) of each case
     prefix = sleep.PREFIXES[cell]
-    states = BUF_STATES if cell == BUF else XOR_STATES
+    states = STATES[cell]
     currents = sleep_currents or {}
     shifts = {case: 0.3e-3 for case in SG_CASES} | (shifts or {})
     waves = {f"{prefix}_asleep_{state}": [currents.get(state, ASLEEP)] * len(TIMES)
@@ -77,10 +77,11 @@ def cell_waves(cell, sleep_currents=None, wake=None, shifts=None):
     return waves
 
 
-def all_waves(buf=None, xor=None, sleep_n=None):
+def all_waves(buf=None, xor=None, sleep_n=None, latch=None):
     waves = {"sleep_n": sleep_n or piecewise([(0.0, 0.0), (5.0e-9, 0.0), (5.1e-9, VDD)])}
     waves |= cell_waves(BUF, **(buf or {}))
     waves |= cell_waves(XOR, **(xor or {}))
+    waves |= cell_waves(LATCH, **(latch or {}))
     return waves
 
 
@@ -101,7 +102,10 @@ DECK_VECTORS = ["v(wake)", "i(vbsh)", "i(vbsl)", "i(vbw)",
                 "v(xbw.xdut.sg)", "v(xbwi.xdut.sg)", "v(xbwo.xdut.sg)",
                 "i(vxshh)", "i(vxslh)", "i(vxsll)", "i(vxshl)", "i(vxw)",
                 "v(xxshh.xdut.sg)", "v(xxsi.xdut.sg)", "v(xxso.xdut.sg)",
-                "v(xxw.xdut.sg)", "v(xxwi.xdut.sg)", "v(xxwo.xdut.sg)"]
+                "v(xxw.xdut.sg)", "v(xxwi.xdut.sg)", "v(xxwo.xdut.sg)",
+                "i(vlshh)", "i(vlsll)", "i(vlslh)", "i(vlshl)", "i(vlw)",
+                "v(xlshh.xdut.sg)", "v(xlsi.xdut.sg)", "v(xlso.xdut.sg)",
+                "v(xlw.xdut.sg)", "v(xlwi.xdut.sg)", "v(xlwo.xdut.sg)"]
 
 
 def deck_text():
@@ -126,7 +130,13 @@ def test_deck_copies_in_their_states():
               "xxsll": "low high low high", "xxshl": "high low low high"}
     for name, inputs in states.items():
         assert lines[name] == inputs.split() + ["asleep", name[1:], "vdd", "sleep_xor"]
-    for prefix, fixture in (("xb", "sleep_buf"), ("xx", "sleep_xor")):
+    # the latch's copies as D, then CLK, in the order of its states in the tail bench
+    states = {"xlshh": "high low high low", "xlsll": "low high low high",
+              "xlslh": "low high high low", "xlshl": "high low low high"}
+    for name, inputs in states.items():
+        assert lines[name] == inputs.split() + ["asleep", name[1:], "vdd", "sleep_lat"]
+    assert lines["xlw"] == ["high", "low", "high", "low", "wake", "lw", "vdd", "sleep_lat"]
+    for prefix, fixture in (("xb", "sleep_buf"), ("xx", "sleep_xor"), ("xl", "sleep_lat")):
         for copy, mode in (("si", "asleep"), ("so", "asleep"), ("wi", "wake"), ("wo", "wake")):
             assert lines[prefix + copy][-4:] == [mode, "vdd", "vdd", fixture]
             assert lines[prefix + copy][:2] == ["high", "low"]
@@ -134,8 +144,8 @@ def test_deck_copies_in_their_states():
 
 def test_deck_forces_10_na_each_way():
     sources = {line.split()[0]: line.split()[1:] for line in deck_text().splitlines()
-               if re.match(r"i[bx][sw][io]\b", line)}
-    assert len(sources) == 8
+               if re.match(r"i[bxl][sw][io]\b", line)}
+    assert len(sources) == 12
     for name, (plus, minus, value) in sources.items():
         node = f"x{name[1:]}.xdut.sg"
         assert value == "10n"
@@ -143,16 +153,17 @@ def test_deck_forces_10_na_each_way():
 
 
 @pytest.mark.parametrize("fixture, awake", [("sleep_buf", ["xdrive", "xload"]),
-                                             ("sleep_xor", ["xdrivea", "xdriveb", "xload"])])
+                                             ("sleep_xor", ["xdrivea", "xdriveb", "xload"]),
+                                             ("sleep_lat", ["xdrived", "xdrivec", "xload"])])
 def test_deck_holds_sg_in_the_operating_point(fixture, awake):
     # SG of the cell under test from 0 V, of its drivers and load from VDD, in every copy
     body = re.search(rf"(?ms)^\.subckt {fixture} .*?^\.ends {fixture}$", deck_text()).group(0)
     held = re.findall(r"v\((\w+)\.sg\)=(\S+)", body)
     assert sorted(held) == sorted([("xdut", "0")] + [(name, "{vdd}") for name in awake])
     instances = [line.split()[0] for line in body.splitlines() if line.startswith("x")
-                 and line.split()[-1] in ("mcml_buf_1", "mcml_xor2_1")]
+                 and line.split()[-1] in ("mcml_buf_1", "mcml_xor2_1", "mcml_dlat_1")]
     assert sorted(instances) == sorted(["xdut"] + awake)
-    assert len(re.findall(r"(?m)^\.ic ", deck_text())) == 2
+    assert len(re.findall(r"(?m)^\.ic ", deck_text())) == 3
 
 
 # ----------------------------------------------------------------------------------------------
@@ -473,7 +484,7 @@ def test_post_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == posted(BUF, BUF_STATES) + posted(XOR, XOR_STATES)
+    assert names == [name for cell in CELLS for name in posted(cell, STATES[cell])]
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed[f"{BUF}_wake_ns"]) == pytest.approx((6e-9 - STEP) * 1e9, rel=1e-4)
     assert float(printed[f"{BUF}_na"]) == pytest.approx(ASLEEP * 1e9, rel=1e-4)
@@ -497,7 +508,7 @@ def test_post_without_step_leaves_out_wake(tmp_path):
     result = post({"SIGNOFF_DIR": str(write(tmp_path, waves))})
     assert result.returncode == 0
     assert "_wake_ns" not in result.stdout and "_sg_mv" in result.stdout
-    assert result.stderr.count("never rises") == 2
+    assert result.stderr.count("never rises") == len(CELLS)
 
 
 # ----------------------------------------------------------------------------------------------

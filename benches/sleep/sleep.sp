@@ -1,16 +1,16 @@
-* sleep: current in sleep, wake-up and SG shift of mcml_buf_1 and mcml_xor2_1
+* sleep: current in sleep, wake-up and SG shift of mcml_buf_1, mcml_xor2_1 and mcml_dlat_1
 * ----------------------------------------------------------------------------------------------
-* Every copy of a cell under test has a fixture of its own (sleep_buf, sleep_xor): one mcml_bias
-* on an ideal 20 uA, an mcml_buf_1 driver on each input pair and a load of one mcml_buf_1, all
-* awake with their SLEEP_N on VDD. Only the SLEEP_N of the cell under test moves. The copies
-* asleep hold it low, one in each input state, each on a VDD source of its own. The copy that
-* wakes, with A and B high, sees it rise at 5 ns and has its own VDD source too. Beside the copy
-* asleep with A and B high and the copy that wakes stand two more of each, with 10 nA forced
-* into SG and drawn out of it. The operating point holds SG of every cell under test at 0 V and
-* that of every driver and load at VDD, and the transient starts from it. A floating SG then gives
-* a large shift rather than a failed operating point. benches/sleep/post.py reads the waveforms
-* that this deck writes and prints the current in sleep, the wake-up time and the SG shift of
-* each cell.
+* Every copy of a cell under test has a fixture of its own (sleep_buf, sleep_xor, sleep_lat):
+* one mcml_bias on an ideal 20 uA, an mcml_buf_1 driver on each input pair and a load of one
+* mcml_buf_1, all awake with their SLEEP_N on VDD. Only the SLEEP_N of the cell under test moves.
+* The copies asleep hold it low, one in each input state, each on a VDD source of its own. The
+* copy that wakes, with both inputs high, sees it rise at 5 ns and has its own VDD source too.
+* Beside the copy asleep with both inputs high and the copy that wakes stand two more of each,
+* with 10 nA forced into SG and drawn out of it. The operating point holds SG of every cell under
+* test at 0 V and that of every driver and load at VDD, and the transient starts from it. A
+* floating SG then gives a large shift rather than a failed operating point.
+* benches/sleep/post.py reads the waveforms that this deck writes and prints the current in
+* sleep, the wake-up time and the SG shift of each cell.
 
 * ----------------------------------------------------------------------------------------------
 * fixtures
@@ -34,6 +34,17 @@ xdut    a       a_n     b       b_n     y       y_n     vbn     vbp     sleep   
 xload   y       y_n     z       z_n     vbn     vbp     vdd     vdd     0       mcml_buf_1
 .ic v(xdut.sg)=0 v(xdrivea.sg)={vdd} v(xdriveb.sg)={vdd} v(xload.sg)={vdd}
 .ends sleep_xor
+
+.subckt sleep_lat ind ind_n inc inc_n sleep dut_vdd vdd
+iref    vdd     iref    20u
+xbias   iref    vdd     vbn     vbp     vdd     0       mcml_bias
+xdrived ind     ind_n   d       d_n     vbn     vbp     vdd     vdd     0       mcml_buf_1
+xdrivec inc     inc_n   c       c_n     vbn     vbp     vdd     vdd     0       mcml_buf_1
+xdut    d       d_n     c       c_n     q       q_n     vbn     vbp     sleep   dut_vdd 0
++       mcml_dlat_1
+xload   q       q_n     z       z_n     vbn     vbp     vdd     vdd     0       mcml_buf_1
+.ic v(xdut.sg)=0 v(xdrived.sg)={vdd} v(xdrivec.sg)={vdd} v(xload.sg)={vdd}
+.ends sleep_lat
 
 * ----------------------------------------------------------------------------------------------
 * supplies, input levels and SLEEP_N
@@ -94,6 +105,33 @@ ixso    xxso.xdut.sg    0               10n
 ixwi    0               xxwi.xdut.sg    10n
 ixwo    xxwo.xdut.sg    0               10n
 
+* ----------------------------------------------------------------------------------------------
+* mcml_dlat_1
+* ----------------------------------------------------------------------------------------------
+* asleep in every state of D and CLK, in the order of the tail bench's states
+vlshh   vdd     lshh    0
+xlshh   high    low     high    low     asleep  lshh    vdd     sleep_lat
+vlsll   vdd     lsll    0
+xlsll   low     high    low     high    asleep  lsll    vdd     sleep_lat
+vlslh   vdd     lslh    0
+xlslh   low     high    high    low     asleep  lslh    vdd     sleep_lat
+vlshl   vdd     lshl    0
+xlshl   high    low     low     high    asleep  lshl    vdd     sleep_lat
+
+* waking, D and CLK high
+vlw     vdd     lw      0
+xlw     high    low     high    low     wake    lw      vdd     sleep_lat
+
+* asleep and waking, 10 nA into SG and out of it
+xlsi    high    low     high    low     asleep  vdd     vdd     sleep_lat
+xlso    high    low     high    low     asleep  vdd     vdd     sleep_lat
+xlwi    high    low     high    low     wake    vdd     vdd     sleep_lat
+xlwo    high    low     high    low     wake    vdd     vdd     sleep_lat
+ilsi    0               xlsi.xdut.sg    10n
+ilso    xlso.xdut.sg    0               10n
+ilwi    0               xlwi.xdut.sg    10n
+ilwo    xlwo.xdut.sg    0               10n
+
 * Gear integration, because the trapezoidal rule rings by about 1 % peak to peak in the supply
 * currents of the awake copies at 125 C.
 .option method=gear
@@ -107,5 +145,8 @@ wrdata sleep_waves.txt v(wake)
 + i(vxshh) i(vxslh) i(vxsll) i(vxshl) i(vxw)
 + v(xxshh.xdut.sg) v(xxsi.xdut.sg) v(xxso.xdut.sg)
 + v(xxw.xdut.sg) v(xxwi.xdut.sg) v(xxwo.xdut.sg)
++ i(vlshh) i(vlsll) i(vlslh) i(vlshl) i(vlw)
++ v(xlshh.xdut.sg) v(xlsi.xdut.sg) v(xlso.xdut.sg)
++ v(xlw.xdut.sg) v(xlwi.xdut.sg) v(xlwo.xdut.sg)
 .endc
 .end
