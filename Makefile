@@ -149,6 +149,7 @@ check-op: extract
 	$(OPCHECK) sleep --netlist schematic --netlist extracted \
 	    --corner fast_1p32V_125C --corner fast_1p32V_m40C
 	$(OPCHECK) entry --netlist schematic --netlist extracted --corner fast_1p32V_m40C
+	$(OPCHECK) hold --netlist schematic --netlist extracted --corner fast_1p32V_125C
 	$(OPCHECK) leak --netlist schematic --corner fast_1p32V_125C
 	$(OPCHECK) wake_hand --netlist schematic --corner typ_1p20V_25C
 	$(OPCHECK) loop --netlist schematic --netlist extracted --corner fast_1p32V_m40C
@@ -167,6 +168,9 @@ op-corners: extract
 	    --corner fast_1p32V_m40C --corner fast_1p32V_125C || status=1; \
 	$(OPCHECK) footer --netlist schematic --corner typ_1p20V_25C \
 	    --corner slow_1p08V_125C || status=1; \
+	$(OPCHECK) hold --netlist schematic --netlist extracted --corner typ_1p20V_25C \
+	    --corner typ_1p20V_m40C --corner typ_1p20V_125C --corner slow_1p08V_125C \
+	    --corner slow_1p08V_m40C --corner fast_1p32V_m40C || status=1; \
 	for cells in 1 64; do \
 	    $(OPCHECK) wake_$$cells --netlist schematic --corner typ_1p20V_25C \
 	        --corner slow_1p08V_125C --corner slow_1p08V_m40C || status=1; \

@@ -42,6 +42,7 @@ LEAK_TOL     = 0.25        # sleep current against the off devices run alone
 DIP_TOL      = 0.25        # VBN dip against the charge taken over the capacitance
 WAKE_TOL     = 0.35        # 64-cell wake-up against the hand estimate
 ENTRY_SG     = 0.1         # most SG after sleep entry, far below every footer threshold
+HOLD_LEAST   = 0.250       # least swing of a closed latch, the specification's least swing
 WAKE_CELLS   = 64
 LOOP_POINTS  = 2.0         # overshoot against the margin's, in percentage points
 LOOP_SHARE   = 0.35        # and as a share of the predicted overshoot
@@ -236,6 +237,26 @@ def judge_entry(values, vdd, limit=SLEEP_LIMIT, most=ENTRY_SG):
         if not 0.0 <= current <= limit:
             misses.append(f"{cell}: current {current * 1e9:.2f} nA after entry against"
                           f" {limit * 1e9:.0f} nA")
+    return misses
+
+
+def judge_hold(values, vdd, least=HOLD_LEAST):
+    # the latch must show Q high while transparent, keep it at full swing while closed with D at
+    # the other level, and follow D low once it opens again
+    transparent, hold, reopened = values["trans"], values["hold"], values["after"]
+    if values["dsw"] > -least:
+        raise CheckError(f"D stands at {values['dsw'] * 1e3:.1f} mV while the latch is closed,"
+                         " so it never opposes the stored state")
+    misses = []
+    if transparent < least:
+        misses.append(f"Q at {transparent * 1e3:.1f} mV while transparent with D high, against"
+                      f" at least {least * 1e3:.0f} mV")
+    if hold < least:
+        misses.append(f"Q at {hold * 1e3:.1f} mV while closed against D low, against at least"
+                      f" {least * 1e3:.0f} mV")
+    if reopened > -least:
+        misses.append(f"Q at {reopened * 1e3:.1f} mV once open again with D low, against at"
+                      f" most {-least * 1e3:.0f} mV")
     return misses
 
 
@@ -466,6 +487,10 @@ CHECKS = {
                    ("buf nA", "buf_sleep", 1e9), ("xor nA", "xor_sleep", 1e9),
                    ("buf SG mV", "buf_sg", 1e3), ("xor SG mV", "xor_sg", 1e3),
                    ("buf SGB V", "buf_sgb", 1.0), ("xor SGB V", "xor_sgb", 1.0))),
+    "hold":      (single("tests/cases/case_latch_hold.sp", ("trans", "hold", "dsw", "after")),
+                  judge_hold,
+                  (("open mV", "trans", 1e3), ("hold mV", "hold", 1e3), ("D mV", "dsw", 1e3),
+                   ("reopen mV", "after", 1e3))),
     "leak":      (measure_leak, judge_leak,
                   (("sleep nA", "sleep_na", 1e9), ("alone nA", "alone_na", 1e9))),
     "wake_1":    (single("tests/cases/case_wake_1_cells.sp", WAKE_NAMES), judge_wake,
@@ -553,10 +578,12 @@ def main(argv=None):
     sources = {
         "schematic": [ROOT / "cells/mcml_bias/mcml_bias.spice",
                       ROOT / "cells/mcml_buf_1/mcml_buf_1.spice",
-                      ROOT / "cells/mcml_xor2_1/mcml_xor2_1.spice"],
+                      ROOT / "cells/mcml_xor2_1/mcml_xor2_1.spice",
+                      ROOT / "cells/mcml_dlat_1/mcml_dlat_1.spice"],
         "extracted": [ROOT / "build/extracted/mcml_bias.spice",
                       ROOT / "build/extracted/mcml_buf_1.spice",
-                      ROOT / "build/extracted/mcml_xor2_1.spice"],
+                      ROOT / "build/extracted/mcml_xor2_1.spice",
+                      ROOT / "build/extracted/mcml_dlat_1.spice"],
     }
     try:
         return sweep(args.check, args.netlist, args.corner, sources, args.res, args.samples)

@@ -476,3 +476,35 @@ def test_only_op_takes_samples():
     with pytest.raises(CheckError, match="only the op check"):
         opcheck.sweep("footer", ["schematic"], ["typ_1p20V_25C"], {"schematic": []},
                       samples=3)
+
+
+# ----------------------------------------------------------------------------------------------
+# latch hold
+# ----------------------------------------------------------------------------------------------
+def hold_values(**changes):
+    return {"trans": 0.300, "hold": 0.290, "dsw": -0.305, "after": -0.300} | changes
+
+
+def test_hold_met():
+    assert opcheck.judge_hold(hold_values(), 1.32) == []
+
+
+@pytest.mark.parametrize("name, value, missed", [("hold", 0.2499, True), ("hold", 0.2501, False),
+                                                 ("hold", -0.298, True),
+                                                 ("trans", 0.2499, True), ("trans", 0.2501, False),
+                                                 ("after", -0.2499, True), ("after", -0.2501, False),
+                                                 ("after", 0.300, True)])
+def test_hold_just_past_each_limit(name, value, missed):
+    assert bool(opcheck.judge_hold(hold_values(**{name: value}), 1.32)) is missed
+
+
+def test_hold_without_opposing_data_fails():
+    with pytest.raises(opcheck.CheckError, match="never opposes"):
+        opcheck.judge_hold(hold_values(dsw=-0.2), 1.32)
+
+
+def test_hold_missing_value_fails():
+    values = hold_values()
+    del values["hold"]
+    with pytest.raises(KeyError):
+        opcheck.judge_hold(values, 1.32)
