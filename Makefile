@@ -4,7 +4,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
-CELLS   := mcml_buf_1 mcml_xor2_1 mcml_bias
+CELLS   := mcml_buf_1 mcml_xor2_1 mcml_dlat_1 mcml_bias
 KIT     := sg13g2_xor2_1 sg13g2_buf_1
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python

@@ -12,7 +12,7 @@ from mcml import frame, generate, schematic
 from mcml.frame import FrameError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("mcml_buf_1", "mcml_xor2_1", "mcml_bias")
+CELLS = ("mcml_buf_1", "mcml_xor2_1", "mcml_dlat_1", "mcml_bias")
 RAILS = {"VSS": 0.0, "VDD": frame.ROW_HEIGHT}
 
 
@@ -409,3 +409,94 @@ def test_logic_pins_of_one_and_two_pairs():
     assert buffer["VDD"] == ("inout", "power") and buffer["VSS"] == ("inout", "ground")
     xor = frame.logic_pins(("A", "A_N"), ("B", "B_N"))
     assert set(xor) - set(buffer) == {"B", "B_N"}
+
+
+# mcml_dlat_1: each pair string mirrors about its CS node, the pass gates about the data string's
+LATCH_PARTNER = {"D": "D_N", "D_N": "D", "Q": "Q_N", "Q_N": "Q", "CLK": "CLK", "CLK_N": "CLK_N",
+                 "NT": "NT", "NH": "NH", "CS": "CS", "SG": "SG", "SLEEP_N": "SLEEP_N"}
+
+
+@pytest.fixture(scope="module")
+def latch():
+    module = importlib.import_module("mcml.cells.mcml_dlat_1")
+    return module, generate.build("mcml_dlat_1", schematic_path("mcml_dlat_1"))
+
+
+def build_latch(monkeypatch, strings, sites=None):
+    module = importlib.import_module("mcml.cells.mcml_dlat_1")
+    monkeypatch.setattr(module, "STRINGS", strings)
+    if sites is not None:
+        monkeypatch.setattr(module, "SITES", sites)
+    return generate.build("mcml_dlat_1", schematic_path("mcml_dlat_1"))
+
+
+def string_centre(string):
+    return string.nodes[len(string.nodes) // 2].x
+
+
+def test_latch_pair_strings_mirror(latch):
+    module, builder = latch
+    for index in (module.HOLD, module.DATA):
+        string = builder.strings[index]
+        centre = string_centre(string)
+        assert string.nodes[len(string.nodes) // 2].net == "CS"
+        for node, other in zip(string.nodes, reversed(string.nodes)):
+            assert node.x + other.x == pytest.approx(2 * centre)
+            assert LATCH_PARTNER[node.net] == other.net
+        for gate, other in zip(string.gates, reversed(string.gates)):
+            assert gate.left + other.right == pytest.approx(2 * centre)
+            assert (gate.bottom, gate.top) == pytest.approx((other.bottom, other.top))
+            assert LATCH_PARTNER[gate.net] == other.net
+
+
+def test_latch_pass_gates_mirror(latch):
+    module, builder = latch
+    centre = string_centre(builder.strings[module.DATA])
+    left, right = builder.strings[module.PASS_DN], builder.strings[module.PASS_D]
+    for node, other in zip(left.nodes, reversed(right.nodes)):
+        assert node.x + other.x == pytest.approx(2 * centre)
+        assert LATCH_PARTNER[node.net] == other.net
+    gate, other = left.gates[0], right.gates[0]
+    assert (gate.net, other.net) == ("D_N", "D")
+    assert gate.left + other.right == pytest.approx(2 * centre)
+    assert (gate.bottom, gate.top) == pytest.approx((other.bottom, other.top))
+
+
+def test_latch_pair_pins_alike(latch):
+    _, builder = latch
+    for net, other in (("CLK", "CLK_N"), ("D", "D_N"), ("Q", "Q_N")):
+        rects, images = builder.pins[net], builder.pins[other]
+        assert len(rects) == len(images) == 1, net
+        assert (rects[0].bottom, rects[0].top) == pytest.approx((images[0].bottom, images[0].top))
+    clock, clock_n = builder.pins["CLK"][0], builder.pins["CLK_N"][0]
+    assert clock.right - clock.left == pytest.approx(clock_n.right - clock_n.left)
+
+
+def test_latch_pair_strings_must_mirror(monkeypatch):
+    # the data and hold pairs crossed over the two strings, every device still on its nets
+    module = importlib.import_module("mcml.cells.mcml_dlat_1")
+    crossed = {"Q XMHN": "Q XMDN NT XMCA CS XMCNA NH XMH Q_N",
+               "Q XMDN": "Q XMHN NH XMCNB CS XMCB NT XMD Q_N"}
+    strings = [(kind, x, crossed.get(text[:6], text), *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    with pytest.raises(FrameError, match="NT at 9.650 um is not the mirror image of NH at"
+                                         " 10.670 um about the centre at 10.160 um"):
+        build_latch(monkeypatch, strings)
+
+
+@pytest.mark.parametrize("shift, extra", [(0.005, 0), (0.48, 1)])
+def test_latch_pass_gates_must_mirror(monkeypatch, shift, extra):
+    module = importlib.import_module("mcml.cells.mcml_dlat_1")
+    strings = [(kind, x + shift if text.startswith("SLEEP_N XMGD") else x, text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    with pytest.raises(FrameError, match="D_N pass gate at 13.445 um is not the mirror image"):
+        build_latch(monkeypatch, strings, module.SITES + extra)
+
+
+def test_latch_pass_gate_nodes_must_mirror(monkeypatch):
+    # the D_N pass gate turned, so that its SLEEP_N node faces the D pass gate's SG node
+    module = importlib.import_module("mcml.cells.mcml_dlat_1")
+    strings = [(kind, x, "SLEEP_N XMGDN SG" if text == "SG XMGDN SLEEP_N" else text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    with pytest.raises(FrameError, match="D_N pass gate .* is not the mirror image"):
+        build_latch(monkeypatch, strings)
