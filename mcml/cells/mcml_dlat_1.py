@@ -41,7 +41,7 @@ PARTNER  = {"D": "D_N", "D_N": "D", "Q": "Q_N", "Q_N": "Q", "CLK": "CLK", "CLK_N
 CS_TRACK      = 0.51       # over the band: CS, as low as its vias let it
 N_TRACK       = 1.03       # over the band: NH and NT
 PAD_TRACK     = 1.52       # Via1 pads of the D, D_N, CLK and CLK_N pins
-VDD_TRACK     = 1.93       # VDD under Q, as the shield over Q_N
+VDD_TRACK     = 1.93       # VDD under Q, for Q's capacitance equal to Q_N's
 Q_TRACK       = 2.34       # Q and Q_N on either side of SG
 SG_TRACK      = 2.75
 QN_TRACK      = 3.16
@@ -57,9 +57,7 @@ VBP_BAR       = (2.32, 2.47)   # poly joining the load gates, 0.18 under their A
 VBP_X         = 6.24           # VBP pin contact, left of the loads
 SLEEP_BAR     = (3.43, 3.56)   # poly joining the pass gates' SLEEP_N nodes, 0.07 under the tie
 SLEEP_Y       = 3.00           # their contacts, over the Metal2 tracks
-VDD_TOP       = 3.575          # VDD over Q_N on vias to the rail, 0.105 um inside the cell
-VDD_END       = 17.85          # end of the VDD track, past the D pad
-SHIELD        = (10.80, 16.64)  # its reach, for Q_N's capacitance equal to Q's
+VDD_END       = 8.50           # end of the VDD stub, clear of the CLK_N pad
 SG_JOG        = 15.15          # SG down from its track to the Q track's height, right of Q
 SG_VIA_Y      = 2.95           # SG riser's via, clear of the keeper's gate contact
 SLEEP_PLATE   = (-0.31, 0.18)  # D_N pass gate's SLEEP_N node widened for M1.d, clear of SG
@@ -257,14 +255,11 @@ def draw(builder):
         b.metal1(net, x - 0.08, y, x + 0.08, track)
         b.via1(net, x, track)
 
-    # VDD: one track under Q from the loads' VDD node, and one over Q_N on vias to the rail
+    # VDD: a stub under Q from the loads' VDD node, left of the CLK_N pad
     p_vdd = node(LOAD, 1)
     b.metal1("VDD", p_vdd.x - 0.08, VDD_TRACK, p_vdd.x + 0.08, p_vdd.bottom)
     b.via1("VDD", p_vdd.x, VDD_TRACK)
     wire2("VDD", p_vdd.x, VDD_TRACK, VDD_END, VDD_TRACK)
-    for x in (SHIELD[0] + 0.145, SHIELD[1] - 0.145):
-        b.via1("VDD", x, VDD_TOP)
-    wire2("VDD", SHIELD[0] + 0.045, VDD_TOP, SHIELD[1] - 0.045, VDD_TOP)
 
     # VBP: bar under both load gates, led left to its pin's contact
     load_2 = gate(LOAD, 1)
