@@ -449,6 +449,25 @@ def test_latch_pair_strings_mirror(latch):
             assert LATCH_PARTNER[gate.net] == other.net
 
 
+def test_latch_hold_fingers_share_outputs(latch):
+    module, builder = latch
+    hold = builder.strings[module.HOLD]
+    assert [n.net for n in hold.nodes] == ["NH", "Q", "NH", "CS", "NH", "Q_N", "NH"]
+    assert [g.device for g in hold.gates] == ["XMHNA", "XMHNB", "XMCNB", "XMCNA", "XMHA", "XMHB"]
+    assert [g.net for g in hold.gates] == ["Q_N", "Q_N", "CLK_N", "CLK_N", "Q", "Q"]
+
+
+def test_latch_hold_fingers_must_mirror(monkeypatch):
+    # both hold devices left of the clock pair, every device still on its nets
+    module = importlib.import_module("mcml.cells.mcml_dlat_1")
+    one_side = "NH XMHNA Q XMHNB NH XMHA Q_N XMHB NH XMCNB CS XMCNA NH"
+    strings = [(kind, x, one_side if text.startswith("NH XMHNA") else text, *rest)
+               for kind, x, text, *rest in module.STRINGS]
+    with pytest.raises(FrameError, match="Q at 9.140 um is not the mirror image of CS at"
+                                         " 11.180 um about the centre at 10.160 um"):
+        build_latch(monkeypatch, strings)
+
+
 def test_latch_pass_gates_mirror(latch):
     module, builder = latch
     centre = string_centre(builder.strings[module.DATA])
@@ -473,11 +492,12 @@ def test_latch_pair_pins_alike(latch):
 
 
 def test_latch_pair_strings_must_mirror(monkeypatch):
-    # the data and hold pairs crossed over the two strings, every device still on its nets
+    # a hold finger and a clock finger traded for the data string's left half, every device
+    # still on its nets
     module = importlib.import_module("mcml.cells.mcml_dlat_1")
-    crossed = {"Q XMHN": "Q XMDN NT XMCA CS XMCNA NH XMH Q_N",
-               "Q XMDN": "Q XMHN NH XMCNB CS XMCB NT XMD Q_N"}
-    strings = [(kind, x, crossed.get(text[:6], text), *rest)
+    crossed = {"NH XMHNA": "NH XMHNA Q XMDN NT XMCA CS XMCNA NH XMHA Q_N XMHB NH",
+               "Q XMDN N": "Q XMHNB NH XMCNB CS XMCB NT XMD Q_N"}
+    strings = [(kind, x, crossed.get(text[:8], text), *rest)
                for kind, x, text, *rest in module.STRINGS]
     with pytest.raises(FrameError, match="NT at 9.650 um is not the mirror image of NH at"
                                          " 10.670 um about the centre at 10.160 um"):

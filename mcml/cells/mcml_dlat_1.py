@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------------------------
 # The hold and data pair strings each mirror about their own CS node, and the two pass gates
 # mirror about the data string's CS node; draw() checks both. The strings keep the places of
-# mcml_xor2_1, with the D_N pass gate where its balancing string was.
+# mcml_xor2_1, with the D_N pass gate where its balancing string was. Each hold device is two
+# fingers on either side of its output node, with NH at both ends of the hold string.
 from .. import frame as fr
 
 SITES = 38
@@ -17,7 +18,7 @@ PINS.update({"VDD": ("inout", "power"), "VSS": ("inout", "ground")})
 
 # strings 0.51 um apart from contact to contact, the least for Activ 0.21 um apart
 LEFT_X   = 0.70
-HOLD_X   = 9.14
+HOLD_X   = 8.63            # Q and Q_N nodes on the places of mcml_xor2_1's Y nodes
 PASS_X   = 13.16
 DATA_X   = 14.24
 RIGHT    = 16.79
@@ -26,7 +27,7 @@ PASS_Y   = 0.93            # both pass gates at one height, whole mirror images
 
 STRINGS = [
     ("nmos", LEFT_X, "SGB XMIN VSS XMF1 (FT1) XMT1 CS XMT2 (FT2) XMF2 VSS XMPD SG"),
-    ("nmos", HOLD_X, "Q XMHN NH XMCNB CS XMCNA NH XMH Q_N"),
+    ("nmos", HOLD_X, "NH XMHNA Q XMHNB NH XMCNB CS XMCNA NH XMHA Q_N XMHB NH"),
     ("nmos", PASS_X, "SG XMGDN SLEEP_N", PASS_Y),
     ("nmos", DATA_X, "Q XMDN NT XMCA CS XMCB NT XMD Q_N"),
     ("nmos", RIGHT,  "SLEEP_N XMGD SG", PASS_Y),
@@ -173,9 +174,9 @@ def draw(builder):
     # pair strings and pass gates
     # ------------------------------------------------------------------------------------------
     hold, data = b.strings[HOLD], b.strings[DATA]
-    hold_qn, clkn_b, clkn_a, hold_q = hold.gates
+    hold_qn_a, hold_qn, clkn_b, clkn_a, hold_q, hold_q_b = hold.gates
     data_dn, clk_a, clk_b, data_d = data.gates
-    q_1, nh_a, cs_1, nh_b, qn_1 = hold.nodes
+    nh_outer_a, q_1, nh_a, cs_1, nh_b, qn_1, nh_outer_b = hold.nodes
     q_2, nt_a, cs_2, nt_b, qn_2 = data.nodes
     pass_dn, pass_d = gate(PASS_DN, 0), gate(PASS_D, 0)
     sg_2, sleep = node(PASS_DN, 0), node(PASS_DN, 1)
@@ -244,9 +245,13 @@ def draw(builder):
     b.metal1("Q", q_2.x - 0.08, 1.60, q_2.x + 0.43, 1.76, pin=True)
     b.metal1("Q_N", qn_1.x - 0.43, 1.60, qn_1.x + 0.08, 1.76, pin=True)
 
-    # hold gates: each up to a contact inwards of it, clear of the output riser beside it, and
-    # on to its output's track
-    for net, finger, side, track in (("Q_N", hold_qn, 1, QN_TRACK), ("Q", hold_q, -1, Q_TRACK)):
+    # hold gates: the two fingers of each device on a bar over their output node, the inner
+    # finger up to a contact inwards of it, clear of the output riser, and on to the track
+    for net, fingers, finger, side, track in (("Q_N", (hold_qn_a, hold_qn), hold_qn, 1, QN_TRACK),
+                                              ("Q", (hold_q, hold_q_b), hold_q, -1, Q_TRACK)):
+        b.poly(net, fingers[0].left, BAR[0], fingers[1].right, BAR[1])
+        for g_ in fingers:
+            rise(net, g_, BAR[1])
         x = round(finger.x + side * HOLD_CONTACT[0], 4)
         y = HOLD_CONTACT[1]
         b.poly(net, finger.left, finger.top, finger.right, y + 0.15)
@@ -279,7 +284,7 @@ def draw(builder):
     wire2("CS", cs.x, CS_TRACK, d_x, CS_TRACK)
 
     # NH and NT over the band
-    for net, ends in (("NH", (nh_a, nh_b)), ("NT", (nt_a, nt_b))):
+    for net, ends in (("NH", (nh_outer_a, nh_a, nh_b, nh_outer_b)), ("NT", (nt_a, nt_b))):
         for n_ in ends:
             b.via1(net, n_.x, N_TRACK)
-        wire2(net, ends[0].x, N_TRACK, ends[1].x, N_TRACK)
+        wire2(net, ends[0].x, N_TRACK, ends[-1].x, N_TRACK)
