@@ -174,7 +174,7 @@ def draw(builder):
     # pair strings and pass gates
     # ------------------------------------------------------------------------------------------
     hold, data = b.strings[HOLD], b.strings[DATA]
-    hold_qn_a, hold_qn, clkn_b, clkn_a, hold_q, hold_q_b = hold.gates
+    outer_qn, hold_qn, clkn_b, clkn_a, hold_q, outer_q = hold.gates
     data_dn, clk_a, clk_b, data_d = data.gates
     nh_outer_a, q_1, nh_a, cs_1, nh_b, qn_1, nh_outer_b = hold.nodes
     q_2, nt_a, cs_2, nt_b, qn_2 = data.nodes
@@ -247,10 +247,10 @@ def draw(builder):
 
     # hold gates: the two fingers of each device on a bar over their output node, the inner
     # finger up to a contact inwards of it, clear of the output riser, and on to the track
-    for net, fingers, finger, side, track in (("Q_N", (hold_qn_a, hold_qn), hold_qn, 1, QN_TRACK),
-                                              ("Q", (hold_q, hold_q_b), hold_q, -1, Q_TRACK)):
-        b.poly(net, fingers[0].left, BAR[0], fingers[1].right, BAR[1])
-        for g_ in fingers:
+    for net, outer, finger, side, track in (("Q_N", outer_qn, hold_qn, 1, QN_TRACK),
+                                            ("Q", outer_q, hold_q, -1, Q_TRACK)):
+        b.poly(net, min(outer.left, finger.left), BAR[0], max(outer.right, finger.right), BAR[1])
+        for g_ in (outer, finger):
             rise(net, g_, BAR[1])
         x = round(finger.x + side * HOLD_CONTACT[0], 4)
         y = HOLD_CONTACT[1]
