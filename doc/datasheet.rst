@@ -33,6 +33,11 @@ The cells built so far are listed below.
      - 18.24 x 3.78 (38 sites)
      - 68.95
      - PDKMaster
+   * - mcml_dlat_1
+     - D latch, transparent while CLK is high
+     - 18.24 x 3.78 (38 sites)
+     - 68.95
+     - PDKMaster
    * - mcml_bias
      - VBN from IREF, VBP from a replica loop for a swing of IREF times 15.95 kOhm
      - 53.28 x 3.78 (111 sites)
@@ -1337,7 +1342,95 @@ and flip of the row cells and three kit cells of the CoreSite site. The flow
 of `make routed` took 78 s of wall time on two cores (`taskset -c 6,7` on a clean clone) and
 73 s on this machine's 8 cores, both on 2026-12-23.
 
-10 CI Budget
+10 mcml_dlat_1
+=============
+
+The D latch mcml_dlat_1 is transparent while CLK is high and holds while CLK is low. The clock
+pair sits at the lower level. While CLK is high it feeds the data pair, which drives Q and Q_N,
+and while CLK is low it feeds a cross-coupled hold pair on Q and Q_N. Loads, tail, footer, SG
+restorer and pull-down are those of mcml_xor2_1, and the pass gates onto SG take their gates from
+D and D_N, so that the clock pins carry no more than the clock pair. The layout is drawn by
+PDKMaster on the places of mcml_xor2_1, 38 sites wide, with the hold pair in place of the second
+B pair and no balancing string.
+
+10.1 Pins
+---------
+
+The pins of mcml_dlat_1 are listed below, in the schematic's order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - D, D_N
+     - Input
+     - Differential data input, levels VDD and VDD minus the swing
+   * - CLK, CLK_N
+     - Input
+     - Differential clock, the latch is transparent while CLK is above CLK_N
+   * - Q, Q_N
+     - Output
+     - Differential output, Q follows D while transparent and holds while closed
+   * - VBN, VBP, SLEEP_N
+     - Input
+     - Bias and sleep pins as on every logic cell
+   * - VDD, VSS
+     - Supply
+     - 1.2 V and ground rails
+
+10.2 Devices
+------------
+
+Each clock device and each hold device is two W 0.9 um, L 0.13 um fingers, and each data device
+is one. The clock device that is off still passes part of the tail into its side, as the lower
+pair of mcml_xor2_1 does, so while the latch is closed the data pair pushes against the hold
+pair whenever D stands at the other level. With one finger per hold device the stored state was
+lost at ff, 1.32 V, 125 C. The case deck tests/cases/case_latch_hold.sp opens the latch with D
+high, closes it, moves D low and reads V(Q) - V(Q_N) before the latch opens again. Its results on
+the schematic (make op-corners, check hold, 2026-12-23) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Closed swing, one finger per hold device (mV)
+     - Closed swing, two fingers (mV)
+   * - tt, 1.20 V, 25 C
+     - 276.5
+     - 308.7
+   * - tt, 1.20 V, -40 C
+     - 283.3
+     - 307.1
+   * - tt, 1.20 V, 125 C
+     - 181.3
+     - 293.4
+   * - ss, 1.08 V, -40 C
+     - 275.4
+     - 295.5
+   * - ss, 1.08 V, 125 C
+     - 248.7
+     - 304.9
+   * - ff, 1.32 V, -40 C
+     - 296.1
+     - 320.7
+   * - ff, 1.32 V, 125 C
+     - -298.3 (state lost)
+     - 289.4
+
+`make check-op` runs the check at ff, 1.32 V, 125 C on the schematic and the extracted netlist,
+and requires the closed swing to stay above the specification's least swing of 250 mV.
+
+10.3 Sleep and Power-up
+-----------------------
+
+A sleeping latch loses its state, because its tail stops and both outputs rise to VDD. After
+wake-up Q is invalid until the latch has been transparent once. Its Verilog model gives x on Q
+and Q_N from wake-up until CLK has been high, and both outputs high while SLEEP_N is low. At
+power-up the sign-off configuration takes Q low, which is Liberty's state 0.
+
+11 CI Budget
 ============
 
 The CI wall time below was measured on 2026-12-22 on this project's machine. `.ci/run` ran on a

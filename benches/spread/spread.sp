@@ -12,8 +12,9 @@
 * through the (D, CLK) states 00 00 01 00 10 00 11 01 01 10 00 00 01 11 10 01 10 10 11 11 10
 * 00 10 00 11 00 10 01 00 10 10 11 (state 2 D + CLK). While CLK is low the stored Q is part of
 * the latch's state, so it takes every ordered pair from each of its six states (D and CLK, and Q
-* where CLK is low) to each of the four input states once. D and CLK falling together store the
-* new D, and the eight cycles that repeat an earlier pair on the way are left out of the set.
+* where CLK is low) to each of the four input states once. CLK moves 0.2 ns into its cycle, after
+* D and beyond the latch's setup time, so that D and CLK falling in one cycle store the new D at
+* every corner. The eight cycles that repeat an earlier pair on the way are left out of the set.
 * benches/spread/post.py reads the states from the cells' inputs and the latch's Q, integrates
 * the power of each cell's own source over every cycle and prints NED and NSD in percent.
 
@@ -88,23 +89,23 @@ vld_n   ld_in_n 0       pwl(0n {vdd - 0.3} 1n {vdd - 0.3} 1.02n {vdd}
 +                       25n {vdd} 25.02n {vdd - 0.3} 26n {vdd - 0.3} 26.02n {vdd}
 +                       27n {vdd} 27.02n {vdd - 0.3} 28n {vdd - 0.3} 28.02n {vdd}
 +                       30n {vdd} 30.02n {vdd - 0.3})
-vlc     lc_in   0       pwl(0n {vdd} 1n {vdd} 1.02n {vdd - 0.3} 3n {vdd - 0.3} 3.02n {vdd}
-+                       4n {vdd} 4.02n {vdd - 0.3} 7n {vdd - 0.3} 7.02n {vdd}
-+                       10n {vdd} 10.02n {vdd - 0.3} 13n {vdd - 0.3} 13.02n {vdd}
-+                       15n {vdd} 15.02n {vdd - 0.3} 16n {vdd - 0.3} 16.02n {vdd}
-+                       17n {vdd} 17.02n {vdd - 0.3} 19n {vdd - 0.3} 19.02n {vdd}
-+                       21n {vdd} 21.02n {vdd - 0.3} 25n {vdd - 0.3} 25.02n {vdd}
-+                       26n {vdd} 26.02n {vdd - 0.3} 28n {vdd - 0.3} 28.02n {vdd}
-+                       29n {vdd} 29.02n {vdd - 0.3} 32n {vdd - 0.3} 32.02n {vdd})
-vlc_n   lc_in_n 0       pwl(0n {vdd - 0.3} 1n {vdd - 0.3} 1.02n {vdd}
-+                       3n {vdd} 3.02n {vdd - 0.3} 4n {vdd - 0.3} 4.02n {vdd}
-+                       7n {vdd} 7.02n {vdd - 0.3} 10n {vdd - 0.3} 10.02n {vdd}
-+                       13n {vdd} 13.02n {vdd - 0.3} 15n {vdd - 0.3} 15.02n {vdd}
-+                       16n {vdd} 16.02n {vdd - 0.3} 17n {vdd - 0.3} 17.02n {vdd}
-+                       19n {vdd} 19.02n {vdd - 0.3} 21n {vdd - 0.3} 21.02n {vdd}
-+                       25n {vdd} 25.02n {vdd - 0.3} 26n {vdd - 0.3} 26.02n {vdd}
-+                       28n {vdd} 28.02n {vdd - 0.3} 29n {vdd - 0.3} 29.02n {vdd}
-+                       32n {vdd} 32.02n {vdd - 0.3})
+vlc     lc_in   0       pwl(0n {vdd} 1.2n {vdd} 1.22n {vdd - 0.3} 3.2n {vdd - 0.3} 3.22n {vdd}
++                       4.2n {vdd} 4.22n {vdd - 0.3} 7.2n {vdd - 0.3} 7.22n {vdd}
++                       10.2n {vdd} 10.22n {vdd - 0.3} 13.2n {vdd - 0.3} 13.22n {vdd}
++                       15.2n {vdd} 15.22n {vdd - 0.3} 16.2n {vdd - 0.3} 16.22n {vdd}
++                       17.2n {vdd} 17.22n {vdd - 0.3} 19.2n {vdd - 0.3} 19.22n {vdd}
++                       21.2n {vdd} 21.22n {vdd - 0.3} 25.2n {vdd - 0.3} 25.22n {vdd}
++                       26.2n {vdd} 26.22n {vdd - 0.3} 28.2n {vdd - 0.3} 28.22n {vdd}
++                       29.2n {vdd} 29.22n {vdd - 0.3} 32.2n {vdd - 0.3} 32.22n {vdd})
+vlc_n   lc_in_n 0       pwl(0n {vdd - 0.3} 1.2n {vdd - 0.3} 1.22n {vdd}
++                       3.2n {vdd} 3.22n {vdd - 0.3} 4.2n {vdd - 0.3} 4.22n {vdd}
++                       7.2n {vdd} 7.22n {vdd - 0.3} 10.2n {vdd - 0.3} 10.22n {vdd}
++                       13.2n {vdd} 13.22n {vdd - 0.3} 15.2n {vdd - 0.3} 15.22n {vdd}
++                       16.2n {vdd} 16.22n {vdd - 0.3} 17.2n {vdd - 0.3} 17.22n {vdd}
++                       19.2n {vdd} 19.22n {vdd - 0.3} 21.2n {vdd - 0.3} 21.22n {vdd}
++                       25.2n {vdd} 25.22n {vdd - 0.3} 26.2n {vdd - 0.3} 26.22n {vdd}
++                       28.2n {vdd} 28.22n {vdd - 0.3} 29.2n {vdd - 0.3} 29.22n {vdd}
++                       32.2n {vdd} 32.22n {vdd - 0.3})
 
 * mcml_dlat_1 driven, under test and loaded
 xdrived ld_in   ld_in_n ld      ld_n    lat_vbn lat_vbp sleep_n vdd     0       mcml_buf_1
