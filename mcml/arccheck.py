@@ -44,7 +44,7 @@ def thresholds(path):
 
 
 def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, slews, loads,
-         nodes):
+         nodes, settle=ch.SETTLE):
     _, vdd, _ = CORNERS[corner]
     inputs = [p for pair in logic.pairs for p in pair]
     before = ch.pin_values(logic, edge.before)
@@ -72,7 +72,7 @@ def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, sl
                          f" {ch.START + full:.6e} {second:.6f} 1 {second:.6f} ]")
         for pin in logic.functions:
             lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
-        stop = ch.stop_time(slews[i], loads[j])
+        stop = ch.stop_time(slews[i], loads[j], settle)
         lines.append(f"tran {ch.STEP:.3e} {stop:.6e} 0 {ch.MAX_STEP:.3e}")
         lines += [f"meas tran charge{k} integ i(vdd_dut) from=0 to={stop:.6e}",
                   f"meas tran still{k} find i(vdd_dut) at=0",
@@ -170,9 +170,10 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
     return compared, failures
 
 
-def energy_failures(cell, logic, edge, arcs, values, k, i, j, slews, loads, vdd):
+def energy_failures(cell, logic, edge, arcs, values, k, i, j, slews, loads, vdd,
+                    settle=ch.SETTLE):
     # the supply's energy against the tail's, and the table's share of the edge against ngspice
-    stop = ch.stop_time(slews[i], loads[j])
+    stop = ch.stop_time(slews[i], loads[j], settle)
     where = f"{cell} {ch.describe(logic, edge)} at slew {slews[i] * 1e3:g} ps, load {loads[j]:g} fF"
     before = ch.pin_values(logic, edge.before)
     after = ch.pin_values(logic, edge.after)
@@ -301,12 +302,12 @@ def latch_failures(cell, arcs, entry, corner, netlists, work, levels_v, extracte
     for rising in (True, False):
         edge = ch.Edge(0, (not rising, True), rising)
         text, names = deck(cell, ports, entry, corner, netlists, logic, edge, POINTS, levels_v,
-                           slews, loads, start[not rising])
+                           slews, loads, start[not rising], ch.SETTLE_LATCH)
         values = parse(simulate(text, Path(work) / f"data{int(rising)}"), names)
         for k, (i, j) in enumerate(POINTS):
             compared += 1
             failures += energy_failures(cell, logic, edge, arcs, values, k, i, j, slews, loads,
-                                        vdd)
+                                        vdd, ch.SETTLE_LATCH)
             for pin, follows in latch.outputs.items():
                 becomes = rising if follows else not rising
                 for related in latch.data:

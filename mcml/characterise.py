@@ -53,6 +53,12 @@ CLOCK_FALL       = 0.1e-9                         # clock arcs: the latch closes
 DATA_MOVE        = 0.4e-9                         # its data moves to the new value here,
 CLOCK_EDGE       = 1.4e-9                         # and the clock opens it again here
 
+# Every deck of the latch runs on 1 ns longer after its last edge than a logic cell's. Each
+# output carries the hold pair's drains and gates besides the data device, so the falling output
+# settles with a time constant of about 0.3 ns at tt against 0.1 ns in the buffer, and after 2 ns
+# it still moved 0.63 mV in the last 0.3 ns.
+SETTLE_LATCH     = 3.0e-9
+
 # The data settles for 1 ns before the clock opens the latch: the data pair's common source
 # settles slowly while the clock pair is off, and 0.4 ns made CLK-to-Q 3.5 ps slower at tt.
 CLOSE            = 1.2e-9                         # setup and hold: the clock's midpoint
@@ -243,9 +249,9 @@ def bench(cell, ports, entry, corner, netlists, pin_nodes=None):
     return lines
 
 
-def stop_time(slew, load):
+def stop_time(slew, load, settle=SETTLE):
     # end of one grid point's transient: ramp, then time for the loaded output to settle
-    return START + slew * 1e-9 / 0.6 + SETTLE + SETTLE_FF * load
+    return START + slew * 1e-9 / 0.6 + settle + SETTLE_FF * load
 
 
 def pwl(points):
@@ -344,7 +350,7 @@ def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, e
 # ----------------------------------------------------------------------------------------------
 # transients of one edge over the whole grid
 # ----------------------------------------------------------------------------------------------
-def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes):
+def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes, settle=SETTLE):
     _, vdd, _ = CORNERS[corner]
     levels = entry.get("levels", {})
     outputs = list(logic.functions)
@@ -371,7 +377,7 @@ def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes):
                              + pwl(ramp(low, high, rising, slew * 1e-9)))
             for pin in outputs:
                 lines.append(f"alter cload_{pin.lower()} = {load * 1e-15:.4e}")
-            stop = stop_time(slew, load)
+            stop = stop_time(slew, load, settle)
             lines += [f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
@@ -397,11 +403,11 @@ class Point:
     capacitance: dict            # input pin: fF
 
 
-def measure_point(path, logic, edge, vdd, slew, load, levels):
+def measure_point(path, logic, edge, vdd, slew, load, levels, settle=SETTLE):
     inputs = [p for pair in logic.pairs for p in pair]
     outputs = list(logic.functions)
     names = [p.lower() for p in inputs + outputs] + ["idd"] + [f"i_{p.lower()}" for p in inputs]
-    stop = stop_time(slew, load)
+    stop = stop_time(slew, load, settle)
     times, waves = measure.read_columns(path, names, stop=stop)
     mid, low, high = (vdd - (1 - s) * SWING for s in (0.5, 0.2, 0.8))
     before, after = pin_values(logic, edge.before), pin_values(logic, edge.after)
@@ -585,14 +591,14 @@ def plain_cell(cell, ports, entry, corner, netlists, folder, lef=LEF):
 # latches: clock arcs, setup and hold
 # ----------------------------------------------------------------------------------------------
 def clock_stop(slew, load):
-    return CLOCK_EDGE + slew * 1e-9 / 0.6 + SETTLE + SETTLE_FF * load
+    return CLOCK_EDGE + slew * 1e-9 / 0.6 + SETTLE_LATCH + SETTLE_FF * load
 
 
 def constraint_stop(offset, data_slew, clock_slew, load=CONSTRAINT_LOAD):
     # offset in ns: the later of the two edges, then time to settle
     later = max(CLOSE + abs(offset) * 1e-9 + data_slew * 1e-9 / 1.2,
                 CLOSE + clock_slew * 1e-9 / 1.2)
-    return later + SETTLE + SETTLE_FF * load
+    return later + SETTLE_LATCH + SETTLE_FF * load
 
 
 def centred(low, high, rising, slew, middle):
@@ -868,7 +874,8 @@ def latch_cell(cell, ports, entry, corner, netlists, folder, latch, jobs, lef=LE
         capacitance_job = pool.submit(pin_capacitance, cell, ports, entry, corner, netlists,
                                       folder / "pins", bias_pins, start[False])
         data_jobs = [pool.submit(edge_run, cell, ports, entry, corner, netlists,
-                                 folder / f"data{k}", logic, edge, start[edge.before[0]])
+                                 folder / f"data{k}", logic, edge, start[edge.before[0]],
+                                 SETTLE_LATCH)
                      for k, edge in enumerate(work)]
         clock_jobs = [pool.submit(clock_run, cell, ports, entry, corner, netlists,
                                   folder / f"clock{int(new)}", latch, new, start[not new])
@@ -883,7 +890,7 @@ def latch_cell(cell, ports, entry, corner, netlists, folder, latch, jobs, lef=LE
         limits = {key: job.result() for key, job in zip(searches, search_jobs)}
 
     # transparent arcs from the data pair
-    grids = [[[measure_point(path, logic, edge, vdd, slew, load, levels)
+    grids = [[[measure_point(path, logic, edge, vdd, slew, load, levels, SETTLE_LATCH)
                for path, load in zip(row, LOADS)] for row, slew in zip(grid, SLEWS)]
              for edge, grid in zip(work, data_files)]
     clock_grids = {new: [[measure_clock_point(path, latch, new, vdd, slew, load)

@@ -218,17 +218,18 @@ DELAY, TAU = 30e-12, 25e-12           # output edge: start after the input's mid
 STATIC, BUMP = 20e-6, 1e-18           # supply current and the charge of its bump
 
 
-def output(t, rising, delay=DELAY):
+def output(t, rising, delay=DELAY, tau=TAU):
     # an RC edge between VDD - 0.3 V and VDD that starts `delay` after the input's midpoint
-    start = ch.START + FULL / 2 + delay - TAU * math.log(2)
+    start = ch.START + FULL / 2 + delay - tau * math.log(2)
     low, high = VDD - 0.3, VDD
     if t <= start:
         return low if rising else high
-    settled = 1 - math.exp(-(t - start) / TAU)
+    settled = 1 - math.exp(-(t - start) / tau)
     return low + 0.3 * settled if rising else high - 0.3 * settled
 
 
-def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False):
+def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False, tau=TAU, drift=0.0):
+    # drift: volts added to Y over the last TAIL of the run, in a straight line
     stop = stop if stop is not None else ch.stop_time(SLEW, LOAD)
     rows = []
     steps = int(round(stop / 1e-12))
@@ -237,7 +238,8 @@ def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False):
         share = min(max((t - ch.START) / FULL, 0.0), 1.0)
         a = VDD - 0.3 + 0.3 * (share if rising else 1 - share)
         a_n = 2 * VDD - 0.3 - a
-        y = output(t, rising, delay) + (10e-3 * t / stop if unsettled else 0.0)
+        y = output(t, rising, delay, tau) + (10e-3 * t / stop if unsettled else 0.0)
+        y += drift * min(max((t - stop + ch.TAIL) / ch.TAIL, 0.0), 1.0)
         y_n = 2 * VDD - 0.3 - y
         idd = -(STATIC + (BUMP / 10e-12 if 200e-12 <= t < 210e-12 else 0.0))
         ia = -2.5e-15 * 0.3 / FULL if ch.START <= t < ch.START + FULL else 0.0
@@ -275,6 +277,45 @@ def test_measure_point_unsettled(tmp_path):
     write_point(path, unsettled=True)
     with pytest.raises(ch.CharacteriseError, match="has not settled"):
         ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
+
+
+@pytest.mark.parametrize("drift, settles", [
+    (0.98 * ch.QUIET, True), (1.02 * ch.QUIET, False),
+    (-0.98 * ch.QUIET, True), (-1.02 * ch.QUIET, False),
+])
+def test_measure_point_settling_limit(tmp_path, drift, settles):
+    path = tmp_path / "point.txt"
+    write_point(path, drift=drift)
+    edge = ch.Edge(0, (False,), True)
+    if settles:
+        ch.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
+    else:
+        with pytest.raises(ch.CharacteriseError, match="Y has not settled by"):
+            ch.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_measure_point_in_the_latch_window(tmp_path, rising):
+    # an output of 0.45 ns time constant settles within the latch's window but not a logic cell's
+    edge = ch.Edge(0, (not rising,), rising)
+    latch, logic = tmp_path / "latch.txt", tmp_path / "logic.txt"
+    slow = {"delay": 400e-12, "tau": 450e-12}
+    write_point(latch, rising, stop=ch.stop_time(SLEW, LOAD, ch.SETTLE_LATCH), **slow)
+    write_point(logic, rising, **slow)
+    ch.measure_point(latch, BUF, edge, VDD, SLEW, LOAD, LEVELS, ch.SETTLE_LATCH)
+    with pytest.raises(ch.CharacteriseError, match="has not settled"):
+        ch.measure_point(logic, BUF, edge, VDD, SLEW, LOAD, LEVELS)
+
+
+def test_latch_window_is_the_longer():
+    # the data, clock and constraint decks of the latch all run on SETTLE_LATCH after their edge
+    assert ch.SETTLE_LATCH > ch.SETTLE
+    latch = ch.stop_time(SLEW, LOAD, ch.SETTLE_LATCH)
+    assert latch - ch.stop_time(SLEW, LOAD) == pytest.approx(ch.SETTLE_LATCH - ch.SETTLE)
+    assert ch.clock_stop(SLEW, LOAD) - ch.CLOCK_EDGE == pytest.approx(latch - ch.START)
+    later = ch.CLOSE + 0.2e-9 + SLEW * 1e-9 / 1.2
+    assert ch.constraint_stop(0.2, SLEW, SLEW, LOAD) - later == \
+        pytest.approx(ch.SETTLE_LATCH + ch.SETTLE_FF * LOAD)
 
 
 def test_measure_point_output_never_moves(tmp_path):
@@ -382,6 +423,19 @@ def test_energy_failures(total, static, share, failures):
     tables = (share * arccheck.ENERGY_TOL * hand, 0.0)
     found = arccheck.energy_failures("mcml_buf_1", BUF, ch.Edge(0, (False,), True),
                                      power_arcs(*tables), values, 0, 0, 0, slews, loads, 1.2)
+    assert len(found) == failures
+
+
+@pytest.mark.parametrize("settle, failures", [(ch.SETTLE_LATCH, 0), (ch.SETTLE, 1)],
+                         ids=["latch window", "logic window"])
+def test_energy_failures_in_the_latch_window(settle, failures):
+    # supply energy of a latch deck's window, judged over that window and over a logic cell's
+    slews, loads = [0.01], [0.5]
+    hand = 1.2 * IREF * ch.stop_time(slews[0], loads[0], ch.SETTLE_LATCH) * 1e15
+    values = {"energy0": hand, "static0": hand}
+    found = arccheck.energy_failures("mcml_buf_1", BUF, ch.Edge(0, (False,), True),
+                                     power_arcs(0.0, 0.0), values, 0, 0, 0, slews, loads, 1.2,
+                                     settle)
     assert len(found) == failures
 
 
