@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 BLOCK_DIR := $(realpath $(dir $(DESIGN_CONFIG)))
 PROJECT   := $(realpath $(BLOCK_DIR)/../..)
-CELLS     := mcml_buf_1 mcml_xor2_1 mcml_bias
+CELLS     := mcml_buf_1 mcml_xor2_1 mcml_dlat_1 mcml_bias
 
 export DESIGN_NAME     = mcml_routed
 export DESIGN_NICKNAME = routed
@@ -40,6 +40,6 @@ export SKIP_LAST_GASP            = 1
 # infinite limit that STA then gives. The stage reports are not written.
 export SKIP_REPORT_METRICS = 1
 
-# Detailed routing stops after 20 iterations, because stubborn violations otherwise hold it
-# for some 60 iterations and twelve minutes on this block.
-export DETAILED_ROUTE_END_ITERATION = 20
+# Detailed routing stops after 64 iterations. With a latch on every bit, 20 left one Metal2
+# notch at a B_N pad of mcml_xor2_1, which later iterations clear.
+export DETAILED_ROUTE_END_ITERATION = 64
