@@ -1430,6 +1430,110 @@ wake-up Q is invalid until the latch has been transparent once. Its Verilog mode
 and Q_N from wake-up until CLK has been high, and both outputs high while SLEEP_N is low. At
 power-up the sign-off configuration takes Q low, which is Liberty's state 0.
 
+10.4 Timing Models
+------------------
+
+The Liberty files hold the latch as a `latch` group with enable CLK and data_in D, and Q and Q_N
+as its two states. The arcs are D and D_N to Q and Q_N while transparent, CLK to Q and Q_N on the
+rising edge, and setup and hold of D and D_N against the falling edge of CLK in 3 by 3 tables of
+data slew by clock slew (10 ps, 80 ps and 320 ps). The setup and hold search is a bisection of 9
+steps over -0.4 ns to 0.8 ns (2.3 ps resolution) and fails if the end of the range does not pass
+or its start already does. A setup time passes when both outputs settle on the new value's side
+of 50 % with a data-to-output delay within 10 % (or 2 ps) of that with the data 0.8 ns early, and
+a hold time passes when both outputs stay on the old side and move at most 10 % of the swing more
+than with the data 0.8 ns late. Every latch point runs 3 ns after its last edge instead of a
+logic cell's 2 ns, because the falling output settles with a time constant of about 0.3 ns under
+the extra load of the two-finger hold devices. The figures below come from `make update-lib` on
+2026-12-23 on the extracted netlist, at 40 ps and 2.5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - D to Q, rise and fall delay
+     - 107.2 ps, 190.2 ps
+     - 122.8 ps, 194.0 ps
+   * - CLK to Q, rise and fall delay
+     - 143.5 ps, 265.7 ps
+     - 159.7 ps, 271.1 ps
+   * - Setup of D, 10 ps data and clock slews
+     - 160.2 ps
+     - 160.2 ps
+   * - Hold of D, 10 ps data and clock slews (D rising, D falling)
+     - 3.1 ps, 0.8 ps
+     - 5.5 ps, 3.1 ps
+   * - Setup of D, 320 ps data and clock slews (D rising, D falling)
+     - 291.4 ps, 284.4 ps
+     - 286.7 ps, 282.0 ps
+   * - Hold of D, 320 ps data and clock slews (D rising, D falling)
+     - 99.2 ps, 103.9 ps
+     - 85.2 ps, 87.5 ps
+   * - Pin capacitance of D, D_N, CLK, CLK_N
+     - 2.41 fF, 2.51 fF, 3.85 fF, 3.11 fF
+     - 2.36 fF, 2.46 fF, 3.64 fF, 2.99 fF
+
+The Verilog model's `$setuphold` takes the entry nearest to 40 ps in both slews, the 10 ps one.
+A test compares the characterised CLK-to-Q delay with a plain ngspice deck of the schematic
+netlist (tests/cases/case_dlat_clk_to_q.sp) within 5 % or 2 ps, which a swapped edge misses by
+about 80 ps. The capacitance of CLK exceeds that of CLK_N by 24 % at typ_1p20V_25C, and that of
+D_N exceeds that of D by 4 %. Neither pair has balancing devices yet.
+
+10.5 Specification Figures
+--------------------------
+
+The swing, tail, delay, toggle, spread and sleep benches run mcml_dlat_1 beside the other cells.
+The swing is the least and the tail the farthest from 20 uA over four states (transparent with D
+high and low, closed holding Q high and low with D at the other level). The delay is the worst of
+D to Q while transparent and CLK to Q with the data already changed, the toggle rate is taken with
+CLK high and D toggling, and the spread covers every ordered transition of (D, CLK) from each of
+six states (Q counts while CLK is low). The figures below come from `signoff sim
+signoff/mcml.toml BENCH --corner CORNER` on 2026-12-23, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Swing (mV)
+     - Tail (uA)
+     - Delay (ps)
+     - Toggle (GHz)
+     - NED, NSD (%)
+     - Wake-up (ns)
+   * - tt, 1.20 V, -40 C
+     - 295.1
+     - 20.38
+     - 196.3
+     - 0.852
+     - 4.54, 1.56
+     - 1.371
+   * - tt, 1.20 V, 125 C
+     - 293.4
+     - 20.94
+     - 200.3
+     - 0.903
+     - 4.97, 1.50
+     - 0.746
+   * - ss, 1.08 V, -40 C
+     - 282.3
+     - 18.37
+     - 202.8
+     - 0.840
+     - 4.42, 1.58
+     - 32.35
+   * - ss, 1.08 V, 125 C
+     - 302.3
+     - 19.13
+     - 214.6
+     - 0.852
+     - 5.00, 1.58
+     - 2.218
+
+Swing and tail are met, and so are the current in sleep (at most 3.07 nA) and the SG shift (at
+most 0.59 mV). The delay, toggle, NED, NSD and wake-up rows are missed and stand on the pending
+list with these values. The spread is the largest miss. Its cause has not been studied yet.
+
 11 CI Budget
 ============
 

@@ -573,3 +573,44 @@ held. The cases that the pads raised are listed below with their runs.
        -40 C by 0.08 % (signoff sim spread), and VBP is a static bias net.
      - xor2_1_ned rows of the spread bench
      - Yes
+
+9 mcml_dlat_1
+=============
+
+The latch was checked on the schematic and then after extraction. The cases found are listed
+below with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 14 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists yet
+   * - L1
+     - With one finger per hold device, the clock device that is off passed enough tail into the
+       data pair that a D at the other level flipped the stored state at ff, 1.32 V, 125 C and
+       cut the closed swing to 181 mV at tt, 1.2 V, 125 C (schematic).
+     - Serious
+     - Two fingers per hold device. The closed swing is 289 mV to 321 mV at every corner of
+       the runner on the schematic and 289 mV to 305 mV extracted at the three hot corners.
+     - Check hold of make check-op (ff, 1.32 V, 125 C, schematic and extracted) and make
+       op-corners
+     - Yes
+   * - L2
+     - CLK carries 3.85 fF and CLK_N 3.11 fF at typ_1p20V_25C, so a clock driver draws a charge
+       that depends on the clock's direction.
+     - Moderate
+     - None yet. The pass gates sit on D, so the difference comes from the wiring of the two
+       clock sides, which are not mirror images in the layout.
+     - Pin capacitances of both Liberty files
+     - Yes
+   * - L3
+     - NED is 4.4 % to 5.0 % and NSD 1.5 % to 1.6 % against the specification's 1.0 % and 0.3 %.
+     - Serious
+     - None yet. The cause has not been studied. The rows stand on the pending list.
+     - dlat_1_ned and dlat_1_nsd rows of the spread bench
+     - Yes
