@@ -1589,6 +1589,12 @@ bench adds about 2.3 min on two cores. The hand test takes 63 s and check entry 
 `make check-op`, which took 172 s on one core on 2026-12-23, a rebuild of the GDS and the
 extraction included.
 
+With mcml_dlat_1 the characteriser ran both corners of the three logic cells in 169.9 s
+(typ_1p20V_25C) and 162.1 s (slow_1p08V_125C) of wall time with six jobs (`make update-lib` on
+2026-12-23), so about 17 min of one core in all. A trial of the latch alone on the schematic
+took about 1,050 s of one core per corner, 1.7 s to 2.9 s for each point of its delay tables and
+about 2 s for each run of its setup and hold searches, which take about 80 % of its time.
+
 In `.ci/run` the Liberty files are built inside the sign-off step, since `make signoff` builds
 every view first. The characteriser ran 500 grid points (10 input edges of mcml_buf_1 and
 mcml_xor2_1 at 25 points and two corners) in 175 s on two cores, about 0.7 s of one core per

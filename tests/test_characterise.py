@@ -693,9 +693,12 @@ def test_clock_to_q_against_a_plain_deck(tmp_path, monkeypatch, new):
 def test_arccheck_latch_missing_from_the_liberty(tmp_path):
     config = tmp_path / "mcml.toml"
     config.write_text('[library]\ncells = ["mcml_dlat_1"]\n[[cell]]\nname = "mcml_dlat_1"\n')
+    # the committed file with the latch renamed, so that it holds no mcml_dlat_1
+    text = (ROOT / "lib/mcml_typ_1p20V_25C.lib").read_text()
+    liberty = tmp_path / "without_latch.lib"
+    liberty.write_text(text.replace("cell (mcml_dlat_1)", "cell (mcml_dlat_2)"))
     with pytest.raises(arccheck.ArcError, match="has no cell mcml_dlat_1"):
-        arccheck.check(ROOT / "lib/mcml_typ_1p20V_25C.lib", "typ_1p20V_25C", tmp_path,
-                       config=config, extracted=tmp_path)
+        arccheck.check(liberty, "typ_1p20V_25C", tmp_path, config=config, extracted=tmp_path)
 
 
 CLOCK_ARC = {"cell_rise": ([0.04], [2.5], [[0.100]]), "rise_transition": ([0.04], [2.5], [[0.050]])}
