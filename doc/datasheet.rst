@@ -1312,9 +1312,10 @@ capacitance, and short-circuit current is left out of the hand value.
 ==============
 
 The block blocks/routed (mcml_routed) mixes four data bits with four key bits: each data and
-key pair passes through an mcml_buf_1 into an mcml_xor2_1, and one mcml_bias feeds all of them,
-so the block holds 13 cells and every row cell of the library. Its ports are the pairs D, D_N,
-K, K_N, Y and Y_N of four bits each, IREF and SLEEP_N. VBN, VBP, SLEEP_N and IREF are routed as
+key pair passes through an mcml_buf_1 into an mcml_xor2_1, whose output an mcml_dlat_1 latches
+on the block's clock pair, and one mcml_bias feeds all of them, so the block holds 17 cells and
+every row cell of the library. Its ports are the pairs D, D_N, K, K_N, Y and Y_N of four bits
+each, the clock pair CLK and CLK_N, IREF and SLEEP_N. VBN, VBP, SLEEP_N and IREF are routed as
 ordinary signal nets, and VDD and VSS come from the platform's power grid. `make routed` places
 and routes it with the installed OpenROAD-flow-scripts platform ihp-sg13g2, with the library's
 built LEF and GDS and the committed Liberty added, into build/routed, and `make test` builds it
@@ -1336,14 +1337,16 @@ the obstructions of its LEF.
 
 With these changes the routed block passes the routed check of `signoff run` (2026-12-23): it
 uses every row cell as drawn, the kit's KLayout deck finds no violation in its GDS, and LVS
-matches its 1240 devices. The drc check passes for the cells, and the abutment check finds no
+matches its 1288 devices. The drc check passes for the cells, and the abutment check finds no
 violation on 57 side-by-side junctions in 11 rows, which by its own description hold every pair
-and flip of the row cells and three kit cells of the CoreSite site. The flow
-of `make routed` took 78 s of wall time on two cores (`taskset -c 6,7` on a clean clone) and
-73 s on this machine's 8 cores, both on 2026-12-23.
+and flip of the row cells and three kit cells of the CoreSite site. Before the latches joined
+the block, the flow of `make routed` took 78 s of wall time on two cores (`taskset -c 6,7` on a
+clean clone) and 73 s on this machine's 8 cores. With a latch on every bit, 20 iterations of
+detailed routing left one Metal2 notch at a B_N pad of mcml_xor2_1, and 64 iterations clear it.
+The flow then took 121 s on two cores and 95 s on six, all on 2026-12-23.
 
 10 mcml_dlat_1
-=============
+==============
 
 The D latch mcml_dlat_1 is transparent while CLK is high and holds while CLK is low. The clock
 pair sits at the lower level. While CLK is high it feeds the data pair, which drives Q and Q_N,
