@@ -34,6 +34,7 @@ SETTLE_FF = 0.3e-9                                # and this much more for each 
 STEP      = 1e-12                                 # print step of every transient
 MAX_STEP  = 4e-12                                 # largest internal time step
 QUIET     = 0.5e-3                                # settled: last 0.3 ns within 0.5 mV
+MOVED     = 0.05                                  # least swing of an output that switches
 TAIL      = 0.3e-9
 AC_HZ     = 10e6                                  # frequency of the pin capacitance runs
 MAX_POINTS = 100000
@@ -323,11 +324,19 @@ def nodesets(path):
     return kept
 
 
-def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, extra=()):
-    # small-signal capacitance of bias and sleep pins at the awake operating point
+def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, extra=(),
+                    logic=None, state=()):
+    # small-signal capacitance of bias and sleep pins at the awake operating point of state
+    _, vdd, _ = CORNERS[corner]
     lines = header(corner, f"bias pin capacitance of {cell}")
     renamed = {p: f"probe_{p.lower()}" for p in pins}
     lines += bench(cell, ports, entry, corner, netlists, renamed) + list(extra)
+
+    # the data inputs held at the state's levels, since a floating gate settles mid-rail
+    values = pin_values(logic, state) if logic else {}
+    for pin, high in values.items():
+        low_level, high_level = (level(x, vdd) for x in entry["levels"][pin])
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {high_level if high else low_level:.6f}")
     for pin in pins:
         source = "sleep_dut" if pin == "SLEEP_N" else pin.lower()
         lines.append(f"vprobe_{pin.lower()} probe_{pin.lower()} {source} dc 0 ac 0")
@@ -403,13 +412,28 @@ class Point:
     capacitance: dict            # input pin: fF
 
 
+def input_levels(levels, pin, vdd):
+    # delay, lower and upper slew level of an input, on its stated levels
+    low, high = (level(x, vdd) for x in levels[pin])
+    return tuple(low + share * (high - low) for share in lib.SHARES)
+
+
+def output_levels(times, wave, start, name):
+    # the same levels of an output, on its settled levels before `start` and at the run's end
+    first, last = measure.value_at(times, wave, start), wave[-1]
+    if abs(last - first) < MOVED:
+        raise CharacteriseError(f"{name} moves by {abs(last - first) * 1e3:.2f} mV only, from"
+                                f" {first:.4f} V to {last:.4f} V")
+    middle, lower, upper = (first + share * (last - first) for share in lib.SHARES)
+    return middle, min(lower, upper), max(lower, upper)
+
+
 def measure_point(path, logic, edge, vdd, slew, load, levels, settle=SETTLE):
     inputs = [p for pair in logic.pairs for p in pair]
     outputs = list(logic.functions)
     names = [p.lower() for p in inputs + outputs] + ["idd"] + [f"i_{p.lower()}" for p in inputs]
     stop = stop_time(slew, load, settle)
     times, waves = measure.read_columns(path, names, stop=stop)
-    mid, low, high = (vdd - (1 - s) * SWING for s in (0.5, 0.2, 0.8))
     before, after = pin_values(logic, edge.before), pin_values(logic, edge.after)
 
     # the cell must have settled before the next edge could come
@@ -427,11 +451,13 @@ def measure_point(path, logic, edge, vdd, slew, load, levels, settle=SETTLE):
             evaluate(logic.functions[pin], after)
         if was == becomes:
             continue
-        t_out = measure.crossing(times, waves[pin.lower()], mid, becomes, START, pin)
-        slews[pin] = measure.transition(times, waves[pin.lower()], low, high, becomes, START,
-                                        pin) * 1e9
+        wave = waves[pin.lower()]
+        mid, low, high = output_levels(times, wave, START, pin)
+        t_out = measure.crossing(times, wave, mid, becomes, START, pin)
+        slews[pin] = measure.transition(times, wave, low, high, becomes, START, pin) * 1e9
         for source in switching:
-            t_in = measure.crossing(times, waves[source.lower()], mid, after[source], 0.0,
+            t_in = measure.crossing(times, waves[source.lower()],
+                                    input_levels(levels, source, vdd)[0], after[source], 0.0,
                                     source)
             delays[(source, pin)] = (t_out - t_in) * 1e9
 
@@ -474,7 +500,8 @@ def logic_cell(cell, ports, entry, corner, netlists, folder, logic, jobs, lef=LE
     work = edges(logic)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         capacitance_job = pool.submit(pin_capacitance, cell, ports, entry, corner, netlists,
-                                      folder / "pins", bias_pins, start[states(logic)[0]])
+                                      folder / "pins", bias_pins, start[states(logic)[0]], (),
+                                      logic, states(logic)[0])
         files = list(pool.map(lambda k: edge_run(cell, ports, entry, corner, netlists,
                                                  folder / f"edge{k}", logic, work[k],
                                                  start[work[k].before]),
@@ -686,10 +713,9 @@ def settled(path, times, waves, pins):
     return True
 
 
-def measure_clock_point(path, latch, new, vdd, slew, load):
+def measure_clock_point(path, latch, new, vdd, slew, load, levels):
     _, names = latch_vectors(latch)
     times, waves = measure.read_columns(path, names, stop=clock_stop(slew, load))
-    mid, low, high = (vdd - (1 - s) * SWING for s in (0.5, 0.2, 0.8))
     if not settled(path, times, waves, latch.outputs):
         raise CharacteriseError(f"{path.name}: an output has not settled by"
                                 f" {times[-1] * 1e9:.2f} ns")
@@ -701,12 +727,14 @@ def measure_clock_point(path, latch, new, vdd, slew, load):
 
         # the latch must hold its old value until the clock opens it
         held = measure.value_at(times, wave, CLOCK_EDGE)
-        if (held > mid) == becomes:
+        if (held > vdd - 0.5 * SWING) == becomes:
             raise CharacteriseError(f"{path.name}: {pin} did not hold its old value while"
                                     f" {latch.clock[0]} was low")
+        mid, low, high = output_levels(times, wave, CLOCK_EDGE, pin)
         t_out = measure.crossing(times, wave, mid, becomes, CLOCK_EDGE, pin)
         slews[pin] = measure.transition(times, wave, low, high, becomes, CLOCK_EDGE, pin) * 1e9
-        t_in = measure.crossing(times, waves[latch.clock[0].lower()], mid, True, CLOCK_EDGE,
+        t_in = measure.crossing(times, waves[latch.clock[0].lower()],
+                                input_levels(levels, latch.clock[0], vdd)[0], True, CLOCK_EDGE,
                                 latch.clock[0])
         delays[(latch.clock[0], pin)] = (t_out - t_in) * 1e9
 
@@ -872,7 +900,8 @@ def latch_cell(cell, ports, entry, corner, netlists, folder, latch, jobs, lef=LE
                 for i in range(len(CONSTRAINT_SLEWS)) for j in range(len(CONSTRAINT_SLEWS))]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         capacitance_job = pool.submit(pin_capacitance, cell, ports, entry, corner, netlists,
-                                      folder / "pins", bias_pins, start[False])
+                                      folder / "pins", bias_pins, start[False], (), logic,
+                                      (False, True))
         data_jobs = [pool.submit(edge_run, cell, ports, entry, corner, netlists,
                                  folder / f"data{k}", logic, edge, start[edge.before[0]],
                                  SETTLE_LATCH)
@@ -893,7 +922,7 @@ def latch_cell(cell, ports, entry, corner, netlists, folder, latch, jobs, lef=LE
     grids = [[[measure_point(path, logic, edge, vdd, slew, load, levels, SETTLE_LATCH)
                for path, load in zip(row, LOADS)] for row, slew in zip(grid, SLEWS)]
              for edge, grid in zip(work, data_files)]
-    clock_grids = {new: [[measure_clock_point(path, latch, new, vdd, slew, load)
+    clock_grids = {new: [[measure_clock_point(path, latch, new, vdd, slew, load, levels)
                           for path, load in zip(row, LOADS)] for row, slew in zip(grid, SLEWS)]
                    for new, grid in zip((True, False), clock_files)}
 
@@ -985,7 +1014,7 @@ def characterise(corner, out, work, jobs=1, config=CONFIG, extracted=EXTRACTED, 
             raise CharacteriseError(f"netlist {netlist} is missing"
                                     + ("; run make extract" if source == "extracted" else ""))
     netlists = list(paths.values())
-    library = lib.Library(f"mcml_{corner}", model.split("_")[-1], vdd, temp, SWING, SLEWS,
+    library = lib.Library(f"mcml_{corner}", model.split("_")[-1], vdd, temp, SLEWS,
                           LOADS, GENERATOR if source == "extracted" else TRIAL)
     work = Path(work) / corner
     if work.exists():

@@ -2,6 +2,7 @@
 # test_characterise.py  arcs, tables and measurements of the characteriser
 # ----------------------------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -218,17 +219,18 @@ DELAY, TAU = 30e-12, 25e-12           # output edge: start after the input's mid
 STATIC, BUMP = 20e-6, 1e-18           # supply current and the charge of its bump
 
 
-def output(t, rising, delay=DELAY, tau=TAU):
-    # an RC edge between VDD - 0.3 V and VDD that starts `delay` after the input's midpoint
+def output(t, rising, delay=DELAY, tau=TAU, swing=0.3):
+    # an RC edge between VDD - swing and VDD that starts `delay` after the input's midpoint
     start = ch.START + FULL / 2 + delay - tau * math.log(2)
-    low, high = VDD - 0.3, VDD
+    low, high = VDD - swing, VDD
     if t <= start:
         return low if rising else high
     settled = 1 - math.exp(-(t - start) / tau)
-    return low + 0.3 * settled if rising else high - 0.3 * settled
+    return low + swing * settled if rising else high - swing * settled
 
 
-def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False, tau=TAU, drift=0.0):
+def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False, tau=TAU, drift=0.0,
+                swing=0.3):
     # drift: volts added to Y over the last TAIL of the run, in a straight line
     stop = stop if stop is not None else ch.stop_time(SLEW, LOAD)
     rows = []
@@ -238,9 +240,9 @@ def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False, tau=
         share = min(max((t - ch.START) / FULL, 0.0), 1.0)
         a = VDD - 0.3 + 0.3 * (share if rising else 1 - share)
         a_n = 2 * VDD - 0.3 - a
-        y = output(t, rising, delay, tau) + (10e-3 * t / stop if unsettled else 0.0)
+        y = output(t, rising, delay, tau, swing) + (10e-3 * t / stop if unsettled else 0.0)
         y += drift * min(max((t - stop + ch.TAIL) / ch.TAIL, 0.0), 1.0)
-        y_n = 2 * VDD - 0.3 - y
+        y_n = 2 * VDD - swing - y
         idd = -(STATIC + (BUMP / 10e-12 if 200e-12 <= t < 210e-12 else 0.0))
         ia = -2.5e-15 * 0.3 / FULL if ch.START <= t < ch.START + FULL else 0.0
         values = [a, a_n, y, y_n, idd, ia if rising else -ia, -ia if rising else ia]
@@ -321,8 +323,47 @@ def test_latch_window_is_the_longer():
 def test_measure_point_output_never_moves(tmp_path):
     path = tmp_path / "point.txt"
     write_point(path, delay=10e-9)
-    with pytest.raises(CheckError, match="never crosses"):
+    with pytest.raises(CheckError, match="Y moves by 0.00 mV only"):
         ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
+
+
+@pytest.mark.parametrize("moved, fails", [(1.02 * ch.MOVED, False), (0.98 * ch.MOVED, True)],
+                         ids=["just enough", "just short"])
+def test_output_levels_least_swing(moved, fails):
+    times = [0.0, 1e-10, 2e-10, 3e-10]
+    wave = [1.2, 1.2, 1.2 - moved, 1.2 - moved]
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="moves by"):
+            ch.output_levels(times, wave, 1e-10, "Y")
+    else:
+        mid, low, high = ch.output_levels(times, wave, 1e-10, "Y")
+        assert mid == pytest.approx(1.2 - moved / 2)
+        assert (low, high) == pytest.approx((1.2 - 0.8 * moved, 1.2 - 0.2 * moved))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_levels_are_its_own(rising):
+    # an output that ends 20 mV short of the stated swing is measured on the levels it reached
+    times = [0.0, 1e-10, 2e-10, 3e-10]
+    wave = [0.92, 0.92, 1.2, 1.2] if rising else [1.2, 1.2, 0.92, 0.92]
+    mid, low, high = ch.output_levels(times, wave, 1e-10, "Y")
+    assert mid == pytest.approx(1.06)
+    assert (low, high) == pytest.approx((0.976, 1.144))
+
+
+def test_input_levels_are_the_stated_ones():
+    assert ch.input_levels({"A": ["vdd - 0.25", "vdd"]}, "A", 1.08) == \
+        pytest.approx((0.955, 0.88, 1.03))
+
+
+def test_measure_point_on_its_own_swing(tmp_path):
+    # Y settles 10 mV beyond the stated swing: the delay is taken at the midpoint of the levels
+    # it reached, and the RC edge's 20 % to 80 % time is still tau ln 4
+    path = tmp_path / "point.txt"
+    write_point(path, swing=0.31)
+    point = ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
+    assert point.delays[("A", "Y")] == pytest.approx(DELAY * 1e9, abs=2e-4)
+    assert point.slews["Y"] == pytest.approx(TAU * math.log(4) * 1e9, rel=0.02)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -387,56 +428,213 @@ def test_agrees(table, measured, result):
     assert arccheck.agrees(table, measured) is result
 
 
+THRESHOLDS = ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+              "slew_upper_threshold_pct")
+
+
+def threshold_lines(values, fall=None):
+    lines = []
+    for edge in ("rise", "fall"):
+        for key, value in zip(THRESHOLDS, fall if edge == "fall" and fall else values):
+            lines.append(f"  {key}_{edge} : {value};")
+    return "library (a) {\n" + "\n".join(lines) + "\n}\n"
+
+
 def test_thresholds(tmp_path):
     path = tmp_path / "a.lib"
-    path.write_text("library (a) {\n  nom_voltage : 1.2;\n  input_threshold_pct_rise : 87.5;\n"
-                    "  output_threshold_pct_rise : 87.5;\n  slew_lower_threshold_pct_rise : 80;\n"
-                    "  slew_upper_threshold_pct_rise : 95;\n}\n")
-    levels = arccheck.thresholds(path)
-    assert levels["input"] == pytest.approx(1.05) and levels["low"] == pytest.approx(0.96)
-    assert levels["high"] == pytest.approx(1.14)
-    path.write_text("library (a) {\n  nom_voltage : 1.2;\n}\n")
-    with pytest.raises(arccheck.ArcError, match="no input_threshold_pct_rise"):
+    path.write_text(threshold_lines((50, 50, 20, 80)))
+    assert arccheck.thresholds(path) == {"input": 0.5, "output": 0.5, "low": 0.2, "high": 0.8}
+
+
+@pytest.mark.parametrize("values, fall, message", [
+    ((50, 50, 20, 80), (50, 50, 30, 70), "slew_lower_threshold_pct differs"),
+    ((50, 50, 80, 20), None, "not in order"),
+    ((50, 50, 0, 80), None, "not in order"),
+    ((50, 50, 20, 100), None, "not in order"),
+], ids=["rise and fall differ", "swapped", "bottom", "top"])
+def test_thresholds_refused(tmp_path, values, fall, message):
+    path = tmp_path / "a.lib"
+    path.write_text(threshold_lines(values, fall))
+    with pytest.raises(arccheck.ArcError, match=message):
         arccheck.thresholds(path)
 
 
-def power_arcs(rise, fall):
+def test_thresholds_missing(tmp_path):
+    path = tmp_path / "a.lib"
+    path.write_text(threshold_lines((50, 50, 20, 80)).replace("  input_threshold_pct_fall : 50;\n",
+                                                              ""))
+    with pytest.raises(arccheck.ArcError, match="no input_threshold_pct_fall"):
+        arccheck.thresholds(path)
+
+
+def power_arcs(rise, fall, related=("A", "A_N")):
+    # 1 by 1 energy tables of Y from every related pin, and those of Y_N the other way round,
+    # since Y_N falls in the edge in which Y rises
     table = ([0.01], [0.5], [[rise]])
     other = ([0.01], [0.5], [[fall]])
-    return {("A", "Y"): {"rise_power": table, "fall_power": other},
-            ("A", "Y_N"): {"rise_power": table, "fall_power": other}}
+    return {(source, pin): {"rise_power": up, "fall_power": down}
+            for source in related for pin, up, down in (("Y", table, other),
+                                                        ("Y_N", other, table))}
 
 
-@pytest.mark.parametrize("total, static, share, failures", [
-    (1.0, 1.0, 0.0, 0),
-    (1.0, 1.0, 0.98, 0),                          # the edge just inside 1 % of VDD IREF T
-    (1.0, 1.0, 1.02, 1),                          # and just past it
-    (1.0, 1.0, -1.02, 1),
-    (1.0, 0.0, 0.0, 1),                           # static part not taken off
-    (2.0, 2.0, 0.0, 1),                           # twice the tail current
-])
-def test_energy_failures(total, static, share, failures):
-    # energies as shares of VDD IREF T, the edge's as a share of its 1 % tolerance
+@pytest.mark.parametrize("total, static, failures", [
+    (1.0, 1.0, 0), (1.099, 1.0, 0), (1.101, 1.0, 1), (0.901, 0.901, 0), (0.899, 0.899, 1),
+    (2.0, 2.0, 1)],
+    ids=["tail", "just inside 10 %", "just past", "low just inside", "low just past", "twice"])
+def test_edge_energy_against_the_tail(total, static, failures):
+    # supply energies as shares of VDD IREF T
     slews, loads = [0.01], [0.5]
     hand = 1.2 * IREF * ch.stop_time(slews[0], loads[0]) * 1e15
     values = {"energy0": total * hand, "static0": static * hand}
-    tables = (share * arccheck.ENERGY_TOL * hand, 0.0)
-    found = arccheck.energy_failures("mcml_buf_1", BUF, ch.Edge(0, (False,), True),
-                                     power_arcs(*tables), values, 0, 0, 0, slews, loads, 1.2)
+    found = arccheck.edge_energies("mcml_buf_1", BUF, ch.Edge(0, (False,), True), values, 0, 0,
+                                   0, slews, loads, 1.2, {})
     assert len(found) == failures
 
 
 @pytest.mark.parametrize("settle, failures", [(ch.SETTLE_LATCH, 0), (ch.SETTLE, 1)],
                          ids=["latch window", "logic window"])
-def test_energy_failures_in_the_latch_window(settle, failures):
+def test_edge_energy_in_the_latch_window(settle, failures):
     # supply energy of a latch deck's window, judged over that window and over a logic cell's
     slews, loads = [0.01], [0.5]
     hand = 1.2 * IREF * ch.stop_time(slews[0], loads[0], ch.SETTLE_LATCH) * 1e15
     values = {"energy0": hand, "static0": hand}
-    found = arccheck.energy_failures("mcml_buf_1", BUF, ch.Edge(0, (False,), True),
-                                     power_arcs(0.0, 0.0), values, 0, 0, 0, slews, loads, 1.2,
-                                     settle)
+    found = arccheck.edge_energies("mcml_buf_1", BUF, ch.Edge(0, (False,), True), values, 0, 0,
+                                   0, slews, loads, 1.2, {}, settle)
     assert len(found) == failures
+
+
+def test_edge_energy_shared_by_the_switching_outputs():
+    # the edge's energy beyond the static part, halved between Y rising and Y_N falling
+    energies = {}
+    values = {"energy0": 60.12, "static0": 60.0}
+    arccheck.edge_energies("mcml_buf_1", BUF, ch.Edge(0, (False,), True), values, 0, 0, 0,
+                           [0.01], [0.5], 1.2, energies)
+    assert energies == {(("A", "A_N"), "Y", "rise_power", 0): [pytest.approx(0.06)],
+                        (("A", "A_N"), "Y_N", "fall_power", 0): [pytest.approx(0.06)]}
+
+
+@pytest.mark.parametrize("table, measured, result", [
+    (0.0, 0.0, True), (0.105, 0.1, True), (0.1051, 0.1, False), (0.0949, 0.1, False),
+    (-0.105, -0.1, True), (-0.1051, -0.1, False), (0.0, 0.00039, True), (0.0, 0.00041, False),
+    (0.0, -0.00041, False), (0.02, 0.01, False), (0.01, 0.02, False), (0.0, 0.01, False)],
+    ids=["both zero", "5 %", "just past 5 %", "just past below", "negative 5 %",
+         "negative just past", "floor", "just past the floor", "negative past the floor",
+         "twice", "half", "zeros"])
+def test_energy_agrees(table, measured, result):
+    assert arccheck.energy_agrees(table, measured) is result
+
+
+def buffer_energies(rise, fall):
+    # per-output shares of a rising and a falling edge of A at one point
+    return {(("A", "A_N"), "Y", "rise_power", 0): [rise],
+            (("A", "A_N"), "Y_N", "fall_power", 0): [rise],
+            (("A", "A_N"), "Y", "fall_power", 0): [fall],
+            (("A", "A_N"), "Y_N", "rise_power", 0): [fall]}
+
+
+@pytest.mark.parametrize("tables, failures", [
+    ((-0.032, 0.037), 0), ((0.0, 0.0), 8), ((-0.064, 0.074), 8), ((0.037, -0.032), 8),
+    ((-0.032 * 1.06, 0.037), 4)],
+    ids=["true", "zeros", "twice", "rise and fall swapped", "rise 6 % off"])
+def test_energy_failures_of_the_buffer(tables, failures):
+    found, compared = arccheck.energy_failures("mcml_buf_1", power_arcs(*tables),
+                                               buffer_energies(-0.032, 0.037), [(0, 0)], [0.01],
+                                               [0.5])
+    assert compared == 8 and len(found) == failures
+
+
+@pytest.mark.parametrize("edges", [(-0.02, -0.06), (-0.06, -0.02)], ids=["in order", "reversed"])
+def test_energy_failures_take_the_mean_of_the_side_states(edges):
+    # the table stands for the mean of the edges of every state of the other pair
+    energies = {(("A", "A_N"), "Y", "rise_power", 0): list(edges)}
+    arcs = power_arcs(-0.04, 0.0)
+    assert arccheck.energy_failures("mcml_xor2_1", arcs, energies, [(0, 0)], [0.01], [0.5]) \
+        == ([], 2)
+    for each in edges:
+        found, _ = arccheck.energy_failures("mcml_xor2_1", power_arcs(each, 0.0), energies,
+                                            [(0, 0)], [0.01], [0.5])
+        assert len(found) == 2
+
+
+def test_energy_failures_lack_a_table():
+    energies = {(("CLK",), "Q", "rise_power", 0): [0.01]}
+    with pytest.raises(arccheck.ArcError, match="no rise_power from CLK on Q"):
+        arccheck.energy_failures("mcml_dlat_1", power_arcs(0.01, 0.01), energies, [(0, 0)],
+                                 [0.01], [0.5])
+
+
+def test_edge_energy_with_no_switching_output():
+    with pytest.raises(arccheck.ArcError, match="no output switches"):
+        arccheck.edge_energy("here", ("A",), {}, {"energy0": 1.0, "static0": 1.0}, 0, 1.2, 1e-9,
+                             {})
+
+
+# ----------------------------------------------------------------------------------------------
+# the own leakage check
+# ----------------------------------------------------------------------------------------------
+XOR_STATES = {"!A & A_N & !B & B_N": 24484.0, "!A & A_N & B & !B_N": 24484.0,
+              "A & !A_N & !B & B_N": 24484.0, "A & !A_N & B & !B_N": 24484.0, "cell": 24484.0}
+
+
+def leakage_run(monkeypatch, tmp_path, stated, grounds, vdd_corner="typ_1p20V_25C"):
+    output = "".join(f"ground{k} = {amps:.9e}\n" for k, amps in enumerate(grounds))
+    monkeypatch.setattr(arccheck, "simulate", lambda text, folder: output)
+    ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VBP", "SLEEP_N", "VDD", "VSS"]
+    entry = {"levels": {p: ["vdd - 0.3", "vdd"] for p in ("A", "A_N", "B", "B_N")}}
+    return arccheck.leakage_failures("mcml_xor2_1", stated, entry, vdd_corner, [], ports,
+                                     ch.LOGIC["mcml_xor2_1"], tmp_path)
+
+
+@pytest.mark.parametrize("share, failures", [(1.0, 0), (1.00099, 0), (1.00101, 1), (0.99901, 0),
+                                             (0.99899, 1), (0.0, 2), (2.0, 2)],
+                         ids=["equal", "just inside", "just past", "low just inside",
+                              "low just past", "zero", "twice"])
+def test_leakage_failures_of_one_state(monkeypatch, tmp_path, share, failures):
+    # the third state's figure as a share of VDD times the VSS pin's current; the cell's figure
+    # is the states' mean and fails beside them once it is more than 0.1 % off
+    amps = 24484.0e-9 / 1.2
+    stated = dict(XOR_STATES)
+    stated["A & !A_N & !B & B_N"] = 24484.0 * share
+    stated["cell"] = sum(v for k, v in stated.items() if k != "cell") / 4
+    found, compared = leakage_run(monkeypatch, tmp_path, stated, [amps] * 4)
+    assert compared == 5 and len(found) == failures
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.002), (1.002, 1.0)], ids=["in order", "reversed"])
+def test_leakage_failures_tell_the_states_apart(monkeypatch, tmp_path, order):
+    # two states 0.2 % apart in ngspice, stated the same: one of them fails, in either order
+    amps = 24484.0e-9 / 1.2
+    found, _ = leakage_run(monkeypatch, tmp_path, XOR_STATES,
+                           [amps * order[0], amps * order[1], amps, amps])
+    wrong = "!A & A_N & !B & B_N" if order[0] > 1 else "!A & A_N & B & !B_N"
+    assert len(found) == 1 and f"when {wrong}:" in found[0]
+
+
+def test_leakage_failures_refuse_a_missing_state(monkeypatch, tmp_path):
+    stated = {k: v for k, v in XOR_STATES.items() if k != "A & !A_N & B & !B_N"}
+    with pytest.raises(arccheck.ArcError, match="no leakage_power when A & !A_N & B & !B_N"):
+        leakage_run(monkeypatch, tmp_path, stated, [2e-5] * 4)
+    stated = {k: v for k, v in XOR_STATES.items() if k != "cell"}
+    with pytest.raises(arccheck.ArcError, match="no cell_leakage_power"):
+        leakage_run(monkeypatch, tmp_path, stated, [24484.0e-9 / 1.2] * 4)
+
+
+def test_leakage_failures_refuse_a_missing_figure(monkeypatch, tmp_path):
+    with pytest.raises(CheckError, match="no value for ground3"):
+        leakage_run(monkeypatch, tmp_path, XOR_STATES, [2e-5] * 3)
+
+
+def test_leakage_deck_grounds_the_cell_alone():
+    text, names = arccheck.leakage_deck("mcml_buf_1", ["A", "A_N", "Y", "Y_N", "VBN", "VBP",
+                                                       "SLEEP_N", "VDD", "VSS"],
+                                        {"levels": LEVELS}, "slow_1p08V_125C", [], BUF)
+    lines = text.splitlines()
+    assert "xdut a a_n y y_n vbn vbp sleep_dut vdd_dut vss_dut mcml_buf_1" in lines
+    assert "vvss_dut vss_dut 0 0" in lines
+    assert names == ["ground0", "ground1"]
+    first = lines.index("op")
+    assert "alter @va[dc] = 0.780000" in lines[:first] and \
+        "alter @va_n[dc] = 1.080000" in lines[:first]
 
 
 # ----------------------------------------------------------------------------------------------
@@ -678,7 +876,7 @@ def test_clock_to_q_against_a_plain_deck(tmp_path, monkeypatch, new):
     start = {state[0]: nodes for state, _, nodes, _ in ops if state[1]}
     grid = ch.clock_run(cell, ports, entry, corner, netlists, tmp_path / "clock", LATCH, new,
                         start[not new])
-    point = ch.measure_clock_point(grid[0][0], LATCH, new, 1.2, 0.04, 2.5)
+    point = ch.measure_clock_point(grid[0][0], LATCH, new, 1.2, 0.04, 2.5, entry["levels"])
     found = point.delays[("CLK", "Q")]
 
     plain = opcheck.run(CLOCK_CASE, corner, [paths["mcml_bias"], paths[cell]], ["clk_to_q"],
@@ -722,15 +920,70 @@ def test_arccheck_compare_lacks_table():
                          {"delay_q0": 0.1, "slew_q0": 0.05}, "q0", 0, 0, 0, [0.04], [2.5])
 
 
-@pytest.mark.parametrize("total, table, failures", [
-    (24.0, 0.0, 0), (24.0 * 1.1 + 0.01, 0.0, 2), (24.0, 0.24, 0), (24.0, 0.2401, 1)],
-    ids=["tail", "tail just past 10 %", "edge at 1 %", "edge just past 1 %"])
-def test_arccheck_edge_energy(total, table, failures):
-    # 1.2 V times 20 uA times 1 ns is 24 fJ; the static part is the whole of it
-    window = 1e-9
-    arcs = {("CLK", "Q"): {"rise_power": ([0.04], [2.5], [[table / 2]])},
-            ("CLK", "Q_N"): {"fall_power": ([0.04], [2.5], [[table / 2]])}}
-    values = {"energy0": total, "static0": 24.0}
-    found = arccheck.edge_energy("mcml_dlat_1", "here", arcs, "CLK", {"Q": True, "Q_N": False},
-                                 values, 0, 0, 0, 1.2, window)
-    assert len(found) == failures
+
+
+# ----------------------------------------------------------------------------------------------
+# the own arc check of setup and hold at the points of a 'tool:' row
+# ----------------------------------------------------------------------------------------------
+STEP_NS = (ch.SEARCH_RANGE[1] - ch.SEARCH_RANGE[0]) / 2 ** ch.SEARCH_STEPS
+
+
+def hold_arcs(value):
+    grid = [[value] * 3 for _ in range(3)]
+    axes = list(ch.CONSTRAINT_SLEWS)
+    return {("CLK", "D", None, "hold_falling"): {"rise_constraint": (axes, axes, grid),
+                                                 "fall_constraint": (axes, axes, grid)}}
+
+
+@pytest.mark.parametrize("share, failures", [(1.0, 0), (1.06, 2), (0.94, 2)],
+                         ids=["the search's value", "6 % long", "6 % short"])
+def test_constraint_failures_at_a_tool_point(tmp_path, monkeypatch, share, failures):
+    # a hold of 0.1 ns, where 6 % (6 ps) exceeds the search's step of 2.3 ps
+    limit = 0.1
+    fake_runs(monkeypatch, limit)
+    found, compared = arccheck.constraint_failures(
+        "mcml_dlat_1", hold_arcs(limit * share), {"levels": LATCH_LEVELS}, "typ_1p20V_25C", [],
+        [], {True: [], False: []}, tmp_path, [("hold", 1, 0)])
+    assert compared == 2 and len(found) == failures
+
+
+def test_constraint_failures_one_step_either_side(tmp_path, monkeypatch):
+    # just inside the step passes; just past it fails as too long
+    limit = 0.1
+    fake_runs(monkeypatch, limit)
+    for extra, failures in ((0.99 * STEP_NS, 0), (1.01 * STEP_NS, 2)):
+        found, _ = arccheck.constraint_failures(
+            "mcml_dlat_1", hold_arcs(limit + extra), {"levels": LATCH_LEVELS}, "typ_1p20V_25C",
+            [], [], {True: [], False: []}, tmp_path / f"{extra}", [("hold", 1, 0)])
+        assert len(found) == failures
+
+
+def test_constraint_failures_lack_a_table(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, 0.1)
+    with pytest.raises(arccheck.ArcError, match="no setup_falling table of D"):
+        arccheck.constraint_failures("mcml_dlat_1", hold_arcs(0.1), {"levels": LATCH_LEVELS},
+                                     "typ_1p20V_25C", [], [], {True: [], False: []}, tmp_path,
+                                     [("setup", 1, 0)])
+
+
+def test_constraint_failures_garbled_trial(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, 0.1, lambda p: p.write_text(p.read_text().replace("e", "x", 5)))
+    with pytest.raises(CheckError, match="garbled line"):
+        arccheck.constraint_failures("mcml_dlat_1", hold_arcs(0.1), {"levels": LATCH_LEVELS},
+                                     "typ_1p20V_25C", [], [], {True: [], False: []}, tmp_path,
+                                     [("hold", 1, 0)])
+
+
+def test_tool_points_cover_the_constraint_rows_of_the_pending_list():
+    # every setup or hold item of a 'tool:' row has its grid point in the own check
+    rows = [line.split(None, 1) for line in (ROOT / "signoff/pending").read_text().splitlines()
+            if line.strip()]
+    named = set()
+    for key, reason in rows:
+        match = re.fullmatch(r"mcml:arcs:(\w+)/(\w+)/(setup|hold)/.*", key)
+        if match and reason.startswith("tool:"):
+            slews = re.search(r"slews CLK (\d+) ps, D (\d+) ps", reason)
+            assert slews, f"{key} quotes no slews"
+            clock, data = (ch.CONSTRAINT_SLEWS.index(int(x) / 1000) for x in slews.groups())
+            named.add((*match.groups(), data, clock))
+    assert named <= set(arccheck.TOOL_CONSTRAINTS)

@@ -33,8 +33,8 @@ def cell(name="mcml_buf_1"):
     return lib.Cell(name, 48.989, 24811.0, [("!A & A_N", 24811.0)], pins)
 
 
-def library(vdd=1.2, swing=0.3, slews=SLEWS, loads=LOADS, cells=None):
-    return lib.Library("mcml_typ_1p20V_25C", "typ", vdd, 25.0, swing, slews, loads,
+def library(vdd=1.2, slews=SLEWS, loads=LOADS, cells=None):
+    return lib.Library("mcml_typ_1p20V_25C", "typ", vdd, 25.0, slews, loads,
                        "tests/test_liberty.py", [cell()] if cells is None else cells)
 
 
@@ -42,27 +42,16 @@ def library(vdd=1.2, swing=0.3, slews=SLEWS, loads=LOADS, cells=None):
 # thresholds
 # ----------------------------------------------------------------------------------------------
 @pytest.mark.parametrize("vdd, share, expected", [
-    (1.2, 0.5, 87.5), (1.2, 0.2, 80.0), (1.2, 0.8, 95.0),
-    (1.08, 0.5, 86.111), (1.08, 0.2, 77.778), (1.08, 0.8, 94.444),
-    (1.2, 0.0, 75.0), (1.2, 1.0, 100.0),
-], ids=["typ mid", "typ low", "typ high", "slow mid", "slow low", "slow high", "bottom", "top"])
+    (1.2, 0.5, 50.0), (1.2, 0.2, 20.0), (1.2, 0.8, 80.0), (1.08, 0.5, 50.0),
+    (1.2, 1e-6, 1e-4), (1.2, 1 - 1e-6, 100 - 1e-4),
+], ids=["mid", "low", "high", "slow mid", "just above the bottom", "just below the top"])
 def test_threshold(vdd, share, expected):
-    assert library(vdd=vdd).threshold(share) == pytest.approx(expected, abs=1e-3)
+    # a share of each pin's own swing, whatever the supply
+    assert library(vdd=vdd).threshold(share) == pytest.approx(expected, abs=1e-6)
 
 
-@pytest.mark.parametrize("swing, fails", [(0.0, True), (-0.3, True), (1e-6, False),
-                                          (1.2, True), (1.2 - 1e-6, False), (math.nan, True)],
-                         ids=["zero", "negative", "just above zero", "VDD", "just below VDD",
-                              "nan"])
-def test_threshold_swing_limits(swing, fails):
-    if fails:
-        with pytest.raises(LibertyError, match="does not lie between 0 and VDD"):
-            library(swing=swing).threshold(0.5)
-    else:
-        assert 0 <= library(swing=swing).threshold(0.5) <= 100
-
-
-@pytest.mark.parametrize("share", [-0.01, 1.01], ids=["below", "above"])
+@pytest.mark.parametrize("share", [-0.01, 0.0, 1.0, 1.01, math.nan],
+                         ids=["below", "bottom", "top", "above", "nan"])
 def test_threshold_share_outside(share):
     with pytest.raises(LibertyError, match="lies outside 0 to 1"):
         library().threshold(share)
@@ -124,10 +113,10 @@ def test_written_thresholds(tmp_path):
     attributes = root.children("library")[0].attributes
     assert attributes["nom_voltage"] == "1.08"
     for edge in ("rise", "fall"):
-        assert attributes[f"input_threshold_pct_{edge}"] == "86.111"
-        assert attributes[f"output_threshold_pct_{edge}"] == "86.111"
-        assert attributes[f"slew_lower_threshold_pct_{edge}"] == "77.778"
-        assert attributes[f"slew_upper_threshold_pct_{edge}"] == "94.444"
+        assert attributes[f"input_threshold_pct_{edge}"] == "50"
+        assert attributes[f"output_threshold_pct_{edge}"] == "50"
+        assert attributes[f"slew_lower_threshold_pct_{edge}"] == "20"
+        assert attributes[f"slew_upper_threshold_pct_{edge}"] == "80"
 
 
 def with_table(kind, values):
@@ -469,3 +458,37 @@ def test_read_unknown_timing_type(tmp_path):
     (tmp_path / "latch.lib").write_text(text)
     with pytest.raises(LibertyError, match="timing type 'hold_sideways'"):
         lib.read_tables(tmp_path / "latch.lib")
+
+
+# ----------------------------------------------------------------------------------------------
+# leakage states
+# ----------------------------------------------------------------------------------------------
+LEAKAGE = ('library (a) {\n  cell (mcml_buf_1) {\n    cell_leakage_power : 24811;\n'
+           '    leakage_power () {\n      when : "!A & A_N";\n      value : 24800;\n    }\n'
+           '    leakage_power () {\n      when : "A & !A_N";\n      value : 24822;\n    }\n'
+           '  }\n}\n')
+
+
+def test_read_leakage(tmp_path):
+    path = tmp_path / "a.lib"
+    path.write_text(LEAKAGE)
+    assert lib.read_leakage(path) == \
+        {"mcml_buf_1": {"cell": 24811.0, "!A & A_N": 24800.0, "A & !A_N": 24822.0}}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("value : 24822", "value : 248x22", "garbled number"),
+    ("value : 24822", "value : 24822 1", "is not one number"),
+    ('when : "A & !A_N"', 'when : "!A & A_N"', "when !A & A_N twice"),
+    ('      when : "A & !A_N";\n', "", "without when or value"),
+], ids=["garbled", "two numbers", "state twice", "no when"])
+def test_read_leakage_refused(tmp_path, old, new, message):
+    path = tmp_path / "a.lib"
+    path.write_text(LEAKAGE.replace(old, new))
+    with pytest.raises(LibertyError, match=message):
+        lib.read_leakage(path)
+
+
+def test_read_leakage_missing_file(tmp_path):
+    with pytest.raises(LibertyError, match="is missing"):
+        lib.read_leakage(tmp_path / "none.lib")

@@ -2,6 +2,7 @@
 # test_verilog.py  specify delays of the cell models from Liberty
 # ----------------------------------------------------------------------------------------------
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -200,10 +201,14 @@ def test_main_missing_liberty(tmp_path, capsys):
 
 
 def test_main_garbled_liberty(tmp_path, capsys):
-    text = LIBERTY.read_text().replace("0.045139", "0.04x139")
-    (tmp_path / "typ.lib").write_text(text)
+    # the first number of the first table of mcml_buf_1, with an x in place of its third digit
+    text = LIBERTY.read_text()
+    start = text.index('"', text.index("values (", text.index("cell (mcml_buf_1)"))) + 1
+    first = re.match(r"[-0-9.e]+", text[start:]).group(0)
+    garbled = first[:3] + "x" + first[4:]
+    (tmp_path / "typ.lib").write_text(text[:start] + garbled + text[start + len(first):])
     run_failing(tmp_path, capsys, tmp_path / "typ.lib", [ROOT / "cells/mcml_buf_1/mcml_buf_1.v"],
-                "garbled number '0.04x139'")
+                f"garbled number '{garbled}'")
 
 
 def test_main_writes_nothing_when_a_later_model_fails(tmp_path, capsys):

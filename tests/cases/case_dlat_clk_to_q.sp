@@ -4,7 +4,8 @@
 * NEW (1 or 0), the data that the latch takes when CLK rises, and SENSE (rise or fall), the edge
 * of Q that follows. The latch closes on the other value at 0.3 ns, its data moves at 0.6 ns,
 * and CLK rises from 1.5 ns with a full ramp of 66.7 ps (40 ps from 20 % to 80 %). Both outputs
-* carry 2.5 fF.
+* carry 2.5 fF. Q is measured at the midpoint of its own levels, the held one at 1.5 ns and the
+* last one of the run.
 
 .lib {LIB} {CORNER}
 .lib {RES} {RES_CORNER}
@@ -37,7 +38,9 @@ cqn     q_n     0       2.5f
 .control
 tran 1p 4n 0 4p
 meas tran t_clk when v(clk)={VDD - 0.15} rise=1 from=1.4n
-meas tran t_q when v(q)={VDD - 0.15} {SENSE}=1 from=1.4n
+meas tran q_held find v(q) at=1.5n
+let q_mid = (q_held + v(q)[length(v(q)) - 1]) / 2
+meas tran t_q when v(q)=$&q_mid {SENSE}=1 from=1.4n
 let clk_to_q = t_q - t_clk
 print clk_to_q
 quit
