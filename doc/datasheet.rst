@@ -781,25 +781,27 @@ corner, and every transient starts from it through node sets. All 25 points of o
 run in one ngspice process with one thread and its own run folder.
 
 The inputs are ideal complementary ramps between VDD minus 0.3 V and VDD, aligned so that both
-pins of a pair cross their midpoint together, and each output is loaded by a capacitor. Delays
-are taken at 50 % of the 0.3 V swing, and slews from 20 % to 80 % of it, on each single-ended
-pin. Liberty states these thresholds as percentages of the corner's supply, as listed below.
+pins of a pair cross their midpoint together, and each output is loaded by a capacitor. Every
+threshold is a share of the pin's own swing, as listed below. An input's swing lies between its
+stated levels, and an output's between its settled level before the edge and its level at the end
+of the run, so an output whose swing is not exactly 0.3 V is still measured at its own midpoint.
+Liberty gives the shares in its threshold attributes, which then read as percentages of each pin's
+swing rather than of VDD. The arcs check of `signoff run` reads them in the same way for a pin with
+stated levels, so that it ramps both pins of a pair together over the same time as the
+characteriser.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - VDD
-     - Delay threshold
-     - Slew thresholds
-   * - typ_1p20V_25C (tt, 25 C)
-     - 1.20 V
-     - 87.5 %
-     - 80 % and 95 %
-   * - slow_1p08V_125C (ss, 125 C)
-     - 1.08 V
-     - 86.111 %
-     - 77.778 % and 94.444 %
+   * - Threshold
+     - Share of the pin's swing
+     - Liberty attributes
+   * - Delay, inputs and outputs
+     - 50 %
+     - input_threshold_pct and output_threshold_pct, rise and fall
+   * - Slew, lower and upper
+     - 20 % and 80 %
+     - slew_lower_threshold_pct and slew_upper_threshold_pct, rise and fall
 
 The tables are 5 by 5, with input slews of 10 ps, 40 ps, 80 ps, 160 ps and 320 ps and loads of
 0.5 fF, 1 fF, 2.5 fF, 5 fF and 10 fF on each output of the pair. In a cell of several input
@@ -809,14 +811,16 @@ output. Each point runs on for 2 ns after its input ramp, plus 0.3 ns for every 
 its outputs must then have moved by less than 0.5 mV in the last 0.3 ns. The pin capacitance of a data input is the charge
 that its source delivers over an edge, less its static part, divided by the swing, averaged over
 every point. The capacitance of a bias or sleep pin is taken from an ac analysis at 10 MHz about
-the awake operating point. The leakage is the static power drawn through the cell's own VDD and
+the awake operating point of the first input state, with the data inputs held at that state's
+levels. The leakage is the static power drawn through the cell's own VDD and
 SLEEP_N pins, which for a logic cell is VDD times its tail current. The energy of an edge is the
 charge drawn from the cell's VDD pin beyond its static current, times VDD. It is nearly zero and
-of either sign (-0.13 fJ to 0.06 fJ), and it is shared equally between the two outputs that
-switch together. The Verilog model's path delays are written by mcml/verilog.py from the typical
+of either sign (-0.13 fJ to 0.06 fJ for the data edges, down to -1.49 fJ for the latch's clock
+edge), and it is shared equally between the two outputs that switch together. The Verilog model's path delays are written by mcml/verilog.py from the typical
 Liberty file, at the entry for 40 ps and 2.5 fF, which lies near a fanout-1 edge.
 
-The pin figures of the two Liberty files are given below, from `make lib` on 2026-12-23.
+The pin figures of the two Liberty files are given below, from `python -m mcml.characterise`
+at each corner on 2026-12-23, the files that are committed.
 
 .. list-table::
    :header-rows: 1
@@ -828,23 +832,23 @@ The pin figures of the two Liberty files are given below, from `make lib` on 202
      - 2.590 fF, 2.341 fF
      - 2.534 fF, 2.284 fF
    * - mcml_buf_1 VBN, VBP, SLEEP_N
-     - 17.47 fF, 3.043 fF, 0.944 fF
-     - 16.76 fF, 2.888 fF, 0.971 fF
+     - 15.25 fF, 4.087 fF, 0.989 fF
+     - 14.55 fF, 3.649 fF, 1.010 fF
    * - mcml_buf_1 leakage
      - 24.81 uW
      - 21.02 uW
    * - mcml_buf_1 A to Y, rise and fall delay at 40 ps and 2.5 fF
-     - 41.7 ps, 53.7 ps
-     - 47.4 ps, 55.9 ps
+     - 39.5 ps, 57.9 ps
+     - 44.4 ps, 61.1 ps
    * - mcml_buf_1 Y, rise and fall slew at 40 ps and 2.5 fF
-     - 67.8 ps, 141.2 ps
-     - 76.7 ps, 137.1 ps
+     - 69.2 ps, 165.1 ps
+     - 77.2 ps, 162.2 ps
    * - mcml_xor2_1 A, A_N, B, B_N
      - 4.927 fF, 4.921 fF, 5.832 fF, 5.958 fF
      - 4.781 fF, 4.775 fF, 5.705 fF, 5.831 fF
    * - mcml_xor2_1 VBN, VBP, SLEEP_N
-     - 16.76 fF, 3.039 fF, 2.894 fF
-     - 16.02 fF, 2.927 fF, 2.919 fF
+     - 14.69 fF, 4.097 fF, 2.921 fF
+     - 14.03 fF, 3.659 fF, 2.942 fF
    * - mcml_xor2_1 leakage
      - 24.48 uW
      - 20.70 uW
@@ -855,29 +859,72 @@ The pin figures of the two Liberty files are given below, from `make lib` on 202
      - 71.95 uW
      - 61.08 uW
 
+Until 2026-12-23 the ac analysis of the bias and sleep pins left the data inputs floating. They
+settled near 0.64 V, the tail carried about 15 uA instead of 20 uA, and VBN read 17.47 fF and VBP
+3.043 fF for mcml_buf_1 at typ_1p20V_25C (review table, section 6, K5).
+
 Note that the falling edge of an output is about twice as slow as the rising one. As the output
 falls, the W 0.6 um load approaches saturation and its resistance rises, so the last part of the
 edge settles more slowly (the same cause as the mismatch sensitivity of section 4.7). Note also
 that the rise delay is negative at the slowest input slew and the lightest loads (down to
--30.7 ps at typ_1p20V_25C), because the output leaves its old level once the differential input
+-38.9 ps at typ_1p20V_25C), because the output leaves its old level once the differential input
 is within the pair's switching window, before the input reaches its midpoint.
 
 6.2 Agreement with ngspice
 --------------------------
 
-The arcs check of `signoff run` simulates the tables again. At both CI corners the delays,
-the slews at 10 ps and the input capacitances of mcml_buf_1 pass. Three kinds of item cannot be
-served by that check for an MCML cell, and each stands on the pending list as a 'tool:' row
-(section 6 of the design review table): it ramps the two pins of a pair three quarters of a ramp
-apart, which doubles the output slew at slow input edges, it counts the fixture's bias cell in
-the leakage, and it takes the load's C times VDD squared off the energy. `make check-arcs`
-(mcml/arccheck.py) stands in. It solves the operating points again, runs five points of every
-edge (the two ends and three inner points of the table's diagonal and anti-diagonal) with aligned
-ramps at the thresholds read back from the Liberty file, and measures them with ngspice's own
-measure statements. Every delay and slew must agree within 5 % or 2 ps. The supply energy of each
-point must lie within 10 % of VDD times IREF times the window, and the tables' energy of the edge
-within 1 % of that product of ngspice's integral less the static part. In `make test` on
-2026-12-22 all 90 comparisons agreed at each corner.
+The arcs check of `signoff run` simulates the tables again. With the thresholds given as shares
+of each pin's own swing it passed 393 of 416 items at both CI corners (`signoff run
+signoff/mcml.toml --only arcs` on 2026-12-23, with the committed files), against 286 of 369 with
+the earlier thresholds of 87.5 %, 80 % and 95 % of VDD. Every delay and slew item passes, the
+48 items at the sharpest bends of the tables of mcml_xor2_1 among them, and so do the pin
+capacitances and the setup items. Three kinds of item cannot be served by the check for an MCML
+cell, and each stands on the pending list as a 'tool:' row (section 6 of the design review
+table). The check counts the fixture's bias cell in the leakage (10 items). It takes C times VDD
+squared off the energy of each switching output (9 items). It also counts a glitch of a held
+latch output only beyond the output's stated levels, 100 mV from its held level, so it calls the
+hold tables of mcml_dlat_1 at slow_1p08V_125C, 10 ps of clock slew and 80 ps of data slew, too
+long (4 items).
+
+`make check-arcs` (mcml/arccheck.py) stands in for these items and compares the rest of the
+tables once more. The items and limits of the comparison are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Compared against
+     - Limit
+   * - Delay and slew of every arc
+     - ngspice's own measure statements at five points of every edge (the two ends and three
+       inner points of the table's diagonal and anti-diagonal), with aligned ramps at the
+       thresholds read back from the Liberty file, and each output measured on its own levels
+     - 5 % or 2 ps
+   * - Supply energy of each point
+     - VDD times IREF times the window
+     - 10 %
+   * - Every energy table at the five points
+     - The mean of ngspice's integrals of the supply current, less the static part, over the
+       edges that the entry stands for (each edge of every state of the other pairs), shared
+       between the outputs that switch
+     - 5 % or 0.0004 fJ
+   * - Every leakage_power state and the cell_leakage_power of every logic cell
+     - VDD times the current out of the cell's VSS pin, solved again with that pin on a source of
+       its own (the tail and the SG pull-down)
+     - 0.1 %
+   * - Hold of mcml_dlat_1 at slow_1p08V_125C, 80 ps of data slew and 10 ps of clock slew, D
+       rising and falling
+     - The characteriser's criterion in a new simulation at the table's value, and one search
+       step (2.34 ps) short of it
+     - passes at the value, fails short of it
+
+In `make check-arcs` on 2026-12-23 all 763 comparisons at typ_1p20V_25C and all 765 at
+slow_1p08V_125C agreed. The largest difference of an energy table from ngspice was 0.00020 fJ
+and 0.00015 fJ, and of a leakage figure 0.0014 % and 0.0020 %. At the five points the smallest
+energy entry is 0.0006 fJ (mcml_xor2_1 at typ_1p20V_25C), so a table of zeros or of twice the
+true values fails at every compared entry. The energy and leakage comparisons repeat the
+characteriser's own simulation with other measure code and another pin, so they catch a table
+that was written wrongly, not an error of the device models.
 
 6.3 Specification Figures of mcml_buf_1
 ---------------------------------------
@@ -971,12 +1018,14 @@ typ_1p20V_25C.
      - 24.81 uW and 21.02 uW (limit 15 %)
      - tests/test_characterise.py
    * - Energy
-     - VDD times IREF times the window, less the static part, which leaves nearly zero
-     - within 1 % of VDD times IREF times the window at all 10 checked points of each corner
+     - VDD times IREF times the window, less the static part, which leaves nearly zero; the
+       tables against ngspice's integral of the supply current
+     - supply energy within 10 % of VDD times IREF times the window at every checked point; the
+       tables within 0.00020 fJ of ngspice's integral (limit 5 % or 0.0004 fJ)
      - make check-arcs
    * - Delay and slew tables
      - ngspice's own measure statements on aligned ramps
-     - 80 of 80 within 5 % or 2 ps at each corner
+     - all within 5 % or 2 ps at each corner (section 6.2)
      - make check-arcs
    * - Current in sleep, at ff, 1.32 V, 125 C
      - The footer's off-state leakage, as below, 12.29 nA
@@ -1446,8 +1495,9 @@ of 50 % with a data-to-output delay within 10 % (or 2 ps) of that with the data 
 a hold time passes when both outputs stay on the old side and move at most 10 % of the swing more
 than with the data 0.8 ns late. Every latch point runs 3 ns after its last edge instead of a
 logic cell's 2 ns, because the falling output settles with a time constant of about 0.3 ns under
-the extra load of the two-finger hold devices. The figures below come from `make update-lib` on
-2026-12-23 on the extracted netlist, at 40 ps and 2.5 fF.
+the extra load of the two-finger hold devices. The delays are measured on each output's own
+levels (section 6.1). The figures below come from `python -m mcml.characterise` on 2026-12-23 on
+the extracted netlist, the committed files, at 40 ps and 2.5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -1456,11 +1506,11 @@ the extra load of the two-finger hold devices. The figures below come from `make
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - D to Q, rise and fall delay
-     - 107.2 ps, 190.2 ps
-     - 122.8 ps, 194.0 ps
+     - 106.5 ps, 192.3 ps
+     - 120.1 ps, 200.8 ps
    * - CLK to Q, rise and fall delay
-     - 143.5 ps, 265.7 ps
-     - 159.7 ps, 271.1 ps
+     - 138.1 ps, 268.4 ps
+     - 154.0 ps, 279.1 ps
    * - Setup of D, 10 ps data and clock slews
      - 160.2 ps
      - 160.2 ps

@@ -64,7 +64,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Serious
      - Section 6 drives the characterised cell with ideal complementary ramps between the stated levels and loads it with capacitors, with the levels and legal keys declared. Buffers drive and load the specification benches only.
      - Arcs check of the signoff run on mcml_buf_1 and mcml_xor2_1 at both CI corners.
-     - Partly. The characteriser drives mcml_buf_1 with aligned complementary ramps and loads it with capacitors, and the delays of its tables pass the arcs check at both CI corners. The check ramps the two pins of a pair apart (K1 in section 6), so its slew items stay on the pending list as a 'tool:' row, and make check-arcs compares delays and slews with ngspice on aligned ramps in their place. For mcml_xor2_1 the check also moves four B-arc delays by 6 % to 8 % through the same staggered ramps, and those items stand on the pending list beside the slew row. make check-arcs covers mcml_xor2_1 at both corners.
+     - Yes. The characteriser drives every cell with aligned complementary ramps and loads it with capacitors. Since the Liberty gives its thresholds as shares of each pin's own swing (K1 in section 6), the arcs check ramps both pins of a pair together, and every delay and slew item of the three logic cells passes it at both CI corners (signoff run --only arcs on 2026-12-23, 393 of 416 items). make check-arcs compares delays and slews at five points of every edge besides.
    * - 7
      - About 100 arcs at 25 points and two corners, with the setup and hold searches, come to some 9,000 transient runs. At 0.5 s to 2 s per run, including the start-up of the bias fixture, this takes 37 min to 147 min on two cores against a budget of 15 min.
      - Serious
@@ -100,7 +100,7 @@ first. Section numbers in the fix column refer to the architecture.
      - Moderate
      - Section 6 characterises the energy as it is. If the arcs check cannot compare it, a 'tool:' row in the pending list records what was seen, and a unit test of the project compares energy and leakage with the hand values.
      - Unit test of the energy figure against VDD times the tail current times the window.
-     - Yes. The arcs check gives -1.379 fJ where the tables hold 0.006 fJ, because it takes off the load's C times VDD squared (K3 in section 6), so its energy items stay on the pending list as a 'tool:' row. make check-arcs compares the supply energy of each checked point with VDD times IREF times the window (within 10 %) and the tables' energy of the edge with ngspice's integral less the static part (within 1 % of that product), and tests/test_characterise.py compares the leakage with VDD times the tail current.
+     - Yes. The arcs check gives -1.424 fJ where the tables hold 0.006 fJ for mcml_buf_1 at typ_1p20V_25C, because it takes off the load's C times VDD squared (K3 in section 6), so its energy items stay on the pending list as a 'tool:' row. make check-arcs compares the supply energy of each checked point with VDD times IREF times the window (within 10 %), and every energy table at five points with the mean of ngspice's integrals over the edges that the entry stands for (within 5 % or 0.0004 fJ), so a table of zeros or twice the true values fails. It compares every leakage state of every logic cell with VDD times the current of the cell's VSS pin within 0.1 %, and tests/test_characterise.py compares the leakage of mcml_buf_1 with VDD times IREF.
 
 3 Second review of the plan
 ===========================
@@ -388,10 +388,12 @@ was done about each.
 ==================================
 
 The first runs of the characteriser on mcml_buf_1 and of the arcs check of `signoff run` on its
-Liberty files, at typ_1p20V_25C and slow_1p08V_125C, brought up the cases below. The arcs check
-was read through the decks that it writes for each corner. Cases K1 to K3 concern the sign-off
-command, which the project does not change, so each stands on the pending list as a 'tool:' row
-with the project's own check in its place.
+Liberty files, at typ_1p20V_25C and slow_1p08V_125C, brought up cases K1 to K4. The arcs check
+was read through the decks that it writes for each corner and through its installed source.
+Case K6 came from the arcs check once K1 was mended, K5 from unit tests of the deck writers on
+fake cells, and K7 from deliberate bugs applied to copies of the characteriser and the own arc
+check. Cases K2, K3 and K6 concern the sign-off command, which the project does not change, so
+each stands on the pending list as a 'tool:' row with the project's own check in its place.
 
 .. list-table::
    :header-rows: 1
@@ -404,17 +406,19 @@ with the project's own check in its place.
      - Covering test or run
      - Exists yet
    * - K1
-     - The arcs check never ramps the two pins of a legal pair together. Its decks ramp A and A_N
-       one after the other, three quarters of the ramp time apart in either order, and it takes
-       the output slew of the slower order. An MCML output follows the difference of its inputs,
-       so at input slews of 40 ps to 160 ps the check reports output slews of 85 ps to 396 ps
-       against 60 ps to 130 ps for aligned ramps. Its delays pass, because it accepts any table
-       value between those of the two orders.
+     - The arcs check shapes an input's edge on the input's stated levels and places the
+       Liberty's thresholds on that edge as shares of it, while the Liberty gave its thresholds
+       as percentages of VDD (87.5 % for delay, 80 % and 95 % for slew at typ_1p20V_25C). Every
+       input ramp then lasted four times the characteriser's, and the rising pin of a pair crossed
+       its midpoint three quarters of a ramp before the falling one. The check reported output
+       slews of 85 ps to 396 ps against 60 ps to 130 ps, and four B-arc delays of mcml_xor2_1 6 %
+       to 8 % off.
      - Serious
-     - None in the project. The tables keep aligned complementary ramps, which is how a
-       differential driver moves a pair. The slew items are a 'tool:' row of the pending list.
-     - make check-arcs (mcml/arccheck.py), five grid points of every edge at both CI corners,
-       measured with ngspice's own measure statements, within 5 % or 2 ps
+     - The Liberty gives its thresholds as shares of each pin's own swing (50 %, 20 % and 80 %),
+       and the characteriser measures each output on its own settled levels as the check does.
+       The check then ramps both pins of a pair together over the characteriser's ramp, and
+       passes every delay and slew item (393 of 416 items against 286 of 369).
+     - signoff run, arcs check at both CI corners; make check-arcs; tests/test_decks.py
      - Yes
    * - K2
      - The arcs check takes the power of every source in its deck as the cell's leakage, and so
@@ -422,17 +426,23 @@ with the project's own check in its place.
        through the cell's own pins).
      - Moderate
      - None in the project. The Liberty leakage is the power drawn through the cell's VDD and
-       SLEEP_N pins, since one bias cell serves many logic cells.
-     - tests/test_characterise.py, leakage against VDD times IREF within 15 % at both corners
+       SLEEP_N pins, since one bias cell serves many logic cells. The stand-in once read only the
+       cell leakage of mcml_buf_1 and simulated nothing.
+     - make check-arcs, every leakage state and the cell figure of every logic cell against VDD
+       times the current of the cell's VSS pin, within 0.1 %; tests/test_characterise.py, the
+       leakage of mcml_buf_1 against VDD times IREF within 15 %
      - Yes
    * - K3
      - The arcs check takes the load's C times VDD squared off the supply energy for each
        output, as for a rail-to-rail output. An MCML output swings 0.3 V out of its constant tail
-       current, so the check's figure is negative (-1.379 fJ for 0.5 fF at typ_1p20V_25C).
+       current, so the check's figure is negative (-1.424 fJ for 0.5 fF at typ_1p20V_25C). The
+       stand-in's tolerance of 1 % of VDD times IREF times the window (0.54 fJ to 1.35 fJ) lay
+       above every table value, so a table of zeros or of twice the values passed it.
      - Moderate
-     - None in the project (finding 12).
-     - make check-arcs, energy of each checked edge against ngspice's integral and VDD times
-       IREF times the window
+     - None in the project (finding 12). The stand-in compares each table entry with the mean
+       of ngspice's integrals over the edges that it stands for, within 5 % or 0.0004 fJ.
+     - make check-arcs, every energy table at five points of every edge, and the supply energy
+       against VDD times IREF times the window
      - Yes
    * - K4
      - ngspice stops an ac analysis with "out of memory" when KLU solves a deck that holds the
@@ -443,6 +453,42 @@ with the project's own check in its place.
      - make lib, the bias cell's IREF and SLEEP_N capacitances in both Liberty files
      - Yes
 
+   * - K5
+     - The ac analysis of the bias and sleep pin capacitances left the data inputs floating. They
+       settled near 0.64 V, the tail of mcml_buf_1 carried about 15 uA, and VBN and VBP were
+       measured at 17.47 fF and 3.043 fF against 15.25 fF and 4.087 fF at the awake operating
+       point (typ_1p20V_25C).
+     - Moderate
+     - The deck holds the data inputs at the levels of the first input state.
+     - tests/test_decks.py, pin capacitance of a fake cell of known capacitances, and a deck
+       that must hold the state; the mutation pin_capacitance_floating_inputs
+     - Yes
+   * - K6
+     - The arcs check counts a glitch of a held latch output only beyond the output's stated
+       levels (VDD - 0.2 V for a 0, VDD - 0.1 V for a 1), 100 mV from the held level. At
+       slow_1p08V_125C, 10 ps of clock slew and 80 ps of data slew, D moving 20.38 ps before CLK
+       lifts the held low output by 104 mV, which the check counts as 1 % of its band, so it calls
+       the hold tables of 5.469 ps and 7.813 ps too long. The characteriser allows a held output
+       to move 10 % of the swing beyond its excursion with the data 0.8 ns late.
+     - Minor
+     - None in the project. A third of the swing lost on the held output would reach the next
+       stage, so the characteriser keeps its own criterion.
+     - make check-arcs at that grid point: the latch meets the characteriser's criterion at the
+       table's value and fails it one search step (2.34 ps) short of it
+     - Yes
+   * - K7
+     - No test reached several deck writers of the characteriser and the own arc check. A ramp
+       of half the stated slew in edge_run, D-to-Q arcs started from the state that their edge
+       ends in, a leakage without the SLEEP_N current, a changed pin_capacitance, changes to the
+       body of characterise() and a clock ramp of the wrong length in the own check's clock_deck
+       all passed the unit tests.
+     - Moderate
+     - tests/test_decks.py reads every written deck: the 20 % to 80 % time of each ramp against
+       the stated slew, the start state of each arc, the supplies whose current makes the
+       leakage (in ngspice on fake cells of known currents) and the latch's clock deck.
+     - tests/test_mutations.py applies eight deliberate bugs (tests/mutations) to copies, and
+       each fails a unit test
+     - Yes
 
 7 Review of the mcml_xor2_1 Sizing
 ==================================

@@ -45,9 +45,11 @@ the path delays of the Verilog models after a change to a cell or to the charact
 The characteriser (`python -m mcml.characterise`, run by `make lib`) simulates the netlists that
 `signoff extract` writes, with the kit's ngspice models, the fixture of each cell's sign-off
 entry, ideal complementary input ramps between the MCML levels and capacitor loads. It writes one
-Liberty file for each CI corner, typ_1p20V_25C and slow_1p08V_125C, with thresholds at 50 % of
-the 0.3 V swing for delay and 20 % to 80 % of it for slew. `make check-arcs` compares five points
-of every table with ngspice's own measures.
+Liberty file for each CI corner, typ_1p20V_25C and slow_1p08V_125C. Its thresholds are shares of
+each pin's own swing, 50 % for delay and 20 % to 80 % for slew, an input's swing lying between its
+stated levels and an output's between its settled levels before and after the edge. `make
+check-arcs` compares five points of every table, every leakage state and every energy table with
+ngspice's own measures.
 
 ## Sign-off
 
