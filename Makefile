@@ -20,7 +20,8 @@ MODELS   := $(CELLS:%=build/verilog/%.v)
 KITNETS  := $(KIT:%=build/extracted/%.spice)
 SPREAD   := build/spread/spread_typ_1p20V_25C.png
 SOURCES  := $(wildcard mcml/*.py)
-CHARACTERISER := mcml/characterise.py mcml/liberty.py mcml/measure.py mcml/opcheck.py
+CHARACTERISER := mcml/characterise.py mcml/constraints.py mcml/decks.py mcml/gates.py \
+                 mcml/liberty.py mcml/measure.py mcml/ngspice.py mcml/points.py
 
 .SECONDEXPANSION:
 .PHONY: all gds gds-fresh lef lib verilog spread venv test unit extract check-op check-arcs \
@@ -97,8 +98,8 @@ build/verilog/%.v: cells/$$*/$$*.v lib/mcml_typ_1p20V_25C.lib mcml/verilog.py mc
 spread: $(SPREAD)
 
 build/spread/spread_%.png: build/extracted/.done $(KITNETS) benches/spread/spread.sp \
-                           mcml/spread.py mcml/spreadplot.py mcml/measure.py mcml/opcheck.py \
-                           | $(VENV)/.done
+                           mcml/spread.py mcml/spreadplot.py mcml/measure.py mcml/ngspice.py \
+                           mcml/opcheck.py | $(VENV)/.done
 	$(PYTHON) -m mcml.spreadplot --corner $* --out $@
 
 update-lib: lib

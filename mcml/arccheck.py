@@ -7,9 +7,16 @@ import re
 import sys
 from pathlib import Path
 
-from . import characterise as ch
+from . import decks
 from . import liberty as lib
-from .opcheck import CORNERS, IREF, CheckError, parse, simulate
+from .characterise import CONFIG, EXTRACTED, read_config, subckt_ports
+from .constraints import SEARCH_RANGE, SEARCH_STEPS, read_trial, trial_passes
+from .decks import (CLOCK_EDGE, CLOCK_FALL, DATA_MOVE, FAST, MAX_POINTS, MAX_STEP, OPTIONS, SETTLE,
+                    SETTLE_LATCH, START, STEP, bench, clock_stop, header, latch_sources, level,
+                    pair_waves, pwl, static_run, stop_time)
+from .gates import (LATCHES, LOGIC, Edge, describe, edges, evaluate, pin_values, side_when, states,
+                    when_text)
+from .ngspice import CORNERS, IREF, ROOT, CheckError, parse, simulate
 
 SHARE    = 0.05              # the arcs check's tolerance, a share of the table value
 FLOOR    = 2e-3              # or 2 ps, in ns
@@ -57,7 +64,7 @@ def thresholds(path):
 
 def on_levels(entry, pin, vdd, share):
     # a share of the way up an input's stated levels, in volts
-    low, high = (ch.level(x, vdd) for x in entry["levels"][pin])
+    low, high = (level(x, vdd) for x in entry["levels"][pin])
     return low + share * (high - low)
 
 
@@ -77,20 +84,20 @@ def output_measures(pin, k, sense, shares, start, after=None):
 
 
 def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, slews, loads,
-         nodes, settle=ch.SETTLE):
+         nodes, settle=SETTLE):
     _, vdd, _ = CORNERS[corner]
     inputs = [p for pair in logic.pairs for p in pair]
-    before = ch.pin_values(logic, edge.before)
-    after = ch.pin_values(logic, edge.after)
-    lines = ch.header(corner, f"arc check of {cell}, {ch.describe(logic, edge)}")
-    lines += ch.bench(cell, ports, entry, corner, netlists)
+    before = pin_values(logic, edge.before)
+    after = pin_values(logic, edge.after)
+    lines = header(corner, f"arc check of {cell}, {describe(logic, edge)}")
+    lines += bench(cell, ports, entry, corner, netlists)
     for pin in inputs:
-        low, high = (ch.level(x, vdd) for x in entry["levels"][pin])
+        low, high = (level(x, vdd) for x in entry["levels"][pin])
         value = high if before[pin] else low
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {value:.6f} 1 {value:.6f})")
     for pin in logic.functions:
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
-    lines += nodes + [ch.OPTIONS, ".control", f"stop after {ch.MAX_POINTS}"]
+    lines += nodes + [OPTIONS, ".control", f"stop after {MAX_POINTS}"]
 
     # the ramp's full time is the slew over the share of the swing between the slew thresholds
     span = levels_v["high"] - levels_v["low"]
@@ -99,14 +106,14 @@ def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, sl
     for k, (i, j) in enumerate(points):
         full = slews[i] * 1e-9 / span
         for pin in switching:
-            low, high = (ch.level(x, vdd) for x in entry["levels"][pin])
+            low, high = (level(x, vdd) for x in entry["levels"][pin])
             first, second = (low, high) if after[pin] else (high, low)
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {first:.6f} {ch.START:.4e} {first:.6f}"
-                         f" {ch.START + full:.6e} {second:.6f} 1 {second:.6f} ]")
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {first:.6f} {START:.4e} {first:.6f}"
+                         f" {START + full:.6e} {second:.6f} 1 {second:.6f} ]")
         for pin in logic.functions:
             lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
-        stop = ch.stop_time(slews[i], loads[j], settle)
-        lines.append(f"tran {ch.STEP:.3e} {stop:.6e} 0 {ch.MAX_STEP:.3e}")
+        stop = stop_time(slews[i], loads[j], settle)
+        lines.append(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
         lines += [f"meas tran charge{k} integ i(vdd_dut) from=0 to={stop:.6e}",
                   f"meas tran still{k} find i(vdd_dut) at=0",
                   f"let energy{k} = -{vdd} * charge{k} * 1e15",
@@ -118,11 +125,11 @@ def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, sl
         lines.append(f"meas tran tin{k} when v({source.lower()})="
                      f"{on_levels(entry, source, vdd, levels_v['input']):.6f} {sense_in}=1")
         for pin in logic.functions:
-            was, becomes = (ch.evaluate(logic.functions[pin], v) for v in (before, after))
+            was, becomes = (evaluate(logic.functions[pin], v) for v in (before, after))
             if was == becomes:
                 continue
             p, sense = pin.lower(), ("rise" if becomes else "fall")
-            lines += output_measures(pin, k, sense, levels_v, ch.START)
+            lines += output_measures(pin, k, sense, levels_v, START)
             lines += [f"let delay_{p}{k} = (tout_{p}{k} - tin{k}) * 1e9",
                       f"let slew_{p}{k} = (tb_{p}{k} - ta_{p}{k}) * 1e9",
                       f"print delay_{p}{k} slew_{p}{k}"]
@@ -132,41 +139,41 @@ def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, sl
     return "\n".join(lines) + "\n", names
 
 
-def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, largest=None):
+def check(liberty_path, corner, work, config=CONFIG, extracted=EXTRACTED, largest=None):
     # every logic cell, every edge, at the five points; returns the lines of disagreement, and
     # the largest energy and leakage differences in `largest`
     liberty_path = Path(liberty_path)
     tables = lib.read_tables(liberty_path)
-    states = lib.read_leakage(liberty_path)
+    leakages = lib.read_leakage(liberty_path)
     levels_v = thresholds(liberty_path)
     slews = loads = None
-    cells, entries = ch.read_config(config)
+    cells, entries = read_config(config)
     netlists = [Path(extracted) / f"{c}.spice" for c in cells]
     failures, compared = [], 0
     for cell in cells:
-        if cell in ch.LATCHES:
+        if cell in LATCHES:
             if cell not in tables:
                 raise ArcError(f"{liberty_path.name} has no cell {cell}")
-            found, count = latch_failures(cell, tables[cell], states[cell], entries[cell], corner,
-                                          netlists, Path(work) / cell, levels_v, extracted,
-                                          largest)
+            found, count = latch_failures(cell, tables[cell], leakages[cell], entries[cell],
+                                          corner, netlists, Path(work) / cell, levels_v,
+                                          extracted, largest)
             failures += found
             compared += count
             continue
-        if cell not in ch.LOGIC:
+        if cell not in LOGIC:
             continue
         if cell not in tables:
             raise ArcError(f"{liberty_path.name} has no cell {cell}")
-        logic, entry = ch.LOGIC[cell], entries[cell]
-        ports = ch.subckt_ports(Path(extracted) / f"{cell}.spice", cell)
-        ops = ch.static_run(cell, ports, entry, corner, netlists, Path(work) / cell / "op", logic)
+        logic, entry = LOGIC[cell], entries[cell]
+        ports = subckt_ports(Path(extracted) / f"{cell}.spice", cell)
+        ops = static_run(cell, ports, entry, corner, netlists, Path(work) / cell / "op", logic)
         start = {state: nodes for state, _, nodes, _ in ops}
-        found, count = leakage_failures(cell, states[cell], entry, corner, netlists, ports, logic,
+        found, count = leakage_failures(cell, leakages[cell], entry, corner, netlists, ports, logic,
                                         Path(work) / cell / "leakage", largest)
         failures += found
         compared += count
         energies = {}
-        for number, edge in enumerate(ch.edges(logic)):
+        for number, edge in enumerate(edges(logic)):
             arcs = tables[cell]
             some = next(iter(t for t in arcs.values() if "cell_rise" in t), None)
             if some is None:
@@ -176,7 +183,7 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
                                levels_v, slews, loads, start[edge.before])
             output = simulate(text, Path(work) / cell / f"edge{number}")
             values = parse(output, names)
-            after = ch.pin_values(logic, edge.after)
+            after = pin_values(logic, edge.after)
             for k, (i, j) in enumerate(POINTS):
                 compared += 1
                 failures += edge_energies(cell, logic, edge, values, k, i, j, slews, loads,
@@ -185,9 +192,9 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
                     key = f"delay_{pin.lower()}{k}"
                     if key not in values:
                         continue
-                    becomes = ch.evaluate(logic.functions[pin], after)
+                    becomes = evaluate(logic.functions[pin], after)
                     side = {n: v for n, v in enumerate(edge.before) if n != edge.pair}
-                    when = ch.side_when(logic, side)
+                    when = side_when(logic, side)
                     for related in logic.pairs[edge.pair]:
                         arc = arcs.get((related, pin) if when is None else (related, pin, when))
                         if arc is None:
@@ -214,15 +221,15 @@ def check(liberty_path, corner, work, config=ch.CONFIG, extracted=ch.EXTRACTED, 
 
 
 def edge_energies(cell, logic, edge, values, k, i, j, slews, loads, vdd, energies,
-                  settle=ch.SETTLE, related=None):
+                  settle=SETTLE, related=None):
     # the supply's energy against the tail's, and each switching output's share of the edge
-    stop = ch.stop_time(slews[i], loads[j], settle)
-    where = f"{cell} {ch.describe(logic, edge)} at slew {slews[i] * 1e3:g} ps, load {loads[j]:g} fF"
-    before = ch.pin_values(logic, edge.before)
-    after = ch.pin_values(logic, edge.after)
+    stop = stop_time(slews[i], loads[j], settle)
+    where = f"{cell} {describe(logic, edge)} at slew {slews[i] * 1e3:g} ps, load {loads[j]:g} fF"
+    before = pin_values(logic, edge.before)
+    after = pin_values(logic, edge.after)
     changes = {}
     for pin, function in logic.functions.items():
-        was, becomes = ch.evaluate(function, before), ch.evaluate(function, after)
+        was, becomes = evaluate(function, before), evaluate(function, after)
         if was != becomes:
             changes[pin] = becomes
     return edge_energy(where, related or logic.pairs[edge.pair], changes, values, k, vdd, stop,
@@ -276,18 +283,18 @@ def energy_failures(cell, arcs, energies, points, slews, loads, largest=None):
 def leakage_deck(cell, ports, entry, corner, netlists, logic):
     # every static state's operating point, with the cell's VSS pin on a source of its own
     _, vdd, _ = CORNERS[corner]
-    lines = ch.header(corner, f"leakage check of {cell}")
-    lines += ch.bench(cell, ports, entry, corner, netlists, {"VSS": "vss_dut"})
+    lines = header(corner, f"leakage check of {cell}")
+    lines += bench(cell, ports, entry, corner, netlists, {"VSS": "vss_dut"})
     lines.append("vvss_dut vss_dut 0 0")
     inputs = [p for pair in logic.pairs for p in pair]
     for pin in inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
-    lines += [ch.OPTIONS, ".control", f"stop after {ch.MAX_POINTS}"]
+    lines += [OPTIONS, ".control", f"stop after {MAX_POINTS}"]
     names = []
-    for k, state in enumerate(ch.states(logic)):
-        values = ch.pin_values(logic, state)
+    for k, state in enumerate(states(logic)):
+        values = pin_values(logic, state)
         for pin in inputs:
-            low, high = (ch.level(x, vdd) for x in entry["levels"][pin])
+            low, high = (level(x, vdd) for x in entry["levels"][pin])
             lines.append(f"alter @v{pin.lower()}[dc] = {high if values[pin] else low:.6f}")
         lines += ["op", f"let ground{k} = i(vvss_dut)", f"print ground{k}"]
         names.append(f"ground{k}")
@@ -302,8 +309,8 @@ def leakage_failures(cell, stated, entry, corner, netlists, ports, logic, work, 
     text, names = leakage_deck(cell, ports, entry, corner, netlists, logic)
     values = parse(simulate(text, work), names)
     found, powers = [], []
-    for k, state in enumerate(ch.states(logic)):
-        when = ch.when_text(logic, state)
+    for k, state in enumerate(states(logic)):
+        when = when_text(logic, state)
         if when not in stated:
             raise ArcError(f"{cell} has no leakage_power when {when}")
         powers.append(vdd * values[f"ground{k}"] * 1e9)
@@ -328,39 +335,39 @@ def leakage_failures(cell, stated, entry, corner, netlists, ports, logic, work, 
 def clock_deck(cell, ports, entry, corner, netlists, latch, new, points, levels_v, slews, loads,
                nodes):
     # the characteriser's clock sequence, measured by ngspice: closed on the old data, the data
-    # moves, and CLK opens the latch again at ch.CLOCK_EDGE
+    # moves, and CLK opens the latch again at CLOCK_EDGE
     _, vdd, _ = CORNERS[corner]
     levels = entry["levels"]
-    lines = ch.header(corner, f"arc check of {cell}, {latch.clock[0]} rising with"
-                              f" {latch.data[0]}={int(new)}")
-    lines += ch.bench(cell, ports, entry, corner, netlists)
-    lines += ch.latch_sources(latch, levels, vdd, not new)
-    lines += nodes + [ch.OPTIONS, ".control", f"stop after {ch.MAX_POINTS}"]
-    fast = ch.FAST * 1e-9 / 0.6
-    data = ch.pair_waves(latch.data, levels, vdd, [(0.0, not new), (ch.DATA_MOVE, not new),
-                                                   (ch.DATA_MOVE + fast, new), (1.0, new)])
+    lines = header(corner, f"arc check of {cell}, {latch.clock[0]} rising with"
+                   f" {latch.data[0]}={int(new)}")
+    lines += bench(cell, ports, entry, corner, netlists)
+    lines += latch_sources(latch, levels, vdd, not new)
+    lines += nodes + [OPTIONS, ".control", f"stop after {MAX_POINTS}"]
+    fast = FAST * 1e-9 / 0.6
+    data = pair_waves(latch.data, levels, vdd, [(0.0, not new), (DATA_MOVE, not new),
+                                                (DATA_MOVE + fast, new), (1.0, new)])
     for pin, steps in data.items():
-        lines.append(f"alter @v{pin.lower()}[pwl] = {ch.pwl(steps)}")
+        lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(steps)}")
 
     # the ramp's full time is the slew over the share of the swing between the slew thresholds
     span = levels_v["high"] - levels_v["low"]
     names = []
-    edge = f"{ch.CLOCK_EDGE:.4e}"
+    edge = f"{CLOCK_EDGE:.4e}"
     for k, (i, j) in enumerate(points):
         full = slews[i] * 1e-9 / span
-        clock = ch.pair_waves(latch.clock, levels, vdd,
-                              [(0.0, True), (ch.CLOCK_FALL, True), (ch.CLOCK_FALL + fast, False),
-                               (ch.CLOCK_EDGE, False), (ch.CLOCK_EDGE + full, True), (1.0, True)])
+        clock = pair_waves(latch.clock, levels, vdd,
+                           [(0.0, True), (CLOCK_FALL, True), (CLOCK_FALL + fast, False),
+                            (CLOCK_EDGE, False), (CLOCK_EDGE + full, True), (1.0, True)])
         for pin, steps in clock.items():
-            lines.append(f"alter @v{pin.lower()}[pwl] = {ch.pwl(steps)}")
+            lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(steps)}")
         for pin in latch.outputs:
             lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
-        stop = ch.clock_stop(slews[i], loads[j])
-        lines.append(f"tran {ch.STEP:.3e} {stop:.6e} 0 {ch.MAX_STEP:.3e}")
+        stop = clock_stop(slews[i], loads[j])
+        lines.append(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
         lines += [f"meas tran charge{k} integ i(vdd_dut) from={edge} to={stop:.6e}",
                   f"meas tran still{k} find i(vdd_dut) at={edge}",
                   f"let energy{k} = -{vdd} * charge{k} * 1e15",
-                  f"let static{k} = -{vdd} * still{k} * {stop - ch.CLOCK_EDGE:.6e} * 1e15",
+                  f"let static{k} = -{vdd} * still{k} * {stop - CLOCK_EDGE:.6e} * 1e15",
                   f"print energy{k} static{k}",
                   f"meas tran tin{k} when v({latch.clock[0].lower()})="
                   f"{on_levels(entry, latch.clock[0], vdd, levels_v['input']):.6f}"
@@ -369,7 +376,7 @@ def clock_deck(cell, ports, entry, corner, netlists, latch, new, points, levels_
         for pin, follows in latch.outputs.items():
             becomes = new if follows else not new
             p, sense = pin.lower(), ("rise" if becomes else "fall")
-            lines += output_measures(pin, k, sense, levels_v, ch.CLOCK_EDGE, ch.CLOCK_EDGE)
+            lines += output_measures(pin, k, sense, levels_v, CLOCK_EDGE, CLOCK_EDGE)
             lines += [f"let delay_{p}{k} = (tout_{p}{k} - tin{k}) * 1e9",
                       f"let slew_{p}{k} = (tb_{p}{k} - ta_{p}{k}) * 1e9",
                       f"print delay_{p}{k} slew_{p}{k}"]
@@ -399,28 +406,28 @@ def compare(cell, related, pin, arc, becomes, values, key, k, i, j, slews, loads
 def latch_failures(cell, arcs, stated, entry, corner, netlists, work, levels_v, extracted,
                    largest=None):
     # the data edges while transparent and the clock's opening edge, at the five points
-    latch, logic = ch.LATCHES[cell], ch.LATCHES[cell].logic
+    latch, logic = LATCHES[cell], LATCHES[cell].logic
     _, vdd, _ = CORNERS[corner]
-    ports = ch.subckt_ports(Path(extracted) / f"{cell}.spice", cell)
+    ports = subckt_ports(Path(extracted) / f"{cell}.spice", cell)
     some = next(iter(t for t in arcs.values() if "cell_rise" in t), None)
     if some is None:
         raise ArcError(f"{cell} has no timing table")
     slews, loads = some["cell_rise"][0], some["cell_rise"][1]
-    ops = ch.static_run(cell, ports, entry, corner, netlists, Path(work) / "op", logic)
+    ops = static_run(cell, ports, entry, corner, netlists, Path(work) / "op", logic)
     start = {state[0]: nodes for state, _, nodes, _ in ops if state[1]}
     failures, compared = leakage_failures(cell, stated, entry, corner, netlists, ports, logic,
                                           Path(work) / "leakage", largest)
     energies = {}
 
     for rising in (True, False):
-        edge = ch.Edge(0, (not rising, True), rising)
+        edge = Edge(0, (not rising, True), rising)
         text, names = deck(cell, ports, entry, corner, netlists, logic, edge, POINTS, levels_v,
-                           slews, loads, start[not rising], ch.SETTLE_LATCH)
+                           slews, loads, start[not rising], SETTLE_LATCH)
         values = parse(simulate(text, Path(work) / f"data{int(rising)}"), names)
         for k, (i, j) in enumerate(POINTS):
             compared += 1
             failures += edge_energies(cell, logic, edge, values, k, i, j, slews, loads, vdd,
-                                      energies, ch.SETTLE_LATCH, latch.data[:1])
+                                      energies, SETTLE_LATCH, latch.data[:1])
             for pin, follows in latch.outputs.items():
                 becomes = rising if follows else not rising
                 for related in latch.data:
@@ -439,7 +446,7 @@ def latch_failures(cell, arcs, stated, entry, corner, netlists, work, levels_v, 
         changes = {pin: new if follows else not new for pin, follows in latch.outputs.items()}
         for k, (i, j) in enumerate(POINTS):
             compared += 1
-            window = ch.clock_stop(slews[i], loads[j]) - ch.CLOCK_EDGE
+            window = clock_stop(slews[i], loads[j]) - CLOCK_EDGE
             where = (f"{cell} {latch.clock[0]} rising with {latch.data[0]}={int(new)} at slew"
                      f" {slews[i] * 1e3:g} ps, load {loads[j]:g} fF")
             failures += edge_energy(where, latch.clock[:1], changes, values, k, vdd, window,
@@ -468,9 +475,9 @@ def constraint_failures(cell, arcs, entry, corner, netlists, ports, start, work,
     # the table's setup or hold simulated again at each (kind, data slew, clock slew index):
     # by the characteriser's criterion the latch passes at the table's value and fails one
     # search step short of it
-    latch = ch.LATCHES[cell]
+    latch = LATCHES[cell]
     _, vdd, _ = CORNERS[corner]
-    step = (ch.SEARCH_RANGE[1] - ch.SEARCH_RANGE[0]) / 2 ** ch.SEARCH_STEPS
+    step = (SEARCH_RANGE[1] - SEARCH_RANGE[0]) / 2 ** SEARCH_STEPS
     found, compared = [], 0
     for kind, i, j in points:
         arc = arcs.get((latch.clock[0], latch.data[0], None, f"{kind}_falling"))
@@ -485,13 +492,13 @@ def constraint_failures(cell, arcs, entry, corner, netlists, ports, start, work,
             folder = Path(work) / f"{kind}{int(new)}_{i}_{j}"
 
             def trial(offset, number):
-                path = ch.constraint_run(cell, ports, entry, corner, netlists,
-                                         folder / f"step{number}", latch, kind, new, data_slew,
-                                         clock_slew, offset, start[not new])
-                return ch.read_trial(path, latch, kind, new, vdd, offset, data_slew, clock_slew)
+                path = decks.constraint_run(cell, ports, entry, corner, netlists,
+                                            folder / f"step{number}", latch, kind, new, data_slew,
+                                            clock_slew, offset, start[not new])
+                return read_trial(path, latch, kind, new, vdd, offset, data_slew, clock_slew)
 
-            reference = trial(ch.SEARCH_RANGE[1], 0)
-            at, short = (ch.trial_passes(trial(offset, k), reference)
+            reference = trial(SEARCH_RANGE[1], 0)
+            at, short = (trial_passes(trial(offset, k), reference)
                          for k, offset in ((1, table), (2, table - step)))
             compared += 1
             where = (f"{cell} {kind} of {latch.data[0]}={int(new)} at data slew"
@@ -509,7 +516,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mcml.arccheck")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--liberty", required=True)
-    parser.add_argument("--work", default=str(ch.ROOT / "build/arccheck"))
+    parser.add_argument("--work", default=str(ROOT / "build/arccheck"))
     args = parser.parse_args(argv)
     largest = {}
     try:

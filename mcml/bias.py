@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from . import measure
-from .opcheck import CheckError
+from .ngspice import CheckError
 
 WAVES     = "bias_waves.txt"
 NAMES     = ("vbn1", "vbp1", "vbn64", "vbp64")

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .opcheck import CheckError
+from .ngspice import CheckError
 
 
 class LibertyError(CheckError):

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from .opcheck import CheckError
+from .ngspice import CheckError
 
 
 class MeasureError(CheckError):

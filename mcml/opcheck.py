@@ -3,31 +3,14 @@
 # ----------------------------------------------------------------------------------------------
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from . import bias as bench
 from . import schematic
+from .ngspice import CORNERS, IREF, MAX_POINTS, MODELS, ROOT, CheckError, parse, simulate
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice"
-
-CORNERS = {
-    "typ_1p20V_25C":   ("mos_tt", 1.20,  25),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
-    "slow_1p08V_m40C": ("mos_ss", 1.08, -40),
-    "typ_1p20V_m40C":  ("mos_tt", 1.20, -40),
-    "typ_1p20V_125C":  ("mos_tt", 1.20, 125),
-    "slow_1p08V_25C":  ("mos_ss", 1.08,  25),
-    "fast_1p32V_125C": ("mos_ff", 1.32, 125),
-    "fast_1p32V_m40C": ("mos_ff", 1.32, -40),
-}
-
-IREF         = 20e-6
 TAIL_TOL     = 0.20        # tail against IREF
 SWING_TOL    = 0.25        # swing against the load's drop at the cell's tail
 TARGET_TOL   = 0.15        # swing against IREF times the reference resistance
@@ -46,18 +29,12 @@ HOLD_LEAST   = 0.250       # least swing of a closed latch, the specification's 
 WAKE_CELLS   = 64
 LOOP_POINTS  = 2.0         # overshoot against the margin's, in percentage points
 LOOP_SHARE   = 0.35        # and as a share of the predicted overshoot
-MAX_POINTS   = 100000      # time or sweep points of one analysis
 RES_CORNERS  = ("res_typ", "res_bcs", "res_wcs")
 SWING_LIMITS = (0.250, 0.400)  # the specification's swing
-LINE         = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 PLACEHOLDER  = re.compile(r"\{[^}]*\}")
 BUFFER       = ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"
 BIAS         = ROOT / "cells/mcml_bias/mcml_bias.spice"
 SMALL        = 3                             # the compensation is cut to a third of its length
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 # ----------------------------------------------------------------------------------------------
@@ -96,54 +73,6 @@ def deck(template, corner, netlists, values=None, max_points=MAX_POINTS, res="re
     for i in reversed(starts):
         lines.insert(i + 1, f"stop after {max_points}")
     return "\n".join(lines) + "\n"
-
-
-def parse(output, names):
-    values = {}
-    for line in output.splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise CheckError(f"ngspice printed no value for {', '.join(missing)}")
-    return values
-
-
-def simulate(text, rundir, max_points=MAX_POINTS, seed=None):
-    # one ngspice process on one thread in its own folder; any error or interruption fails
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CheckError("ngspice is not on PATH")
-    (rundir / "deck.sp").write_text(text)
-
-    # ngspice starts two threads unless num_threads is set before the circuit is read
-    init = (MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n"
-    if seed is not None:
-        init += f"set rndseed={seed}\n"
-    (rundir / ".spiceinit").write_text(init)
-
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=rundir, env=env,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (rundir / "ngspice.txt").write_text(output)
-    text = output.lower()
-    if "simulation interrupted" in text:
-        raise CheckError(f"ngspice stopped after {max_points} points of one analysis in {rundir}")
-    if "error: measure" in text:
-        raise CheckError(f"a measure found no crossing in {rundir}")
-    if result.returncode != 0:
-        raise CheckError(f"ngspice ended with exit status {result.returncode} in {rundir}")
-    if "error" in text:
-        first = next(line for line in output.splitlines() if "error" in line.lower())
-        raise CheckError(f"ngspice reported an error in {rundir}: {first.strip()}")
-    return result.stdout
 
 
 def run(template, corner, netlists, names, rundir, values=None, max_points=MAX_POINTS,
@@ -429,7 +358,6 @@ def small_compensation(text, factor=SMALL):
 def measure_loop(corner, netlists, rundir):
     # phase margin from the opened loop and VBP overshoot after an IREF step, at the drawn
     # compensation and at an eighth of it
-    from . import bias as bench
     rundir = Path(rundir)
     bias_netlist, others = Path(netlists[0]), [Path(n) for n in netlists[1:]]
     text = bias_netlist.read_text()

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import measure, opcheck
 from .benches import STATES, settled, worst
 from .measure import MeasureError
-from .opcheck import ROOT, CheckError
+from .ngspice import ROOT, CheckError
 
 DECK        = ROOT / "benches/sleep/sleep.sp"
 WAVES       = "sleep_waves.txt"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import measure, opcheck
 from .measure import MeasureError
-from .opcheck import CheckError
+from .ngspice import CheckError
 
 ROOT      = Path(__file__).resolve().parent.parent
 DECK      = ROOT / "benches/spread/spread.sp"

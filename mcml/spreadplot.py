@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import spread  # noqa: E402
-from .opcheck import CheckError  # noqa: E402
+from .ngspice import CheckError  # noqa: E402
 
 ROOT   = Path(__file__).resolve().parent.parent
 PANELS = (("mcml_xor2_1", "MCML mcml_xor2_1", "tab:blue"),

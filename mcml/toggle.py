@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import benches, measure
 from .measure import MeasureError
-from .opcheck import CheckError
+from .ngspice import CheckError
 
 # each cell's toggling pair at its driver's ideal inputs, its outputs those of the swing bench;
 # the latch toggles D with CLK held high

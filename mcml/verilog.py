@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import liberty as lib
-from .opcheck import CheckError
+from .ngspice import CheckError
 
 SLEW = 0.04                  # ns, the table entry nearest a fanout-1 edge
 LOAD = 2.5                   # fF

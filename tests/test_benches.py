@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mcml import benches, measure, opcheck, schematic
+from mcml import benches, measure, ngspice, opcheck, schematic
 from mcml.measure import MeasureError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -637,7 +637,7 @@ EXTRACTED  = [ROOT / "build/extracted/mcml_bias.spice", ROOT / "build/extracted/
 # judge, so their schematics serve
 PASSENGERS = [ROOT / "cells/mcml_xor2_1/mcml_xor2_1.spice",
               ROOT / "cells/mcml_dlat_1/mcml_dlat_1.spice",
-              opcheck.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+              ngspice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
 SWING_TOL  = 0.15          # swing against the tail times one load's resistance
 DELAY_TOL  = 0.35          # delay against 0.69 R C
 

@@ -7,14 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from mcml import arccheck
+from mcml import arccheck, constraints, decks, gates, points
 from mcml import characterise as ch
 from mcml import liberty as lib
-from mcml.opcheck import IREF, CheckError
+from mcml.ngspice import IREF, CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
-BUF = ch.LOGIC["mcml_buf_1"]
-XOR = ch.Logic(pairs=(("A", "A_N"), ("B", "B_N")), functions={"Y": "A ^ B", "Y_N": "!(A ^ B)"})
+BUF = gates.LOGIC["mcml_buf_1"]
+XOR = gates.Logic(pairs=(("A", "A_N"), ("B", "B_N")), functions={"Y": "A ^ B", "Y_N": "!(A ^ B)"})
 LEVELS = {p: ["vdd - 0.3", "vdd"] for p in ("A", "A_N", "Y", "Y_N")}
 
 
@@ -31,7 +31,7 @@ LEVELS = {p: ["vdd - 0.3", "vdd"] for p in ("A", "A_N", "Y", "Y_N")}
     ("A_N", {"A_N": False}, False),
 ])
 def test_evaluate(function, values, result):
-    assert ch.evaluate(function, values) is result
+    assert gates.evaluate(function, values) is result
 
 
 @pytest.mark.parametrize("function, message", [
@@ -41,14 +41,14 @@ def test_evaluate(function, values, result):
     ("__import__", "pin '__import__'"),
 ])
 def test_evaluate_refuses(function, message):
-    with pytest.raises(ch.CharacteriseError, match=message):
-        ch.evaluate(function, {"A": True})
+    with pytest.raises(gates.CharacteriseError, match=message):
+        gates.evaluate(function, {"A": True})
 
 
 def test_edges_of_one_and_two_pairs():
-    assert [(e.pair, e.before, e.rising) for e in ch.edges(BUF)] == \
+    assert [(e.pair, e.before, e.rising) for e in gates.edges(BUF)] == \
         [(0, (False,), True), (0, (True,), False)]
-    xor = ch.edges(XOR)
+    xor = gates.edges(XOR)
     assert len(xor) == 8
     assert all(e.after[e.pair] != e.before[e.pair] for e in xor)
     assert all(e.after[1 - e.pair] == e.before[1 - e.pair] for e in xor)
@@ -58,21 +58,21 @@ def fake_grids(logic, work, base):
     # one 1 by 1 grid for each edge: delay base + 0.001 k, slew twice that
     grids = []
     for k, edge in enumerate(work):
-        before, after = ch.pin_values(logic, edge.before), ch.pin_values(logic, edge.after)
+        before, after = gates.pin_values(logic, edge.before), gates.pin_values(logic, edge.after)
         delays, slews = {}, {}
         for pin, function in logic.functions.items():
-            if ch.evaluate(function, before) != ch.evaluate(function, after):
+            if gates.evaluate(function, before) != gates.evaluate(function, after):
                 slews[pin] = 2 * (base + 0.001 * k)
                 for source in logic.pairs[edge.pair]:
                     delays[(source, pin)] = base + 0.001 * k
-        grids.append([[ch.Point(delays, slews, 0.0, {})]])
+        grids.append([[points.Point(delays, slews, 0.0, {})]])
     return grids
 
 
 def test_sides():
-    assert ch.sides(BUF, 0) == [{}]
-    assert ch.sides(XOR, 0) == [{1: False}, {1: True}]
-    assert ch.sides(XOR, 1) == [{0: False}, {0: True}]
+    assert gates.sides(BUF, 0) == [{}]
+    assert gates.sides(XOR, 0) == [{1: False}, {1: True}]
+    assert gates.sides(XOR, 1) == [{0: False}, {0: True}]
 
 
 @pytest.mark.parametrize("related, pin, side, sense, when", [
@@ -81,8 +81,8 @@ def test_sides():
     ("A", "Y_N", {}, "negative_unate", None),
 ])
 def test_side_arc_of_the_buffer(related, pin, side, sense, when):
-    work = ch.edges(BUF)
-    arc = ch.side_arc(BUF, work, fake_grids(BUF, work, 0.05), related, pin, 0, side)
+    work = gates.edges(BUF)
+    arc = points.side_arc(BUF, work, fake_grids(BUF, work, 0.05), related, pin, 0, side)
     assert (arc.sense, arc.when) == (sense, when)
 
 
@@ -94,17 +94,17 @@ def test_side_arc_of_the_buffer(related, pin, side, sense, when):
     ("B_N", "Y_N", 1, {0: False}, "positive_unate", "!A & A_N"),
 ])
 def test_side_arc_of_the_xor(related, pin, pair, side, sense, when):
-    work = ch.edges(XOR)
-    arc = ch.side_arc(XOR, work, fake_grids(XOR, work, 0.05), related, pin, pair, side)
+    work = gates.edges(XOR)
+    arc = points.side_arc(XOR, work, fake_grids(XOR, work, 0.05), related, pin, pair, side)
     assert (arc.sense, arc.when) == (sense, when)
 
 
 def test_side_arc_takes_its_own_edges():
     # rise and fall come from the two edges of that side state, not from the other side
-    work = ch.edges(XOR)
+    work = gates.edges(XOR)
     grids = fake_grids(XOR, work, 0.05)
-    low = ch.side_arc(XOR, work, grids, "A", "Y", 0, {1: False})
-    high = ch.side_arc(XOR, work, grids, "A", "Y", 0, {1: True})
+    low = points.side_arc(XOR, work, grids, "A", "Y", 0, {1: False})
+    high = points.side_arc(XOR, work, grids, "A", "Y", 0, {1: True})
     index = {(e.pair, e.before): k for k, e in enumerate(work)}
     assert low.tables["cell_rise"][0][0] == pytest.approx(0.05 + 0.001 * index[(0, (False, False))])
     assert low.tables["cell_fall"][0][0] == pytest.approx(0.05 + 0.001 * index[(0, (True, False))])
@@ -113,14 +113,15 @@ def test_side_arc_takes_its_own_edges():
 
 
 def test_side_arc_of_an_unrelated_pin():
-    logic = ch.Logic(pairs=(("A", "A_N"), ("B", "B_N")), functions={"Y": "A"})
-    work = ch.edges(logic)
-    assert ch.side_arc(logic, work, fake_grids(logic, work, 0.05), "B", "Y", 1, {0: True}) is None
+    logic = gates.Logic(pairs=(("A", "A_N"), ("B", "B_N")), functions={"Y": "A"})
+    work = gates.edges(logic)
+    grids = fake_grids(logic, work, 0.05)
+    assert points.side_arc(logic, work, grids, "B", "Y", 1, {0: True}) is None
 
 
 def test_when_text():
-    assert ch.when_text(BUF, (True,)) == "A & !A_N"
-    assert ch.when_text(XOR, (False, True)) == "!A & A_N & B & !B_N"
+    assert gates.when_text(BUF, (True,)) == "A & !A_N"
+    assert gates.when_text(XOR, (False, True)) == "!A & A_N & B & !B_N"
 
 
 # ----------------------------------------------------------------------------------------------
@@ -130,17 +131,17 @@ def test_worst_takes_each_entry_in_either_order():
     low = [[1.0, 5.0], [3.0, 2.0]]
     high = [[2.0, 4.0], [3.5, 1.0]]
     expected = [[2.0, 5.0], [3.5, 2.0]]
-    assert ch.worst([low, high]) == expected
-    assert ch.worst([high, low]) == expected
+    assert points.worst([low, high]) == expected
+    assert points.worst([high, low]) == expected
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(ch.CharacteriseError, match="no table"):
-        ch.worst([])
+    with pytest.raises(gates.CharacteriseError, match="no table"):
+        points.worst([])
 
 
 def test_mean_table():
-    assert ch.mean_table([[[1.0, -2.0]], [[3.0, 2.0]]]) == [[2.0, 0.0]]
+    assert points.mean_table([[[1.0, -2.0]], [[3.0, 2.0]]]) == [[2.0, 0.0]]
 
 
 # ----------------------------------------------------------------------------------------------
@@ -149,31 +150,31 @@ def test_mean_table():
 @pytest.mark.parametrize("text, value", [("vdd", 1.2), ("vdd - 0.3", 0.9), ("vdd-0.25", 0.95),
                                          ("0.7", 0.7), (0.5, 0.5)])
 def test_level(text, value):
-    assert ch.level(text, 1.2) == pytest.approx(value)
+    assert decks.level(text, 1.2) == pytest.approx(value)
 
 
 def test_level_garbled():
-    with pytest.raises(ch.CharacteriseError, match="cannot read level"):
-        ch.level("vdd * 2", 1.2)
+    with pytest.raises(gates.CharacteriseError, match="cannot read level"):
+        decks.level("vdd * 2", 1.2)
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_ramp_slew_is_its_20_to_80_percent_time(rising):
-    points = ch.ramp(0.9, 1.2, rising, 40e-12)
+    points = decks.ramp(0.9, 1.2, rising, 40e-12)
     (t0, v0), (t1, v1) = points[1], points[2]
     at = [t0 + (t1 - t0) * s for s in (0.2, 0.8)]
     assert at[1] - at[0] == pytest.approx(40e-12)
     assert (v0, v1) == ((0.9, 1.2) if rising else (1.2, 0.9))
-    assert t0 == ch.START
+    assert t0 == decks.START
 
 
 def test_subckt_ports(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* x\n.subckt other P Q\n.ends\n.subckt cell A Y VDD VSS\n.ends\n")
     assert ch.subckt_ports(netlist, "cell") == ["A", "Y", "VDD", "VSS"]
-    with pytest.raises(ch.CharacteriseError, match="no subcircuit missing"):
+    with pytest.raises(gates.CharacteriseError, match="no subcircuit missing"):
         ch.subckt_ports(netlist, "missing")
-    with pytest.raises(ch.CharacteriseError, match="make extract"):
+    with pytest.raises(gates.CharacteriseError, match="make extract"):
         ch.subckt_ports(tmp_path / "none.spice", "cell")
 
 
@@ -181,9 +182,9 @@ def test_cell_area(tmp_path):
     (tmp_path / "cell.lef").write_text("MACRO cell\n  SIZE 12.960 BY 3.780 ;\nEND cell\n")
     assert ch.cell_area("cell", tmp_path) == pytest.approx(48.9888)
     (tmp_path / "bare.lef").write_text("MACRO bare\nEND bare\n")
-    with pytest.raises(ch.CharacteriseError, match="no SIZE"):
+    with pytest.raises(gates.CharacteriseError, match="no SIZE"):
         ch.cell_area("bare", tmp_path)
-    with pytest.raises(ch.CharacteriseError, match="missing"):
+    with pytest.raises(gates.CharacteriseError, match="missing"):
         ch.cell_area("none", tmp_path)
 
 
@@ -193,21 +194,21 @@ def test_read_config(tmp_path):
     cells, entries = ch.read_config(config)
     assert cells == ["a", "b"] and entries["a"]["legal"] == "x"
     config.write_text('[library]\ncells = []\n')
-    with pytest.raises(ch.CharacteriseError, match="names no library cells"):
+    with pytest.raises(gates.CharacteriseError, match="names no library cells"):
         ch.read_config(config)
-    with pytest.raises(ch.CharacteriseError, match="is missing"):
+    with pytest.raises(gates.CharacteriseError, match="is missing"):
         ch.read_config(tmp_path / "none.toml")
 
 
 def test_nodesets(tmp_path):
     path = tmp_path / "op.nodes"
     path.write_text("* Recorded at simulation time: 0\n.ic v(xdut.cs) = 0.5\n.ic v(y) = 1.1\n")
-    assert ch.nodesets(path) == [".nodeset v(xdut.cs) = 0.5", ".nodeset v(y) = 1.1"]
+    assert decks.nodesets(path) == [".nodeset v(xdut.cs) = 0.5", ".nodeset v(y) = 1.1"]
     path.write_text("* nothing\n")
-    with pytest.raises(ch.CharacteriseError, match="holds no node voltage"):
-        ch.nodesets(path)
-    with pytest.raises(ch.CharacteriseError, match="wrote no node voltages"):
-        ch.nodesets(tmp_path / "none.nodes")
+    with pytest.raises(gates.CharacteriseError, match="holds no node voltage"):
+        decks.nodesets(path)
+    with pytest.raises(gates.CharacteriseError, match="wrote no node voltages"):
+        decks.nodesets(tmp_path / "none.nodes")
 
 
 # ----------------------------------------------------------------------------------------------
@@ -221,7 +222,7 @@ STATIC, BUMP = 20e-6, 1e-18           # supply current and the charge of its bum
 
 def output(t, rising, delay=DELAY, tau=TAU, swing=0.3):
     # an RC edge between VDD - swing and VDD that starts `delay` after the input's midpoint
-    start = ch.START + FULL / 2 + delay - tau * math.log(2)
+    start = decks.START + FULL / 2 + delay - tau * math.log(2)
     low, high = VDD - swing, VDD
     if t <= start:
         return low if rising else high
@@ -232,19 +233,19 @@ def output(t, rising, delay=DELAY, tau=TAU, swing=0.3):
 def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False, tau=TAU, drift=0.0,
                 swing=0.3):
     # drift: volts added to Y over the last TAIL of the run, in a straight line
-    stop = stop if stop is not None else ch.stop_time(SLEW, LOAD)
+    stop = stop if stop is not None else decks.stop_time(SLEW, LOAD)
     rows = []
     steps = int(round(stop / 1e-12))
     for n in range(steps + 1):
         t = n * 1e-12
-        share = min(max((t - ch.START) / FULL, 0.0), 1.0)
+        share = min(max((t - decks.START) / FULL, 0.0), 1.0)
         a = VDD - 0.3 + 0.3 * (share if rising else 1 - share)
         a_n = 2 * VDD - 0.3 - a
         y = output(t, rising, delay, tau, swing) + (10e-3 * t / stop if unsettled else 0.0)
-        y += drift * min(max((t - stop + ch.TAIL) / ch.TAIL, 0.0), 1.0)
+        y += drift * min(max((t - stop + decks.TAIL) / decks.TAIL, 0.0), 1.0)
         y_n = 2 * VDD - swing - y
         idd = -(STATIC + (BUMP / 10e-12 if 200e-12 <= t < 210e-12 else 0.0))
-        ia = -2.5e-15 * 0.3 / FULL if ch.START <= t < ch.START + FULL else 0.0
+        ia = -2.5e-15 * 0.3 / FULL if decks.START <= t < decks.START + FULL else 0.0
         values = [a, a_n, y, y_n, idd, ia if rising else -ia, -ia if rising else ia]
         rows.append(" ".join(f"{t:.6e} {v:.9e}" for v in values))
     path.write_text("\n".join(rows) + "\n")
@@ -254,8 +255,8 @@ def write_point(path, rising=True, delay=DELAY, stop=None, unsettled=False, tau=
 def test_measure_point(tmp_path, rising):
     path = tmp_path / "point.txt"
     write_point(path, rising)
-    edge = ch.Edge(0, (not rising,), rising)
-    point = ch.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
+    edge = gates.Edge(0, (not rising,), rising)
+    point = points.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
     for source in ("A", "A_N"):
         assert point.delays[(source, "Y")] == pytest.approx(DELAY * 1e9, abs=2e-4)
         assert point.delays[(source, "Y_N")] == pytest.approx(DELAY * 1e9, abs=2e-4)
@@ -269,74 +270,74 @@ def test_measure_point_delay_is_not_swapped(tmp_path):
     short, long = tmp_path / "short.txt", tmp_path / "long.txt"
     write_point(short, delay=20e-12)
     write_point(long, delay=60e-12)
-    edge = ch.Edge(0, (False,), True)
-    assert ch.measure_point(short, BUF, edge, VDD, SLEW, LOAD, LEVELS).delays[("A", "Y")] < \
-        ch.measure_point(long, BUF, edge, VDD, SLEW, LOAD, LEVELS).delays[("A", "Y")]
+    edge = gates.Edge(0, (False,), True)
+    assert points.measure_point(short, BUF, edge, VDD, SLEW, LOAD, LEVELS).delays[("A", "Y")] < \
+        points.measure_point(long, BUF, edge, VDD, SLEW, LOAD, LEVELS).delays[("A", "Y")]
 
 
 def test_measure_point_unsettled(tmp_path):
     path = tmp_path / "point.txt"
     write_point(path, unsettled=True)
-    with pytest.raises(ch.CharacteriseError, match="has not settled"):
-        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
+    with pytest.raises(gates.CharacteriseError, match="has not settled"):
+        points.measure_point(path, BUF, gates.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
 
 
 @pytest.mark.parametrize("drift, settles", [
-    (0.98 * ch.QUIET, True), (1.02 * ch.QUIET, False),
-    (-0.98 * ch.QUIET, True), (-1.02 * ch.QUIET, False),
+    (0.98 * decks.QUIET, True), (1.02 * decks.QUIET, False),
+    (-0.98 * decks.QUIET, True), (-1.02 * decks.QUIET, False),
 ])
 def test_measure_point_settling_limit(tmp_path, drift, settles):
     path = tmp_path / "point.txt"
     write_point(path, drift=drift)
-    edge = ch.Edge(0, (False,), True)
+    edge = gates.Edge(0, (False,), True)
     if settles:
-        ch.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
+        points.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
     else:
-        with pytest.raises(ch.CharacteriseError, match="Y has not settled by"):
-            ch.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
+        with pytest.raises(gates.CharacteriseError, match="Y has not settled by"):
+            points.measure_point(path, BUF, edge, VDD, SLEW, LOAD, LEVELS)
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_measure_point_in_the_latch_window(tmp_path, rising):
     # an output of 0.45 ns time constant settles within the latch's window but not a logic cell's
-    edge = ch.Edge(0, (not rising,), rising)
+    edge = gates.Edge(0, (not rising,), rising)
     latch, logic = tmp_path / "latch.txt", tmp_path / "logic.txt"
     slow = {"delay": 400e-12, "tau": 450e-12}
-    write_point(latch, rising, stop=ch.stop_time(SLEW, LOAD, ch.SETTLE_LATCH), **slow)
+    write_point(latch, rising, stop=decks.stop_time(SLEW, LOAD, decks.SETTLE_LATCH), **slow)
     write_point(logic, rising, **slow)
-    ch.measure_point(latch, BUF, edge, VDD, SLEW, LOAD, LEVELS, ch.SETTLE_LATCH)
-    with pytest.raises(ch.CharacteriseError, match="has not settled"):
-        ch.measure_point(logic, BUF, edge, VDD, SLEW, LOAD, LEVELS)
+    points.measure_point(latch, BUF, edge, VDD, SLEW, LOAD, LEVELS, decks.SETTLE_LATCH)
+    with pytest.raises(gates.CharacteriseError, match="has not settled"):
+        points.measure_point(logic, BUF, edge, VDD, SLEW, LOAD, LEVELS)
 
 
 def test_latch_window_is_the_longer():
     # the data, clock and constraint decks of the latch all run on SETTLE_LATCH after their edge
-    assert ch.SETTLE_LATCH > ch.SETTLE
-    latch = ch.stop_time(SLEW, LOAD, ch.SETTLE_LATCH)
-    assert latch - ch.stop_time(SLEW, LOAD) == pytest.approx(ch.SETTLE_LATCH - ch.SETTLE)
-    assert ch.clock_stop(SLEW, LOAD) - ch.CLOCK_EDGE == pytest.approx(latch - ch.START)
-    later = ch.CLOSE + 0.2e-9 + SLEW * 1e-9 / 1.2
-    assert ch.constraint_stop(0.2, SLEW, SLEW, LOAD) - later == \
-        pytest.approx(ch.SETTLE_LATCH + ch.SETTLE_FF * LOAD)
+    assert decks.SETTLE_LATCH > decks.SETTLE
+    latch = decks.stop_time(SLEW, LOAD, decks.SETTLE_LATCH)
+    assert latch - decks.stop_time(SLEW, LOAD) == pytest.approx(decks.SETTLE_LATCH - decks.SETTLE)
+    assert decks.clock_stop(SLEW, LOAD) - decks.CLOCK_EDGE == pytest.approx(latch - decks.START)
+    later = decks.CLOSE + 0.2e-9 + SLEW * 1e-9 / 1.2
+    assert decks.constraint_stop(0.2, SLEW, SLEW, LOAD) - later == \
+        pytest.approx(decks.SETTLE_LATCH + decks.SETTLE_FF * LOAD)
 
 
 def test_measure_point_output_never_moves(tmp_path):
     path = tmp_path / "point.txt"
     write_point(path, delay=10e-9)
     with pytest.raises(CheckError, match="Y moves by 0.00 mV only"):
-        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
+        points.measure_point(path, BUF, gates.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
 
 
-@pytest.mark.parametrize("moved, fails", [(1.02 * ch.MOVED, False), (0.98 * ch.MOVED, True)],
+@pytest.mark.parametrize("moved, fails", [(1.02 * decks.MOVED, False), (0.98 * decks.MOVED, True)],
                          ids=["just enough", "just short"])
 def test_output_levels_least_swing(moved, fails):
     times = [0.0, 1e-10, 2e-10, 3e-10]
     wave = [1.2, 1.2, 1.2 - moved, 1.2 - moved]
     if fails:
-        with pytest.raises(ch.CharacteriseError, match="moves by"):
-            ch.output_levels(times, wave, 1e-10, "Y")
+        with pytest.raises(gates.CharacteriseError, match="moves by"):
+            points.output_levels(times, wave, 1e-10, "Y")
     else:
-        mid, low, high = ch.output_levels(times, wave, 1e-10, "Y")
+        mid, low, high = points.output_levels(times, wave, 1e-10, "Y")
         assert mid == pytest.approx(1.2 - moved / 2)
         assert (low, high) == pytest.approx((1.2 - 0.8 * moved, 1.2 - 0.2 * moved))
 
@@ -346,13 +347,13 @@ def test_output_levels_are_its_own(rising):
     # an output that ends 20 mV short of the stated swing is measured on the levels it reached
     times = [0.0, 1e-10, 2e-10, 3e-10]
     wave = [0.92, 0.92, 1.2, 1.2] if rising else [1.2, 1.2, 0.92, 0.92]
-    mid, low, high = ch.output_levels(times, wave, 1e-10, "Y")
+    mid, low, high = points.output_levels(times, wave, 1e-10, "Y")
     assert mid == pytest.approx(1.06)
     assert (low, high) == pytest.approx((0.976, 1.144))
 
 
 def test_input_levels_are_the_stated_ones():
-    assert ch.input_levels({"A": ["vdd - 0.25", "vdd"]}, "A", 1.08) == \
+    assert points.input_levels({"A": ["vdd - 0.25", "vdd"]}, "A", 1.08) == \
         pytest.approx((0.955, 0.88, 1.03))
 
 
@@ -361,7 +362,7 @@ def test_measure_point_on_its_own_swing(tmp_path):
     # it reached, and the RC edge's 20 % to 80 % time is still tau ln 4
     path = tmp_path / "point.txt"
     write_point(path, swing=0.31)
-    point = ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
+    point = points.measure_point(path, BUF, gates.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
     assert point.delays[("A", "Y")] == pytest.approx(DELAY * 1e9, abs=2e-4)
     assert point.slews["Y"] == pytest.approx(TAU * math.log(4) * 1e9, rel=0.02)
 
@@ -386,7 +387,7 @@ def test_measure_point_bad_file(tmp_path, damage, message):
         lines[10] = lines[10].replace("e", "x", 3)
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CheckError, match=message):
-        ch.measure_point(path, BUF, ch.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
+        points.measure_point(path, BUF, gates.Edge(0, (False,), True), VDD, SLEW, LOAD, LEVELS)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -484,21 +485,21 @@ def power_arcs(rise, fall, related=("A", "A_N")):
 def test_edge_energy_against_the_tail(total, static, failures):
     # supply energies as shares of VDD IREF T
     slews, loads = [0.01], [0.5]
-    hand = 1.2 * IREF * ch.stop_time(slews[0], loads[0]) * 1e15
+    hand = 1.2 * IREF * decks.stop_time(slews[0], loads[0]) * 1e15
     values = {"energy0": total * hand, "static0": static * hand}
-    found = arccheck.edge_energies("mcml_buf_1", BUF, ch.Edge(0, (False,), True), values, 0, 0,
+    found = arccheck.edge_energies("mcml_buf_1", BUF, gates.Edge(0, (False,), True), values, 0, 0,
                                    0, slews, loads, 1.2, {})
     assert len(found) == failures
 
 
-@pytest.mark.parametrize("settle, failures", [(ch.SETTLE_LATCH, 0), (ch.SETTLE, 1)],
+@pytest.mark.parametrize("settle, failures", [(decks.SETTLE_LATCH, 0), (decks.SETTLE, 1)],
                          ids=["latch window", "logic window"])
 def test_edge_energy_in_the_latch_window(settle, failures):
     # supply energy of a latch deck's window, judged over that window and over a logic cell's
     slews, loads = [0.01], [0.5]
-    hand = 1.2 * IREF * ch.stop_time(slews[0], loads[0], ch.SETTLE_LATCH) * 1e15
+    hand = 1.2 * IREF * decks.stop_time(slews[0], loads[0], decks.SETTLE_LATCH) * 1e15
     values = {"energy0": hand, "static0": hand}
-    found = arccheck.edge_energies("mcml_buf_1", BUF, ch.Edge(0, (False,), True), values, 0, 0,
+    found = arccheck.edge_energies("mcml_buf_1", BUF, gates.Edge(0, (False,), True), values, 0, 0,
                                    0, slews, loads, 1.2, {}, settle)
     assert len(found) == failures
 
@@ -507,7 +508,7 @@ def test_edge_energy_shared_by_the_switching_outputs():
     # the edge's energy beyond the static part, halved between Y rising and Y_N falling
     energies = {}
     values = {"energy0": 60.12, "static0": 60.0}
-    arccheck.edge_energies("mcml_buf_1", BUF, ch.Edge(0, (False,), True), values, 0, 0, 0,
+    arccheck.edge_energies("mcml_buf_1", BUF, gates.Edge(0, (False,), True), values, 0, 0, 0,
                            [0.01], [0.5], 1.2, energies)
     assert energies == {(("A", "A_N"), "Y", "rise_power", 0): [pytest.approx(0.06)],
                         (("A", "A_N"), "Y_N", "fall_power", 0): [pytest.approx(0.06)]}
@@ -582,7 +583,7 @@ def leakage_run(monkeypatch, tmp_path, stated, grounds, vdd_corner="typ_1p20V_25
     ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VBP", "SLEEP_N", "VDD", "VSS"]
     entry = {"levels": {p: ["vdd - 0.3", "vdd"] for p in ("A", "A_N", "B", "B_N")}}
     return arccheck.leakage_failures("mcml_xor2_1", stated, entry, vdd_corner, [], ports,
-                                     ch.LOGIC["mcml_xor2_1"], tmp_path)
+                                     gates.LOGIC["mcml_xor2_1"], tmp_path)
 
 
 @pytest.mark.parametrize("share, failures", [(1.0, 0), (1.00099, 0), (1.00101, 1), (0.99901, 0),
@@ -640,9 +641,10 @@ def test_leakage_deck_grounds_the_cell_alone():
 # ----------------------------------------------------------------------------------------------
 # latch: setup and hold search
 # ----------------------------------------------------------------------------------------------
-LATCH = ch.LATCHES["mcml_dlat_1"]
+LATCH = gates.LATCHES["mcml_dlat_1"]
 LATCH_LEVELS = {p: ["vdd - 0.3", "vdd"] for p in ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")}
-RESOLUTION = (ch.SEARCH_RANGE[1] - ch.SEARCH_RANGE[0]) / 2 ** ch.SEARCH_STEPS
+LOW, HIGH = constraints.SEARCH_RANGE
+RESOLUTION = (HIGH - LOW) / 2 ** constraints.SEARCH_STEPS
 
 
 def counted(limit):
@@ -659,47 +661,47 @@ def counted(limit):
                               "just past the low end"])
 def test_search_finds_the_least_passing_step(limit):
     passes, calls = counted(limit)
-    found = ch.search(passes, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+    found = constraints.search(passes, *constraints.SEARCH_RANGE, constraints.SEARCH_STEPS)
     assert limit <= found < limit + RESOLUTION
-    assert len(calls) == ch.SEARCH_STEPS + 2
+    assert len(calls) == constraints.SEARCH_STEPS + 2
 
 
 def test_search_just_past_the_high_end_fails():
     passes, calls = counted(0.8 + 1e-9)
-    with pytest.raises(ch.CharacteriseError, match="no passing point up to 0.8 ns"):
-        ch.search(passes, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+    with pytest.raises(gates.CharacteriseError, match="no passing point up to 0.8 ns"):
+        constraints.search(passes, *constraints.SEARCH_RANGE, constraints.SEARCH_STEPS)
     assert calls == [0.8]
 
 
 @pytest.mark.parametrize("limit", [-0.4, -5.0], ids=["on the low end", "below it"])
 def test_search_passing_at_the_low_end_is_undecided(limit):
     passes, _ = counted(limit)
-    with pytest.raises(ch.CharacteriseError, match="limit lies below the searched range"):
-        ch.search(passes, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+    with pytest.raises(gates.CharacteriseError, match="limit lies below the searched range"):
+        constraints.search(passes, *constraints.SEARCH_RANGE, constraints.SEARCH_STEPS)
 
 
 def test_search_that_never_passes_fails():
-    with pytest.raises(ch.CharacteriseError, match="no passing point"):
-        ch.search(lambda value: False, *ch.SEARCH_RANGE, ch.SEARCH_STEPS)
+    with pytest.raises(gates.CharacteriseError, match="no passing point"):
+        constraints.search(lambda value: False, *constraints.SEARCH_RANGE, constraints.SEARCH_STEPS)
 
 
 @pytest.mark.parametrize("low, high, steps", [(0.8, -0.4, 9), (0.1, 0.1, 9), (-0.4, 0.8, 0)])
 def test_search_bad_range(low, high, steps):
-    with pytest.raises(ch.CharacteriseError, match="is not valid"):
-        ch.search(lambda value: True, low, high, steps)
+    with pytest.raises(gates.CharacteriseError, match="is not valid"):
+        constraints.search(lambda value: True, low, high, steps)
 
 
 def trial(kind="setup", settled=True, ends=None, delays=None, excursion=None):
-    return ch.Trial(kind, 0.1, settled, ends or {"Q": kind == "setup", "Q_N": kind == "setup"},
-                    delays or {"Q": 50e-12, "Q_N": 50e-12},
-                    excursion or {"Q": 0.025, "Q_N": 0.01})
+    ends = ends or {"Q": kind == "setup", "Q_N": kind == "setup"}
+    return constraints.Trial(kind, 0.1, settled, ends, delays or {"Q": 50e-12, "Q_N": 50e-12},
+                             excursion or {"Q": 0.025, "Q_N": 0.01})
 
 
 @pytest.mark.parametrize("delay, passes", [(55e-12, True), (55.01e-12, False),
                                            (51e-12, True), (None, False)],
                          ids=["at 10 %", "just past 10 %", "within", "never crosses"])
 def test_setup_push_out(delay, passes):
-    assert ch.trial_passes(trial(delays={"Q": 50e-12, "Q_N": delay}), trial()) is passes
+    assert constraints.trial_passes(trial(delays={"Q": 50e-12, "Q_N": delay}), trial()) is passes
 
 
 @pytest.mark.parametrize("reference, delay, passes", [(5e-12, 7e-12, True),
@@ -710,12 +712,12 @@ def test_setup_push_out(delay, passes):
                               "negative just past 10 %"])
 def test_setup_push_out_floor(reference, delay, passes):
     base = trial(delays={"Q": reference, "Q_N": reference})
-    assert ch.trial_passes(trial(delays={"Q": delay, "Q_N": reference}), base) is passes
+    assert constraints.trial_passes(trial(delays={"Q": delay, "Q_N": reference}), base) is passes
 
 
 def test_setup_fails_on_the_old_side_or_unsettled():
-    assert not ch.trial_passes(trial(ends={"Q": True, "Q_N": False}), trial())
-    assert not ch.trial_passes(trial(settled=False), trial())
+    assert not constraints.trial_passes(trial(ends={"Q": True, "Q_N": False}), trial())
+    assert not constraints.trial_passes(trial(settled=False), trial())
 
 
 @pytest.mark.parametrize("extra, passes", [(0.03, True), (0.0301, False), (0.0, True)],
@@ -723,12 +725,13 @@ def test_setup_fails_on_the_old_side_or_unsettled():
 def test_hold_excursion(extra, passes):
     reference = trial("hold")
     found = trial("hold", excursion={"Q": 0.025, "Q_N": 0.01 + extra})
-    assert ch.trial_passes(found, reference) is passes
+    assert constraints.trial_passes(found, reference) is passes
 
 
 def test_hold_fails_on_the_new_side_or_unsettled():
-    assert not ch.trial_passes(trial("hold", ends={"Q": False, "Q_N": True}), trial("hold"))
-    assert not ch.trial_passes(trial("hold", settled=False), trial("hold"))
+    mixed = trial("hold", ends={"Q": False, "Q_N": True})
+    assert not constraints.trial_passes(mixed, trial("hold"))
+    assert not constraints.trial_passes(trial("hold", settled=False), trial("hold"))
 
 
 # synthetic trials: the latch's outputs follow a data edge that comes before the limit
@@ -737,8 +740,8 @@ TRIAL_STEP = 2e-12
 
 
 def write_trial(path, kind, new, offset, data_slew, clock_slew, limit, delay=LATCH_DELAY):
-    stop = ch.constraint_stop(offset, data_slew, clock_slew)
-    middle = ch.CLOSE - offset * 1e-9 if kind == "setup" else ch.CLOSE + offset * 1e-9
+    stop = decks.constraint_stop(offset, data_slew, clock_slew)
+    middle = decks.CLOSE - offset * 1e-9 if kind == "setup" else decks.CLOSE + offset * 1e-9
     data_full, clock_full = data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6
     caught = offset >= limit if kind == "setup" else offset < limit
     rows = []
@@ -746,7 +749,7 @@ def write_trial(path, kind, new, offset, data_slew, clock_slew, limit, delay=LAT
         t = n * TRIAL_STEP
         share = min(max((t - middle + data_full / 2) / data_full, 0.0), 1.0)
         d = VDD - 0.3 + 0.3 * (share if new else 1 - share)
-        share = min(max((t - ch.CLOSE + clock_full / 2) / clock_full, 0.0), 1.0)
+        share = min(max((t - decks.CLOSE + clock_full / 2) / clock_full, 0.0), 1.0)
         clk = VDD - 0.3 * share
         moved = 0.0
         if caught:
@@ -770,13 +773,13 @@ def fake_runs(monkeypatch, limit, damage=None):
         if damage is not None and len(calls) == 3:
             damage(path)
         return path
-    monkeypatch.setattr(ch, "constraint_run", run)
+    monkeypatch.setattr(decks, "constraint_run", run)
     return calls
 
 
 def search_latch(tmp_path, kind, new=True):
-    return ch.constraint("mcml_dlat_1", [], {"levels": LATCH_LEVELS}, "typ_1p20V_25C", [],
-                         tmp_path, LATCH, kind, new, 0.04, 0.04, [])
+    return constraints.constraint("mcml_dlat_1", [], {"levels": LATCH_LEVELS}, "typ_1p20V_25C", [],
+                                  tmp_path, LATCH, kind, new, 0.04, 0.04, [])
 
 
 @pytest.mark.parametrize("kind, limit", [("setup", SETUP_LIMIT), ("hold", HOLD_LIMIT)])
@@ -785,19 +788,19 @@ def test_constraint_search_of_synthetic_trials(tmp_path, monkeypatch, kind, limi
     calls = fake_runs(monkeypatch, limit)
     found = search_latch(tmp_path, kind, new)
     assert limit <= found < limit + RESOLUTION
-    assert len(calls) == ch.SEARCH_STEPS + 2
-    assert calls[:2] == [ch.SEARCH_RANGE[1], ch.SEARCH_RANGE[0]]
+    assert len(calls) == constraints.SEARCH_STEPS + 2
+    assert calls[:2] == [constraints.SEARCH_RANGE[1], constraints.SEARCH_RANGE[0]]
 
 
 def test_constraint_setup_that_never_passes_fails(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ch.SEARCH_RANGE[1] + 1e-6)
-    with pytest.raises(ch.CharacteriseError, match="does not reach the outputs"):
+    fake_runs(monkeypatch, constraints.SEARCH_RANGE[1] + 1e-6)
+    with pytest.raises(gates.CharacteriseError, match="does not reach the outputs"):
         search_latch(tmp_path, "setup")
 
 
 def test_constraint_hold_that_never_passes_fails(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ch.SEARCH_RANGE[1] + 1e-6)
-    with pytest.raises(ch.CharacteriseError, match="hold of D=1 .* no passing point"):
+    fake_runs(monkeypatch, constraints.SEARCH_RANGE[1] + 1e-6)
+    with pytest.raises(gates.CharacteriseError, match="hold of D=1 .* no passing point"):
         search_latch(tmp_path, "hold")
 
 
@@ -816,8 +819,8 @@ def test_constraint_search_bad_trial_file(tmp_path, monkeypatch, damage, message
 def test_read_trial_data_edge_misplaced(tmp_path):
     path = tmp_path / "trial.txt"
     write_trial(path, "setup", True, 0.2, 0.04, 0.04, SETUP_LIMIT)
-    with pytest.raises(ch.CharacteriseError, match="the data crosses its midpoint"):
-        ch.read_trial(path, LATCH, "setup", True, VDD, -0.2, 0.04, 0.04)
+    with pytest.raises(gates.CharacteriseError, match="the data crosses its midpoint"):
+        constraints.read_trial(path, LATCH, "setup", True, VDD, -0.2, 0.04, 0.04)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -828,18 +831,18 @@ def test_netlist_paths(tmp_path):
         {"mcml_dlat_1": tmp_path / "mcml_dlat_1.spice"}
     assert ch.netlist_paths(["mcml_dlat_1"], "schematic", tmp_path, ROOT / "cells") == \
         {"mcml_dlat_1": ROOT / "cells/mcml_dlat_1/mcml_dlat_1.spice"}
-    with pytest.raises(ch.CharacteriseError, match="unknown netlist source 'layout'"):
+    with pytest.raises(gates.CharacteriseError, match="unknown netlist source 'layout'"):
         ch.netlist_paths(["mcml_dlat_1"], "layout")
 
 
 def test_characterise_missing_netlist(tmp_path):
-    with pytest.raises(ch.CharacteriseError, match="spice is missing; run make extract"):
+    with pytest.raises(gates.CharacteriseError, match="spice is missing; run make extract"):
         ch.characterise("typ_1p20V_25C", tmp_path / "x.lib", tmp_path, extracted=tmp_path,
                         only=["mcml_dlat_1"])
 
 
 def test_characterise_unknown_cell(tmp_path):
-    with pytest.raises(ch.CharacteriseError, match="neither a library cell nor"):
+    with pytest.raises(gates.CharacteriseError, match="neither a library cell nor"):
         ch.characterise("typ_1p20V_25C", tmp_path / "x.lib", tmp_path, only=["mcml_nand9_1"])
 
 
@@ -847,7 +850,7 @@ def test_nodesets_leave_the_fixture_out(tmp_path):
     path = tmp_path / "op.nodes"
     path.write_text(".ic v(xdut.cs) = 0.5\n.ic v(xbias.ra) = 1.1\n.ic v(xbias.xrr1.dt) = 0\n"
                     ".ic v(q) = 0.9\n")
-    assert ch.nodesets(path) == [".nodeset v(xdut.cs) = 0.5", ".nodeset v(q) = 0.9"]
+    assert decks.nodesets(path) == [".nodeset v(xdut.cs) = 0.5", ".nodeset v(q) = 0.9"]
 
 
 # ----------------------------------------------------------------------------------------------
@@ -869,14 +872,14 @@ def test_clock_to_q_against_a_plain_deck(tmp_path, monkeypatch, new):
     netlists = list(paths.values())
     ports = ch.subckt_ports(paths[cell], cell)
     entry = entries[cell]
-    monkeypatch.setattr(ch, "SLEWS", (0.04,))
-    monkeypatch.setattr(ch, "LOADS", (2.5,))
+    monkeypatch.setattr(decks, "SLEWS", (0.04,))
+    monkeypatch.setattr(decks, "LOADS", (2.5,))
 
-    ops = ch.static_run(cell, ports, entry, corner, netlists, tmp_path / "op", LATCH.logic)
+    ops = decks.static_run(cell, ports, entry, corner, netlists, tmp_path / "op", LATCH.logic)
     start = {state[0]: nodes for state, _, nodes, _ in ops if state[1]}
-    grid = ch.clock_run(cell, ports, entry, corner, netlists, tmp_path / "clock", LATCH, new,
-                        start[not new])
-    point = ch.measure_clock_point(grid[0][0], LATCH, new, 1.2, 0.04, 2.5, entry["levels"])
+    grid = decks.clock_run(cell, ports, entry, corner, netlists, tmp_path / "clock", LATCH, new,
+                           start[not new])
+    point = points.measure_clock_point(grid[0][0], LATCH, new, 1.2, 0.04, 2.5, entry["levels"])
     found = point.delays[("CLK", "Q")]
 
     plain = opcheck.run(CLOCK_CASE, corner, [paths["mcml_bias"], paths[cell]], ["clk_to_q"],
@@ -925,12 +928,12 @@ def test_arccheck_compare_lacks_table():
 # ----------------------------------------------------------------------------------------------
 # the own arc check of setup and hold at the points of a 'tool:' row
 # ----------------------------------------------------------------------------------------------
-STEP_NS = (ch.SEARCH_RANGE[1] - ch.SEARCH_RANGE[0]) / 2 ** ch.SEARCH_STEPS
+STEP_NS = RESOLUTION
 
 
 def hold_arcs(value):
     grid = [[value] * 3 for _ in range(3)]
-    axes = list(ch.CONSTRAINT_SLEWS)
+    axes = list(decks.CONSTRAINT_SLEWS)
     return {("CLK", "D", None, "hold_falling"): {"rise_constraint": (axes, axes, grid),
                                                  "fall_constraint": (axes, axes, grid)}}
 
@@ -984,6 +987,6 @@ def test_tool_points_cover_the_constraint_rows_of_the_pending_list():
         if match and reason.startswith("tool:"):
             slews = re.search(r"slews CLK (\d+) ps, D (\d+) ps", reason)
             assert slews, f"{key} quotes no slews"
-            clock, data = (ch.CONSTRAINT_SLEWS.index(int(x) / 1000) for x in slews.groups())
+            clock, data = (decks.CONSTRAINT_SLEWS.index(int(x) / 1000) for x in slews.groups())
             named.add((*match.groups(), data, clock))
     assert named <= set(arccheck.TOOL_CONSTRAINTS)

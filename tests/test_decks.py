@@ -6,16 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from mcml import arccheck
+from mcml import arccheck, decks, gates, ngspice, points
 from mcml import characterise as ch
 from mcml import liberty as lib
-from mcml.opcheck import CORNERS
+from mcml.ngspice import CORNERS
 
 ROOT      = Path(__file__).resolve().parent.parent
 FAKE      = ROOT / "tests/cases/fake_cells.spice"
-BUF       = ch.LOGIC["mcml_buf_1"]
-XOR       = ch.LOGIC["mcml_xor2_1"]
-LATCH     = ch.LATCHES["mcml_dlat_1"]
+BUF       = gates.LOGIC["mcml_buf_1"]
+XOR       = gates.LOGIC["mcml_xor2_1"]
+LATCH     = gates.LATCHES["mcml_dlat_1"]
 PAIRS     = ("A", "A_N", "B", "B_N", "D", "D_N", "CLK", "CLK_N")
 OUTPUTS   = ("Y", "Y_N", "Q", "Q_N")
 ENTRY     = {"levels": {**{p: ["vdd - 0.3", "vdd"] for p in PAIRS},
@@ -33,15 +33,15 @@ EXACT     = 1e-15                                 # s, a ramp's time against its
 # ----------------------------------------------------------------------------------------------
 # reading a written deck
 # ----------------------------------------------------------------------------------------------
-def captured(monkeypatch, module=ch, output=""):
+def captured(monkeypatch, module=decks, output=""):
     # the decks handed to ngspice, which is not run
-    decks = []
+    written = []
 
     def simulate(text, folder, *args, **kwargs):
-        decks.append(text)
+        written.append(text)
         return output
     monkeypatch.setattr(module, "simulate", simulate)
-    return decks
+    return written
 
 
 def numbers(text):
@@ -123,19 +123,19 @@ def test_transients_keep_earlier_alters():
 # ----------------------------------------------------------------------------------------------
 # characteriser: one edge over the whole grid
 # ----------------------------------------------------------------------------------------------
-def edge_deck(monkeypatch, tmp_path, cell, ports, logic, edge, corner, settle=ch.SETTLE):
-    decks = captured(monkeypatch)
-    ch.edge_run(cell, ports, ENTRY, corner, [], tmp_path, logic, edge, NODES, settle)
-    return decks[0]
+def edge_deck(monkeypatch, tmp_path, cell, ports, logic, edge, corner, settle=decks.SETTLE):
+    written = captured(monkeypatch)
+    decks.edge_run(cell, ports, ENTRY, corner, [], tmp_path, logic, edge, NODES, settle)
+    return written[0]
 
 
-def check_edge(deck, logic, edge, vdd, grid, settle=ch.SETTLE, slew_of=lambda i, slew: slew):
-    before, after = ch.pin_values(logic, edge.before), ch.pin_values(logic, edge.after)
+def check_edge(deck, logic, edge, vdd, grid, settle=decks.SETTLE, slew_of=lambda i, slew: slew):
+    before, after = gates.pin_values(logic, edge.before), gates.pin_values(logic, edge.after)
     switching = logic.pairs[edge.pair]
     runs = transients(deck)
     assert len(runs) == len(grid)
     for (waves, loads, stop), (i, j) in zip(runs, grid):
-        slew = slew_of(i, ch.SLEWS[i]) * 1e-9
+        slew = slew_of(i, decks.SLEWS[i]) * 1e-9
         middles = []
         for pin in [p for pair in logic.pairs for p in pair]:
             wave, low, high = waves[pin.lower()], vdd - 0.3, vdd
@@ -147,11 +147,11 @@ def check_edge(deck, logic, edge, vdd, grid, settle=ch.SETTLE, slew_of=lambda i,
                 middles.append(middle)
         assert middles[0] == pytest.approx(middles[1], abs=EXACT)
         assert set(loads) == {p.lower() for p in logic.functions}
-        assert all(load == pytest.approx(ch.LOADS[j] * 1e-15) for load in loads.values())
-        assert stop == pytest.approx(ch.stop_time(ch.SLEWS[i], ch.LOADS[j], settle))
+        assert all(load == pytest.approx(decks.LOADS[j] * 1e-15) for load in loads.values())
+        assert stop == pytest.approx(decks.stop_time(decks.SLEWS[i], decks.LOADS[j], settle))
 
 
-GRID = [(i, j) for i in range(len(ch.SLEWS)) for j in range(len(ch.LOADS))]
+GRID = [(i, j) for i in range(len(decks.SLEWS)) for j in range(len(decks.LOADS))]
 
 
 @pytest.mark.parametrize("corner, vdd", CORNER_VDD)
@@ -159,7 +159,7 @@ GRID = [(i, j) for i in range(len(ch.SLEWS)) for j in range(len(ch.LOADS))]
 def test_edge_run_of_the_xor(monkeypatch, tmp_path, corner, vdd, number):
     # every ramp lasts its stated slew from 20 % to 80 %, both pins of the pair cross their
     # midpoint together, and every input starts in the edge's own state
-    edge = ch.edges(XOR)[number]
+    edge = gates.edges(XOR)[number]
     deck = edge_deck(monkeypatch, tmp_path, "mcml_xor2_1", XOR_PORTS, XOR, edge, corner)
     check_edge(deck, XOR, edge, vdd, GRID)
     assert NODES[0] in deck.splitlines()
@@ -167,22 +167,22 @@ def test_edge_run_of_the_xor(monkeypatch, tmp_path, corner, vdd, number):
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_edge_run_of_the_latch_window(monkeypatch, tmp_path, rising):
-    edge = ch.Edge(0, (not rising, True), rising)
+    edge = gates.Edge(0, (not rising, True), rising)
     deck = edge_deck(monkeypatch, tmp_path, "mcml_dlat_1", LAT_PORTS, LATCH.logic, edge,
-                     "typ_1p20V_25C", ch.SETTLE_LATCH)
-    check_edge(deck, LATCH.logic, edge, 1.2, GRID, ch.SETTLE_LATCH)
+                     "typ_1p20V_25C", decks.SETTLE_LATCH)
+    check_edge(deck, LATCH.logic, edge, 1.2, GRID, decks.SETTLE_LATCH)
 
 
 @pytest.mark.parametrize("wrong", ["half slew", "other state", "other slew"])
 def test_edge_run_check_catches_a_wrong_deck(monkeypatch, tmp_path, wrong):
     # the same check on a deck of another edge or with halved ramps fails
-    edge = ch.edges(BUF)[0]
+    edge = gates.edges(BUF)[0]
     deck = edge_deck(monkeypatch, tmp_path, "mcml_buf_1", BUF_PORTS, BUF, edge, "typ_1p20V_25C")
     with pytest.raises(AssertionError):
         if wrong == "half slew":
             check_edge(deck, BUF, edge, 1.2, GRID, slew_of=lambda i, slew: 2 * slew)
         elif wrong == "other state":
-            check_edge(deck, BUF, ch.edges(BUF)[1], 1.2, GRID)
+            check_edge(deck, BUF, gates.edges(BUF)[1], 1.2, GRID)
         else:
             check_edge(deck, BUF, edge, 1.2, GRID, slew_of=lambda i, slew: slew * 1.01)
 
@@ -190,7 +190,7 @@ def test_edge_run_check_catches_a_wrong_deck(monkeypatch, tmp_path, wrong):
 @pytest.mark.parametrize("corner, vdd", CORNER_VDD)
 def test_bench_supplies(corner, vdd):
     # the cell alone on vdd_dut and sleep_dut, the fixture on sources of its own
-    lines = ch.bench("mcml_buf_1", BUF_PORTS, ENTRY, corner, [])
+    lines = decks.bench("mcml_buf_1", BUF_PORTS, ENTRY, corner, [])
     assert lines[0] == "xdut a a_n y y_n vbn vbp sleep_dut vdd_dut 0 mcml_buf_1"
     assert f"vdd_dut vdd_dut 0 {vdd}" in lines and f"vsleep_dut sleep_dut 0 {vdd}" in lines
     assert f"vvdd vdd 0 {vdd}" in lines and f"vsleep sleep_n 0 {vdd}" in lines
@@ -201,9 +201,9 @@ def test_bench_supplies(corner, vdd):
 # ----------------------------------------------------------------------------------------------
 # characteriser: the latch's clock and constraint decks
 # ----------------------------------------------------------------------------------------------
-def check_clock(deck, new, vdd, grid, slew_of=lambda i: ch.SLEWS[i] * 1e-9):
+def check_clock(deck, new, vdd, grid, slew_of=lambda i: decks.SLEWS[i] * 1e-9):
     low, high = vdd - 0.3, vdd
-    fast = ch.FAST * 1e-9
+    fast = decks.FAST * 1e-9
     runs = transients(deck)
     assert len(runs) == len(grid)
     for (waves, loads, stop), (i, j) in zip(runs, grid):
@@ -215,48 +215,48 @@ def check_clock(deck, new, vdd, grid, slew_of=lambda i: ch.SLEWS[i] * 1e-9):
         assert data_n[0][1] == pytest.approx(high if new else low)
         closing, _ = edge_time(clock, low, high, False)
         assert closing == pytest.approx(fast, abs=EXACT)
-        assert crossing(clock, (low + high) / 2, False) < ch.DATA_MOVE
+        assert crossing(clock, (low + high) / 2, False) < decks.DATA_MOVE
         moving, moved = edge_time(data, low, high, new)
         assert moving == pytest.approx(fast, abs=EXACT)
-        assert ch.DATA_MOVE < moved < ch.CLOCK_EDGE
+        assert decks.DATA_MOVE < moved < decks.CLOCK_EDGE
         for wave, rising in ((clock, True), (clock_n, False)):
-            found, middle = edge_time(wave, low, high, rising, ch.CLOCK_EDGE)
+            found, middle = edge_time(wave, low, high, rising, decks.CLOCK_EDGE)
             assert found == pytest.approx(slew_of(i), abs=EXACT)
-            assert middle == pytest.approx(ch.CLOCK_EDGE + slew_of(i) / 1.2, abs=EXACT)
-        assert all(load == pytest.approx(ch.LOADS[j] * 1e-15) for load in loads.values())
-        assert stop == pytest.approx(ch.clock_stop(ch.SLEWS[i], ch.LOADS[j]))
+            assert middle == pytest.approx(decks.CLOCK_EDGE + slew_of(i) / 1.2, abs=EXACT)
+        assert all(load == pytest.approx(decks.LOADS[j] * 1e-15) for load in loads.values())
+        assert stop == pytest.approx(decks.clock_stop(decks.SLEWS[i], decks.LOADS[j]))
 
 
 @pytest.mark.parametrize("corner, vdd", CORNER_VDD)
 @pytest.mark.parametrize("new", [True, False], ids=["D rises", "D falls"])
 def test_clock_run(monkeypatch, tmp_path, corner, vdd, new):
-    decks = captured(monkeypatch)
-    ch.clock_run("mcml_dlat_1", LAT_PORTS, ENTRY, corner, [], tmp_path, LATCH, new, NODES)
-    check_clock(decks[0], new, vdd, GRID)
-    assert NODES[0] in decks[0].splitlines()
+    written = captured(monkeypatch)
+    decks.clock_run("mcml_dlat_1", LAT_PORTS, ENTRY, corner, [], tmp_path, LATCH, new, NODES)
+    check_clock(written[0], new, vdd, GRID)
+    assert NODES[0] in written[0].splitlines()
 
 
 def test_clock_check_catches_a_wrong_ramp(monkeypatch, tmp_path):
-    decks = captured(monkeypatch)
-    ch.clock_run("mcml_dlat_1", LAT_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path, LATCH, True,
-                 NODES)
+    written = captured(monkeypatch)
+    decks.clock_run("mcml_dlat_1", LAT_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path, LATCH, True,
+                    NODES)
     with pytest.raises(AssertionError):
-        check_clock(decks[0], True, 1.2, GRID, slew_of=lambda i: 0.5 * ch.SLEWS[i] * 1e-9)
+        check_clock(written[0], True, 1.2, GRID, slew_of=lambda i: 0.5 * decks.SLEWS[i] * 1e-9)
     with pytest.raises(AssertionError):
-        check_clock(decks[0], False, 1.2, GRID)
+        check_clock(written[0], False, 1.2, GRID)
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("new", [True, False], ids=["D rises", "D falls"])
 def test_constraint_run(monkeypatch, tmp_path, kind, new):
     # the data's and the clock's ramps last their own slews, each centred where it is due
-    decks = captured(monkeypatch)
+    written = captured(monkeypatch)
     data_slew, clock_slew, offset = 0.08, 0.32, 0.125
-    ch.constraint_run("mcml_dlat_1", LAT_PORTS, ENTRY, "slow_1p08V_125C", [], tmp_path, LATCH,
-                      kind, new, data_slew, clock_slew, offset, NODES)
-    (waves, loads, stop), = transients(decks[0])
+    decks.constraint_run("mcml_dlat_1", LAT_PORTS, ENTRY, "slow_1p08V_125C", [], tmp_path, LATCH,
+                         kind, new, data_slew, clock_slew, offset, NODES)
+    (waves, loads, stop), = transients(written[0])
     low, high = 1.08 - 0.3, 1.08
-    middle = ch.CLOSE - offset * 1e-9 if kind == "setup" else ch.CLOSE + offset * 1e-9
+    middle = decks.CLOSE - offset * 1e-9 if kind == "setup" else decks.CLOSE + offset * 1e-9
     for pin, rising in (("d", new), ("d_n", not new)):
         assert waves[pin][0][1] == pytest.approx(low if rising else high)
         assert edge_time(waves[pin], low, high, rising) == \
@@ -264,9 +264,9 @@ def test_constraint_run(monkeypatch, tmp_path, kind, new):
     for pin, rising in (("clk", False), ("clk_n", True)):
         assert waves[pin][0][1] == pytest.approx(low if rising else high)
         assert edge_time(waves[pin], low, high, rising) == \
-            pytest.approx((clock_slew * 1e-9, ch.CLOSE), abs=EXACT)
-    assert all(load == pytest.approx(ch.CONSTRAINT_LOAD * 1e-15) for load in loads.values())
-    assert stop == pytest.approx(ch.constraint_stop(offset, data_slew, clock_slew))
+            pytest.approx((clock_slew * 1e-9, decks.CLOSE), abs=EXACT)
+    assert all(load == pytest.approx(decks.CONSTRAINT_LOAD * 1e-15) for load in loads.values())
+    assert stop == pytest.approx(decks.constraint_stop(offset, data_slew, clock_slew))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -274,22 +274,22 @@ def test_constraint_run(monkeypatch, tmp_path, kind, new):
 # ----------------------------------------------------------------------------------------------
 def marked_ops(logic):
     # one node set for each static state, named by the state
-    return [(state, 24e-6, [f"* nodes of {state}"], {}) for state in ch.states(logic)]
+    return [(state, 24e-6, [f"* nodes of {state}"], {}) for state in gates.states(logic)]
 
 
 def fake_point(path, logic, edge, *rest):
     # 0.1 ns on every arc of the outputs that the edge switches
-    before, after = ch.pin_values(logic, edge.before), ch.pin_values(logic, edge.after)
+    before, after = gates.pin_values(logic, edge.before), gates.pin_values(logic, edge.after)
     moved = [pin for pin, function in logic.functions.items()
-             if ch.evaluate(function, before) != ch.evaluate(function, after)]
+             if gates.evaluate(function, before) != gates.evaluate(function, after)]
     delays = {(source, pin): 0.1 for source in logic.pairs[edge.pair] for pin in moved}
-    return ch.Point(delays, {pin: 0.1 for pin in moved}, 0.0,
-                    {source: 1.0 for source in logic.pairs[edge.pair]})
+    return points.Point(delays, {pin: 0.1 for pin in moved}, 0.0,
+                        {source: 1.0 for source in logic.pairs[edge.pair]})
 
 
 def fake_clock_point(path, latch, new, *rest):
-    return ch.Point({(latch.clock[0], pin): 0.1 for pin in latch.outputs},
-                    {pin: 0.1 for pin in latch.outputs}, 0.0, {pin: 1.0 for pin in latch.clock})
+    return points.Point({(latch.clock[0], pin): 0.1 for pin in latch.outputs},
+                        {pin: 0.1 for pin in latch.outputs}, 0.0, {pin: 1.0 for pin in latch.clock})
 
 
 def test_latch_cell_starts_each_run_from_its_own_state(monkeypatch, tmp_path):
@@ -299,9 +299,9 @@ def test_latch_cell_starts_each_run_from_its_own_state(monkeypatch, tmp_path):
     monkeypatch.setattr(ch, "pin_capacitance",
                         lambda *a, **k: {p: 1.0 for p in ("VBN", "VBP", "SLEEP_N")})
     monkeypatch.setattr(ch, "edge_run", lambda *a, **k: calls["data"].append((a[7], a[8]))
-                        or [[None] * len(ch.LOADS)] * len(ch.SLEWS))
+                        or [[None] * len(decks.LOADS)] * len(decks.SLEWS))
     monkeypatch.setattr(ch, "clock_run", lambda *a, **k: calls["clock"].append((a[7], a[8]))
-                        or [[None] * len(ch.LOADS)] * len(ch.SLEWS))
+                        or [[None] * len(decks.LOADS)] * len(decks.SLEWS))
     monkeypatch.setattr(ch, "constraint", lambda *a, **k: calls["constraint"].append(
         (a[8], a[11])) or 0.05)
     monkeypatch.setattr(ch, "measure_point", fake_point)
@@ -319,7 +319,7 @@ def test_latch_cell_starts_each_run_from_its_own_state(monkeypatch, tmp_path):
     assert sorted(new for new, _ in calls["clock"]) == [False, True]
     for new, nodes in calls["clock"] + calls["constraint"]:
         assert nodes == [f"* nodes of {(not new, True)}"]
-    assert len(calls["constraint"]) == 2 * 2 * len(ch.CONSTRAINT_SLEWS) ** 2
+    assert len(calls["constraint"]) == 2 * 2 * len(decks.CONSTRAINT_SLEWS) ** 2
 
 
 def test_logic_cell_starts_each_edge_from_its_own_state(monkeypatch, tmp_path):
@@ -328,11 +328,11 @@ def test_logic_cell_starts_each_edge_from_its_own_state(monkeypatch, tmp_path):
     monkeypatch.setattr(ch, "pin_capacitance",
                         lambda *a, **k: {p: 1.0 for p in ("VBN", "VBP", "SLEEP_N")})
     monkeypatch.setattr(ch, "edge_run", lambda *a, **k: calls.append((a[7], a[8]))
-                        or [[None] * len(ch.LOADS)] * len(ch.SLEWS))
+                        or [[None] * len(decks.LOADS)] * len(decks.SLEWS))
     monkeypatch.setattr(ch, "measure_point", fake_point)
     ch.logic_cell("mcml_xor2_1", XOR_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path, XOR, 1,
                   ROOT / "lef")
-    assert len(calls) == len(ch.edges(XOR))
+    assert len(calls) == len(gates.edges(XOR))
     for edge, nodes in calls:
         assert nodes == [f"* nodes of {edge.before}"]
 
@@ -352,12 +352,12 @@ def fake_state_current(logic, state):
 
 @pytest.mark.parametrize("corner, vdd", CORNER_VDD)
 @pytest.mark.parametrize("cell, ports, logic", [("fake_buf", BUF_PORTS, BUF),
-                                                 ("fake_xor", XOR_PORTS, XOR)])
+                                                ("fake_xor", XOR_PORTS, XOR)])
 def test_static_run_leakage_is_the_cells_own(tmp_path, corner, vdd, cell, ports, logic):
     # VDD times the current of the cell's own VDD and SLEEP_N pins in each state, without the
     # fixture's 100 uA
-    ops = ch.static_run(cell, ports, FAKE_ENTRY, corner, [FAKE], tmp_path, logic)
-    assert [state for state, _, _, _ in ops] == ch.states(logic)
+    ops = decks.static_run(cell, ports, FAKE_ENTRY, corner, [FAKE], tmp_path, logic)
+    assert [state for state, _, _, _ in ops] == gates.states(logic)
     for state, power, nodes, _ in ops:
         hand = vdd * (fake_state_current(logic, state) + vdd / SLEEP_OHM)
         assert power == pytest.approx(hand, rel=1e-6)
@@ -367,10 +367,10 @@ def test_static_run_leakage_is_the_cells_own(tmp_path, corner, vdd, cell, ports,
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 def test_pin_capacitance_of_a_fake_cell(tmp_path, corner):
     # the fake buffer has 17 fF on VBN, 3 fF from VBP to VDD and 1 fF on SLEEP_N
-    ops = ch.static_run("fake_buf", BUF_PORTS, FAKE_ENTRY, corner, [FAKE], tmp_path / "op", BUF)
-    found = ch.pin_capacitance("fake_buf", BUF_PORTS, FAKE_ENTRY, corner, [FAKE],
-                               tmp_path / "pins", ["VBN", "VBP", "SLEEP_N"], ops[0][2], (), BUF,
-                               (False,))
+    ops = decks.static_run("fake_buf", BUF_PORTS, FAKE_ENTRY, corner, [FAKE], tmp_path / "op", BUF)
+    found = decks.pin_capacitance("fake_buf", BUF_PORTS, FAKE_ENTRY, corner, [FAKE],
+                                  tmp_path / "pins", ["VBN", "VBP", "SLEEP_N"], ops[0][2], (), BUF,
+                                  (False,))
     assert found == pytest.approx({"VBN": 17.0, "VBP": 3.0, "SLEEP_N": 1.0}, rel=1e-3)
 
 
@@ -378,10 +378,10 @@ def test_pin_capacitance_of_a_fake_cell(tmp_path, corner):
 def test_pin_capacitance_deck_holds_the_state(monkeypatch, tmp_path, state, a, a_n):
     # the data inputs sit at the state's levels, and the probe of SLEEP_N is the cell's own
     output = "cap_vbn = 1\ncap_sleep_n = 1\n"
-    decks = captured(monkeypatch, output=output)
-    ch.pin_capacitance("mcml_buf_1", BUF_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path,
-                       ["VBN", "SLEEP_N"], NODES, (), BUF, state)
-    lines = decks[0].splitlines()
+    written = captured(monkeypatch, output=output)
+    decks.pin_capacitance("mcml_buf_1", BUF_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path,
+                          ["VBN", "SLEEP_N"], NODES, (), BUF, state)
+    lines = written[0].splitlines()
     assert f"va a 0 {a:.6f}" in lines and f"va_n a_n 0 {a_n:.6f}" in lines
     assert "xdut a a_n y y_n probe_vbn vbp probe_sleep_n vdd_dut 0 mcml_buf_1" in lines
     assert "vprobe_sleep_n probe_sleep_n sleep_dut dc 0 ac 0" in lines
@@ -390,8 +390,8 @@ def test_pin_capacitance_deck_holds_the_state(monkeypatch, tmp_path, state, a, a
 
 def test_static_run_refuses_a_missing_figure(monkeypatch, tmp_path):
     captured(monkeypatch, output="supply0 = 2e-05\n")
-    with pytest.raises(ch.CheckError, match="no value for sleep0"):
-        ch.static_run("mcml_buf_1", BUF_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path, BUF)
+    with pytest.raises(ngspice.CheckError, match="no value for sleep0"):
+        decks.static_run("mcml_buf_1", BUF_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path, BUF)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -434,7 +434,7 @@ def test_characterise_writes_each_cell_once(fake_characterise, tmp_path, corner,
     assert not stale.exists()
     assert (library.name, library.process, library.vdd, library.temp) == \
         (f"mcml_{corner}", process, vdd, temp)
-    assert library.constraint_slews == ch.CONSTRAINT_SLEWS
+    assert library.constraint_slews == decks.CONSTRAINT_SLEWS
     assert library.generator == ch.GENERATOR
     text = (tmp_path / "out.lib").read_text()
     assert f"library (mcml_{corner})" in text and f"nom_voltage : {lib.number(vdd)};" in text
@@ -455,27 +455,27 @@ def test_characterise_only_some_cells(fake_characterise, tmp_path):
 def test_characterise_a_cell_without_logic_or_bench(fake_characterise, tmp_path):
     _, config, extracted = fake_characterise
     config.write_text('[library]\ncells = ["mcml_bias"]\n')
-    with pytest.raises(ch.CharacteriseError, match="neither logic nor a bench"):
+    with pytest.raises(gates.CharacteriseError, match="neither logic nor a bench"):
         ch.characterise("typ_1p20V_25C", tmp_path / "out.lib", tmp_path / "work",
                         config=config, extracted=extracted)
 
 
 def test_characterise_unknown_corner(tmp_path):
-    with pytest.raises(ch.CharacteriseError, match="unknown corner 'nokit_tt'"):
+    with pytest.raises(gates.CharacteriseError, match="unknown corner 'nokit_tt'"):
         ch.characterise("nokit_tt", tmp_path / "out.lib", tmp_path)
 
 
 # ----------------------------------------------------------------------------------------------
 # own arc check: its logic and clock decks
 # ----------------------------------------------------------------------------------------------
-SLEWS_NS = list(ch.SLEWS)
-LOADS_FF = list(ch.LOADS)
+SLEWS_NS = list(decks.SLEWS)
+LOADS_FF = list(decks.LOADS)
 
 
 @pytest.mark.parametrize("corner, vdd", CORNER_VDD)
 @pytest.mark.parametrize("number", range(8))
 def test_arccheck_deck_of_the_xor(corner, vdd, number):
-    edge = ch.edges(XOR)[number]
+    edge = gates.edges(XOR)[number]
     deck, names = arccheck.deck("mcml_xor2_1", XOR_PORTS, ENTRY, corner, [], XOR, edge,
                                 arccheck.POINTS, SHARES, SLEWS_NS, LOADS_FF, NODES)
     check_edge(deck, XOR, edge, vdd, arccheck.POINTS)
@@ -487,10 +487,10 @@ def test_arccheck_deck_of_the_xor(corner, vdd, number):
 
 
 def test_arccheck_deck_measures_outputs_on_their_own_levels():
-    edge = ch.edges(BUF)[0]
+    edge = gates.edges(BUF)[0]
     deck, _ = arccheck.deck("mcml_buf_1", BUF_PORTS, ENTRY, "typ_1p20V_25C", [], BUF, edge,
                             [(0, 0)], SHARES, SLEWS_NS, LOADS_FF, NODES)
-    assert f"meas tran first_y0 find v(y) at={ch.START:.6e}" in deck
+    assert f"meas tran first_y0 find v(y) at={decks.START:.6e}" in deck
     assert "let last_y0 = v(y)[length(v(y)) - 1]" in deck
     assert "let output_y0 = first_y0 + 0.500000 * (last_y0 - first_y0)" in deck
     assert "meas tran tout_y0 when v(y)=$&output_y0 rise=1" in deck
@@ -505,8 +505,8 @@ def test_arccheck_clock_deck(corner, vdd, new):
     check_clock(deck, new, vdd, arccheck.POINTS)
     assert NODES[0] in deck.splitlines()
     for k, (i, j) in enumerate(arccheck.POINTS):
-        stop = ch.clock_stop(SLEWS_NS[i], LOADS_FF[j])
-        assert f"meas tran charge{k} integ i(vdd_dut) from={ch.CLOCK_EDGE:.4e} to={stop:.6e}" \
+        stop = decks.clock_stop(SLEWS_NS[i], LOADS_FF[j])
+        assert f"meas tran charge{k} integ i(vdd_dut) from={decks.CLOCK_EDGE:.4e} to={stop:.6e}" \
             in deck
 
 
@@ -515,4 +515,4 @@ def test_arccheck_clock_deck_check_catches_a_wrong_ramp():
                                   True, arccheck.POINTS, SHARES, SLEWS_NS, LOADS_FF, NODES)
     with pytest.raises(AssertionError):
         check_clock(deck, True, 1.2, arccheck.POINTS,
-                    slew_of=lambda i: 1.05 * ch.SLEWS[i] * 1e-9)
+                    slew_of=lambda i: 1.05 * decks.SLEWS[i] * 1e-9)

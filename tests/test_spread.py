@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from mcml import measure, opcheck, spread
+from mcml import measure, ngspice, opcheck, spread
 from mcml.measure import MeasureError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -463,7 +463,7 @@ CORNER     = "typ_1p20V_25C"
 IREF       = 20e-6
 MCML_TOL   = 0.05          # each cycle's energy against VDD times IREF times the cycle
 KIT_RANGE  = (0.9, 1.6)    # mean energy of the kit's transitions over its C V squared
-KIT_LIB    = (opcheck.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+KIT_LIB    = (ngspice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
               / f"sg13g2_stdcell_{CORNER}.lib")
 KIT_XOR    = ROOT / "build/extracted/sg13g2_xor2_1.spice"
 
