@@ -11,8 +11,8 @@ from . import decks
 from . import liberty as lib
 from .characterise import CONFIG, EXTRACTED, read_config, subckt_ports
 from .constraints import SEARCH_RANGE, SEARCH_STEPS, read_trial, trial_passes
-from .decks import (CLOCK_EDGE, CLOCK_FALL, DATA_MOVE, FAST, MAX_POINTS, MAX_STEP, OPTIONS, SETTLE,
-                    SETTLE_LATCH, START, STEP, bench, clock_stop, header, latch_sources, level,
+from .decks import (CLOCK_EDGE, CLOCK_FALL, DATA_MOVE, FAST, MAX_POINTS, OPTIONS, SETTLE,
+                    SETTLE_LATCH, START, bench, clock_stop, header, latch_sources, level,
                     pair_waves, pwl, static_run, stop_time)
 from .gates import (LATCHES, LOGIC, Edge, describe, edges, evaluate, pin_values, side_when, states,
                     when_text)
@@ -113,7 +113,7 @@ def deck(cell, ports, entry, corner, netlists, logic, edge, points, levels_v, sl
         for pin in logic.functions:
             lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
         stop = stop_time(slews[i], loads[j], settle)
-        lines.append(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
+        lines.append(decks.tran(stop))
         lines += [f"meas tran charge{k} integ i(vdd_dut) from=0 to={stop:.6e}",
                   f"meas tran still{k} find i(vdd_dut) at=0",
                   f"let energy{k} = -{vdd} * charge{k} * 1e15",
@@ -363,7 +363,7 @@ def clock_deck(cell, ports, entry, corner, netlists, latch, new, points, levels_
         for pin in latch.outputs:
             lines.append(f"alter cload_{pin.lower()} = {loads[j] * 1e-15:.4e}")
         stop = clock_stop(slews[i], loads[j])
-        lines.append(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
+        lines.append(decks.tran(stop))
         lines += [f"meas tran charge{k} integ i(vdd_dut) from={edge} to={stop:.6e}",
                   f"meas tran still{k} find i(vdd_dut) at={edge}",
                   f"let energy{k} = -{vdd} * charge{k} * 1e15",

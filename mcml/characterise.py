@@ -10,6 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import decks
 from . import liberty as lib
 from .constraints import constraint
 from .decks import (CONSTRAINT_SLEWS, CORNERS, LOADS, SETTLE_LATCH, SLEWS, clock_run, edge_run,
@@ -164,8 +165,19 @@ def latch_cell(cell, ports, entry, corner, netlists, folder, latch, jobs, lef=LE
     bias_pins = [p for p in ports if p not in ("VDD", "VSS")
                  and p not in latch.data + latch.clock and p not in latch.outputs]
     work = [Edge(0, (not rising, True), rising) for rising in (True, False)]
-    searches = [(kind, new, i, j) for kind in ("setup", "hold") for new in (True, False)
-                for i in range(len(CONSTRAINT_SLEWS)) for j in range(len(CONSTRAINT_SLEWS))]
+    searches = [(kind, i, j) for kind in ("setup", "hold") for i in range(len(CONSTRAINT_SLEWS))
+                for j in range(len(CONSTRAINT_SLEWS))]
+
+    def both_edges(kind, i, j):
+        # the falling data's search starts near the rising data's limit
+        found = {}
+        for new in (True, False):
+            found[new] = constraint(cell, ports, entry, corner, netlists,
+                                    folder / f"{kind}{int(new)}_{i}_{j}", latch, kind, new,
+                                    CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j], start[not new],
+                                    found.get(True))
+        return found
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         capacitance_job = pool.submit(pin_capacitance, cell, ports, entry, corner, netlists,
                                       folder / "pins", bias_pins, start[False], (), logic,
@@ -177,14 +189,12 @@ def latch_cell(cell, ports, entry, corner, netlists, folder, latch, jobs, lef=LE
         clock_jobs = [pool.submit(clock_run, cell, ports, entry, corner, netlists,
                                   folder / f"clock{int(new)}", latch, new, start[not new])
                       for new in (True, False)]
-        search_jobs = [pool.submit(constraint, cell, ports, entry, corner, netlists,
-                                   folder / f"{kind}{int(new)}_{i}_{j}", latch, kind, new,
-                                   CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j], start[not new])
-                       for kind, new, i, j in searches]
+        search_jobs = [pool.submit(both_edges, *key) for key in searches]
         bias_capacitance = capacitance_job.result()
         data_files = [job.result() for job in data_jobs]
         clock_files = [job.result() for job in clock_jobs]
-        limits = {key: job.result() for key, job in zip(searches, search_jobs)}
+        limits = {(kind, new, i, j): limit for (kind, i, j), job in zip(searches, search_jobs)
+                  for new, limit in job.result().items()}
 
     # transparent arcs from the data pair
     grids = [[[measure_point(path, logic, edge, vdd, slew, load, levels, SETTLE_LATCH)
@@ -315,7 +325,15 @@ def main(argv=None):
     parser.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
     parser.add_argument("--cell", action="append", help="these cells only (default: the library)")
     parser.add_argument("--lef", default=str(LEF), help="folder of the LEF files (cell area)")
+    parser.add_argument("--max-step", type=float, help="largest time step in ps, for a reference"
+                        " run (default: that of every CI run)")
     args = parser.parse_args(argv)
+    if args.max_step is not None:
+        if not 0 < args.max_step <= decks.MAX_STEP * 1e12:
+            print(f"characterise: --max-step {args.max_step:g} ps is not positive or is above"
+                  f" {decks.MAX_STEP * 1e12:g} ps", file=sys.stderr)
+            return 1
+        decks.STEP = decks.MAX_STEP = args.max_step * 1e-12
     begin = time.perf_counter()
     try:
         characterise(args.corner, args.out, args.work, max(1, args.jobs), source=args.netlist,

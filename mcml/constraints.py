@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import measure
 from . import decks
-from .decks import CLOSE, CORNERS, STEP, SWING, constraint_stop, latch_vectors
+from .decks import CLOSE, CORNERS, SWING, constraint_stop, latch_vectors
 from .gates import CharacteriseError
 from .points import settled
 
@@ -15,6 +15,8 @@ SEARCH_STEPS     = 9                              # bisection steps, 2.3 ps apar
 PUSH_OUT         = 0.10                           # setup: data-to-output delay growth allowed
 PUSH_FLOOR       = 2e-12                          # or this, whichever is greater
 DISTURB          = 0.10                           # hold: added excursion, share of the swing
+NEAR             = 8                              # steps either side of a guess searched first
+PLACED           = 1e-12                          # s, the data's midpoint against its due time
 
 
 @dataclass
@@ -35,7 +37,7 @@ def read_trial(path, latch, kind, new, vdd, offset, data_slew, clock_slew):
     mid = vdd - 0.5 * SWING
     middle = CLOSE - offset * 1e-9 if kind == "setup" else CLOSE + offset * 1e-9
     t_data = measure.crossing(times, waves[latch.data[0].lower()], mid, new, 0.0, latch.data[0])
-    if abs(t_data - middle) > 2 * STEP:
+    if abs(t_data - middle) > PLACED:
         raise CharacteriseError(f"{path.name}: the data crosses its midpoint at"
                                 f" {t_data * 1e12:.1f} ps, not at {middle * 1e12:.1f} ps")
     ends, delays, excursion = {}, {}, {}
@@ -91,9 +93,24 @@ def search(passes, low, high, steps):
     return high
 
 
+def search_near(passes, guess, low, high, steps, near=NEAR):
+    # the same least passing step of the grid of search(), bisected first within `near` steps
+    # either side of guess; where that bracket does not hold the limit, the whole range
+    resolution = (high - low) / 2 ** steps
+    if guess is None or not 0 < near < 2 ** (steps - 1):
+        return search(passes, low, high, steps)
+    first = round((guess - low) / resolution) - near
+    first = min(max(first, 0), 2 ** steps - 2 * near)
+    bottom, top = low + first * resolution, low + (first + 2 * near) * resolution
+    if not passes(top) or passes(bottom):
+        return search(passes, low, high, steps)
+    return search(passes, bottom, top, (2 * near).bit_length() - 1)
+
+
 def constraint(cell, ports, entry, corner, netlists, folder, latch, kind, new, data_slew,
-               clock_slew, nodes):
-    # setup or hold of one data edge at one pair of slews, in ns
+               clock_slew, nodes, guess=None):
+    # setup or hold of one data edge at one pair of slews, in ns; a guess (the other data
+    # edge's limit) narrows the search without changing its result
     _, vdd, _ = CORNERS[corner]
     trials = {}
 
@@ -113,8 +130,8 @@ def constraint(cell, ports, entry, corner, netlists, folder, latch, kind, new, d
         raise CharacteriseError(f"{cell}: the data does not reach the outputs {high:g} ns"
                                 f" before the clock closes ({folder})")
     try:
-        return search(lambda offset: trial_passes(trial(offset), reference), low, high,
-                      SEARCH_STEPS)
+        return search_near(lambda offset: trial_passes(trial(offset), reference), guess, low,
+                           high, SEARCH_STEPS)
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} {kind} of {latch.data[0]}={int(new)} at data slew"
                                 f" {data_slew:g} ns, clock slew {clock_slew:g} ns: {error}"

@@ -17,8 +17,8 @@ LOADS     = (0.5, 1.0, 2.5, 5.0, 10.0)             # fF on each output of a pair
 START     = 0.1e-9                                # input ramps start here
 SETTLE    = 2.0e-9                                # run on after the ramp ends
 SETTLE_FF = 0.3e-9                                # and this much more for each fF of load
-STEP      = 1e-12                                 # print step of every transient
-MAX_STEP  = 4e-12                                 # largest internal time step
+STEP      = 10e-12                                # print step of every transient
+MAX_STEP  = 20e-12                                # largest internal time step
 QUIET     = 0.5e-3                                # settled: last 0.3 ns within 0.5 mV
 MOVED     = 0.05                                  # least swing of an output that switches
 TAIL      = 0.3e-9
@@ -107,6 +107,12 @@ def bench(cell, ports, entry, corner, netlists, pin_nodes=None):
 def stop_time(slew, load, settle=SETTLE):
     # end of one grid point's transient: ramp, then time for the loaded output to settle
     return START + slew * 1e-9 / 0.6 + settle + SETTLE_FF * load
+
+
+def tran(stop):
+    # the input ramps' corners are breakpoints, and the solver's own error control keeps its step
+    # small through every edge, so MAX_STEP bounds only the settled tail
+    return f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
 
 
 def pwl(points):
@@ -238,7 +244,7 @@ def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes, s
             for pin in outputs:
                 lines.append(f"alter cload_{pin.lower()} = {load * 1e-15:.4e}")
             stop = stop_time(slew, load, settle)
-            lines += [f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+            lines += [tran(stop),
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -328,7 +334,7 @@ def clock_run(cell, ports, entry, corner, netlists, folder, latch, new, nodes):
         for j, load in enumerate(LOADS):
             for pin in latch.outputs:
                 lines.append(f"alter cload_{pin.lower()} = {load * 1e-15:.4e}")
-            lines += [f"tran {STEP:.3e} {clock_stop(slew, load):.6e} 0 {MAX_STEP:.3e}",
+            lines += [tran(clock_stop(slew, load)),
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -361,7 +367,7 @@ def constraint_run(cell, ports, entry, corner, netlists, folder, latch, kind, ne
         lines.append(f"alter cload_{pin.lower()} = {CONSTRAINT_LOAD * 1e-15:.4e}")
     vectors, _ = latch_vectors(latch)
     stop = constraint_stop(offset, data_slew, clock_slew)
-    lines += [f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", f"wrdata trial.txt {vectors}",
+    lines += [tran(stop), f"wrdata trial.txt {vectors}",
               "quit", ".endc", ".end"]
     simulate("\n".join(lines) + "\n", folder, "constraint")
     return Path(folder) / "trial.txt"

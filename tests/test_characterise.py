@@ -643,7 +643,8 @@ def test_leakage_deck_grounds_the_cell_alone():
 # ----------------------------------------------------------------------------------------------
 LATCH = gates.LATCHES["mcml_dlat_1"]
 LATCH_LEVELS = {p: ["vdd - 0.3", "vdd"] for p in ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")}
-LOW, HIGH = constraints.SEARCH_RANGE
+LOW_HIGH = constraints.SEARCH_RANGE
+LOW, HIGH = LOW_HIGH
 RESOLUTION = (HIGH - LOW) / 2 ** constraints.SEARCH_STEPS
 
 
@@ -689,6 +690,41 @@ def test_search_that_never_passes_fails():
 def test_search_bad_range(low, high, steps):
     with pytest.raises(gates.CharacteriseError, match="is not valid"):
         constraints.search(lambda value: True, low, high, steps)
+
+
+@pytest.mark.parametrize("limit", [0.1, 0.0537, -0.4 + 1e-6, 0.8 - RESOLUTION / 2],
+                         ids=["on a step", "between steps", "at the low end", "near the high end"])
+@pytest.mark.parametrize("offset", [0.0, 0.005, -0.015, 8.5 * RESOLUTION, -8.5 * RESOLUTION, 0.5,
+                                    None],
+                         ids=["on it", "a little above", "a little below", "just past above",
+                              "just past below", "far off", "no guess"])
+def test_search_near_finds_what_search_finds(limit, offset):
+    full, _ = counted(limit)
+    near, _ = counted(limit)
+    guess = None if offset is None else limit + offset
+    assert constraints.search_near(near, guess, *LOW_HIGH, constraints.SEARCH_STEPS) == \
+        pytest.approx(constraints.search(full, *LOW_HIGH, constraints.SEARCH_STEPS), abs=1e-12)
+
+
+@pytest.mark.parametrize("offset, inside", [(0.0, True), (7.5 * RESOLUTION, True),
+                                            (-7.5 * RESOLUTION, True), (8.5 * RESOLUTION, False),
+                                            (-8.5 * RESOLUTION, False)],
+                         ids=["on it", "just inside above", "just inside below",
+                              "just past above", "just past below"])
+def test_search_near_runs(offset, inside):
+    # two bracket ends and four bisections inside it, or those two and the whole search
+    passes, calls = counted(0.1)
+    constraints.search_near(passes, 0.1 + offset, *LOW_HIGH, constraints.SEARCH_STEPS)
+    if inside:
+        assert len(set(calls)) == 6
+    else:
+        assert len(set(calls)) >= constraints.SEARCH_STEPS + 2
+
+
+def test_search_near_that_never_passes_fails():
+    passes, _ = counted(0.9)
+    with pytest.raises(gates.CharacteriseError, match="no passing point up to 0.8"):
+        constraints.search_near(passes, 0.79, *LOW_HIGH, constraints.SEARCH_STEPS)
 
 
 def trial(kind="setup", settled=True, ends=None, delays=None, excursion=None):

@@ -303,7 +303,7 @@ def test_latch_cell_starts_each_run_from_its_own_state(monkeypatch, tmp_path):
     monkeypatch.setattr(ch, "clock_run", lambda *a, **k: calls["clock"].append((a[7], a[8]))
                         or [[None] * len(decks.LOADS)] * len(decks.SLEWS))
     monkeypatch.setattr(ch, "constraint", lambda *a, **k: calls["constraint"].append(
-        (a[8], a[11])) or 0.05)
+        (a[8], a[11], a[12])) or 0.05)
     monkeypatch.setattr(ch, "measure_point", fake_point)
     monkeypatch.setattr(ch, "measure_clock_point", fake_clock_point)
     ch.latch_cell("mcml_dlat_1", LAT_PORTS, ENTRY, "typ_1p20V_25C", [], tmp_path, LATCH, 1,
@@ -317,9 +317,12 @@ def test_latch_cell_starts_each_run_from_its_own_state(monkeypatch, tmp_path):
 
     # the clock and constraint runs from the transparent state of the old data
     assert sorted(new for new, _ in calls["clock"]) == [False, True]
-    for new, nodes in calls["clock"] + calls["constraint"]:
+    for new, nodes in calls["clock"] + [(new, nodes) for new, nodes, _ in calls["constraint"]]:
         assert nodes == [f"* nodes of {(not new, True)}"]
     assert len(calls["constraint"]) == 2 * 2 * len(decks.CONSTRAINT_SLEWS) ** 2
+
+    # the falling data's search starts from the rising data's limit
+    assert all(guess == (None if new else 0.05) for new, _, guess in calls["constraint"])
 
 
 def test_logic_cell_starts_each_edge_from_its_own_state(monkeypatch, tmp_path):
@@ -516,3 +519,9 @@ def test_arccheck_clock_deck_check_catches_a_wrong_ramp():
     with pytest.raises(AssertionError):
         check_clock(deck, True, 1.2, arccheck.POINTS,
                     slew_of=lambda i: 1.05 * decks.SLEWS[i] * 1e-9)
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "21"], ids=["zero", "negative", "above the CI step"])
+def test_characterise_refuses_a_reference_step(capsys, value):
+    assert ch.main(["--corner", "typ_1p20V_25C", "--out", "x.lib", "--max-step", value]) == 1
+    assert "--max-step" in capsys.readouterr().err
