@@ -130,7 +130,15 @@ $(ROUTED)/6_final.odb: $(wildcard blocks/routed/*) $(GDS) $(LEF) $(wildcard lib/
 # ----------------------------------------------------------------------------------------------
 # tests
 # ----------------------------------------------------------------------------------------------
-test: unit check-op check-arcs routed signoff
+# each step with its wall time, for the CI budget
+TESTS := unit check-op check-arcs routed all signoff
+
+test:
+	@for step in $(TESTS); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
+	    echo "test: make $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 # the tests marked ngspice need the extracted netlists and run in check-op
 unit: | $(VENV)/.done

@@ -341,8 +341,9 @@ def main(argv=None):
     except CheckError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    for label, (seconds, runs) in sorted(run_times().items()):
-        print(f"characterise: {label} decks: {runs} ngspice runs, {seconds:.1f} core-seconds")
+    for (cell, kind), (seconds, runs) in sorted(run_times().items()):
+        print(f"characterise: {cell} {kind} decks: {runs} ngspice runs, {seconds:.1f}"
+              f" core-seconds")
     print(f"characterise: wrote {args.out} in {time.perf_counter() - begin:.1f} s of wall time")
     return 0
 

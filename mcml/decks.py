@@ -53,7 +53,8 @@ RUN_SECONDS = {}
 RUN_LOCK    = threading.Lock()
 
 
-def simulate(text, folder, label="other"):
+def simulate(text, folder, label=("other", "other")):
+    # label: (cell, kind of deck)
     begin = time.perf_counter()
     try:
         return run_ngspice(text, folder)
@@ -155,7 +156,7 @@ def static_run(cell, ports, entry, corner, netlists, folder, logic, extra=(), pr
             names.append(f"{node}{k}")
         lines.append(f"wrnodev op{k}.nodes")
     lines += ["quit", ".endc", ".end"]
-    output = simulate("\n".join(lines) + "\n", folder, "op")
+    output = simulate("\n".join(lines) + "\n", folder, (cell, "op"))
     values = parse(output, names)
     result = []
     for k, state in enumerate(states(logic) if logic else [()]):
@@ -208,7 +209,7 @@ def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, e
                   f"print cap_{name}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    output = simulate("\n".join(lines) + "\n", folder, "pins")
+    output = simulate("\n".join(lines) + "\n", folder, (cell, "pins"))
     values = parse(output, [f"cap_{p.lower()}" for p in pins])
     return {p: values[f"cap_{p.lower()}"] for p in pins}
 
@@ -248,7 +249,7 @@ def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes, s
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    simulate("\n".join(lines) + "\n", folder, "edge")
+    simulate("\n".join(lines) + "\n", folder, (cell, "edge"))
     return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
             for i in range(len(SLEWS))]
 
@@ -338,7 +339,7 @@ def clock_run(cell, ports, entry, corner, netlists, folder, latch, new, nodes):
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    simulate("\n".join(lines) + "\n", folder, "clock")
+    simulate("\n".join(lines) + "\n", folder, (cell, "clock"))
     return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
             for i in range(len(SLEWS))]
 
@@ -369,7 +370,7 @@ def constraint_run(cell, ports, entry, corner, netlists, folder, latch, kind, ne
     stop = constraint_stop(offset, data_slew, clock_slew)
     lines += [tran(stop), f"wrdata trial.txt {vectors}",
               "quit", ".endc", ".end"]
-    simulate("\n".join(lines) + "\n", folder, "constraint")
+    simulate("\n".join(lines) + "\n", folder, (cell, "constraint"))
     return Path(folder) / "trial.txt"
 
 
