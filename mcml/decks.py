@@ -18,13 +18,16 @@ START     = 0.1e-9                                # input ramps start here
 SETTLE    = 2.0e-9                                # run on after the ramp ends
 SETTLE_FF = 0.3e-9                                # and this much more for each fF of load
 STEP      = 10e-12                                # print step of every transient
-MAX_STEP  = 20e-12                                # largest internal time step
+MAX_STEP  = 50e-12                                # largest internal time step
 QUIET     = 0.5e-3                                # settled: last 0.3 ns within 0.5 mV
 MOVED     = 0.05                                  # least swing of an output that switches
 TAIL      = 0.3e-9
 AC_HZ     = 10e6                                  # frequency of the pin capacitance runs
 MAX_POINTS = 100000
-OPTIONS   = ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 vntol=1e-6"
+# trtol=1 (against ngspice's 7) keeps the solver's own step short through every edge, and MAX_STEP
+# then bounds only the settled tail
+OPTIONS   = (".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 vntol=1e-6"
+             " trtol=1")
 AC_OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6"     # KLU fails ac with rppd
 
 # latches
@@ -111,8 +114,6 @@ def stop_time(slew, load, settle=SETTLE):
 
 
 def tran(stop):
-    # the input ramps' corners are breakpoints, and the solver's own error control keeps its step
-    # small through every edge, so MAX_STEP bounds only the settled tail
     return f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
 
 

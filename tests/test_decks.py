@@ -521,7 +521,7 @@ def test_arccheck_clock_deck_check_catches_a_wrong_ramp():
                     slew_of=lambda i: 1.05 * decks.SLEWS[i] * 1e-9)
 
 
-@pytest.mark.parametrize("value", ["0", "-1", "21"], ids=["zero", "negative", "above the CI step"])
+@pytest.mark.parametrize("value", ["0", "-1", "51"], ids=["zero", "negative", "above the CI step"])
 def test_characterise_refuses_a_reference_step(capsys, value):
     assert ch.main(["--corner", "typ_1p20V_25C", "--out", "x.lib", "--max-step", value]) == 1
     assert "--max-step" in capsys.readouterr().err

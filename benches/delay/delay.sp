@@ -98,8 +98,12 @@ xkdrvb  kit_b   kit_inb vdd_kit 0       sg13g2_buf_1
 xkdut   kit_x   kit_a   kit_b   vdd_kit 0       sg13g2_xor2_1
 xkload  kit_z   kit_x   vdd_kit 0       sg13g2_inv_1
 
+* the solver's error control at trtol=1 keeps its step short through every edge, and the
+* largest step of 20 ps bounds the settled parts
+.option trtol=1
+
 .control
-tran 1p 18n 0 2p
+tran 10p 18n 0 20p
 wrdata delay_waves.txt v(a) v(a_n) v(y) v(y_n) v(xor_a) v(xor_a_n) v(xor_b) v(xor_b_n)
 + v(xor_y) v(xor_y_n) v(kit_a) v(kit_b) v(kit_x) v(vdd_kit)
 + v(lat_d) v(lat_d_n) v(lat_clk) v(lat_clk_n) v(lat_q) v(lat_q_n)

@@ -135,8 +135,12 @@ xkdrvb  kb      kb_in   vdd_kd  0       sg13g2_buf_1
 xkxor   kx      ka      kb      vdd_kit 0       sg13g2_xor2_1
 xkload  kz      kx      vdd_kd  0       sg13g2_buf_1
 
+* the solver's error control at trtol=1 keeps its step short through every edge, and the
+* largest step of 20 ps bounds the settled parts
+.option trtol=1
+
 .control
-tran 1p 33n 0 5p
+tran 10p 33n 0 20p
 wrdata spread_waves.txt v(vdd_buf) i(vbuf) v(vdd_xor) i(vxor) v(vdd_kit) i(vkit) v(a) v(a_n)
 + v(xa) v(xa_n) v(xb) v(xb_n) v(ka) v(kb) v(vdd_lat) i(vlat) v(ld) v(ld_n) v(lc) v(lc_n)
 + v(lq) v(lq_n)

@@ -24,12 +24,12 @@ module mcml_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP, SLEEP_N);
 
     // path delays from mcml_typ_1p20V_25C.lib at 40 ps and 2.5 fF, written by mcml/verilog.py
     specify
-        (D => Q) = (0.1065, 0.1923);
-        (D => Q_N) = (0.1055, 0.1948);
-        (D_N => Q) = (0.1065, 0.1923);
-        (D_N => Q_N) = (0.1055, 0.1948);
-        (posedge CLK => (Q : D)) = (0.1381, 0.2683);
-        (posedge CLK => (Q_N : D)) = (0.1384, 0.2718);
+        (D => Q) = (0.1065, 0.1920);
+        (D => Q_N) = (0.1055, 0.1944);
+        (D_N => Q) = (0.1065, 0.1920);
+        (D_N => Q_N) = (0.1055, 0.1944);
+        (posedge CLK => (Q : D)) = (0.1382, 0.2681);
+        (posedge CLK => (Q_N : D)) = (0.1384, 0.2716);
         $setuphold(negedge CLK, D, 0.1602, 0.0031);
         $setuphold(negedge CLK, D_N, 0.1602, 0.0031);
     endspecify
