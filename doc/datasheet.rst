@@ -808,7 +808,10 @@ The tables are 5 by 5, with input slews of 10 ps, 40 ps, 80 ps, 160 ps and 320 p
 pairs, every arc has one timing group for each state of the other pairs, named by its `when`
 condition, so that mcml_xor2_1 has positive and negative unate arcs from each input to each
 output. Each point runs on for 2 ns after its input ramp, plus 0.3 ns for every fF of load, and
-its outputs must then have moved by less than 0.5 mV in the last 0.3 ns. The pin capacitance of a data input is the charge
+its outputs must then have moved by less than 0.5 mV in the last 0.3 ns. Every transient runs with
+a print step of 10 ps and a largest step of 50 ps, and ngspice's truncation error tolerance trtol
+is 1 instead of its default 7, so the solver keeps its own step short through each edge and takes
+long steps only in the settled tail (section 11.2 gives the study that chose these steps). The pin capacitance of a data input is the charge
 that its source delivers over an edge, less its static part, divided by the swing, averaged over
 every point. The capacitance of a bias or sleep pin is taken from an ac analysis at 10 MHz about
 the awake operating point of the first input state, with the data inputs held at that state's
@@ -1490,7 +1493,10 @@ as its two states. The arcs are D and D_N to Q and Q_N while transparent, CLK to
 rising edge, and setup and hold of D and D_N against the falling edge of CLK in 3 by 3 tables of
 data slew by clock slew (10 ps, 80 ps and 320 ps). The setup and hold search is a bisection of 9
 steps over -0.4 ns to 0.8 ns (2.3 ps resolution) and fails if the end of the range does not pass
-or its start already does. A setup time passes when both outputs settle on the new value's side
+or its start already does. The search of the falling data first tries a bracket of 16 steps of
+the same grid about the rising data's limit, and bisects four times within it. It finds the same
+step of the grid as the whole search wherever the trials pass from one offset on, in 7 runs
+instead of 11, and it falls back to the whole range where the bracket does not hold the limit. A setup time passes when both outputs settle on the new value's side
 of 50 % with a data-to-output delay within 10 % (or 2 ps) of that with the data 0.8 ns early, and
 a hold time passes when both outputs stay on the old side and move at most 10 % of the swing more
 than with the data 0.8 ns late. Every latch point runs 3 ns after its last edge instead of a
@@ -1590,6 +1596,9 @@ list with these values. The spread is the largest miss. Its cause has not been s
 11 CI Budget
 ============
 
+11.1 Profile of a CI Run
+------------------------
+
 The CI wall time below was measured on 2026-12-22 on this project's machine. `.ci/run` ran on a
 clean clone of main (with mcml_xor2_1 and the spread and toggle benches) with an empty HOME and a
 copy of the shared lock beside it, pinned to two cores with `taskset -c 0,1`, and ended in
@@ -1658,3 +1667,179 @@ points and two corners makes 4,000 points, about 23 min on two cores, and the la
 hold searches add about 3 min. This is above the architecture's 15 min for characterisation but
 within the 60 min of the whole run. The settling time of each point is the largest share, and
 the 3-input cells are where a coarser grid of side states would save most.
+
+11.2 Time Step of the Transients
+--------------------------------
+
+Every transient of the characteriser and of `make check-arcs` once ran with a print step of 1 ps
+and a largest step of 4 ps, so the settled tail of each point, 2 ns and more, cost as many steps
+as its edge. A study chose the steps that the edges need. It ran the characteriser's own decks of
+mcml_buf_1 and mcml_xor2_1 (two edges each) and of mcml_dlat_1 (both clock edges, and two setup
+and two hold searches) at typ_1p20V_25C on the extracted netlists, at input slews of 10 ps, 80 ps
+and 320 ps and loads of 0.5 fF, 2.5 fF and 10 fF, once with a largest step of 1 ps as the
+reference and once at each candidate (a one-off run of the characteriser's functions on
+2026-12-23, not committed). The largest differences from the reference over the three cells are
+listed below, with the count of delays, slews and constraints that differ by more than 1 % or
+0.5 ps. The ngspice times were taken while other runs shared the machine, so only their ratios
+mean much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Print step, largest step, trtol
+     - Delay
+     - Slew
+     - Setup and hold
+     - Edge energy
+     - Beyond 1 % or 0.5 ps
+     - ngspice time, buffer, XOR, latch
+   * - 1 ps, 1 ps, 7 (reference)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 73.0 s, 98.5 s, 479.7 s
+   * - 1 ps, 4 ps, 7 (the earlier step)
+     - 0.17 ps
+     - 0.21 ps
+     - 0
+     - 0.0013 fJ
+     - 0
+     - 22.3 s, 31.2 s, 155.2 s
+   * - 10 ps, 10 ps, 7
+     - 0.40 ps
+     - 0.94 ps
+     - not run
+     - 0.0042 fJ
+     - 3
+     - 7.9 s, 9.8 s, not run
+   * - 10 ps, 20 ps, 7
+     - 0.78 ps
+     - 1.85 ps
+     - 2.34 ps
+     - 0.0064 fJ
+     - 7
+     - 7.8 s, 6.9 s, 64.0 s
+   * - 10 ps, 50 ps, 7
+     - 1.66 ps
+     - 5.51 ps
+     - 2.34 ps
+     - 0.0128 fJ
+     - 28
+     - 3.3 s, 6.8 s, 38.3 s
+   * - 10 ps, 20 ps, 1
+     - 0.52 ps
+     - 1.57 ps
+     - 0
+     - 0.0037 fJ
+     - 0
+     - 7.9 s, 8.6 s, 61.9 s
+   * - 10 ps, 50 ps, 1 (chosen)
+     - 0.50 ps
+     - 1.77 ps
+     - 0
+     - 0.0066 fJ
+     - 0
+     - 4.1 s, 6.8 s, 51.5 s
+   * - 10 ps, 50 ps, 2
+     - 0.70 ps
+     - 3.06 ps
+     - not run
+     - 0.0054 fJ
+     - 4
+     - 3.8 s, 6.3 s, not run
+
+A longer largest step alone lets the solver's error control take long steps through the slower
+output edges, and the slews then drift by up to 5.5 ps. The truncation error tolerance trtol at 1
+instead of ngspice's 7 keeps the step short through every edge, so the chosen setting runs the
+buffer 5.4 times, the XOR 4.6 times and the latch 3.0 times faster than the earlier one, with
+every delay, slew, setup and hold within 1 % or 0.5 ps of the reference. The edge energies are
+the residue of two nearly equal integrals of about 60 fJ and are resolved to about 0.007 fJ at the
+chosen step, against 0.0013 fJ at the earlier one.
+
+Both Liberty files were then made again at the chosen step (`python -m mcml.characterise` on
+2026-12-23) and every entry was compared with the files made at the earlier step by `python -m
+mcml.libcompare`. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table kind
+     - Entries at each corner
+     - Largest move, typ_1p20V_25C
+     - Largest move, slow_1p08V_125C
+     - Beyond 1 % or 0.5 ps
+   * - cell_rise, cell_fall
+     - 650 each
+     - 0.30 ps, 0.76 ps
+     - 0.47 ps, 0.75 ps
+     - none
+   * - rise_transition, fall_transition
+     - 650 each
+     - 1.73 ps, 1.53 ps
+     - 1.84 ps, 1.72 ps
+     - none
+   * - rise_constraint, fall_constraint
+     - 36 each
+     - 0.0001 ps
+     - 2.34 ps (one search step, on a setup of 286 ps)
+     - none
+   * - rise_power, fall_power
+     - 400 each
+     - 0.0030 fJ
+     - 0.0024 fJ
+     - 253 and 255 of 400 beyond 1 %
+
+No delay, slew or constraint moves by more than 1 % or 0.5 ps. The energy entries move by at most
+0.0030 fJ, which is more than 1 % of most of them, and the study above shows the earlier values
+to be the nearer to the reference. They are kept at the chosen step for this reason: an edge
+energy of a constant-current cell lies between -1.49 fJ and 0.06 fJ against a static energy of
+about 24 fJ in every nanosecond, so 0.007 fJ is below anything that a power analysis of the library
+can resolve, while the earlier step cost three to five times the time. The energy stand-in of
+`make check-arcs` compares each table with a simulation at the same step, within 5 % or
+0.0004 fJ.
+
+The spread and delay benches ran with print steps of 1 ps and largest steps of 5 ps and 2 ps.
+Each was run on the decks that `signoff run` had written, at ss, 1.08 V, -40 C (where NED of
+mcml_xor2_1 stands nearest its limit) and at one other point, with only the tran and option lines
+changed (one-off runs on 2026-12-23). The spread bench's own comparison is listed below, as the
+largest difference of a single transition's energy from the reference with a largest step of
+1 ps and the resulting NED of mcml_xor2_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spread bench, ss, 1.08 V, -40 C
+     - Worst transition, MCML cells
+     - NED of mcml_xor2_1
+     - ngspice time
+   * - 1 ps, 1 ps (reference)
+     - 0
+     - 1.044 %
+     - 278 s
+   * - 1 ps, 5 ps (the earlier step)
+     - 0.0002 fJ (0.001 %)
+     - 1.045 %
+     - 59 s
+   * - 10 ps, 20 ps, trtol 1 (chosen)
+     - 0.0012 fJ (0.006 %)
+     - 1.041 %
+     - 23 s
+   * - 10 ps, 50 ps, trtol 1
+     - 0.0031 fJ (0.015 %)
+     - 1.034 %
+     - 16 s
+
+At tt, 1.2 V, -40 C the chosen step gave 0.919 % against 0.921 % for the reference. The kit's
+sg13g2_xor2_1 in the same deck has transitions of about 0.03 fJ that no step short of the
+reference resolves, and its NED moved from 116.0 % to 116.7 %. In the delay bench the chosen step
+moved every MCML delay by at most 0.91 ps (mcml_dlat_1, D rising at tt, 1.2 V, 125 C, 0.6 %) from
+the reference and the kit XOR's by at most 1.11 ps, where a largest step of 50 ps moved them by
+1.44 ps and 8.17 ps. Both benches now run at a print step of 10 ps, a largest step of 20 ps and
+trtol at 1. The specification figures of `signoff run` moved by at most 0.47 ps in delay and
+0.0041 percentage points in NED (CI run of the branch on 2026-12-23); the pending list gives the
+new values.
+
+The setup and hold searches reach the same resolution in fewer runs (section 10.4). At the chosen
+step each corner ran 324 trial decks instead of 396 in the study's run of both Liberty files.

@@ -49,7 +49,8 @@ Liberty file for each CI corner, typ_1p20V_25C and slow_1p08V_125C. Its threshol
 each pin's own swing, 50 % for delay and 20 % to 80 % for slew, an input's swing lying between its
 stated levels and an output's between its settled levels before and after the edge. `make
 check-arcs` compares five points of every table, every leakage state and every energy table with
-ngspice's own measures.
+ngspice's own measures. `python -m mcml.libcompare OLD NEW` lists how far every table entry of a
+remade Liberty file moved, and `make test` prints the wall time of each of its steps.
 
 ## Sign-off
 
