@@ -218,6 +218,14 @@ def pin_capacitance(cell, ports, entry, corner, netlists, folder, pins, nodes, e
 # ----------------------------------------------------------------------------------------------
 # transients of one edge over the whole grid
 # ----------------------------------------------------------------------------------------------
+def grid_run(lines, folder, label):
+    # the deck's transients of every grid point, each written to point_I_J.txt
+    lines = lines + ["quit", ".endc", ".end"]
+    simulate("\n".join(lines) + "\n", folder, label)
+    return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
+            for i in range(len(SLEWS))]
+
+
 def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes, settle=SETTLE):
     _, vdd, _ = CORNERS[corner]
     levels = entry.get("levels", {})
@@ -249,10 +257,7 @@ def edge_run(cell, ports, entry, corner, netlists, folder, logic, edge, nodes, s
             lines += [tran(stop),
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    simulate("\n".join(lines) + "\n", folder, (cell, "edge"))
-    return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
-            for i in range(len(SLEWS))]
+    return grid_run(lines, folder, (cell, "edge"))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -339,10 +344,7 @@ def clock_run(cell, ports, entry, corner, netlists, folder, latch, new, nodes):
             lines += [tran(clock_stop(slew, load)),
                       f"wrdata point_{i}_{j}.txt {vectors}",
                       "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    simulate("\n".join(lines) + "\n", folder, (cell, "clock"))
-    return [[Path(folder) / f"point_{i}_{j}.txt" for j in range(len(LOADS))]
-            for i in range(len(SLEWS))]
+    return grid_run(lines, folder, (cell, "clock"))
 
 
 def constraint_run(cell, ports, entry, corner, netlists, folder, latch, kind, new, data_slew,
