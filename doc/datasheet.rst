@@ -1599,74 +1599,152 @@ list with these values. The spread is the largest miss. Its cause has not been s
 11.1 Profile of a CI Run
 ------------------------
 
-The CI wall time below was measured on 2026-12-22 on this project's machine. `.ci/run` ran on a
-clean clone of main (with mcml_xor2_1 and the spread and toggle benches) with an empty HOME and a
-copy of the shared lock beside it, pinned to two cores with `taskset -c 0,1`, and ended in
-SIGNOFF OPEN with exit status 0. The steps were timed one `make` target at a time on a second
-clean clone, pinned to two other cores at the same time.
+The budget of the whole CI run on two cores is the specification's 60 minutes. The profile below
+comes from `.ci/run` on a clean clone of main at commit 1b23c4a, with an empty HOME and a copy of
+the shared lock beside it, pinned to two cores with `taskset -c 0,1` on 2026-12-23 while nothing
+else ran on the machine. It ended in SIGNOFF OPEN with exit status 0 after 2681 s (44.7 min). The
+times of the steps are those that `make test` prints, and the earlier run is that of commit
+f48e109 with the steps of 1 ps and 4 ps, pinned in the same way on the same day while other runs
+shared the machine's remaining cores (4233 s in all). The whole run misses the aim of 25 minutes
+for today's three logic cells, which would leave room for the rest of phase 1.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Time
-     - Budget
-   * - Python venv with the pinned packages (make venv)
-     - 21 s
-     - 5 min, with apt
-   * - GDS and LEF of all cells (make gds lef)
-     - 16 s
-     - 5 min, with extraction
-   * - Unit tests (make unit)
-     - 22 s
+     - Wall time, two cores
+     - Earlier run
+     - Budget (architecture, section 10)
+   * - apt and make venv
+     - 35 s
+     - not timed
+     - 5 min, with the layout and extraction
+   * - make unit (1216 tests, the eight deliberate bugs of tests/mutations among them)
+     - 109 s
+     - 146 s
+     - 5 min, with check-op and check-arcs
+   * - make check-op (GDS, extraction, the 7 tests marked ngspice, the operating-point checks)
+     - 326 s, of which 205 s are the tests marked ngspice
+     - not timed, of which 321 s the tests marked ngspice
      -
-   * - Extraction, both Liberty files and the Verilog models (make lib verilog)
-     - 175 s
-     - 15 min
-   * - Spread plot (make spread)
-     - 15 s
+   * - make check-arcs, both corners
+     - 72 s
+     - not timed
      -
-   * - Operating-point checks, the bench comparisons, the 64-cell wake-up and the loop check
-       (make check-op)
-     - 112 s
-     -
-   * - Own arc check at both corners (make check-arcs)
-     - 80 s
-     -
-   * - Routed block (make routed), measured on 2026-12-23 on a clean clone of the routed branch
-     - 78 s
-     -
-   * - signoff run, the tail_node_cut fault and the bias, swing, tail, delay, spread and toggle
-       benches included
-     - 288 s
-     - 20 min
-   * - Whole run, two cores
-     - 715 s
+   * - make routed
+     - 265 s (the flow 241 s)
+     - 201 s for the flow
+     - 5 min
+   * - make all (the Liberty files of both corners, Verilog, LEF, the spread plot)
+     - 434 s (characterisation 219 s and 197 s)
+     - 1266 s for characterisation (671 s and 595 s)
+     - 10 min
+   * - make signoff
+     - 1440 s
+     - not timed
+     - 25 min, faults included
+   * - Whole run
+     - 2681 s
+     - 4233 s
      - 60 min
 
-The sleep bench, check entry and the hand test of the current in sleep came after this
-measurement, and the whole run was not timed again. In `signoff run signoff/mcml.toml --only spec
--j 2` on 2026-12-23 each of the four runs of the sleep bench took 65 s to 73 s of one core, so the
-bench adds about 2.3 min on two cores. The hand test takes 63 s and check entry about 5 s of
-`make check-op`, which took 172 s on one core on 2026-12-23, a rebuild of the GDS and the
-extraction included.
+The characteriser prints the core-seconds of each kind of deck for each cell. At typ_1p20V_25C in
+the run above they were as listed below (slow_1p08V_125C within 25 % of them).
 
-With mcml_dlat_1 the characteriser ran both corners of the three logic cells in 169.9 s
-(typ_1p20V_25C) and 162.1 s (slow_1p08V_125C) of wall time with six jobs (`make update-lib` on
-2026-12-23), so about 17 min of one core in all. A trial of the latch alone on the schematic
-took about 1,050 s of one core per corner, 1.7 s to 2.9 s for each point of its delay tables and
-about 2 s for each run of its setup and hold searches, which take about 80 % of its time.
+.. list-table::
+   :header-rows: 1
 
-In `.ci/run` the Liberty files are built inside the sign-off step, since `make signoff` builds
-every view first. The characteriser ran 500 grid points (10 input edges of mcml_buf_1 and
-mcml_xor2_1 at 25 points and two corners) in 175 s on two cores, about 0.7 s of one core per
-point, each point running on 2 ns after its edge plus 0.3 ns for every fF of load. The library of
-the architecture has about 80 input edges when every side state is counted (2 for each buffer
-and converter, 8 for each 2-input cell and the latch, 24 for each 3-input cell), which at 25
-points and two corners makes 4,000 points, about 23 min on two cores, and the latch's setup and
-hold searches add about 3 min. This is above the architecture's 15 min for characterisation but
-within the 60 min of the whole run. The settling time of each point is the largest share, and
-the 3-input cells are where a coarser grid of side states would save most.
+   * - Cell
+     - Operating points and pins
+     - Edge decks
+     - Clock decks
+     - Setup and hold decks
+   * - mcml_buf_1 (2 edges)
+     - 1.0 s
+     - 12.5 s
+     -
+     -
+   * - mcml_xor2_1 (8 edges)
+     - 1.7 s
+     - 61.2 s
+     -
+     -
+   * - mcml_dlat_1 (2 data edges, 2 clock edges, 36 searches)
+     - 1.4 s
+     - 20.7 s
+     - 44.0 s
+     - 271.1 s (324 runs)
+   * - mcml_bias
+     - 0.6 s
+     -
+     -
+     -
+
+Before the step change the same decks took 344.7 s (edge decks of all cells), 91.4 s (clock) and
+850.9 s (396 setup and hold runs) at typ_1p20V_25C in the earlier run. The checks of `signoff run`
+are listed below with the times that it reports. The benches' times are the spans of their run
+folders, summed over the four points, so they are about the core-seconds of each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or bench
+     - Run above
+     - Earlier run
+   * - spec (all benches, four points each)
+     - 839 s
+     - 1143 s
+   * - sleep bench
+     - 714 s
+     - 830 s
+   * - bias bench
+     - 369 s
+     - 411 s
+   * - swing bench
+     - 323 s
+     - 175 s
+   * - toggle bench
+     - 277 s
+     - 342 s
+   * - tail bench
+     - 221 s
+     - 307 s
+   * - spread bench
+     - 74 s
+     - 328 s
+   * - delay bench
+     - 40 s
+     - 269 s
+   * - faults
+     - 600 s
+     - 698 s
+   * - tail_node_cut (one cell rebuilt, lvs:mcml_buf_1)
+     - 5 s
+     - 19 s
+   * - latch_d_clk_swapped (one cell rebuilt, logic:mcml_dlat_1/\*)
+     - 12 s
+     - 317 s
+   * - sleep_gate_floating (one cell rebuilt, spec:buf_1_sg, the sleep bench at four points)
+     - 596 s
+     - 690 s
+   * - arcs
+     - 276 s
+     - 356 s
+   * - logic
+     - 267 s
+     - 297 s
+   * - abutment, drc, routed and the rest
+     - 191 s
+     - 184 s
+
+The spread and delay benches are the two whose step changed. The other bench times move with the
+load that other runs put on the machine, which is why the swing bench took longer in the quiet
+run. Every step that still takes more than 2 minutes is listed here: the tests marked ngspice
+(205 s, of which 165 s are the hand test of the current in sleep, which runs the whole sleep
+bench at ff, 1.32 V, 125 C), make routed (265 s), the characterisation (416 s for both corners),
+and in `signoff run` the sleep bench (714 s in spec and 596 s in its fault), the bias bench
+(369 s), the swing bench (323 s), the toggle bench (277 s), the tail bench (221 s), the arcs check
+(276 s) and the logic check (267 s).
 
 11.2 Time Step of the Transients
 --------------------------------
@@ -1843,3 +1921,54 @@ new values.
 
 The setup and hold searches reach the same resolution in fewer runs (section 10.4). At the chosen
 step each corner ran 324 trial decks instead of 396 in the study's run of both Liberty files.
+
+11.3 Projection of the Phase-1 Library
+--------------------------------------
+
+The table below projects the core-seconds of each kind of part at one corner from the run above.
+A 2-input cell costs about 7.7 s for each of its 8 input edges, and a 3-input cell is taken at
+24 edges and 1.2 times that, for its deeper stack. The bench column is the sum of the swing,
+tail, toggle, spread, delay and sleep benches over their four points, shared out per logic cell
+of today's three (sleep 238 s, swing 108 s, toggle 92 s, tail 74 s, spread 25 s and delay 13 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind of part
+     - Phase-1 cells
+     - Characteriser, one corner
+     - Benches, four points
+   * - Buffer and converter (2 edges)
+     - mcml_buf_1, mcml_buf_2, mcml_c2m_1, mcml_m2c_1
+     - 14 s each
+     - about 550 s each
+   * - 2-input cell (8 edges)
+     - mcml_xor2_1, mcml_and2_1
+     - 63 s each
+     - about 550 s each
+   * - 3-input cell (24 edges)
+     - mcml_xor3_1, mcml_and3_1
+     - about 220 s each
+     - about 550 s each
+   * - Latch (2 data and 2 clock edges, 36 searches)
+     - mcml_dlat_1
+     - 337 s
+     - about 550 s
+   * - Bias cell
+     - mcml_bias
+     - 1 s
+     - 369 s (its own bench)
+   * - Slice and tile
+     - mcml_slice4, mcml_slice32
+     - none (blocks)
+     - not yet known
+
+The phase-1 library then needs about 960 s of characterisation at each corner, 1920 core-seconds
+or 16 min on two cores against the 10 min of section 10, and its nine logic cells need about
+4,950 core-seconds of benches, or 41 min on two cores against the 25 min of `signoff run`, before
+the slice, the tile and the faults. The projection misses. By the architecture's Budgets section
+the simulated points give way first: with the side states of the 3-input cells screened at one
+grid point and the slowest state characterised on the whole grid, each 3-input cell falls to
+about 62 s and the characterisation to about 640 s at each corner, 10.7 min on two cores. The
+benches give way next, through fixtures shared on one bias cell, and the sleep bench, at 238 s
+for each logic cell and run once more in full by its fault, is where that saves most.

@@ -660,3 +660,56 @@ below with their runs.
      - None yet. The cause has not been studied. The rows stand on the pending list.
      - dlat_1_ned and dlat_1_nsd rows of the spread bench
      - Yes
+
+
+10 CI Budget
+============
+
+The profile of a two-core CI run (datasheet, section 11) brought up the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 14 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists yet
+   * - B1
+     - Every transient of the characteriser and of make check-arcs ran at a largest step of 4 ps
+       over its whole settled tail, and the spread and delay benches at 5 ps and 2 ps, so the
+       whole CI run took 4233 s on two cores with other runs beside it.
+     - Serious
+     - A print step of 10 ps, a largest step of 50 ps (20 ps in the benches) and trtol at 1, chosen
+       by a study against a 1 ps reference. Every delay, slew and constraint of both Liberty files
+       stayed within 1 % or 0.5 ps. The whole run took 2681 s, still above the aim of 25 minutes.
+     - CI run of commit 1b23c4a; python -m mcml.libcompare on both Liberty files
+     - Yes
+   * - B2
+     - At the chosen step the edge energies move by up to 0.0030 fJ, more than 1 % of most entries,
+       and lie up to 0.0066 fJ from the 1 ps reference against 0.0013 fJ at the old step.
+     - Minor
+     - None. An edge energy lies between -1.49 fJ and 0.06 fJ beside 24 fJ of static energy in
+       every nanosecond, so 0.007 fJ is below what any power analysis of the library resolves.
+     - make check-arcs compares each energy table with a run at the same step
+     - Yes
+   * - B3
+     - Each fault rebuilt every cell's GDS, and latch_d_clk_swapped simulated the logic of every
+       cell (317 s).
+     - Moderate
+     - Each fault rebuilds the one cell that its patch touches and names the narrowest item
+       (lvs:mcml_buf_1, logic:mcml_dlat_1/\*), 12 s for the latch's fault.
+     - faults check of signoff run
+     - Yes
+   * - B4
+     - The projection of the phase-1 library needs about 16 min of characterisation and 41 min of
+       benches on two cores, against 10 min and 25 min. The sleep bench costs 238 core-seconds per
+       logic cell and runs once more in full for sleep_gate_floating, and the hand test of the
+       current in sleep runs the whole bench once more (165 s).
+     - Serious
+     - Not yet fixed. The architecture's Budgets section gives what yields: the side states of
+       the 3-input cells screened at one grid point, then fixtures shared on one bias cell.
+     - datasheet, section 11.3
+     - No
