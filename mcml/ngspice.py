@@ -53,12 +53,16 @@ def simulate(text, rundir, max_points=MAX_POINTS, seed=None):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CheckError("ngspice is not on PATH")
+
+    # ngspice-45 ignores a rndseed set in .spiceinit and draws mismatch from the clock, so the
+    # seed goes into the deck as an option, under the title line
+    if seed is not None:
+        title, _, body = text.partition("\n")
+        text = f"{title}\n.option seed={seed}\n{body}"
     (rundir / "deck.sp").write_text(text)
 
     # ngspice starts two threads unless num_threads is set before the circuit is read
     init = (MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n"
-    if seed is not None:
-        init += f"set rndseed={seed}\n"
     (rundir / ".spiceinit").write_text(init)
 
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

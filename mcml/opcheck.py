@@ -5,6 +5,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import bias as bench
@@ -252,6 +253,19 @@ def judge_wake(values, vdd, limit=WAKE_LIMIT):
     return []
 
 
+def judge_asleep(values, vdd):
+    # a cell whose SG has not passed VDD / 2 long after SLEEP_N rose is still asleep
+    sg = {name: value for name, value in values.items() if name.startswith("sg_")}
+    if not sg:
+        raise CheckError("ngspice printed no SG")
+    asleep = sorted(name[3:] for name, value in sg.items() if value < vdd / 2)
+    values["cells"], values["asleep"] = len(sg), len(asleep)
+    values["sg_least"] = min(sg.values())
+    if asleep:
+        return [f"{len(asleep)} of {len(sg)} cells asleep ({', '.join(asleep)})"]
+    return []
+
+
 # ----------------------------------------------------------------------------------------------
 # measurements, one or more ngspice runs each
 # ----------------------------------------------------------------------------------------------
@@ -274,6 +288,14 @@ def measure_op(corner, netlists, rundir, res="res_typ", seed=None):
                  values={"W_XML1": load.w, "L_XML1": load.l}, res=res, seed=seed)
     values["target"] = IREF * reference_resistance(schematic.read(BIAS))
     return values
+
+
+WAKE_MISMATCH = "tests/cases/case_wake_mismatch.sp"
+MISMATCH_SG   = tuple(f"sg_{kind}{k}" for kind in "bxl" for k in range(1, 9))
+
+
+def measure_asleep(corner, netlists, rundir, seed=None):
+    return run(ROOT / WAKE_MISMATCH, corner, netlists, MISMATCH_SG, rundir, seed=seed)
 
 
 def measure_leak(corner, netlists, rundir):
@@ -436,6 +458,9 @@ CHECKS = {
                    ("loop %", "loop_step_small_pct", 1.0),
                    ("from PM %", "predicted_small_pct", 1.0),
                    ("IREF %", "iref_step_small_pct", 1.0))),
+    "asleep":    (measure_asleep, judge_asleep,
+                  (("cells", "cells", 1.0), ("asleep", "asleep", 1.0),
+                   ("least SG V", "sg_least", 1.0))),
     "wake_hand": (measure_wake_hand, judge_wake_hand,
                   (("wake ns", "wake_ns", 1.0), ("hand ns", "hand_wake_ns", 1.0),
                    ("dip mV", "vbn_dip_mv", 1.0), ("hand mV", "hand_dip_mv", 1.0),
@@ -444,36 +469,53 @@ CHECKS = {
 }
 
 
-def sweep(check, kinds, corners, sources, res="res_typ", samples=0):
+SAMPLED = ("op", "asleep")    # checks that take mismatch samples
+
+
+def sample(measure, judge_values, corner, netlists, folder, options):
+    # one run and its verdict, or the error that stopped it
+    try:
+        values = measure(corner, netlists, ROOT / folder, **options)
+        return values, judge_values(values, CORNERS[corner][1]), None
+    except CheckError as error:
+        return None, None, error
+
+
+def sweep(check, kinds, corners, sources, res="res_typ", samples=0, jobs=1):
     measure, judge_values, columns = CHECKS[check]
-    if (res != "res_typ" or samples) and check != "op":
-        raise CheckError("only the op check takes a resistor corner or mismatch samples")
+    if samples and check not in SAMPLED:
+        raise CheckError(f"only the {' and '.join(SAMPLED)} checks take mismatch samples")
+    if res != "res_typ" and check != "op":
+        raise CheckError("only the op check takes a resistor corner")
     options = {"res": res} if check == "op" else {}
     failed = 0
     print(f"{'netlist':10} {'corner':16} " + " ".join(f"{t:>10}" for t, _, _ in columns)
           + "  verdict")
     for kind in kinds:
         for corner in corners:
-            swings = []
-            for seed in range(1, samples + 1) if samples else [None]:
-                label = f"{kind:10} {corner:16}" + (f" #{seed}" if seed else "")
+            seeds = list(range(1, samples + 1)) if samples else [None]
+            runs = []
+            for seed in seeds:
                 folder = f"build/op/{check}_{kind}_{corner}" + (f"_{seed}" if seed else "")
-                if seed:
-                    options["seed"] = seed
-                try:
-                    values = measure(corner, sources[kind], ROOT / folder, **options)
-                    misses = judge_values(values, CORNERS[corner][1])
-                except CheckError as error:
+                runs.append((folder, dict(options, seed=seed) if seed else options))
+            with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+                results = list(pool.map(
+                    lambda item: sample(measure, judge_values, corner, sources[kind], *item),
+                    runs))
+            swings = []
+            for seed, (values, misses, error) in zip(seeds, results):
+                label = f"{kind:10} {corner:16}" + (f" #{seed}" if seed else "")
+                if error is not None:
                     print(f"{label} error: {error}")
                     failed += 1
                     continue
-                failed += bool(misses) and not samples
-                if samples:
+                failed += bool(misses) and not (samples and check == "op")
+                if samples and check == "op":
                     swings.append(values["swing"])
                 print(f"{label} " + " ".join(f"{'none':>10}" if values[n] is None
                                               else f"{values[n] * k:10.3f}" for _, n, k in columns)
                       + f"  {'; '.join(misses) or 'agrees'}")
-            if samples:
+            if samples and check == "op":
                 failed += spread(f"{kind:10} {corner:16}", swings, samples)
     return 1 if failed else 0
 
@@ -500,6 +542,7 @@ def main(argv=None):
                         required=True)
     parser.add_argument("--res", choices=RES_CORNERS, default="res_typ")
     parser.add_argument("--samples", type=int, default=0)
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     if args.samples == 1 or args.samples < 0:
         parser.error("--samples takes 0 or at least 2")
@@ -514,7 +557,8 @@ def main(argv=None):
                       ROOT / "build/extracted/mcml_dlat_1.spice"],
     }
     try:
-        return sweep(args.check, args.netlist, args.corner, sources, args.res, args.samples)
+        return sweep(args.check, args.netlist, args.corner, sources, args.res, args.samples,
+                     args.jobs)
     except CheckError as error:
         print(f"opcheck: {error}", file=sys.stderr)
         return 2

@@ -8,6 +8,7 @@ import pytest
 
 from mcml import opcheck, schematic
 from mcml.opcheck import CheckError
+from mcml.ngspice import parse, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 IREF = 20e-6
@@ -449,7 +450,19 @@ def test_run_writes_seed(tmp_path, monkeypatch):
     path = tmp_path / "deck.sp"
     path.write_text("* seed\n.control\nop\n.endc\n")
     opcheck.run(path, "typ_1p20V_25C", [], ("v_in",), tmp_path / "run", seed=7)
-    assert "set rndseed=7" in (tmp_path / "run/.spiceinit").read_text().splitlines()
+    lines = (tmp_path / "run/deck.sp").read_text().splitlines()
+    assert lines[:2] == ["* seed", ".option seed=7"]
+
+
+# a mismatch draw repeats with its seed and moves with another
+@pytest.mark.ngspice
+def test_seed_fixes_the_draw(tmp_path):
+    deck = ("* seed\n.param x = agauss(0, 1, 1)\nr1 a 0 {1k + 100 * x}\nv1 a 0 1\n"
+            ".control\nop\nprint i(v1)\n.endc\n.end\n")
+    draws = [simulate(deck, tmp_path / f"run{k}", seed=seed)
+             for k, seed in enumerate((3, 3, 4))]
+    values = [parse(text, ("i(v1)",))["i(v1)"] for text in draws]
+    assert values[0] == values[1] != values[2]
 
 
 @pytest.mark.parametrize("swings, outside", [
@@ -472,10 +485,61 @@ def test_spread_missing_sample(capsys):
     assert "1 of 3 samples did not run" in capsys.readouterr().out
 
 
-def test_only_op_takes_samples():
-    with pytest.raises(CheckError, match="only the op check"):
+def test_only_sampled_checks_take_samples():
+    with pytest.raises(CheckError, match="only the op and asleep checks"):
         opcheck.sweep("footer", ["schematic"], ["typ_1p20V_25C"], {"schematic": []},
                       samples=3)
+    with pytest.raises(CheckError, match="only the op check takes a resistor"):
+        opcheck.sweep("asleep", ["schematic"], ["typ_1p20V_25C"], {"schematic": []},
+                      res="res_bcs")
+
+
+# ----------------------------------------------------------------------------------------------
+# cells still asleep long after SLEEP_N rose
+# ----------------------------------------------------------------------------------------------
+def test_asleep_just_past_half_supply():
+    assert opcheck.judge_asleep({"sg_b1": 1.08, "sg_x1": 0.541}, 1.08) == []
+    misses = opcheck.judge_asleep({"sg_b1": 1.08, "sg_x1": 0.539}, 1.08)
+    assert misses == ["1 of 2 cells asleep (x1)"]
+
+
+@pytest.mark.parametrize("order", [(0.44, 1.08), (1.08, 0.44)])
+def test_asleep_least_in_both_orders(order):
+    values = {"sg_b1": order[0], "sg_b2": order[1]}
+    assert len(opcheck.judge_asleep(values, 1.08)) == 1
+    assert values["sg_least"] == 0.44 and values["asleep"] == 1 and values["cells"] == 2
+
+
+def test_asleep_without_sg_fails():
+    with pytest.raises(CheckError, match="no SG"):
+        opcheck.judge_asleep({"tail": 20e-6}, 1.08)
+
+
+def test_asleep_garbled_output_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\necho 'sg_b1 = 1.0'\necho 'sg_b2 = x'\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(CheckError, match="no value for sg_b2"):
+        opcheck.measure_asleep("slow_1p08V_m40C", [], tmp_path / "run", seed=1)
+
+
+def test_sampled_sweep_fails_on_one_sample(monkeypatch, capsys):
+    draws = {1: 1.08, 2: 0.45, 3: 1.08}
+
+    def measure(corner, netlists, rundir, seed=None):
+        return {"sg_b1": 1.08, "sg_b2": draws[seed]}
+
+    monkeypatch.setitem(opcheck.CHECKS, "asleep",
+                        (measure,) + opcheck.CHECKS["asleep"][1:])
+    assert opcheck.sweep("asleep", ["schematic"], ["slow_1p08V_m40C"], {"schematic": []},
+                         samples=3, jobs=2) == 1
+    out = capsys.readouterr().out
+    assert "#2" in out and "1 of 2 cells asleep (b2)" in out
+    draws[2] = 1.08
+    assert opcheck.sweep("asleep", ["schematic"], ["slow_1p08V_m40C"], {"schematic": []},
+                         samples=3, jobs=2) == 0
 
 
 # ----------------------------------------------------------------------------------------------
