@@ -873,6 +873,12 @@ that the rise delay is negative at the slowest input slew and the lightest loads
 -38.9 ps at typ_1p20V_25C), because the output leaves its old level once the differential input
 is within the pair's switching window, before the input reaches its midpoint.
 
+Because each table assumes that both pins of a pair ramp together with equal slews, while a
+library output's rising pin is much faster than its falling pin, STA of a path of these cells
+does not agree with a transistor run of the same path within 5 %. It is optimistic for one edge of
+the path's input and pessimistic for the other, so a path that must meet timing needs margin or a
+transistor run.
+
 6.2 Agreement with ngspice
 --------------------------
 
@@ -1303,9 +1309,10 @@ reach past the cell outline as in every row cell.
 =======================
 
 The spread bench (benches/spread) measures the energy that each cell draws from its own VDD
-source in every 1 ns cycle. Drivers, loads and the bias cell have supplies of their own. The
-inputs change in 20 ps at the start of each cycle and step through every ordered pair of distinct
-input states once, and through one cycle with unchanged inputs in every state: 4 cycles for
+source in every 1 ns cycle. Drivers, loads and the bias cell have supplies of their own. Each
+MCML cell is driven by mcml_buf_1 cells, whose own inputs change in 20 ps at the start of each
+cycle, and its output pair is loaded by one mcml_buf_1. The inputs step through every ordered
+pair of distinct input states once, and through one cycle with unchanged inputs in every state: 4 cycles for
 mcml_buf_1 and 16 for each XOR. NED is (Emax - Emin) / Emax and NSD is the standard deviation
 over the mean, as defined by Tiri and Verbauwhede, both taken over all of these cycles. The kit's
 sg13g2_xor2_1 runs in the same deck on its own supply, driven by sg13g2_buf_1 and loaded by one
@@ -1340,7 +1347,8 @@ for NSD, and the kit cell's NED row is a stretch row for comparison.
      - 0.859, 0.215
      - 115.6, 120.9
 
-mcml_buf_1 meets both limits everywhere. mcml_xor2_1 meets NSD everywhere and NED except at ss,
+The figures hold for this load only, because a driver's supply also pays for its load's input
+charge. mcml_buf_1 meets both limits everywhere. mcml_xor2_1 meets NSD everywhere and NED except at ss,
 1.08 V, -40 C, where 1.045 % stands on the pending list. Its spread comes mostly from A
 transitions, after which the node between the pairs that has been cut off settles slowly, so
 the charge of a cycle depends on its history. The kit's CMOS XOR draws a charge that depends
@@ -1482,8 +1490,10 @@ and requires the closed swing to stay above the specification's least swing of 2
 
 A sleeping latch loses its state, because its tail stops and both outputs rise to VDD. After
 wake-up Q is invalid until the latch has been transparent once. Its Verilog model gives x on Q
-and Q_N from wake-up until CLK has been high, and both outputs high while SLEEP_N is low. At
-power-up the sign-off configuration takes Q low, which is Liberty's state 0.
+and Q_N from wake-up until CLK has been high, and both outputs high while SLEEP_N is low. The
+latch has no reset, so Q is not defined at power-up either, and it is valid only once the latch
+has been transparent. The Q low of the Verilog model and Liberty's state 0 are the start state of
+the sign-off configuration.
 
 10.4 Timing Models
 ------------------
