@@ -489,9 +489,11 @@ whose accuracy is that of the chip's reference.
 
 Mismatch is not held by the loop, because the replica corrects only what it shares with the cells.
 `make mismatch` runs the operating point at tt, 1.2 V, 25 C with the kit's mismatch models
-(mos_tt_mismatch and res_typ_mismatch) and fixed seeds 1 to 30, on the schematic. The swing had a
-mean of 312.1 mV and a standard deviation of 48.2 mV, from 229.5 mV to 458.6 mV, and 5 of the 30
-samples lay outside the specification's 250 mV to 400 mV. At tt the W 0.6 um loads sit near the
+(mos_tt_mismatch and res_typ_mismatch) and fixed seeds 1 to 30, on the schematic (run of
+2026-12-23). The seed is written into each deck as an ngspice option, because ngspice-45 ignores a
+seed set in its start-up file. The swing had a mean of 360.0 mV and a standard deviation of
+94.1 mV, from 198.3 mV to 557.5 mV, and 13 of the 30 samples lay outside the specification's
+250 mV to 400 mV. At tt the W 0.6 um loads sit near the
 edge of saturation at a 300 mV drop, so every error of current moves the swing strongly. The
 sizing of the loads and tails against mismatch is open, and the case stands on the pending list.
 
@@ -1200,6 +1202,15 @@ corners at which the architecture's section 4.2 judges wake-up and sleep entry a
 The extracted wiring on SG slows the wake-up at ss, 1.08 V, -40 C from 22.1 ns to 30.3 ns
 (mcml_buf_1), against 21.6 ns for the schematic case deck of section 5.4, which drives the inputs
 from ideal sources. The SG circuit is to be studied separately, and its design is not changed here.
+
+Under the kit's mismatch models at ss, 1.08 V, -40 C, check asleep of `make check-op`
+(tests/cases/case_wake_mismatch.sp) holds eight each of mcml_buf_1, mcml_xor2_1 and mcml_dlat_1
+on one awake mcml_bias with their inputs at the MCML levels in every state, raises their SLEEP_N
+and reads SG of every cell 3 us later. A cell whose SG is still below VDD/2 is asleep, and the
+limit is none. On the extracted netlists (seeds 1 to 5, 2026-12-23) 10, 10, 6, 11 and 5 of the 24
+cells stayed asleep, with SG parked at 0.428 V to 0.446 V, where the VBN-gated pull-down's current
+balances the pass gate's weak-inversion current. The case stands on the pending list, and check
+asleep fails CI only if it cannot run or the case leaves the list while a cell still sleeps.
 
 7 mcml_xor2_1
 =============

@@ -319,8 +319,8 @@ was done about each.
      - Mismatch spreads the swing beyond the limits. On the rebuild, 40 samples gave a standard
        deviation of 55 mV at tt. On the drawn schematic, make mismatch (30 samples with the
        kit's mismatch models mos_tt_mismatch and res_typ_mismatch, fixed seeds 1 to 30) gave a
-       mean of 312.1 mV, a standard deviation of 48.2 mV and a range of 229.5 mV to 458.6 mV,
-       with 5 samples outside 250 mV to 400 mV. At tt the W 0.6 um loads sit near the edge of
+       mean of 360.0 mV, a standard deviation of 94.1 mV and a range of 198.3 mV to 557.5 mV,
+       with 13 samples outside 250 mV to 400 mV. At tt the W 0.6 um loads sit near the edge of
        saturation at a 300 mV drop (one load alone needs 351 mV to carry the cell's whole
        tail), so every current error moves the swing strongly.
      - Serious
@@ -713,3 +713,24 @@ The profile of a two-core CI run (datasheet, section 11) brought up the cases be
        the 3-input cells screened at one grid point, then fixtures shared on one bias cell.
      - datasheet, section 11.3
      - No
+
+11 Footer Gate under Mismatch
+=============================
+
+A run with the kit's mismatch models brought up the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - S1
+     - With mismatch at ss, 1.08 V, -40 C, 11 of 24 cells never woke, because the VBN pull-down
+       held SG at the trip point.
+     - Serious
+     - Not yet, see the pending list.
+     - make check-op, check asleep

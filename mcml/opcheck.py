@@ -35,6 +35,7 @@ SWING_LIMITS = (0.250, 0.400)  # the specification's swing
 PLACEHOLDER  = re.compile(r"\{[^}]*\}")
 BUFFER       = ROOT / "cells/mcml_buf_1/mcml_buf_1.spice"
 BIAS         = ROOT / "cells/mcml_bias/mcml_bias.spice"
+PENDING      = ROOT / "signoff/pending"
 SMALL        = 3                             # the compensation is cut to a third of its length
 
 
@@ -488,7 +489,7 @@ def sweep(check, kinds, corners, sources, res="res_typ", samples=0, jobs=1):
     if res != "res_typ" and check != "op":
         raise CheckError("only the op check takes a resistor corner")
     options = {"res": res} if check == "op" else {}
-    failed = 0
+    failed, errors = 0, 0
     print(f"{'netlist':10} {'corner':16} " + " ".join(f"{t:>10}" for t, _, _ in columns)
           + "  verdict")
     for kind in kinds:
@@ -507,7 +508,7 @@ def sweep(check, kinds, corners, sources, res="res_typ", samples=0, jobs=1):
                 label = f"{kind:10} {corner:16}" + (f" #{seed}" if seed else "")
                 if error is not None:
                     print(f"{label} error: {error}")
-                    failed += 1
+                    errors += 1
                     continue
                 failed += bool(misses) and not (samples and check == "op")
                 if samples and check == "op":
@@ -517,7 +518,16 @@ def sweep(check, kinds, corners, sources, res="res_typ", samples=0, jobs=1):
                       + f"  {'; '.join(misses) or 'agrees'}")
             if samples and check == "op":
                 failed += spread(f"{kind:10} {corner:16}", swings, samples)
-    return 1 if failed else 0
+    # a run that could not be judged is an error, never a listed miss
+    return 2 if errors else 1 if failed else 0
+
+
+def listed(key, path=PENDING):
+    # a key that stands as a row of its own in signoff/pending
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    return any(line.split(maxsplit=1)[:1] == [key] for line in path.read_text().splitlines())
 
 
 def spread(label, swings, samples, limits=SWING_LIMITS):
@@ -543,6 +553,8 @@ def main(argv=None):
     parser.add_argument("--res", choices=RES_CORNERS, default="res_typ")
     parser.add_argument("--samples", type=int, default=0)
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--listed", metavar="KEY",
+                        help="misses pass while KEY stands in signoff/pending; errors still fail")
     args = parser.parse_args(argv)
     if args.samples == 1 or args.samples < 0:
         parser.error("--samples takes 0 or at least 2")
@@ -557,8 +569,16 @@ def main(argv=None):
                       ROOT / "build/extracted/mcml_dlat_1.spice"],
     }
     try:
-        return sweep(args.check, args.netlist, args.corner, sources, args.res, args.samples,
-                     args.jobs)
+        status = sweep(args.check, args.netlist, args.corner, sources, args.res, args.samples,
+                       args.jobs)
+        if status == 1 and args.listed:
+            if not listed(args.listed):
+                print(f"opcheck: {args.listed} does not stand in signoff/pending",
+                      file=sys.stderr)
+                return 1
+            print(f"opcheck: the misses above stand in signoff/pending as {args.listed}")
+            return 0
+        return status
     except CheckError as error:
         print(f"opcheck: {error}", file=sys.stderr)
         return 2

@@ -199,8 +199,43 @@ def test_sweep_error_fails(monkeypatch, capsys):
     def broken(*args, **keywords):
         raise CheckError("ngspice failed")
     monkeypatch.setattr(opcheck, "run", broken)
-    assert opcheck.sweep("sleep", ["schematic"], ["fast_1p32V_125C"], {"schematic": []}) == 1
+    assert opcheck.sweep("sleep", ["schematic"], ["fast_1p32V_125C"], {"schematic": []}) == 2
     assert "error: ngspice failed" in capsys.readouterr().out
+
+
+# misses that stand in signoff/pending, and errors that never do
+def asleep_run(monkeypatch, result):
+    def measure(corner, netlists, rundir, seed=None):
+        if result == "error":
+            raise CheckError("ngspice failed")
+        return {"sg_b1": 1.08, "sg_b2": 0.45 if result == "miss" else 1.08}
+    monkeypatch.setitem(opcheck.CHECKS, "asleep", (measure,) + opcheck.CHECKS["asleep"][1:])
+
+
+def listed_main(tmp_path, monkeypatch, rows):
+    pending = tmp_path / "pending"
+    pending.write_text(rows)
+    monkeypatch.setattr(opcheck, "PENDING", pending)
+    monkeypatch.setattr(opcheck.listed, "__defaults__", (pending,))
+    return opcheck.main(["asleep", "--netlist", "schematic", "--corner", "slow_1p08V_m40C",
+                         "--samples", "2", "--listed", "library:case:wake_mismatch"])
+
+
+@pytest.mark.parametrize("result, rows, status", [
+    ("pass", "", 0),
+    ("miss", "library:case:wake_mismatch   2 of 24 asleep\n", 0),
+    ("miss", "library:case:wake_mismatch_other   x\n", 1),
+    ("miss", "", 1),
+    ("error", "library:case:wake_mismatch   2 of 24 asleep\n", 2),
+])
+def test_listed_misses_only(tmp_path, monkeypatch, capsys, result, rows, status):
+    asleep_run(monkeypatch, result)
+    assert listed_main(tmp_path, monkeypatch, rows) == status
+
+
+def test_listed_without_pending_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        opcheck.listed("library:case:wake_mismatch", tmp_path / "none")
 
 
 def test_parse_malformed_number():
