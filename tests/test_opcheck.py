@@ -476,12 +476,17 @@ def test_deck_unknown_resistor_corner(tmp_path):
         opcheck.deck(tmp_path / "any.sp", "typ_1p20V_25C", [], res="nokit_res")
 
 
-def test_run_writes_seed(tmp_path, monkeypatch):
+def fake_ngspice(tmp_path, monkeypatch, *lines):
+    # an ngspice on PATH that prints the given lines
     folder = tmp_path / "bin"
     folder.mkdir()
-    (folder / "ngspice").write_text("#!/bin/sh\necho 'v_in = 1.0'\n")
+    (folder / "ngspice").write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
     (folder / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", str(folder))
+
+
+def test_run_writes_seed(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "v_in = 1.0")
     path = tmp_path / "deck.sp"
     path.write_text("* seed\n.control\nop\n.endc\n")
     opcheck.run(path, "typ_1p20V_25C", [], ("v_in",), tmp_path / "run", seed=7)
@@ -551,11 +556,7 @@ def test_asleep_without_sg_fails():
 
 
 def test_asleep_garbled_output_fails(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text("#!/bin/sh\necho 'sg_b1 = 1.0'\necho 'sg_b2 = x'\n")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder))
+    fake_ngspice(tmp_path, monkeypatch, "sg_b1 = 1.0", "sg_b2 = x")
     with pytest.raises(CheckError, match="no value for sg_b2"):
         opcheck.measure_asleep("slow_1p08V_m40C", [], tmp_path / "run", seed=1)
 
