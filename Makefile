@@ -148,9 +148,9 @@ extract: build/extracted/.done $(KITNETS)
 
 OPCHECK := $(PYTHON) -m mcml.opcheck
 
-# operating point, footer drop, sleep and sleep entry, cells that stay asleep under mismatch, and
-# the second values of sleep current, wake-up, and of the swing and delay benches (the tests
-# marked ngspice, which need the extracted netlists)
+# operating point, footer drop, sleep and sleep entry, cells that stay asleep and a latch that
+# loses its bit under mismatch, and the second values of sleep current, wake-up, and of the swing
+# and delay benches (the tests marked ngspice, which need the extracted netlists)
 check-op: extract
 	$(PYTHON) -m pytest -q -m ngspice tests
 	$(OPCHECK) op --netlist schematic --netlist extracted --corner typ_1p20V_25C
@@ -164,6 +164,8 @@ check-op: extract
 	$(OPCHECK) loop --netlist schematic --netlist extracted --corner fast_1p32V_m40C
 	$(OPCHECK) asleep --netlist extracted --corner slow_1p08V_m40C --samples 5 --jobs $(JOBS) \
 	    --listed library:case:wake_mismatch
+	$(OPCHECK) held --netlist extracted --corner fast_1p32V_125C --corner fast_1p08V_125C \
+	    --samples 15 --jobs $(JOBS) --listed library:case:latch_hold_mismatch
 
 # the committed tables against ngspice's own measures, with both pins of a pair switching together
 check-arcs: build/extracted/.done

@@ -1496,6 +1496,19 @@ the schematic (make op-corners, check hold, 2026-12-23) are listed below.
 `make check-op` runs the check at ff, 1.32 V, 125 C on the schematic and the extracted netlist,
 and requires the closed swing to stay above the specification's least swing of 250 mV.
 
+Check held of `make check-op` (tests/cases/case_latch_hold_mismatch.sp) clocks the latch from
+mcml_buf_1 cells as the routed block does. One mcml_bias drives an mcml_buf_1 for the D pair and
+one for the clock pair, and the latch, on a VDD source of its own, drives one mcml_buf_1. The latch
+stores a high and then a low, and each time D stands at the other level and toggles while the latch
+is closed. Every device of the fixture is drawn from the kit's mismatch models with seeds 1 to 15.
+A sample passes when V(Q) - V(Q_N) stays on the side of the stored bit while the latch is closed.
+On the extracted netlists (2026-12-23) sample 2 lost the stored low at ff, 1.32 V, 125 C (+85.2 mV)
+and at ff, 1.08 V, 125 C (+197.0 mV), where its clock pair swung 235.1 mV and 231.0 mV. The other
+14 samples kept their bit with at least 103.5 mV and 110.6 mV. Without mismatch the same fixture
+keeps the stored high at 276.7 mV or more at ff, 1.32 V, 125 C, against 289.3 mV for check hold
+with its ideal clock (both extracted, 2026-12-23). The case stands on the pending list, and check
+held fails CI only if it cannot run or the case leaves the list while a sample loses its bit.
+
 10.3 Sleep and Power-up
 -----------------------
 

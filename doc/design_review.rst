@@ -734,3 +734,24 @@ A run with the kit's mismatch models brought up the case below.
      - Serious
      - Not yet, see the pending list.
      - make check-op, check asleep
+
+12 Latch Hold under Mismatch
+============================
+
+A run with the kit's mismatch models on every device of a latch fixture brought up the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - L1
+     - At ff, 125 C, one of 15 samples lost the stored low, because its clock pair from
+       mcml_buf_1 swung only 231 mV to 235 mV.
+     - Serious
+     - Not yet, see the pending list.
+     - make check-op, check held

@@ -20,6 +20,7 @@ CORNERS = {
     "slow_1p08V_25C":  ("mos_ss", 1.08,  25),
     "fast_1p32V_125C": ("mos_ff", 1.32, 125),
     "fast_1p32V_m40C": ("mos_ff", 1.32, -40),
+    "fast_1p08V_125C": ("mos_ff", 1.08, 125),
 }
 
 IREF       = 20e-6                                # the fixture's reference current

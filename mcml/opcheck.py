@@ -254,6 +254,24 @@ def judge_wake(values, vdd, limit=WAKE_LIMIT):
     return []
 
 
+def judge_held(values, vdd):
+    # the latch must take each level while open and keep Q - Q_N on that side while closed
+    if values["clock_low"] >= 0.0:
+        raise CheckError(f"the clock pair stands at {values['clock_low'] * 1e3:.1f} mV while the"
+                         " latch should be closed, so the latch never closes")
+    misses = []
+    for level, sense, taken, held in (("high", 1.0, "open_high", "held_high"),
+                                      ("low", -1.0, "open_low", "held_low")):
+        if sense * values[taken] <= 0.0:
+            misses.append(f"Q - Q_N at {values[taken] * 1e3:.1f} mV while open with D {level}")
+        elif sense * values[held] <= 0.0:
+            misses.append(f"the stored {level} is lost, Q - Q_N reaches {values[held] * 1e3:.1f}"
+                          " mV while closed")
+    values["held_least"] = min(values["held_high"], -values["held_low"])
+    values["clock_swing"] = -values["clock_low"]
+    return misses
+
+
 def judge_asleep(values, vdd):
     # a cell whose SG has not passed VDD / 2 long after SLEEP_N rose is still asleep
     sg = {name: value for name, value in values.items() if name.startswith("sg_")}
@@ -297,6 +315,14 @@ MISMATCH_SG   = tuple(f"sg_{kind}{k}" for kind in "bxl" for k in range(1, 9))
 
 def measure_asleep(corner, netlists, rundir, seed=None):
     return run(ROOT / WAKE_MISMATCH, corner, netlists, MISMATCH_SG, rundir, seed=seed)
+
+
+HOLD_MISMATCH = "tests/cases/case_latch_hold_mismatch.sp"
+HELD_NAMES    = ("open_high", "held_high", "open_low", "held_low", "clock_low")
+
+
+def measure_held(corner, netlists, rundir, seed=None):
+    return run(ROOT / HOLD_MISMATCH, corner, netlists, HELD_NAMES, rundir, seed=seed)
 
 
 def measure_leak(corner, netlists, rundir):
@@ -462,6 +488,9 @@ CHECKS = {
     "asleep":    (measure_asleep, judge_asleep,
                   (("cells", "cells", 1.0), ("asleep", "asleep", 1.0),
                    ("least SG V", "sg_least", 1.0))),
+    "held":      (measure_held, judge_held,
+                  (("high mV", "held_high", 1e3), ("low mV", "held_low", 1e3),
+                   ("least mV", "held_least", 1e3), ("clock mV", "clock_swing", 1e3))),
     "wake_hand": (measure_wake_hand, judge_wake_hand,
                   (("wake ns", "wake_ns", 1.0), ("hand ns", "hand_wake_ns", 1.0),
                    ("dip mV", "vbn_dip_mv", 1.0), ("hand mV", "hand_dip_mv", 1.0),
@@ -470,7 +499,7 @@ CHECKS = {
 }
 
 
-SAMPLED = ("op", "asleep")    # checks that take mismatch samples
+SAMPLED = ("op", "asleep", "held")    # checks that take mismatch samples
 
 
 def sample(measure, judge_values, corner, netlists, folder, options):
@@ -485,7 +514,8 @@ def sample(measure, judge_values, corner, netlists, folder, options):
 def sweep(check, kinds, corners, sources, res="res_typ", samples=0, jobs=1):
     measure, judge_values, columns = CHECKS[check]
     if samples and check not in SAMPLED:
-        raise CheckError(f"only the {' and '.join(SAMPLED)} checks take mismatch samples")
+        raise CheckError(f"only the {', '.join(SAMPLED[:-1])} and {SAMPLED[-1]} checks take"
+                         " mismatch samples")
     if res != "res_typ" and check != "op":
         raise CheckError("only the op check takes a resistor corner")
     options = {"res": res} if check == "op" else {}

@@ -526,7 +526,7 @@ def test_spread_missing_sample(capsys):
 
 
 def test_only_sampled_checks_take_samples():
-    with pytest.raises(CheckError, match="only the op and asleep checks"):
+    with pytest.raises(CheckError, match="only the op, asleep and held checks"):
         opcheck.sweep("footer", ["schematic"], ["typ_1p20V_25C"], {"schematic": []},
                       samples=3)
     with pytest.raises(CheckError, match="only the op check takes a resistor"):
@@ -608,3 +608,53 @@ def test_hold_missing_value_fails():
     del values["hold"]
     with pytest.raises(KeyError):
         opcheck.judge_hold(values, 1.32)
+
+
+# ----------------------------------------------------------------------------------------------
+# a closed latch against D under mismatch
+# ----------------------------------------------------------------------------------------------
+def held(high=0.2, low=-0.2, open_high=0.3, open_low=-0.3, clock=-0.25):
+    return {"open_high": open_high, "held_high": high, "open_low": open_low, "held_low": low,
+            "clock_low": clock}
+
+
+def test_held_just_inside_each_side():
+    values = held(high=0.001, low=-0.001)
+    assert opcheck.judge_held(values, 1.32) == []
+    assert values["held_least"] == 0.001 and values["clock_swing"] == 0.25
+
+
+@pytest.mark.parametrize("high, low, lost", [(-0.001, -0.2, "high"), (0.2, 0.001, "low")])
+def test_held_just_past_each_side(high, low, lost):
+    misses = opcheck.judge_held(held(high=high, low=low), 1.32)
+    assert len(misses) == 1 and f"the stored {lost} is lost" in misses[0]
+
+
+@pytest.mark.parametrize("high, low", [(0.2, -0.1), (0.1, -0.2)])
+def test_held_least_in_both_orders(high, low):
+    values = held(high=high, low=low)
+    opcheck.judge_held(values, 1.32)
+    assert values["held_least"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("open_high, open_low", [(-0.001, -0.3), (0.3, 0.001)])
+def test_held_level_not_taken_while_open(open_high, open_low):
+    misses = opcheck.judge_held(held(open_high=open_high, open_low=open_low), 1.32)
+    assert len(misses) == 1 and "while open" in misses[0]
+
+
+def test_held_clock_never_closes_fails():
+    with pytest.raises(CheckError, match="never closes"):
+        opcheck.judge_held(held(clock=0.0), 1.32)
+
+
+def test_held_garbled_output_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "open_high = 0.3", "held_high = 0.2", "open_low = -0.3",
+                 "held_low = x", "clock_low = -0.25")
+    with pytest.raises(CheckError, match="no value for held_low"):
+        opcheck.measure_held("fast_1p32V_125C", [], tmp_path / "run", seed=1)
+
+
+def test_held_deck_fills_every_placeholder():
+    text = opcheck.deck(ROOT / opcheck.HOLD_MISMATCH, "fast_1p08V_125C", [], mismatch=True)
+    assert "mos_ff_mismatch" in text and "res_typ_mismatch" in text and "{" not in text
