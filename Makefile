@@ -165,7 +165,7 @@ check-op: extract
 	$(OPCHECK) asleep --netlist extracted --corner slow_1p08V_m40C --samples 5 --jobs $(JOBS) \
 	    --listed library:case:wake_mismatch
 	$(OPCHECK) held --netlist extracted --corner fast_1p32V_125C --corner fast_1p08V_125C \
-	    --samples 15 --jobs $(JOBS) --listed library:case:latch_hold_mismatch
+	    --samples 15 --jobs $(JOBS)
 
 # the committed tables against ngspice's own measures, with both pins of a pair switching together
 check-arcs: build/extracted/.done

@@ -35,8 +35,8 @@ The cells built so far are listed below.
      - PDKMaster
    * - mcml_dlat_1
      - D latch, transparent while CLK is high
-     - 18.24 x 3.78 (38 sites)
-     - 68.95
+     - 18.72 x 3.78 (39 sites)
+     - 70.76
      - PDKMaster
    * - mcml_bias
      - VBN from IREF, VBP from a replica loop for a swing of IREF times 15.95 kOhm
@@ -885,17 +885,17 @@ transistor run.
 --------------------------
 
 The arcs check of `signoff run` simulates the tables again. With the thresholds given as shares
-of each pin's own swing it passed 393 of 416 items at both CI corners (`signoff run
-signoff/mcml.toml --only arcs` on 2026-12-23, with the committed files), against 286 of 369 with
+of each pin's own swing it passed 415 of 443 items at both CI corners (`signoff run
+signoff/mcml.toml` on 2026-12-23, with the committed files), against 286 of 369 with
 the earlier thresholds of 87.5 %, 80 % and 95 % of VDD. Every delay and slew item passes, the
 48 items at the sharpest bends of the tables of mcml_xor2_1 among them, and so do the pin
 capacitances and the setup items. Three kinds of item cannot be served by the check for an MCML
 cell, and each stands on the pending list as a 'tool:' row (section 6 of the design review
-table). The check counts the fixture's bias cell in the leakage (10 items). It takes C times VDD
+table). The check counts the fixture's bias cell in the leakage (13 items). It takes C times VDD
 squared off the energy of each switching output (9 items). It also counts a glitch of a held
 latch output only beyond the output's stated levels, 100 mV from its held level, so it calls the
-hold tables of mcml_dlat_1 at slow_1p08V_125C, 10 ps of clock slew and 80 ps of data slew, too
-long (4 items).
+hold tables of mcml_dlat_1 too long at typ_1p20V_25C with 80 ps of clock slew and 10 ps of data
+slew, and at slow_1p08V_125C with 10 ps and 80 ps and with 80 ps and 10 ps (6 items).
 
 `make check-arcs` (mcml/arccheck.py) stands in for these items and compares the rest of the
 tables once more. The items and limits of the comparison are listed below.
@@ -1408,13 +1408,15 @@ the obstructions of its LEF.
 
 With these changes the routed block passes the routed check of `signoff run` (2026-12-23): it
 uses every row cell as drawn, the kit's KLayout deck finds no violation in its GDS, and LVS
-matches its 1288 devices. The drc check passes for the cells, and the abutment check finds no
-violation on 57 side-by-side junctions in 11 rows, which by its own description hold every pair
-and flip of the row cells and three kit cells of the CoreSite site. Before the latches joined
-the block, the flow of `make routed` took 78 s of wall time on two cores (`taskset -c 6,7` on a
-clean clone) and 73 s on this machine's 8 cores. With a latch on every bit, 20 iterations of
-detailed routing left one Metal2 notch at a B_N pad of mcml_xor2_1, and 64 iterations clear it.
-The flow then took 121 s on two cores and 95 s on six, all on 2026-12-23.
+matches its 1296 devices. The drc check passes for the cells, and the abutment check finds no
+violation on 84 side-by-side junctions in 13 rows, which by its own description hold every pair
+and flip of the row cells and three kit cells of the CoreSite site. The B and B_N pads of
+mcml_xor2_1 can only be reached by a Via2 from Metal3, and whether a Metal3 track crosses a pad
+depends on the row's offset to the Metal3 grid. With the 39-site mcml_dlat_1 at the platform's
+placement density of 0.65, detailed routing still had three Metal2 shorts at such pads after 60
+iterations, so the block places at a density of 0.55, where routing ends without a violation
+after 6 iterations. The flow of `make routed` then took 119 s of wall time on two cores
+(`taskset -c 2,3`, 2026-12-23).
 
 10 mcml_dlat_1
 ==============
@@ -1424,8 +1426,8 @@ pair sits at the lower level. While CLK is high it feeds the data pair, which dr
 and while CLK is low it feeds a cross-coupled hold pair on Q and Q_N. Loads, tail, footer, SG
 restorer and pull-down are those of mcml_xor2_1, and the pass gates onto SG take their gates from
 D and D_N, so that the clock pins carry no more than the clock pair. The layout is drawn by
-PDKMaster on the places of mcml_xor2_1, 38 sites wide, with the hold pair in place of the second
-B pair and no balancing string.
+PDKMaster in the order of mcml_xor2_1's strings, 39 sites wide, with the hold pair in place of the
+second B pair and no balancing string.
 
 10.1 Pins
 ---------
@@ -1457,41 +1459,34 @@ The pins of mcml_dlat_1 are listed below, in the schematic's order.
 10.2 Devices
 ------------
 
-Each clock device and each hold device is two W 0.9 um, L 0.13 um fingers, and each data device
-is one. The clock device that is off still passes part of the tail into its side, as the lower
-pair of mcml_xor2_1 does, so while the latch is closed the data pair pushes against the hold
-pair whenever D stands at the other level. With one finger per hold device the stored state was
-lost at ff, 1.32 V, 125 C. The case deck tests/cases/case_latch_hold.sp opens the latch with D
-high, closes it, moves D low and reads V(Q) - V(Q_N) before the latch opens again. Its results on
-the schematic (make op-corners, check hold, 2026-12-23) are listed below.
+Each clock device is two W 0.9 um, L 0.13 um fingers, each hold device three and each data device
+one. The clock device that is off still passes part of the tail into its side, as the lower pair
+of mcml_xor2_1 does, so while the latch is closed the data pair pushes against the hold pair
+whenever D stands at the other level. The less the clock swings, the more it passes, and the
+third finger of each hold device keeps the bit against the clock swing that mcml_buf_1 delivers
+under mismatch (check held, below). The case deck tests/cases/case_latch_hold.sp opens the latch
+with D high, closes it, moves D low and reads V(Q) - V(Q_N) before the latch opens again. Its
+results on the schematic (python -m mcml.opcheck hold, 2026-12-23) are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and temperature
-     - Closed swing, one finger per hold device (mV)
-     - Closed swing, two fingers (mV)
+     - Closed swing (mV)
    * - tt, 1.20 V, 25 C
-     - 276.5
-     - 308.7
+     - 316.7
    * - tt, 1.20 V, -40 C
-     - 283.3
-     - 307.1
+     - 313.9
    * - tt, 1.20 V, 125 C
-     - 181.3
-     - 293.4
+     - 308.2
    * - ss, 1.08 V, -40 C
-     - 275.4
-     - 295.5
+     - 301.9
    * - ss, 1.08 V, 125 C
-     - 248.7
-     - 304.9
+     - 316.3
    * - ff, 1.32 V, -40 C
-     - 296.1
-     - 320.7
+     - 327.7
    * - ff, 1.32 V, 125 C
-     - -298.3 (state lost)
-     - 289.4
+     - 306.7
 
 `make check-op` runs the check at ff, 1.32 V, 125 C on the schematic and the extracted netlist,
 and requires the closed swing to stay above the specification's least swing of 250 mV.
@@ -1502,12 +1497,11 @@ one for the clock pair, and the latch, on a VDD source of its own, drives one mc
 stores a high and then a low, and each time D stands at the other level and toggles while the latch
 is closed. Every device of the fixture is drawn from the kit's mismatch models with seeds 1 to 15.
 A sample passes when V(Q) - V(Q_N) stays on the side of the stored bit while the latch is closed.
-On the extracted netlists (2026-12-23) sample 2 lost the stored low at ff, 1.32 V, 125 C (+85.2 mV)
-and at ff, 1.08 V, 125 C (+197.0 mV), where its clock pair swung 235.1 mV and 231.0 mV. The other
-14 samples kept their bit with at least 103.5 mV and 110.6 mV. Without mismatch the same fixture
-keeps the stored high at 276.7 mV or more at ff, 1.32 V, 125 C, against 289.3 mV for check hold
-with its ideal clock (both extracted, 2026-12-23). The case stands on the pending list, and check
-held fails CI only if it cannot run or the case leaves the list while a sample loses its bit.
+On the extracted netlists (2026-12-23) every sample kept its bit at ff, 1.32 V, 125 C and at ff,
+1.08 V, 125 C, with at least 196.5 mV and 187.7 mV, while the clock pair swung 234.5 mV to
+406.3 mV and 231.9 mV to 398.2 mV. Without mismatch the same fixture keeps the stored low at
+295.3 mV or more at ff, 1.32 V, 125 C, against 306.6 mV for check hold with its ideal clock (both
+extracted, 2026-12-23).
 
 10.3 Sleep and Power-up
 -----------------------
@@ -1534,8 +1528,8 @@ instead of 11, and it falls back to the whole range where the bracket does not h
 of 50 % with a data-to-output delay within 10 % (or 2 ps) of that with the data 0.8 ns early, and
 a hold time passes when both outputs stay on the old side and move at most 10 % of the swing more
 than with the data 0.8 ns late. Every latch point runs 3 ns after its last edge instead of a
-logic cell's 2 ns, because the falling output settles with a time constant of about 0.3 ns under
-the extra load of the two-finger hold devices. The delays are measured on each output's own
+logic cell's 2 ns, because the falling output settles slowly under the extra load of the hold
+devices. The delays are measured on each output's own
 levels (section 6.1). The figures below come from `python -m mcml.characterise` on 2026-12-23 on
 the extracted netlist, the committed files, at 40 ps and 2.5 fF.
 
@@ -1546,32 +1540,32 @@ the extracted netlist, the committed files, at 40 ps and 2.5 fF.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - D to Q, rise and fall delay
-     - 106.5 ps, 192.3 ps
-     - 120.1 ps, 200.8 ps
+     - 129.6 ps, 248.7 ps
+     - 146.0 ps, 257.1 ps
    * - CLK to Q, rise and fall delay
-     - 138.1 ps, 268.4 ps
-     - 154.0 ps, 279.1 ps
-   * - Setup of D, 10 ps data and clock slews
-     - 160.2 ps
-     - 160.2 ps
+     - 160.5 ps, 326.5 ps
+     - 179.4 ps, 339.8 ps
+   * - Setup of D, 10 ps data and clock slews (D rising, D falling)
+     - 207.0 ps, 202.3 ps
+     - 204.7 ps, 202.3 ps
    * - Hold of D, 10 ps data and clock slews (D rising, D falling)
-     - 3.1 ps, 0.8 ps
-     - 5.5 ps, 3.1 ps
+     - -1.6 ps, -3.9 ps
+     - 0.8 ps, -1.6 ps
    * - Setup of D, 320 ps data and clock slews (D rising, D falling)
-     - 291.4 ps, 284.4 ps
-     - 286.7 ps, 282.0 ps
+     - 338.3 ps, 333.6 ps
+     - 333.6 ps, 328.9 ps
    * - Hold of D, 320 ps data and clock slews (D rising, D falling)
-     - 99.2 ps, 103.9 ps
-     - 85.2 ps, 87.5 ps
+     - 66.4 ps, 75.8 ps
+     - 47.7 ps, 54.7 ps
    * - Pin capacitance of D, D_N, CLK, CLK_N
-     - 2.41 fF, 2.51 fF, 3.85 fF, 3.11 fF
-     - 2.36 fF, 2.46 fF, 3.64 fF, 2.99 fF
+     - 2.41 fF, 2.51 fF, 3.98 fF, 2.98 fF
+     - 2.36 fF, 2.45 fF, 3.77 fF, 2.86 fF
 
 The Verilog model's `$setuphold` takes the entry nearest to 40 ps in both slews, the 10 ps one.
 A test compares the characterised CLK-to-Q delay with a plain ngspice deck of the schematic
 netlist (tests/cases/case_dlat_clk_to_q.sp) within 5 % or 2 ps, which a swapped edge misses by
-about 80 ps. The capacitance of CLK exceeds that of CLK_N by 24 % at typ_1p20V_25C, and that of
-D_N exceeds that of D by 4 %. Neither pair has balancing devices yet.
+about 170 ps. The capacitance of CLK exceeds that of CLK_N by 33 % at typ_1p20V_25C, and that
+of D_N exceeds that of D by 4 %. Neither pair has balancing devices yet.
 
 10.5 Specification Figures
 --------------------------
@@ -1581,8 +1575,8 @@ The swing is the least and the tail the farthest from 20 uA over four states (tr
 high and low, closed holding Q high and low with D at the other level). The delay is the worst of
 D to Q while transparent and CLK to Q with the data already changed, the toggle rate is taken with
 CLK high and D toggling, and the spread covers every ordered transition of (D, CLK) from each of
-six states (Q counts while CLK is low). The figures below come from `signoff sim
-signoff/mcml.toml BENCH --corner CORNER` on 2026-12-23, on the extracted netlists.
+six states (Q counts while CLK is low). The figures below come from the spec check
+of `signoff run signoff/mcml.toml` on 2026-12-23, on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -1595,35 +1589,35 @@ signoff/mcml.toml BENCH --corner CORNER` on 2026-12-23, on the extracted netlist
      - NED, NSD (%)
      - Wake-up (ns)
    * - tt, 1.20 V, -40 C
-     - 295.1
-     - 20.38
-     - 196.3
-     - 0.852
-     - 4.54, 1.56
-     - 1.371
+     - 295.2
+     - 20.48
+     - 233.5
+     - 0.696
+     - 6.03, 1.93
+     - 1.390
    * - tt, 1.20 V, 125 C
-     - 293.4
-     - 20.94
-     - 200.3
-     - 0.903
-     - 4.97, 1.50
-     - 0.746
+     - 300.4
+     - 21.03
+     - 243.0
+     - 0.738
+     - 6.53, 1.91
+     - 0.762
    * - ss, 1.08 V, -40 C
      - 282.3
      - 18.37
-     - 202.8
-     - 0.840
-     - 4.42, 1.58
-     - 32.35
+     - 241.0
+     - 0.677
+     - 5.98, 1.95
+     - 32.41
    * - ss, 1.08 V, 125 C
      - 302.3
      - 19.13
-     - 214.6
-     - 0.852
-     - 5.00, 1.58
-     - 2.218
+     - 258.6
+     - 0.696
+     - 6.71, 2.02
+     - 2.253
 
-Swing and tail are met, and so are the current in sleep (at most 3.07 nA) and the SG shift (at
+Swing and tail are met, and so are the current in sleep (at most 3.08 nA) and the SG shift (at
 most 0.59 mV). The delay, toggle, NED, NSD and wake-up rows are missed and stand on the pending
 list with these values. The spread is the largest miss. Its cause has not been studied yet.
 

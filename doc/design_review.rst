@@ -572,6 +572,13 @@ of the datasheet describes the cell as drawn.
        A wrong gate on a balancing device was made on a copy and failed LVS.
      - lvs of signoff run
      - Yes
+   * - X8
+     - The B and B_N pads are boxed in on Metal2 and reached only by a Via2, so whether a row's
+       Metal3 tracks reach them depends on where the placer puts the cell.
+     - Moderate
+     - None yet. The routed block spreads its cells (density 0.55) to route.
+     - routed check of signoff run
+     - Yes
 
 
 8 Pin Access of the Routed Block
@@ -641,13 +648,14 @@ below with their runs.
        data pair that a D at the other level flipped the stored state at ff, 1.32 V, 125 C and
        cut the closed swing to 181 mV at tt, 1.2 V, 125 C (schematic).
      - Serious
-     - Two fingers per hold device. The closed swing is 289 mV to 321 mV at every corner of
-       the runner on the schematic and 289 mV to 305 mV extracted at the three hot corners.
+     - More fingers per hold device, three since case L4. The closed swing is 302 mV to 328 mV
+       at every corner of the runner on the schematic and 307 mV to 316 mV extracted at the
+       three hot corners.
      - Check hold of make check-op (ff, 1.32 V, 125 C, schematic and extracted) and make
        op-corners
      - Yes
    * - L2
-     - CLK carries 3.85 fF and CLK_N 3.11 fF at typ_1p20V_25C, so a clock driver draws a charge
+     - CLK carries 3.98 fF and CLK_N 2.98 fF at typ_1p20V_25C, so a clock driver draws a charge
        that depends on the clock's direction.
      - Moderate
      - None yet. The pass gates sit on D, so the difference comes from the wiring of the two
@@ -655,10 +663,17 @@ below with their runs.
      - Pin capacitances of both Liberty files
      - Yes
    * - L3
-     - NED is 4.4 % to 5.0 % and NSD 1.5 % to 1.6 % against the specification's 1.0 % and 0.3 %.
+     - NED is 6.0 % to 6.7 % and NSD 1.9 % to 2.0 % against the specification's 1.0 % and 0.3 %.
      - Serious
      - None yet. The cause has not been studied. The rows stand on the pending list.
      - dlat_1_ned and dlat_1_nsd rows of the spread bench
+     - Yes
+   * - L4
+     - Clocked by mcml_buf_1 under mismatch at ff, 125 C, one of 15 samples lost its stored low,
+       because the clock pair swung only 231 mV to 235 mV.
+     - Serious
+     - A third finger on each hold device.
+     - make check-op, check held
      - Yes
 
 
@@ -728,30 +743,9 @@ A run with the kit's mismatch models brought up the case below.
      - Severity
      - Fix or reason for none
      - Covering run
-   * - S1
+   * - S6
      - With mismatch at ss, 1.08 V, -40 C, 11 of 24 cells never woke, because the VBN pull-down
        held SG at the trip point.
      - Serious
      - Not yet, see the pending list.
      - make check-op, check asleep
-
-12 Latch Hold under Mismatch
-============================
-
-A run with the kit's mismatch models on every device of a latch fixture brought up the case below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 36 8 30 16
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix or reason for none
-     - Covering run
-   * - L1
-     - At ff, 125 C, one of 15 samples lost the stored low, because its clock pair from
-       mcml_buf_1 swung only 231 mV to 235 mV.
-     - Serious
-     - Not yet, see the pending list.
-     - make check-op, check held

@@ -28,7 +28,9 @@ POINTS   = ((0, 0), (1, 3), (2, 2), (3, 1), (4, 4))     # slew and load indices
 
 # Grid points at which an item of a 'tool:' row of signoff/pending fails, compared besides the
 # five: (cell, corner, constraint, data slew index, clock slew index).
-TOOL_CONSTRAINTS = (("mcml_dlat_1", "slow_1p08V_125C", "hold", 1, 0),)
+TOOL_CONSTRAINTS = (("mcml_dlat_1", "typ_1p20V_25C", "hold", 0, 1),
+                    ("mcml_dlat_1", "slow_1p08V_125C", "hold", 1, 0),
+                    ("mcml_dlat_1", "slow_1p08V_125C", "hold", 0, 1))
 
 
 class ArcError(CheckError):

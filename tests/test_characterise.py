@@ -899,7 +899,7 @@ CLOCK_TOL, CLOCK_FLOOR = 0.05, 2e-3          # share of the delay, or ns
 @pytest.mark.ngspice
 @pytest.mark.parametrize("new", [True, False], ids=["Q rises", "Q falls"])
 def test_clock_to_q_against_a_plain_deck(tmp_path, monkeypatch, new):
-    # Rise and fall differ by about 80 ps and the other clock edge lies 1.2 ns away, so a
+    # Rise and fall differ by about 170 ps and the other clock edge lies 1.2 ns away, so a
     # margin of 5 % or 2 ps catches a swapped edge or sense.
     from mcml import opcheck
     corner, cell = "typ_1p20V_25C", "mcml_dlat_1"

@@ -452,19 +452,20 @@ def test_latch_pair_strings_mirror(latch):
 def test_latch_hold_fingers_share_outputs(latch):
     module, builder = latch
     hold = builder.strings[module.HOLD]
-    assert [n.net for n in hold.nodes] == ["NH", "Q", "NH", "CS", "NH", "Q_N", "NH"]
-    assert [g.device for g in hold.gates] == ["XMHNA", "XMHNB", "XMCNB", "XMCNA", "XMHA", "XMHB"]
-    assert [g.net for g in hold.gates] == ["Q_N", "Q_N", "CLK_N", "CLK_N", "Q", "Q"]
+    assert [n.net for n in hold.nodes] == ["Q", "NH", "Q", "NH", "CS", "NH", "Q_N", "NH", "Q_N"]
+    assert [g.device for g in hold.gates] == ["XMHNC", "XMHNA", "XMHNB", "XMCNB", "XMCNA", "XMHA",
+                                              "XMHB", "XMHC"]
+    assert [g.net for g in hold.gates] == ["Q_N", "Q_N", "Q_N", "CLK_N", "CLK_N", "Q", "Q", "Q"]
 
 
 def test_latch_hold_fingers_must_mirror(monkeypatch):
     # both hold devices left of the clock pair, every device still on its nets
     module = importlib.import_module("mcml.cells.mcml_dlat_1")
-    one_side = "NH XMHNA Q XMHNB NH XMHA Q_N XMHB NH XMCNB CS XMCNA NH"
-    strings = [(kind, x, one_side if text.startswith("NH XMHNA") else text, *rest)
+    one_side = "Q XMHNC NH XMHNA Q XMHNB NH XMHA Q_N XMHB NH XMCNB CS XMCNA NH XMHC Q_N"
+    strings = [(kind, x, one_side if text.startswith("Q XMHNC") else text, *rest)
                for kind, x, text, *rest in module.STRINGS]
-    with pytest.raises(FrameError, match="Q at 9.140 um is not the mirror image of CS at"
-                                         " 11.180 um about the centre at 10.160 um"):
+    with pytest.raises(FrameError, match="Q at 9.620 um is not the mirror image of CS at"
+                                         " 11.660 um about the centre at 10.640 um"):
         build_latch(monkeypatch, strings)
 
 
@@ -495,12 +496,12 @@ def test_latch_pair_strings_must_mirror(monkeypatch):
     # a hold finger and a clock finger traded for the data string's left half, every device
     # still on its nets
     module = importlib.import_module("mcml.cells.mcml_dlat_1")
-    crossed = {"NH XMHNA": "NH XMHNA Q XMDN NT XMCA CS XMCNA NH XMHA Q_N XMHB NH",
+    crossed = {"Q XMHNC ": "Q XMHNC NH XMHNA Q XMDN NT XMCA CS XMCNA NH XMHA Q_N XMHB NH XMHC Q_N",
                "Q XMDN N": "Q XMHNB NH XMCNB CS XMCB NT XMD Q_N"}
     strings = [(kind, x, crossed.get(text[:8], text), *rest)
                for kind, x, text, *rest in module.STRINGS]
-    with pytest.raises(FrameError, match="NT at 9.650 um is not the mirror image of NH at"
-                                         " 10.670 um about the centre at 10.160 um"):
+    with pytest.raises(FrameError, match="NT at 10.130 um is not the mirror image of NH at"
+                                         " 11.150 um about the centre at 10.640 um"):
         build_latch(monkeypatch, strings)
 
 
@@ -509,7 +510,7 @@ def test_latch_pass_gates_must_mirror(monkeypatch, shift, extra):
     module = importlib.import_module("mcml.cells.mcml_dlat_1")
     strings = [(kind, x + shift if text.startswith("SLEEP_N XMGD") else x, text, *rest)
                for kind, x, text, *rest in module.STRINGS]
-    with pytest.raises(FrameError, match="D_N pass gate at 13.445 um is not the mirror image"):
+    with pytest.raises(FrameError, match="D_N pass gate at 13.925 um is not the mirror image"):
         build_latch(monkeypatch, strings, module.SITES + extra)
 
 

@@ -40,6 +40,12 @@ export SKIP_LAST_GASP            = 1
 # infinite limit that STA then gives. The stage reports are not written.
 export SKIP_REPORT_METRICS = 1
 
+# The pads of B and B_N on mcml_xor2_1 are reached only by a Via2 from Metal3, and whether a
+# Metal3 track crosses a pad depends on the row's offset to the Metal3 grid. At the platform's
+# density of 0.65 the placement with the 39-site mcml_dlat_1 still had three Metal2 shorts at such
+# pads after 60 iterations, so the cells are spread further.
+export PLACE_DENSITY = 0.55
+
 # Detailed routing stops after 64 iterations. With a latch on every bit, 20 left one Metal2
 # notch at a B_N pad of mcml_xor2_1, which later iterations clear.
 export DETAILED_ROUTE_END_ITERATION = 64

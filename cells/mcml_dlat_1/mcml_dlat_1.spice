@@ -4,7 +4,9 @@
 * Q follows D while CLK is high and holds while CLK is low. The clock pair sits below the data
 * pair and the cross-coupled hold pair on Q and Q_N. Each clock device is two W 0.9 um fingers,
 * so that the lower pair steers the whole tail with its sources low at ss, 125 C, as in
-* mcml_xor2_1. The pass gates take their gates from D and D_N, to keep the clock pins light.
+* mcml_xor2_1. Each hold device is three fingers, so that a clock pair from an mcml_buf_1 whose
+* swing has fallen under mismatch still cuts the data pair off while the latch holds. The pass
+* gates take their gates from D and D_N, to keep the clock pins light.
 * The tail and footer are two equal halves in parallel.
 
 .subckt mcml_dlat_1 D D_N CLK CLK_N Q Q_N VBN VBP SLEEP_N VDD VSS
@@ -17,11 +19,13 @@ XML2    Q_N     VBP     VDD     VDD     sg13_lv_pmos  w=0.60u  l=0.20u
 XMD     Q_N     D       NT      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMDN    Q       D_N     NT      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
-* hold pair, cross-coupled, fed while CLK is low, two fingers each
+* hold pair, cross-coupled, fed while CLK is low, three fingers each
 XMHA    Q_N     Q       NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMHB    Q_N     Q       NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMHC    Q_N     Q       NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMHNA   Q       Q_N     NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 XMHNB   Q       Q_N     NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMHNC   Q       Q_N     NH      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
 * clock pair, two fingers each
 XMCA    NT      CLK     CS      VSS     sg13_lv_nmos  w=0.90u  l=0.13u

@@ -24,13 +24,13 @@ module mcml_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP, SLEEP_N);
 
     // path delays from mcml_typ_1p20V_25C.lib at 40 ps and 2.5 fF, written by mcml/verilog.py
     specify
-        (D => Q) = (0.1065, 0.1920);
-        (D => Q_N) = (0.1055, 0.1944);
-        (D_N => Q) = (0.1065, 0.1920);
-        (D_N => Q_N) = (0.1055, 0.1944);
-        (posedge CLK => (Q : D)) = (0.1382, 0.2681);
-        (posedge CLK => (Q_N : D)) = (0.1384, 0.2716);
-        $setuphold(negedge CLK, D, 0.1602, 0.0031);
-        $setuphold(negedge CLK, D_N, 0.1602, 0.0031);
+        (D => Q) = (0.1296, 0.2487);
+        (D => Q_N) = (0.1288, 0.2536);
+        (D_N => Q) = (0.1296, 0.2487);
+        (D_N => Q_N) = (0.1288, 0.2536);
+        (posedge CLK => (Q : D)) = (0.1605, 0.3265);
+        (posedge CLK => (Q_N : D)) = (0.1621, 0.3321);
+        $setuphold(negedge CLK, D, 0.2070, -0.0016);
+        $setuphold(negedge CLK, D_N, 0.2070, -0.0016);
     endspecify
 endmodule

@@ -2,12 +2,13 @@
 # mcml_dlat_1.py  layout generator of the MCML D latch, drive 1
 # ----------------------------------------------------------------------------------------------
 # The hold and data pair strings each mirror about their own CS node, and the two pass gates
-# mirror about the data string's CS node; draw() checks both. The strings keep the places of
-# mcml_xor2_1, with the D_N pass gate where its balancing string was. Each hold device is two
-# fingers on either side of its output node, with NH at both ends of the hold string.
+# mirror about the data string's CS node; draw() checks both. The strings keep the order of
+# mcml_xor2_1, with the D_N pass gate where its balancing string was. Each hold device is three
+# fingers, two on either side of an inner output node and the third out to an output node at the
+# end of the hold string.
 from .. import frame as fr
 
-SITES = 38
+SITES = 39
 
 T1, T2, T3 = 1.68, 2.10, 2.52
 
@@ -18,16 +19,16 @@ PINS.update({"VDD": ("inout", "power"), "VSS": ("inout", "ground")})
 
 # strings 0.51 um apart from contact to contact, the least for Activ 0.21 um apart
 LEFT_X   = 0.70
-HOLD_X   = 8.63            # Q and Q_N nodes on the places of mcml_xor2_1's Y nodes
-PASS_X   = 13.16
-DATA_X   = 14.24
-RIGHT    = 16.79
+HOLD_X   = 8.60            # the hold string's CS a routing-grid column right of mcml_xor2_1's
+PASS_X   = 13.64
+DATA_X   = 14.72
+RIGHT    = 17.27
 LOADS    = 6.90            # Q node of the loads
 PASS_Y   = 0.93            # both pass gates at one height, whole mirror images
 
 STRINGS = [
     ("nmos", LEFT_X, "SGB XMIN VSS XMF1 (FT1) XMT1 CS XMT2 (FT2) XMF2 VSS XMPD SG"),
-    ("nmos", HOLD_X, "NH XMHNA Q XMHNB NH XMCNB CS XMCNA NH XMHA Q_N XMHB NH"),
+    ("nmos", HOLD_X, "Q XMHNC NH XMHNA Q XMHNB NH XMCNB CS XMCNA NH XMHA Q_N XMHB NH XMHC Q_N"),
     ("nmos", PASS_X, "SG XMGDN SLEEP_N", PASS_Y),
     ("nmos", DATA_X, "Q XMDN NT XMCA CS XMCB NT XMD Q_N"),
     ("nmos", RIGHT,  "SLEEP_N XMGD SG", PASS_Y),
@@ -59,7 +60,7 @@ VBP_X         = 6.24           # VBP pin contact, left of the loads
 SLEEP_BAR     = (3.43, 3.56)   # poly joining the pass gates' SLEEP_N nodes, 0.07 under the tie
 SLEEP_Y       = 3.00           # their contacts, over the Metal2 tracks
 VDD_END       = 8.50           # end of the VDD stub, clear of the CLK_N pad
-SG_JOG        = 15.15          # SG down from its track to the Q track's height, right of Q
+SG_JOG        = 15.63          # SG down from its track to the Q track's height, right of Q
 SG_VIA_Y      = 2.95           # SG riser's via, clear of the keeper's gate contact
 SLEEP_PLATE   = (-0.31, 0.18)  # D_N pass gate's SLEEP_N node widened for M1.d, clear of SG
 SLEEP_RISER   = 0.16           # D pass gate's SLEEP_N riser, right of its node
@@ -174,9 +175,9 @@ def draw(builder):
     # pair strings and pass gates
     # ------------------------------------------------------------------------------------------
     hold, data = b.strings[HOLD], b.strings[DATA]
-    outer_qn, hold_qn, clkn_b, clkn_a, hold_q, outer_q = hold.gates
+    end_qn, outer_qn, hold_qn, clkn_b, clkn_a, hold_q, outer_q, end_q = hold.gates
     data_dn, clk_a, clk_b, data_d = data.gates
-    nh_outer_a, q_1, nh_a, cs_1, nh_b, qn_1, nh_outer_b = hold.nodes
+    q_0, nh_outer_a, q_1, nh_a, cs_1, nh_b, qn_1, nh_outer_b, qn_0 = hold.nodes
     q_2, nt_a, cs_2, nt_b, qn_2 = data.nodes
     pass_dn, pass_d = gate(PASS_DN, 0), gate(PASS_D, 0)
     sg_2, sleep = node(PASS_DN, 0), node(PASS_DN, 1)
@@ -232,8 +233,8 @@ def draw(builder):
 
     # Q and Q_N: each output node and its load node up to its track
     p_q, p_qn = node(LOAD, 0), node(LOAD, 2)
-    for net, outputs, track, p in (("Q", (q_1, q_2), Q_TRACK, p_q),
-                                   ("Q_N", (qn_1, qn_2), QN_TRACK, p_qn)):
+    for net, outputs, track, p in (("Q", (q_0, q_1, q_2), Q_TRACK, p_q),
+                                   ("Q_N", (qn_0, qn_1, qn_2), QN_TRACK, p_qn)):
         for n_ in outputs:
             b.metal1(net, n_.x - 0.08, n_.bottom, n_.x + 0.08, track)
             b.via1(net, n_.x, track)
@@ -245,12 +246,12 @@ def draw(builder):
     b.metal1("Q", q_2.x - 0.08, 1.60, q_2.x + 0.43, 1.76, pin=True)
     b.metal1("Q_N", qn_1.x - 0.43, 1.60, qn_1.x + 0.08, 1.76, pin=True)
 
-    # hold gates: the two fingers of each device on a bar over their output node, the inner
+    # hold gates: the three fingers of each device on a bar over their output nodes, the inner
     # finger up to a contact inwards of it, clear of the output riser, and on to the track
-    for net, outer, finger, side, track in (("Q_N", outer_qn, hold_qn, 1, QN_TRACK),
-                                            ("Q", outer_q, hold_q, -1, Q_TRACK)):
-        b.poly(net, min(outer.left, finger.left), BAR[0], max(outer.right, finger.right), BAR[1])
-        for g_ in (outer, finger):
+    for net, end, outer, finger, side, track in (("Q_N", end_qn, outer_qn, hold_qn, 1, QN_TRACK),
+                                                 ("Q", end_q, outer_q, hold_q, -1, Q_TRACK)):
+        b.poly(net, min(end.left, finger.left), BAR[0], max(end.right, finger.right), BAR[1])
+        for g_ in (end, outer, finger):
             rise(net, g_, BAR[1])
         x = round(finger.x + side * HOLD_CONTACT[0], 4)
         y = HOLD_CONTACT[1]
