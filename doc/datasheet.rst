@@ -1628,13 +1628,13 @@ list with these values. The spread is the largest miss. Its cause has not been s
 ------------------------
 
 The budget of the whole CI run on two cores is the specification's 60 minutes. The profile below
-comes from `.ci/run` on a clean clone of main at commit 1b23c4a, with an empty HOME and a copy of
-the shared lock beside it, pinned to two cores with `taskset -c 0,1` on 2026-12-23 while nothing
-else ran on the machine. It ended in SIGNOFF OPEN with exit status 0 after 2681 s (44.7 min). The
-times of the steps are those that `make test` prints, and the earlier run is that of commit
-f48e109 with the steps of 1 ps and 4 ps, pinned in the same way on the same day while other runs
-shared the machine's remaining cores (4233 s in all). The whole run misses the aim of 25 minutes
-for today's three logic cells, which would leave room for the rest of phase 1.
+comes from `.ci/run` on a clean clone of main at commit a270aee, with an empty HOME and a copy of
+the shared lock beside it, pinned to two cores with `taskset -c 0,1` on 2026-12-24 while other
+work used the machine's remaining cores. It ended in SIGNOFF OPEN with exit status 0 after 1861 s
+(31.0 min). The times of the steps are those that `make test` prints, and the earlier run is that
+of commit 1b23c4a, pinned in the same way on 2026-12-23 while nothing else ran on the machine
+(2681 s in all). The whole run misses the aim of 25 minutes for today's three logic cells, which
+would leave room for the rest of phase 1.
 
 .. list-table::
    :header-rows: 1
@@ -1644,36 +1644,37 @@ for today's three logic cells, which would leave room for the rest of phase 1.
      - Earlier run
      - Budget (architecture, section 10)
    * - apt and make venv
+     - 26 s
      - 35 s
-     - not timed
      - 5 min, with the layout and extraction
-   * - make unit (1216 tests, the eight deliberate bugs of tests/mutations among them)
+   * - make unit (1238 tests, the eight deliberate bugs of tests/mutations among them)
+     - 77 s
      - 109 s
-     - 146 s
      - 5 min, with check-op and check-arcs
-   * - make check-op (GDS, extraction, the 7 tests marked ngspice, the operating-point checks)
-     - 326 s, of which 205 s are the tests marked ngspice
-     - not timed, of which 321 s the tests marked ngspice
+   * - make check-op (GDS, extraction, the 8 tests marked ngspice, the operating-point checks,
+       the asleep and held rows under mismatch)
+     - 350 s, of which 144 s are the tests marked ngspice
+     - 326 s, of which 205 s the tests marked ngspice
      -
    * - make check-arcs, both corners
+     - 52 s
      - 72 s
-     - not timed
      -
    * - make routed
+     - 120 s (the flow 108 s)
      - 265 s (the flow 241 s)
-     - 201 s for the flow
      - 5 min
    * - make all (the Liberty files of both corners, Verilog, LEF, the spread plot)
+     - 247 s (characterisation 120 s and 116 s)
      - 434 s (characterisation 219 s and 197 s)
-     - 1266 s for characterisation (671 s and 595 s)
      - 10 min
    * - make signoff
+     - 989 s
      - 1440 s
-     - not timed
      - 25 min, faults included
    * - Whole run
+     - 1861 s
      - 2681 s
-     - 4233 s
      - 60 min
 
 The characteriser prints the core-seconds of each kind of deck for each cell. At typ_1p20V_25C in
@@ -1688,37 +1689,38 @@ the run above they were as listed below (slow_1p08V_125C within 25 % of them).
      - Clock decks
      - Setup and hold decks
    * - mcml_buf_1 (2 edges)
-     - 1.0 s
-     - 12.5 s
+     - 0.6 s
+     - 6.3 s
      -
      -
    * - mcml_xor2_1 (8 edges)
-     - 1.7 s
-     - 61.2 s
+     - 0.8 s
+     - 40.3 s
      -
      -
    * - mcml_dlat_1 (2 data edges, 2 clock edges, 36 searches)
-     - 1.4 s
-     - 20.7 s
-     - 44.0 s
-     - 271.1 s (324 runs)
+     - 1.0 s
+     - 10.2 s
+     - 18.4 s
+     - 154.5 s (324 runs)
    * - mcml_bias
-     - 0.6 s
+     - 0.4 s
      -
      -
      -
 
-Before the step change the same decks took 344.7 s (edge decks of all cells), 91.4 s (clock) and
-850.9 s (396 setup and hold runs) at typ_1p20V_25C in the earlier run. The checks of `signoff run`
-are listed below with the times that it reports. The benches' times are the spans of their run
-folders, summed over the four points, so they are about the core-seconds of each bench.
+In the run of commit 1b23c4a the same decks took 94.4 s (edge decks of all cells), 44.0 s (clock)
+and 271.1 s (324 setup and hold runs) at typ_1p20V_25C, and before the step change (commit f48e109)
+344.7 s, 91.4 s and 850.9 s (396 runs). The checks of `signoff run` in those two runs are listed
+below with the times that it reports. The benches' times are the spans of their run folders, summed
+over the four points, so they are about the core-seconds of each bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Check or bench
-     - Run above
-     - Earlier run
+     - Run of 1b23c4a
+     - Run of f48e109
    * - spec (all benches, four points each)
      - 839 s
      - 1143 s
@@ -1766,13 +1768,13 @@ folders, summed over the four points, so they are about the core-seconds of each
      - 184 s
 
 The spread and delay benches are the two whose step changed. The other bench times move with the
-load that other runs put on the machine, which is why the swing bench took longer in the quiet
-run. Every step that still takes more than 2 minutes is listed here: the tests marked ngspice
-(205 s, of which 165 s are the hand test of the current in sleep, which runs the whole sleep
-bench at ff, 1.32 V, 125 C), make routed (265 s), the characterisation (416 s for both corners),
-and in `signoff run` the sleep bench (714 s in spec and 596 s in its fault), the bias bench
-(369 s), the swing bench (323 s), the toggle bench (277 s), the tail bench (221 s), the arcs check
-(276 s) and the logic check (267 s).
+load that other runs put on the machine, which is why the swing bench took longer in the quiet run.
+In the run of 1b23c4a every step that took more than 2 minutes is listed here: the tests marked
+ngspice (205 s, of which 165 s are the hand test of the current in sleep, which runs the whole
+sleep bench at ff, 1.32 V, 125 C), make routed (265 s), the characterisation (416 s for both
+corners), and in `signoff run` the sleep bench (714 s in spec and 596 s in its fault), the bias
+bench (369 s), the swing bench (323 s), the toggle bench (277 s), the tail bench (221 s), the arcs
+check (276 s) and the logic check (267 s).
 
 11.2 Time Step of the Transients
 --------------------------------
