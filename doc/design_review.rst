@@ -669,10 +669,10 @@ below with their runs.
      - dlat_1_ned and dlat_1_nsd rows of the spread bench
      - Yes
    * - L4
-     - Clocked by mcml_buf_1 under mismatch at ff, 125 C, one of 15 samples lost its stored low,
-       because the clock pair swung only 231 mV to 235 mV.
+     - Under mismatch at ff, 125 C, a latch clocked by mcml_buf_1 lost its stored low in one of
+       15 samples (clock swing 231 mV to 235 mV).
      - Serious
-     - A third finger on each hold device.
+     - Three fingers per hold device.
      - make check-op, check held
      - Yes
 
