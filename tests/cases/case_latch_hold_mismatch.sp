@@ -15,7 +15,7 @@
 
 * supplies and bias
 vdd     vdd     0       {VDD}
-vlatch  vdd     vdd_l   0
+vlatch  vdd_l   0       {VDD}
 vsleep  sleep_n 0       {VDD}
 iref    vdd     iref    20u
 xbias   iref sleep_n vbn vbp vdd 0 mcml_bias
