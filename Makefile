@@ -162,8 +162,7 @@ check-op: extract
 	$(OPCHECK) leak --netlist schematic --corner fast_1p32V_125C
 	$(OPCHECK) wake_hand --netlist schematic --corner typ_1p20V_25C
 	$(OPCHECK) loop --netlist schematic --netlist extracted --corner fast_1p32V_m40C
-	$(OPCHECK) asleep --netlist extracted --corner slow_1p08V_m40C --samples 5 --jobs $(JOBS) \
-	    --listed library:case:wake_mismatch
+	$(OPCHECK) asleep --netlist extracted --corner slow_1p08V_m40C --samples 5 --jobs $(JOBS)
 	$(OPCHECK) held --netlist extracted --corner fast_1p32V_125C --corner fast_1p08V_125C \
 	    --samples 15 --jobs $(JOBS)
 

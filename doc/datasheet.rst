@@ -151,7 +151,7 @@ CS to VSS.
      - Footer halves, gate on SG
    * - XMGA, XMGAN
      - sg13_lv_nmos
-     - 0.30 / 0.13
+     - 0.90 / 0.13
      - Pass gates from SLEEP_N to SG, gates on A and A_N
    * - XMIN, XMIP
      - sg13_lv_nmos, sg13_lv_pmos
@@ -618,7 +618,7 @@ extracted netlist). The restorer's inverter stays untripped (SGB at VDD).
      - 13.21
    * - ff, 1.32 V, -40 C
      - 0.98
-     - 0.76
+     - 0.78
 
 The current at ff, 1.32 V, 125 C was compared once with a second simulation (check leak,
 `make check-op`, schematic). Each off device of the sleeping cell was run alone
@@ -656,7 +656,7 @@ and 0.057 nA on the extracted netlist (section 6.5). The 125 C figures settle wi
 
 All logic cells of a block wake together from one SLEEP_N track, and each tail then draws charge
 from the shared VBN. The runs below (checks wake_1 and wake_64, tests/cases/case_wake_1_cells.sp
-and case_wake_64_cells.sp, `make op-corners`, schematic) time one cell's supply current from the
+and case_wake_64_cells.sp, `make op-corners`, schematic, 2026-12-24) time one cell's supply current from the
 rise of SLEEP_N until it stays within 15 % of its value 50 ns to 60 ns later, above and below.
 
 .. list-table::
@@ -670,56 +670,55 @@ rise of SLEEP_N until it stays within 15 % of its value 50 ns to 60 ns later, ab
      - VBN range after (mV)
    * - tt, 1.20 V, 25 C
      - 1
-     - 0.67
+     - 0.42
      - 20.7
      - 483
-     - 466 to 502
+     - 464 to 502
    * - tt, 1.20 V, 25 C
      - 64
-     - 8.68
+     - 8.42
      - 20.7
      - 483
-     - 403 to 575
+     - 405 to 577
    * - ss, 1.08 V, 125 C
      - 1
-     - 1.43
+     - 0.83
      - 19.5
      - 519
-     - 503 to 537
+     - 500 to 541
    * - ss, 1.08 V, 125 C
      - 64
-     - 10.8
+     - 10.0
      - 19.5
      - 519
-     - 425 to 614
+     - 428 to 619
    * - ss, 1.08 V, -40 C
      - 1
-     - 21.6
+     - 3.68
      - 18.7
      - 556
-     - 547 to 570
+     - 542 to 572
    * - ss, 1.08 V, -40 C
      - 64
-     - 24.9
+     - 13.2
      - 18.7
      - 556
-     - 478 to 631
+     - 453 to 636
 
 With 64 cells the wake-up is far beyond the specification's 2 ns at every corner, because only the
-20 uA mirror diode restores VBN after the dip that the waking tails cause. Since VBN became the
-diode's own node (section 4.1), with no switch in series, the 64-cell wake-up fell from 15.7 ns to
-8.7 ns at tt and from 23.3 ns to 10.8 ns at ss, 1.08 V, 125 C. At ss, 1.08 V, -40 C even one cell
-misses the limit, because the pass gate lifts SG slowly to the restorer's trip point (finding 1 of
-the architecture's design review). Both items stay on the pending list.
+20 uA mirror diode restores VBN after the dip that the waking tails cause. VBN is the diode's
+own node (section 4.1), with no switch in series. At ss, 1.08 V, -40 C even one cell misses the
+limit, because the pass gate lifts SG in weak inversion to the restorer's trip point
+(finding 1 of the architecture's design review). Both items stay on the pending list.
 
 The 64-cell figure at tt, 1.20 V, 25 C was compared once with a hand estimate (check wake_hand,
-`make check-op`, schematic, with the parts from tests/cases/case_wake_parts.sp). One cell waking
-on a stiff copy of VBN takes a charge of 1.082 fC from it, and an awake cell puts 13.96 fF on VBN,
-so VBN dips by 77.5 mV whatever the number of cells, against 79.4 mV simulated. The bias cell
+`make check-op`, schematic, with the parts from tests/cases/case_wake_parts.sp, 2026-12-24). One
+cell waking on a stiff copy of VBN takes a charge of 1.091 fC from it, and an awake cell puts
+13.96 fF on VBN, so VBN dips by 78.1 mV whatever the number of cells, against 77.5 mV simulated. The bias cell
 restores VBN through its diode, whose 1/gm is 5.46 kOhm (from 1 uA more of IREF), and VBN sees
 5.62 kOhm in all (from 1 uA drawn out of it). With 64 cells the time constant is 64 x 13.96 fF x
 5.62 kOhm = 5.0 ns. A tail is within 15 % of its current once VBN is within 0.15 x IREF / gm =
-16.4 mV of its level, which takes 5.0 ns x ln(77.5 / 16.4) = 7.8 ns, against 8.7 ns simulated.
+16.4 mV of its level, which takes 5.0 ns x ln(78.1 / 16.4) = 7.8 ns, against 8.4 ns simulated.
 The check requires the dip within 25 % and the wake-up within 35 % of these values, so a factor
 of 2 in either fails it. The estimate shows that the wake-up of many cells is set by the
 resistance that drives VBN times the tail gate capacitance, and by nothing inside the cells.
@@ -729,7 +728,7 @@ resistance that drives VBN times the tail gate capacitance, and by nothing insid
 
 On sleep entry the conducting pass gates must pull SG below the restorer's trip point against
 the keeper, which is hardest at ff, 1.32 V, -40 C. Check entry (tests/cases/case_sleep_entry.sp,
-`make check-op`, 2026-12-23) starts mcml_buf_1 and mcml_xor2_1 awake on one mcml_bias, each on a
+`make check-op`, 2026-12-24) starts mcml_buf_1 and mcml_xor2_1 awake on one mcml_bias, each on a
 VDD source of its own with its inputs at the MCML levels, and lets SLEEP_N fall in 50 ps at 5 ns.
 It requires SG below 100 mV and SGB above VDD/2 at 100 ns, and the cell current from 90 ns to
 100 ns under the specification's 200 nA. The results are listed below.
@@ -743,27 +742,27 @@ It requires SG below 100 mV and SGB above VDD/2 at 100 ns, and the cell current 
      - SGB at 100 ns (V)
      - Current from 90 ns to 100 ns (nA)
    * - mcml_buf_1, schematic
-     - 60
-     - 0.009
+     - 46
+     - -0.013
      - 1.320
      - 1.83
    * - mcml_buf_1, extracted
-     - 62
-     - 0.000
+     - 46
+     - -0.003
      - 1.320
-     - 1.41
+     - 1.45
    * - mcml_xor2_1, schematic
-     - 60
-     - 0.009
+     - 46
+     - -0.013
      - 1.320
      - 4.24
    * - mcml_xor2_1, extracted
-     - 71
-     - -0.002
+     - 50
+     - 0.001
      - 1.320
-     - 3.66
+     - 3.67
 
-Both cells enter sleep within 71 ps, since the two pass gates conduct with their gates at VDD and at
+Both cells enter sleep within 50 ps, since the two pass gates conduct with their gates at VDD and at
 VDD minus the swing while the keeper is a single W 0.15 um, L 0.5 um device. The current is still
 falling at 100 ns, as in section 5.3, and settles at about 0.06 nA (section 6.5).
 
@@ -820,12 +819,12 @@ the awake operating point of the first input state, with the data inputs held at
 levels. The leakage is the static power drawn through the cell's own VDD and
 SLEEP_N pins, which for a logic cell is VDD times its tail current. The energy of an edge is the
 charge drawn from the cell's VDD pin beyond its static current, times VDD. It is nearly zero and
-of either sign (-0.13 fJ to 0.06 fJ for the data edges, down to -1.49 fJ for the latch's clock
+of either sign (-0.13 fJ to 0.06 fJ for the data edges, down to -1.87 fJ for the latch's clock
 edge), and it is shared equally between the two outputs that switch together. The Verilog model's path delays are written by mcml/verilog.py from the typical
 Liberty file, at the entry for 40 ps and 2.5 fF, which lies near a fanout-1 edge.
 
 The pin figures of the two Liberty files are given below, from `python -m mcml.characterise`
-at each corner on 2026-12-23, the files that are committed.
+at each corner on 2026-12-24, the files that are committed.
 
 .. list-table::
    :header-rows: 1
@@ -834,26 +833,26 @@ at each corner on 2026-12-23, the files that are committed.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - mcml_buf_1 A, A_N
-     - 2.590 fF, 2.341 fF
-     - 2.534 fF, 2.284 fF
+     - 3.173 fF, 2.948 fF
+     - 3.101 fF, 2.875 fF
    * - mcml_buf_1 VBN, VBP, SLEEP_N
-     - 15.25 fF, 4.087 fF, 0.989 fF
-     - 14.55 fF, 3.649 fF, 1.010 fF
+     - 15.26 fF, 4.087 fF, 2.162 fF
+     - 14.55 fF, 3.649 fF, 2.211 fF
    * - mcml_buf_1 leakage
      - 24.81 uW
      - 21.02 uW
    * - mcml_buf_1 A to Y, rise and fall delay at 40 ps and 2.5 fF
-     - 39.5 ps, 57.9 ps
-     - 44.4 ps, 61.1 ps
+     - 39.3 ps, 57.5 ps
+     - 44.2 ps, 60.7 ps
    * - mcml_buf_1 Y, rise and fall slew at 40 ps and 2.5 fF
-     - 69.2 ps, 165.1 ps
-     - 77.2 ps, 162.2 ps
+     - 69.3 ps, 164.1 ps
+     - 77.2 ps, 161.2 ps
    * - mcml_xor2_1 A, A_N, B, B_N
-     - 4.927 fF, 4.921 fF, 5.832 fF, 5.958 fF
-     - 4.781 fF, 4.775 fF, 5.705 fF, 5.831 fF
+     - 5.508 fF, 5.492 fF, 5.830 fF, 5.958 fF
+     - 5.347 fF, 5.331 fF, 5.704 fF, 5.831 fF
    * - mcml_xor2_1 VBN, VBP, SLEEP_N
-     - 14.69 fF, 4.097 fF, 2.921 fF
-     - 14.03 fF, 3.659 fF, 2.942 fF
+     - 14.68 fF, 4.097 fF, 4.122 fF
+     - 14.03 fF, 3.659 fF, 4.170 fF
    * - mcml_xor2_1 leakage
      - 24.48 uW
      - 20.70 uW
@@ -885,13 +884,14 @@ transistor run.
 --------------------------
 
 The arcs check of `signoff run` simulates the tables again. With the thresholds given as shares
-of each pin's own swing it passed 415 of 443 items at both CI corners (`signoff run
-signoff/mcml.toml` on 2026-12-23, with the committed files), against 286 of 369 with
+of each pin's own swing it passed 415 of 442 items at both CI corners (`signoff run
+signoff/mcml.toml` on 2026-12-24, with the committed files), against 286 of 369 with
 the earlier thresholds of 87.5 %, 80 % and 95 % of VDD. Every delay and slew item passes, the
 48 items at the sharpest bends of the tables of mcml_xor2_1 among them, and so do the pin
 capacitances and the setup items. Three kinds of item cannot be served by the check for an MCML
 cell, and each stands on the pending list as a 'tool:' row (section 6 of the design review
-table). The check counts the fixture's bias cell in the leakage (13 items). It takes C times VDD
+table). The check counts the fixture's bias cell in the leakage (12 items), and it leaves out the
+latch's holding states at slow_1p08V_125C, whose operating point its own note says it loses. It takes C times VDD
 squared off the energy of each switching output (9 items). It also counts a glitch of a held
 latch output only beyond the output's stated levels, 100 mV from its held level, so it calls the
 hold tables of mcml_dlat_1 too long at typ_1p20V_25C with 80 ps of clock slew and 10 ps of data
@@ -929,9 +929,9 @@ tables once more. The items and limits of the comparison are listed below.
        step (2.34 ps) short of it
      - passes at the value, fails short of it
 
-In `make check-arcs` on 2026-12-23 all 763 comparisons at typ_1p20V_25C and all 765 at
-slow_1p08V_125C agreed. The largest difference of an energy table from ngspice was 0.00020 fJ
-and 0.00015 fJ, and of a leakage figure 0.0014 % and 0.0020 %. At the five points the smallest
+In `make check-arcs` on 2026-12-24 all 765 comparisons at typ_1p20V_25C and all 767 at
+slow_1p08V_125C agreed. The largest difference of an energy table from ngspice was 0.00027 fJ
+and 0.00021 fJ, and of a leakage figure 0.0011 % and 0.0020 %. At the five points the smallest
 energy entry is 0.0006 fJ (mcml_xor2_1 at typ_1p20V_25C), so a table of zeros or of twice the
 true values fails at every compared entry. The energy and leakage comparisons repeat the
 characteriser's own simulation with other measure code and another pin, so they catch a table
@@ -945,10 +945,10 @@ mcml_buf_1 from one mcml_bias on an ideal 20 uA, drive it from one mcml_buf_1 an
 another (fanout 1). The swing is the least settled magnitude of V(Y) minus V(Y_N) over both input
 states, the tail is the cell's VDD current farthest from 20 uA, and the delay is the worst of both
 edges from the zero crossing of the differential input to that of the differential output. The
-figures below are those of `signoff run signoff/mcml.toml` in `make test` on 2026-12-22, on the
-extracted netlists, at the temperatures that the specification's rows name. The 25 C figures at
+figures below are those of `signoff run signoff/mcml.toml` on 2026-12-24, on the extracted
+netlists, at the temperatures that the specification's rows name. The 25 C figures at
 typ_1p20V_25C come from `signoff sim signoff/mcml.toml BENCH --corner typ_1p20V_25C --at
-temp=25`.
+temp=25` on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -961,38 +961,38 @@ temp=25`.
    * - tt, 1.20 V, -40 C
      - 310.3
      - 20.42
-     - 55.4
-     - 1.910 GHz
+     - 62.7
+     - 1.653 GHz
    * - tt, 1.20 V, 25 C
      - 313.4
      - 20.67
-     - 56.0
+     - 63.4
      - Not run at 25 C
    * - tt, 1.20 V, 125 C
      - 307.5
      - 20.97
-     - 57.7
-     - 1.937 GHz
+     - 65.2
+     - 1.702 GHz
    * - ss, 1.08 V, -40 C
      - 298.7
      - 18.69
-     - 57.2
-     - 1.882 GHz
+     - 65.2
+     - 1.630 GHz
    * - ss, 1.08 V, 125 C
      - 313.8
      - 19.44
-     - 61.3
-     - 1.829 GHz
+     - 69.6
+     - 1.606 GHz
    * - Specification
      - 250 to 400
      - 17 to 23
      - at most 120 (stretch 50)
      - at least 2 GHz
 
-The swing, tail and delay rows are met. The toggle rate misses the specification's 2 GHz by 3 %
-to 9 %, and the row stands on the pending list with these values. At 1.994 GHz the cell keeps
-78.6 % of its static swing at tt, -40 C, so the miss is not the resolution of the search. The
-falling output settles slowly for the same reason as its slew in section 6.1. The toggle bench
+The swing, tail and delay rows are met. The toggle rate misses the specification's 2 GHz by 15 %
+to 20 %, and the row stands on the pending list with these values. The falling output settles
+slowly for the same reason as its slew in section 6.1, and the W 0.9 um pass gates of the loading
+mcml_buf_1 put 3.17 fF on its A pin (section 6.1). The toggle bench
 (benches/toggle) drives the cell from one mcml_buf_1 with a square wave and searches the rate
 by eight bisection steps between 0.5 GHz and 20 GHz, and the figure is the highest rate at which
 the peak-to-peak differential output is still 80 % of the cell's own static peak-to-peak
@@ -1099,8 +1099,8 @@ settled) is left out with its reason in the post's log, so that its row fails wh
 rows are still judged. The SG rows are thus judged even where a floating SG keeps the same cell
 from waking.
 
-The figures below are those of `signoff run signoff/mcml.toml --only spec` on 2026-12-23, after
-`make routed`, on the extracted netlists.
+The figures below are those of `signoff run signoff/mcml.toml` on 2026-12-24, on the extracted
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -1114,31 +1114,31 @@ The figures below are those of `signoff run signoff/mcml.toml --only spec` on 20
      - mcml_xor2_1 SG shift (mV)
    * - tt, 1.20 V, -40 C
      - 0.018
-     - 1.376
+     - 0.918
      - 0.273
      - 0.018
-     - 1.393
+     - 0.840
      - 0.273
    * - tt, 1.20 V, 125 C
      - 3.069
-     - 0.424
+     - 0.289
      - 0.458
      - 3.068
-     - 0.782
+     - 0.543
      - 0.458
    * - ss, 1.08 V, -40 C
      - 0.005
-     - 30.30
+     - 4.618
      - 0.343
      - 0.005
-     - 32.73
+     - 5.235
      - 0.343
    * - ss, 1.08 V, 125 C
      - 0.385
-     - 1.690
+     - 0.896
      - 0.587
      - 0.388
-     - 2.290
+     - 1.349
      - 0.587
    * - Specification
      - at most 200
@@ -1150,13 +1150,12 @@ The figures below are those of `signoff run signoff/mcml.toml --only spec` on 20
 
 The current in sleep and the SG shift are met with a wide margin at every point, and the shift
 is largest awake, where the keeper alone holds SG. The wake-up misses the specification's 2 ns at
-ss, 1.08 V, -40 C for both cells and at ss, 1.08 V, 125 C for mcml_xor2_1, and both wake rows stand
-on the pending list with these values. At ss, 1.08 V, -40 C the pass gate lifts SG in weak
-inversion towards the restorer's trip point (finding 1 of the architecture's design review), so
-SG stays near 0.47 V for about 25 ns before the restorer trips.
+ss, 1.08 V, -40 C for both cells, and both wake rows stand on the pending list with these values.
+At that corner the pass gate lifts SG in weak inversion towards the restorer's trip point (finding
+1 of the architecture's design review).
 
 The same deck also runs at any corner of mcml/opcheck.py with the schematic or the extracted
-netlists (`python -m mcml.sleep`, in `make op-corners`, 2026-12-23). Its figures at the two cold
+netlists (`python -m mcml.sleep`, in `make op-corners`, 2026-12-24). Its figures at the two cold
 corners at which the architecture's section 4.2 judges wake-up and sleep entry are listed below.
 
 .. list-table::
@@ -1168,49 +1167,53 @@ corners at which the architecture's section 4.2 judges wake-up and sleep entry a
      - SG shift (mV)
    * - ss, 1.08 V, -40 C, mcml_buf_1, schematic
      - 0.0052
-     - 22.13
+     - 3.64
      - 0.343
    * - ss, 1.08 V, -40 C, mcml_buf_1, extracted
      - 0.0049
-     - 30.30
+     - 4.62
      - 0.343
    * - ss, 1.08 V, -40 C, mcml_xor2_1, schematic
      - 0.0052
-     - 22.47
+     - 3.89
      - 0.343
    * - ss, 1.08 V, -40 C, mcml_xor2_1, extracted
      - 0.0049
-     - 32.73
+     - 5.23
      - 0.343
    * - ff, 1.32 V, -40 C, mcml_buf_1, schematic
      - 0.060
-     - 0.600
+     - 0.465
      - 0.240
    * - ff, 1.32 V, -40 C, mcml_buf_1, extracted
      - 0.057
-     - 0.764
+     - 0.612
      - 0.240
    * - ff, 1.32 V, -40 C, mcml_xor2_1, schematic
      - 0.060
-     - 0.472
+     - 0.363
      - 0.240
    * - ff, 1.32 V, -40 C, mcml_xor2_1, extracted
      - 0.057
-     - 0.537
+     - 0.392
      - 0.240
 
-The extracted wiring on SG slows the wake-up at ss, 1.08 V, -40 C from 22.1 ns to 30.3 ns
-(mcml_buf_1), against 21.6 ns for the schematic case deck of section 5.4, which drives the inputs
-from ideal sources. The SG circuit is to be studied separately, and its design is not changed here.
+The extracted wiring on SG slows the wake-up at ss, 1.08 V, -40 C from 3.64 ns to 4.62 ns
+(mcml_buf_1), against 3.68 ns for the schematic case deck of section 5.4, which drives the inputs
+from ideal sources.
 
 Under the kit's mismatch models at ss, 1.08 V, -40 C, check asleep of `make check-op`
 (tests/cases/case_wake_mismatch.sp) holds eight each of mcml_buf_1, mcml_xor2_1 and mcml_dlat_1
 on one awake mcml_bias with their inputs at the MCML levels in every state, raises their SLEEP_N
 and reads SG of every cell 3 us later. A cell whose SG is still below VDD/2 is asleep, and the
-limit is none. On the extracted netlists (seeds 1 to 5, 2026-12-23) 10, 10, 6, 11 and 5 of the 24
-cells stayed asleep, with SG parked at 0.428 V to 0.446 V, where the VBN-gated pull-down's current
-balances the pass gate's weak-inversion current. The case stands on the pending list, and check
-asleep fails CI only if it cannot run or the case leaves the list while a cell still sleeps.
+limit is none, so a cell still asleep fails CI. On the extracted netlists (seeds 1 to 5,
+2026-12-24) every cell woke, and the lowest SG of any sample was 1.061 V. The pass gates are W
+0.9 um, so that near the trip point their weak-inversion current lifts SG past it against the
+VBN-gated pull-down. A one-off schematic run on 2026-12-24 with 40 mcml_buf_1 on one bias cell at
+ss, 1.08 V, -40 C (seeds 1 to 18, 720 cells) found none asleep, and the slowest SG crossed VDD/2
+9.5 ns after SLEEP_N rose. The margin ends just below the specification's supply. One-off
+schematic runs on 2026-12-24 with 64 mcml_buf_1 on one bias cell at ss, -40 C (seeds 1 to 3) found
+none of 192 asleep at 1.08 V, 2 of 192 at 1.04 V and 22 of 64 at 1.00 V.
 
 7 mcml_xor2_1
 =============
@@ -1249,12 +1252,11 @@ schematic. Two fingers in the A pair keep its sources higher and restore the swi
 pairs keep one finger, because the capacitance of N1 and N2 sets the A-arc delay. The A inputs
 then carry more gate than the B inputs, so the balancing devices, channels held on at every
 corner with source and drain on VSS, sit on B and B_N. The sizing and its review are in section
-7 of the design review table. Before the routed block, the characterised pin capacitances agreed
-within 4.5 % (A 4.93 fF, B 5.14 fF at typ_1p20V_25C). The via pads that the router needs on B and
-B_N (section 9) add Metal2 to both, so B now carries 5.83 fF and B_N 5.96 fF against 4.93 fF on
-A at typ_1p20V_25C (5.71 fF, 5.83 fF and 4.78 fF at slow_1p08V_125C). The 2 % imbalance of B
-against B_N stands on the pending list as a case, because a longer B pad that evened it raised
-the cell's own NED (section 9).
+7 of the design review table. The via pads that the router needs on B and B_N (section 9) add
+Metal2 to both, and A also carries its W 0.9 um pass gate, so at typ_1p20V_25C B carries 5.83 fF
+and B_N 5.96 fF against 5.51 fF on A (5.70 fF, 5.83 fF and 5.35 fF at slow_1p08V_125C). The 2 %
+imbalance of B against B_N stands on the pending list as a case, because a longer B pad that
+evened it raised the cell's own NED (section 9).
 
 The layout is 38 sites wide. The pair strings are mirrored about the central VSS node of the
 balancing string, so that A and A_N and Y and Y_N carry equal wiring (within 0.4 % in the
@@ -1269,8 +1271,8 @@ The swing, tail, delay and toggle benches run mcml_xor2_1 beside mcml_buf_1 with
 cell, drivers and fanout-1 loads. The swing is the least over the four input states, the tail the
 state farthest from 20 uA, the delay the worst over every arc (A edges with B at both levels and
 B edges with A at both levels, both directions), and the toggle rate is taken with A toggling
-and B held low. The figures below are those of `signoff run signoff/mcml.toml` on 2026-12-23,
-after `make routed`, on the extracted netlists with the router's pin pads.
+and B held low. The figures below are those of `signoff run signoff/mcml.toml` on 2026-12-24,
+on the extracted netlists with the router's pin pads.
 
 .. list-table::
    :header-rows: 1
@@ -1283,23 +1285,23 @@ after `make routed`, on the extracted netlists with the router's pin pads.
    * - tt, 1.20 V, -40 C
      - 286.7
      - 20.12
-     - 155.7
-     - 0.852
+     - 163.8
+     - 0.804
    * - tt, 1.20 V, 125 C
      - 259.3
      - 20.73
-     - 156.3
-     - 0.943
+     - 164.6
+     - 0.890
    * - ss, 1.08 V, -40 C
      - 277.3
      - 18.37
-     - 162.4
-     - 0.840
+     - 170.2
+     - 0.793
    * - ss, 1.08 V, 125 C
      - 273.5
      - 19.14
-     - 168.4
-     - 0.877
+     - 176.7
+     - 0.816
    * - Specification
      - 250 to 400
      - 17 to 23
@@ -1309,10 +1311,10 @@ after `make routed`, on the extracted netlists with the router's pin pads.
 The swing and tail rows are met, with the least margin at tt, 125 C (259.3 mV). The delay and
 toggle rows are missed and stand on the pending list with these values. The A arc is the slow
 one: the tail must first move the node between the pairs (N1 or N2) by about 0.22 V, and the
-driver of A sees 4.9 fF. The B arcs rise in 62 ps to 71 ps (Liberty, 40 ps and 2.5 fF). The
-characterised rise and fall delays of the A arc at 40 ps and 2.5 fF are 113.1 ps to 113.9 ps and
-183.9 ps to 185.0 ps at typ_1p20V_25C and 123.5 ps to 124.4 ps and 188.9 ps to 189.9 ps at
-slow_1p08V_125C, over the two states of B. The bounding box that the
+driver of A sees 5.5 fF. The B arcs rise in 67 ps to 78 ps (Liberty, 40 ps and 2.5 fF, both
+corners). The characterised rise and fall delays of the A arc at 40 ps and 2.5 fF are 118.2 ps to
+119.1 ps and 173.8 ps to 174.7 ps at typ_1p20V_25C and 130.6 ps to 131.6 ps and 176.2 ps to
+177.0 ps at slow_1p08V_125C, over the two states of B. The bounding box that the
 specification's stretch area row measures is 82.18 um2, because the rails and wells of the frame
 reach past the cell outline as in every row cell.
 
@@ -1330,8 +1332,9 @@ sg13g2_xor2_1 runs in the same deck on its own supply, driven by sg13g2_buf_1 an
 kit gate. `make` draws the twelve per-transition energies of both XORs side by side into
 build/spread/spread_typ_1p20V_25C.png.
 
-The figures below, in percent, are those of `signoff run signoff/mcml.toml` on 2026-12-23, after
-`make routed`, on the extracted netlists. The specification's limits are 1.0 % for NED and 0.3 %
+The figures below, in percent, are those of `signoff run signoff/mcml.toml` on 2026-12-24, on
+the extracted netlists, except the kit cell's NSD, which is that of the CI run of commit 17ec4f4,
+whose NED figures of the kit cell are the same. The specification's limits are 1.0 % for NED and 0.3 %
 for NSD, and the kit cell's NED row is a stretch row for comparison.
 
 .. list-table::
@@ -1342,33 +1345,33 @@ for NSD, and the kit cell's NED row is a stretch row for comparison.
      - mcml_xor2_1 NED, NSD
      - sg13g2_xor2_1 NED, NSD
    * - tt, 1.20 V, -40 C
-     - 0.148, 0.061
-     - 0.921, 0.229
-     - 118.1, 124.8
+     - 0.097, 0.040
+     - 0.920, 0.220
+     - 119.0, 125.2
    * - tt, 1.20 V, 125 C
-     - 0.135, 0.048
-     - 0.669, 0.168
-     - 116.9, 122.0
+     - 0.055, 0.020
+     - 0.618, 0.167
+     - 117.2, 121.5
    * - ss, 1.08 V, -40 C
-     - 0.209, 0.083
-     - 1.045, 0.277
-     - 116.1, 123.2
+     - 0.163, 0.071
+     - 1.121, 0.267
+     - 116.7, 123.5
    * - ss, 1.08 V, 125 C
-     - 0.142, 0.058
-     - 0.859, 0.215
-     - 115.6, 120.9
+     - 0.080, 0.032
+     - 0.784, 0.217
+     - 115.7, 120.9
 
 The figures hold for this load only, because a driver's supply also pays for its load's input
 charge. mcml_buf_1 meets both limits everywhere. mcml_xor2_1 meets NSD everywhere and NED except at ss,
-1.08 V, -40 C, where 1.045 % stands on the pending list. Its spread comes mostly from A
+1.08 V, -40 C, where 1.121 % stands on the pending list. Its spread comes mostly from A
 transitions, after which the node between the pairs that has been cut off settles slowly, so
 the charge of a cycle depends on its history. The kit's CMOS XOR draws a charge that depends
 on the transition, and in some cycles its inputs return charge to the supply.
 
 The delay bench times the kit's XOR beside the MCML cells, from a kit buffer's edge at 50 % of
-its supply to the output's, worst over its arcs: 91.1 ps (tt, -40 C), 93.4 ps (tt, 125 C),
-153.4 ps (ss, 1.08 V, -40 C) and 148.8 ps (ss, 1.08 V, 125 C), against 155.7 ps to 168.4 ps for
-mcml_xor2_1 at fanout 1.
+its supply to the output's, worst over its arcs: 92.1 ps (tt, -40 C), 93.7 ps (tt, 125 C),
+154.4 ps (ss, 1.08 V, -40 C) and 149.5 ps (ss, 1.08 V, 125 C), against 163.8 ps to 176.7 ps for
+mcml_xor2_1 at fanout 1 (both in the signoff run of 2026-12-24).
 
 The post script prints every cell that misses a spread limit with its figures, the kit's cell
 included. Two comparisons with hand values run as tests in `make check-op`. Every MCML cycle
@@ -1406,17 +1409,27 @@ that merged with cuts inside the cells and broke the kit's Via1 width rule, beca
 Magic-written LEF carried no Via1 shape. mcml/lefcuts.py now adds every Via1 cut of a cell to
 the obstructions of its LEF.
 
-With these changes the routed block passes the routed check of `signoff run` (2026-12-23): it
+The platform's power grid joins each vertical TopMetal1 strap to the Metal1 rails through a via
+stack whose Metal2 pads lie on the rails. The VDD track over Y_N of mcml_xor2_1 (section 7) runs on
+Metal2 0.105 um inside the cell's VDD edge, so a pad beside it leaves a Metal2 gap under 0.21 um
+or merges with it into a wide shape 0.215 um from Y_N. Both were found by the kit's deck in a
+routed block with an mcml_xor2_1 beside a strap. blocks/routed/strap_keepout.tcl therefore puts a
+placement blockage under every strap after the power grid is built. The bias cell is wider than
+the space between two straps, so the same script places it by hand in the top row and fixes it,
+and the blockages stop short of it. The case stands on the pending list until the track leaves
+the rails' reach.
+
+With these measures the routed block passes the routed check of `signoff run` (2026-12-24): it
 uses every row cell as drawn, the kit's KLayout deck finds no violation in its GDS, and LVS
-matches its 1296 devices. The drc check passes for the cells, and the abutment check finds no
+matches its 1204 devices. The drc check passes for the cells, and the abutment check finds no
 violation on 84 side-by-side junctions in 13 rows, which by its own description hold every pair
 and flip of the row cells and three kit cells of the CoreSite site. The B and B_N pads of
 mcml_xor2_1 can only be reached by a Via2 from Metal3, and whether a Metal3 track crosses a pad
 depends on the row's offset to the Metal3 grid. With the 39-site mcml_dlat_1 at the platform's
 placement density of 0.65, detailed routing still had three Metal2 shorts at such pads after 60
 iterations, so the block places at a density of 0.55, where routing ends without a violation
-after 6 iterations. The flow of `make routed` then took 119 s of wall time on two cores
-(`taskset -c 2,3`, 2026-12-23).
+after 4 iterations (`make routed`, eight cores, 2026-12-24, 104 s of wall time). Section 11.1
+gives the time on two cores.
 
 10 mcml_dlat_1
 ==============
@@ -1466,7 +1479,7 @@ whenever D stands at the other level. The less the clock swings, the more it pas
 third finger of each hold device keeps the bit against the clock swing that mcml_buf_1 delivers
 under mismatch (check held, below). The case deck tests/cases/case_latch_hold.sp opens the latch
 with D high, closes it, moves D low and reads V(Q) - V(Q_N) before the latch opens again. Its
-results on the schematic (python -m mcml.opcheck hold, 2026-12-23) are listed below.
+results on the schematic (python -m mcml.opcheck hold, 2026-12-24) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1497,11 +1510,11 @@ one for the clock pair, and the latch, on a VDD source of its own, drives one mc
 stores a high and then a low, and each time D stands at the other level and toggles while the latch
 is closed. Every device of the fixture is drawn from the kit's mismatch models with seeds 1 to 15.
 A sample passes when V(Q) - V(Q_N) stays on the side of the stored bit while the latch is closed.
-On the extracted netlists (2026-12-23) every sample kept its bit at ff, 1.32 V, 125 C and at ff,
-1.08 V, 125 C, with at least 196.5 mV and 187.7 mV, while the clock pair swung 234.5 mV to
-406.3 mV and 231.9 mV to 398.2 mV. Without mismatch the same fixture keeps the stored low at
-295.3 mV or more at ff, 1.32 V, 125 C, against 306.6 mV for check hold with its ideal clock (both
-extracted, 2026-12-23).
+On the extracted netlists (2026-12-24) every sample kept its bit at ff, 1.32 V, 125 C and at ff,
+1.08 V, 125 C, with at least 212.6 mV and 208.9 mV, while the clock pair swung 236.2 mV to
+372.2 mV and 231.3 mV to 365.7 mV. Without mismatch the same fixture keeps the stored low at
+296.3 mV or more at ff, 1.32 V, 125 C, against 306.6 mV for check hold with its ideal clock (both
+extracted, 2026-12-24).
 
 10.3 Sleep and Power-up
 -----------------------
@@ -1530,7 +1543,7 @@ a hold time passes when both outputs stay on the old side and move at most 10 % 
 than with the data 0.8 ns late. Every latch point runs 3 ns after its last edge instead of a
 logic cell's 2 ns, because the falling output settles slowly under the extra load of the hold
 devices. The delays are measured on each output's own
-levels (section 6.1). The figures below come from `python -m mcml.characterise` on 2026-12-23 on
+levels (section 6.1). The figures below come from `python -m mcml.characterise` on 2026-12-24 on
 the extracted netlist, the committed files, at 40 ps and 2.5 fF.
 
 .. list-table::
@@ -1540,11 +1553,11 @@ the extracted netlist, the committed files, at 40 ps and 2.5 fF.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - D to Q, rise and fall delay
-     - 129.6 ps, 248.7 ps
-     - 146.0 ps, 257.1 ps
+     - 129.8 ps, 248.9 ps
+     - 146.3 ps, 257.2 ps
    * - CLK to Q, rise and fall delay
-     - 160.5 ps, 326.5 ps
-     - 179.4 ps, 339.8 ps
+     - 160.8 ps, 327.0 ps
+     - 179.7 ps, 340.2 ps
    * - Setup of D, 10 ps data and clock slews (D rising, D falling)
      - 207.0 ps, 202.3 ps
      - 204.7 ps, 202.3 ps
@@ -1553,19 +1566,19 @@ the extracted netlist, the committed files, at 40 ps and 2.5 fF.
      - 0.8 ps, -1.6 ps
    * - Setup of D, 320 ps data and clock slews (D rising, D falling)
      - 338.3 ps, 333.6 ps
-     - 333.6 ps, 328.9 ps
+     - 335.9 ps, 331.2 ps
    * - Hold of D, 320 ps data and clock slews (D rising, D falling)
      - 66.4 ps, 75.8 ps
-     - 47.7 ps, 54.7 ps
+     - 47.7 ps, 52.3 ps
    * - Pin capacitance of D, D_N, CLK, CLK_N
-     - 2.41 fF, 2.51 fF, 3.98 fF, 2.98 fF
-     - 2.36 fF, 2.45 fF, 3.77 fF, 2.86 fF
+     - 2.99 fF, 3.09 fF, 3.98 fF, 2.98 fF
+     - 2.92 fF, 3.02 fF, 3.77 fF, 2.86 fF
 
 The Verilog model's `$setuphold` takes the entry nearest to 40 ps in both slews, the 10 ps one.
 A test compares the characterised CLK-to-Q delay with a plain ngspice deck of the schematic
 netlist (tests/cases/case_dlat_clk_to_q.sp) within 5 % or 2 ps, which a swapped edge misses by
 about 170 ps. The capacitance of CLK exceeds that of CLK_N by 33 % at typ_1p20V_25C, and that
-of D_N exceeds that of D by 4 %. Neither pair has balancing devices yet.
+of D_N exceeds that of D by 3 %. Neither pair has balancing devices yet.
 
 10.5 Specification Figures
 --------------------------
@@ -1576,7 +1589,7 @@ high and low, closed holding Q high and low with D at the other level). The dela
 D to Q while transparent and CLK to Q with the data already changed, the toggle rate is taken with
 CLK high and D toggling, and the spread covers every ordered transition of (D, CLK) from each of
 six states (Q counts while CLK is low). The figures below come from the spec check
-of `signoff run signoff/mcml.toml` on 2026-12-23, on the extracted netlists.
+of `signoff run signoff/mcml.toml` on 2026-12-24, on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -1591,31 +1604,31 @@ of `signoff run signoff/mcml.toml` on 2026-12-23, on the extracted netlists.
    * - tt, 1.20 V, -40 C
      - 295.2
      - 20.48
-     - 233.5
-     - 0.696
-     - 6.03, 1.93
-     - 1.390
+     - 240.7
+     - 0.657
+     - 6.09, 1.87
+     - 0.835
    * - tt, 1.20 V, 125 C
      - 300.4
      - 21.03
-     - 243.0
-     - 0.738
-     - 6.53, 1.91
-     - 0.762
+     - 250.8
+     - 0.707
+     - 6.67, 1.89
+     - 0.525
    * - ss, 1.08 V, -40 C
      - 282.3
      - 18.37
-     - 241.0
-     - 0.677
-     - 5.98, 1.95
-     - 32.41
+     - 248.8
+     - 0.648
+     - 6.02, 1.89
+     - 5.241
    * - ss, 1.08 V, 125 C
      - 302.3
      - 19.13
-     - 258.6
-     - 0.696
-     - 6.71, 2.02
-     - 2.253
+     - 266.8
+     - 0.667
+     - 6.85, 1.99
+     - 1.299
 
 Swing and tail are met, and so are the current in sleep (at most 3.08 nA) and the SG shift (at
 most 0.59 mV). The delay, toggle, NED, NSD and wake-up rows are missed and stand on the pending

@@ -747,5 +747,5 @@ A run with the kit's mismatch models brought up the case below.
      - With mismatch at ss, 1.08 V, -40 C, 11 of 24 cells never woke, because the VBN pull-down
        held SG at the trip point.
      - Serious
-     - Not yet, see the pending list.
+     - Pass gates widened to W 0.9 um. No cell stays asleep.
      - make check-op, check asleep

@@ -212,8 +212,8 @@ def test_nmos_at_frame_width_builds(tmp_path):
     assert (inverter.bottom, inverter.top) == pytest.approx((0.48, 1.43))
 
 
-@pytest.mark.parametrize("centre, fails", [(1.28, False), (1.29, True), (0.63, False),
-                                           (0.62, True)])
+@pytest.mark.parametrize("centre, fails", [(0.98, False), (0.99, True), (0.93, False),
+                                           (0.92, True)])
 def test_nmos_band_with_given_centre(buffer, centre, fails):
     circuit, strings = buffer
     moved = [(kind, x, text, centre) if "XMGA" in text else (kind, x, text, *rest)
@@ -354,11 +354,15 @@ def test_xor_pair_strings_mirror(xor):
 
 
 def test_xor_pass_gates_mirror(xor):
+    # The SLEEP_N nodes and the gates mirror. The A pass gate's SG node, which it shares with
+    # the narrow pull-down, lies the frame's wider contact space from its gate (0.22 um against
+    # 0.19 um), so it stands 0.03 um further out than the image of the A_N pass gate's SG node.
     module, builder = xor
     _, _, centre = mirrored(module, builder)
     left, right = builder.strings[module.LEFT], builder.strings[module.PASS_N]
-    for node, other in zip(left.nodes[-2:], reversed(right.nodes)):
-        assert node.x + other.x == pytest.approx(2 * centre)
+    wider = (2 * frame.ACT_CONT_ENC + frame.CONT / 2) - (frame.CONT_GATE + frame.CONT / 2)
+    for node, other, offset in zip(left.nodes[-2:], reversed(right.nodes), (-wider, 0.0)):
+        assert node.x + other.x == pytest.approx(2 * centre + offset)
         assert PARTNER[node.net] == other.net
     gate, other = left.gates[-1], right.gates[0]
     assert gate.left + other.right == pytest.approx(2 * centre)
@@ -510,7 +514,7 @@ def test_latch_pass_gates_must_mirror(monkeypatch, shift, extra):
     module = importlib.import_module("mcml.cells.mcml_dlat_1")
     strings = [(kind, x + shift if text.startswith("SLEEP_N XMGD") else x, text, *rest)
                for kind, x, text, *rest in module.STRINGS]
-    with pytest.raises(FrameError, match="D_N pass gate at 13.925 um is not the mirror image"):
+    with pytest.raises(FrameError, match="D_N pass gate at 13.895 um is not the mirror image"):
         build_latch(monkeypatch, strings, module.SITES + extra)
 
 

@@ -46,6 +46,9 @@ export SKIP_REPORT_METRICS = 1
 # pads after 60 iterations, so the cells are spread further.
 export PLACE_DENSITY = 0.55
 
+# no cell under a power strap
+export POST_PDN_TCL = $(BLOCK_DIR)/strap_keepout.tcl
+
 # Detailed routing stops after 64 iterations. With a latch on every bit, 20 left one Metal2
 # notch at a B_N pad of mcml_xor2_1, which later iterations clear.
 export DETAILED_ROUTE_END_ITERATION = 64

@@ -14,9 +14,9 @@ module mcml_buf_1 (A, A_N, Y, Y_N, VBN, VBP, SLEEP_N);
 
     // path delays from mcml_typ_1p20V_25C.lib at 40 ps and 2.5 fF, written by mcml/verilog.py
     specify
-        (A => Y) = (0.0395, 0.0579);
-        (A => Y_N) = (0.0391, 0.0576);
-        (A_N => Y) = (0.0395, 0.0579);
-        (A_N => Y_N) = (0.0391, 0.0576);
+        (A => Y) = (0.0393, 0.0575);
+        (A => Y_N) = (0.0389, 0.0571);
+        (A_N => Y) = (0.0393, 0.0575);
+        (A_N => Y_N) = (0.0389, 0.0571);
     endspecify
 endmodule

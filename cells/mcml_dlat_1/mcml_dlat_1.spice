@@ -40,8 +40,8 @@ XMT2    CS      VBN     FT2     VSS     sg13_lv_nmos  w=0.90u  l=0.50u
 XMF2    FT2     SG      VSS     VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
 * pass gates from SLEEP_N onto SG
-XMGD    SLEEP_N D       SG      VSS     sg13_lv_nmos  w=0.30u  l=0.13u
-XMGDN   SLEEP_N D_N     SG      VSS     sg13_lv_nmos  w=0.30u  l=0.13u
+XMGD    SLEEP_N D       SG      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
+XMGDN   SLEEP_N D_N     SG      VSS     sg13_lv_nmos  w=0.90u  l=0.13u
 
 * SG restorer, skewed inverter and keeper
 XMIN    SGB     SG      VSS     VSS     sg13_lv_nmos  w=0.90u  l=0.13u

@@ -24,12 +24,12 @@ module mcml_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP, SLEEP_N);
 
     // path delays from mcml_typ_1p20V_25C.lib at 40 ps and 2.5 fF, written by mcml/verilog.py
     specify
-        (D => Q) = (0.1296, 0.2487);
-        (D => Q_N) = (0.1288, 0.2536);
-        (D_N => Q) = (0.1296, 0.2487);
-        (D_N => Q_N) = (0.1288, 0.2536);
-        (posedge CLK => (Q : D)) = (0.1605, 0.3265);
-        (posedge CLK => (Q_N : D)) = (0.1621, 0.3321);
+        (D => Q) = (0.1298, 0.2489);
+        (D => Q_N) = (0.1291, 0.2537);
+        (D_N => Q) = (0.1298, 0.2489);
+        (D_N => Q_N) = (0.1291, 0.2537);
+        (posedge CLK => (Q : D)) = (0.1608, 0.3270);
+        (posedge CLK => (Q_N : D)) = (0.1625, 0.3326);
         $setuphold(negedge CLK, D, 0.2070, -0.0016);
         $setuphold(negedge CLK, D_N, 0.2070, -0.0016);
     endspecify

@@ -6,13 +6,14 @@ from .. import frame as fr
 SITES = 27
 
 T1, T2, T3 = 1.68, 2.10, 2.52
+SLEEP_VIA = 0.78             # Via1 of the SLEEP_N nodes, 0.32 um under the CS track
 
 PINS = fr.logic_pins(("A", "A_N"))
 
 STRINGS = [
     ("nmos",  0.72, "SGB XMIN VSS XMPD SG"),
     ("nmos",  6.24, "VSS XMF1 (FT1) XMT1 CS XMT2 (FT2) XMF2 VSS"),
-    ("nmos",  9.13, "SLEEP_N XMGA SG XMGAN SLEEP_N", 0.95),
+    ("nmos",  9.13, "SLEEP_N XMGA SG XMGAN SLEEP_N", 0.93),
     ("nmos", 11.04, "Y XMAN CS XMA Y_N"),
     ("pmos",  0.72, "SGB XMIP VDD XMK SG"),
     ("pmos", 10.40, "VDD XML1 Y"),
@@ -81,11 +82,14 @@ def draw(builder):
     b.via1("CS", pair_cs.x, 1.30)
     b.metal2("CS", cs.x, 1.20, pair_cs.x, 1.40)
 
-    # SLEEP_N: both pass-gate drains, joined under the string
+    # SLEEP_N: both pass-gate drains, joined over Metal2 below the CS track, because the SG
+    # node's contacts between them reach down to the band's foot
     left, right = node(PASS, 0), node(PASS, 2)
     for n in (left, right):
-        b.metal1("SLEEP_N", n.x - 0.08, 0.46, n.x + 0.08, n.top, pin=True)
-    b.metal1("SLEEP_N", left.x - 0.08, 0.46, right.x + 0.08, 0.62)
+        b.metal1("SLEEP_N", n.x - 0.08, n.bottom, n.x + 0.08, n.top, pin=True)
+        b.metal1("SLEEP_N", n.x - 0.145, SLEEP_VIA - 0.105, n.x + 0.145, SLEEP_VIA + 0.105)
+        b.via1("SLEEP_N", n.x, SLEEP_VIA)
+    b.metal2("SLEEP_N", left.x - 0.10, SLEEP_VIA - 0.10, right.x + 0.10, SLEEP_VIA + 0.10)
 
     # A_N: low poly bridge from the pass gate to the pair
     pass_an, pair_an = gate(PASS, 1), gate(PAIR, 0)

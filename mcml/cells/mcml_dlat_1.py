@@ -22,7 +22,7 @@ LEFT_X   = 0.70
 HOLD_X   = 8.60            # the hold string's CS a routing-grid column right of mcml_xor2_1's
 PASS_X   = 13.64
 DATA_X   = 14.72
-RIGHT    = 17.27
+RIGHT    = 17.33
 LOADS    = 6.90            # Q node of the loads
 PASS_Y   = 0.93            # both pass gates at one height, whole mirror images
 
@@ -52,7 +52,7 @@ BAR           = (1.45, 1.60)   # poly joining a gate group, 0.07 above the n Act
 HOLD_CONTACT  = (0.25, 2.10)   # hold gate contacts: inwards of the gate centre, height
 CLOCK_PAD     = 0.37           # half length of each clock Metal2 pad, for M2.d
 DATA_PAD      = (0.145, 0.64)  # D Metal2 pad from its via: outwards, inwards, for M2.d
-PASS_PAD      = 0.725          # D contact outwards of its pass gate, clear of SG and SLEEP_N
+PASS_PAD      = 0.695          # D contact outwards of its pass gate, clear of SG and SLEEP_N
 DN_REACH      = 0.105          # D_N pin widened leftwards onto a routing-grid column
 SG_LOW        = (0.46, 0.62)   # Metal1 joining the SG riser to the pull-down's SG node
 VBP_BAR       = (2.32, 2.47)   # poly joining the load gates, 0.18 under their Activ
@@ -62,8 +62,8 @@ SLEEP_Y       = 3.00           # their contacts, over the Metal2 tracks
 VDD_END       = 8.50           # end of the VDD stub, clear of the CLK_N pad
 SG_JOG        = 15.63          # SG down from its track to the Q track's height, right of Q
 SG_VIA_Y      = 2.95           # SG riser's via, clear of the keeper's gate contact
-SLEEP_PLATE   = (-0.31, 0.18)  # D_N pass gate's SLEEP_N node widened for M1.d, clear of SG
-SLEEP_RISER   = 0.16           # D pass gate's SLEEP_N riser, right of its node
+SLEEP_PLATE   = (-0.25, 0.18)  # D_N pass gate's SLEEP_N node widened, clear of SG
+SLEEP_RISER   = 0.10           # D pass gate's SLEEP_N riser, right of its node
 
 
 def mirror_about(centre, x):
@@ -183,7 +183,7 @@ def draw(builder):
     sg_2, sleep = node(PASS_DN, 0), node(PASS_DN, 1)
     sleep_n, sg_3 = node(PASS_D, 0), node(PASS_D, 1)
 
-    # SLEEP_N: both pass gates' nodes widened for M1.d, up to contacts on one poly bar along
+    # SLEEP_N: both pass gates' nodes widened, up to contacts on one poly bar along
     # the top of the cell, clear of the Metal2 tracks
     east = sleep_n.x + SLEEP_RISER
     west = mirror(east)

@@ -18,7 +18,7 @@ LEFT_X   = 0.70
 PAIRS    = 9.14
 BALANCE  = 11.69
 PAIRS_N  = 14.24
-RIGHT    = 16.79
+RIGHT    = 16.82
 LOADS    = 6.90            # Y node of the loads, left of the SLEEP_N riser and its poly
 PASS_Y   = 0.93            # A_N pass gate at the A pass gate's height, a whole mirror image
 
@@ -69,8 +69,8 @@ SHIELD        = (11.30, 16.64)  # its reach, for Y_N's capacitance equal to Y's
 SG_JOG        = 15.15          # SG down from its track to the Y track's height, right of Y
 SG_STUB       = 1.74           # top of the left pass gate's SG riser, for A's coupling to SG
 SG_VIA_Y      = 2.95           # SG riser's via, clear of the keeper's gate contact
-SLEEP_PLATE   = (-0.31, 0.18)  # A pass gate's SLEEP_N node widened for M1.d, clear of SG and CS
-SLEEP_RISER   = 0.16           # right pass gate's SLEEP_N riser, right of its node
+SLEEP_PLATE   = (-0.25, 0.18)  # A pass gate's SLEEP_N node widened, clear of SG and CS
+SLEEP_RISER   = 0.10           # right pass gate's SLEEP_N riser, right of its node
 
 
 def draw(builder):
@@ -170,7 +170,7 @@ def draw(builder):
                                 f" {image} at {image_x:.3f} um about the centre at"
                                 f" {centre:.3f} um")
 
-    # SLEEP_N: both pass gates' nodes widened for M1.d, up to contacts on one poly bar along
+    # SLEEP_N: both pass gates' nodes widened, up to contacts on one poly bar along
     # the top of the cell, clear of the Metal2 tracks
     east = sleep_n.x + SLEEP_RISER
     west = mirror(east)

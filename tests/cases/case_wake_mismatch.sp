@@ -45,6 +45,10 @@ xl6      low  high high low  q6 qn6 vbn vbp sleep_n vdd 0 mcml_dlat_1
 xl7      high low  low  high q7 qn7 vbn vbp sleep_n vdd 0 mcml_dlat_1
 xl8      low  high low  high q8 qn8 vbn vbp sleep_n vdd 0 mcml_dlat_1
 
+* Gear integration: with the trapezoidal rule, seed 5 of the extracted netlists stopped at 8.1 ns
+* (time step too small at the IREF node) while IREF moved only from 0.819 V to 0.835 V.
+.option method=gear
+
 .control
 tran 1n 3.005u
 meas tran sg_b1 find v(xb1.sg) at=3.005u
