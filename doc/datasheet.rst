@@ -1641,12 +1641,11 @@ list with these values. The spread is the largest miss. Its cause has not been s
 ------------------------
 
 The budget of the whole CI run on two cores is the specification's 60 minutes. The profile below
-comes from `.ci/run` on a clean clone of main at commit a270aee, with an empty HOME and a copy of
+comes from `.ci/run` on a clean clone of main at commit aa59527, with an empty HOME and a copy of
 the shared lock beside it, pinned to two cores with `taskset -c 0,1` on 2026-12-24 while other
-work used the machine's remaining cores. It ended in SIGNOFF OPEN with exit status 0 after 1861 s
-(31.0 min). The times of the steps are those that `make test` prints, and the earlier run is that
-of commit 1b23c4a, pinned in the same way on 2026-12-23 while nothing else ran on the machine
-(2681 s in all). The whole run misses the aim of 25 minutes for today's three logic cells, which
+work used the machine's remaining cores. It ended in SIGNOFF OPEN with exit status 0 after 1971 s
+(32.9 min). The times of the steps are those that `make test` prints, and the earlier run is that
+of commit a270aee, pinned in the same way on 2026-12-24 (1861 s in all). The whole run misses the aim of 25 minutes for today's three logic cells, which
 would leave room for the rest of phase 1.
 
 .. list-table::
@@ -1657,37 +1656,37 @@ would leave room for the rest of phase 1.
      - Earlier run
      - Budget (architecture, section 10)
    * - apt and make venv
+     - 23 s
      - 26 s
-     - 35 s
      - 5 min, with the layout and extraction
    * - make unit (1238 tests, the eight deliberate bugs of tests/mutations among them)
+     - 85 s
      - 77 s
-     - 109 s
      - 5 min, with check-op and check-arcs
    * - make check-op (GDS, extraction, the 8 tests marked ngspice, the operating-point checks,
        the asleep and held rows under mismatch)
-     - 350 s, of which 144 s are the tests marked ngspice
-     - 326 s, of which 205 s the tests marked ngspice
+     - 372 s, of which 170 s are the tests marked ngspice
+     - 350 s, of which 144 s the tests marked ngspice
      -
    * - make check-arcs, both corners
+     - 55 s
      - 52 s
-     - 72 s
      -
    * - make routed
+     - 115 s (the flow 100 s)
      - 120 s (the flow 108 s)
-     - 265 s (the flow 241 s)
      - 5 min
    * - make all (the Liberty files of both corners, Verilog, LEF, the spread plot)
+     - 261 s (characterisation 123 s and 127 s)
      - 247 s (characterisation 120 s and 116 s)
-     - 434 s (characterisation 219 s and 197 s)
      - 10 min
    * - make signoff
+     - 1060 s
      - 989 s
-     - 1440 s
      - 25 min, faults included
    * - Whole run
+     - 1971 s
      - 1861 s
-     - 2681 s
      - 60 min
 
 The characteriser prints the core-seconds of each kind of deck for each cell. At typ_1p20V_25C in
@@ -1703,21 +1702,21 @@ the run above they were as listed below (slow_1p08V_125C within 25 % of them).
      - Setup and hold decks
    * - mcml_buf_1 (2 edges)
      - 0.6 s
-     - 6.3 s
+     - 6.7 s
      -
      -
    * - mcml_xor2_1 (8 edges)
      - 0.8 s
-     - 40.3 s
+     - 37.6 s
      -
      -
    * - mcml_dlat_1 (2 data edges, 2 clock edges, 36 searches)
-     - 1.0 s
-     - 10.2 s
-     - 18.4 s
-     - 154.5 s (324 runs)
+     - 0.9 s
+     - 9.0 s
+     - 18.6 s
+     - 165.7 s (324 runs)
    * - mcml_bias
-     - 0.4 s
+     - 0.7 s
      -
      -
      -
